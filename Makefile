@@ -1,0 +1,43 @@
+PYTHON ?= python3
+VENV := .venv
+BIN := $(VENV)/bin
+TOOL := $(BIN)/fescue-sizer
+CELLS := cells/ffbias.spice
+LAYOUTS := build/gds/ffbias.gds
+
+.PHONY: all install cells layout signoff test pytest summary clean
+
+all: install cells layout
+	$(TOOL) signoff ffbias
+
+$(BIN)/python:
+	$(PYTHON) -m venv $(VENV)
+
+install: $(BIN)/python
+	$(BIN)/pip install --quiet --disable-pip-version-check -e ".[test]"
+
+cells: install
+	$(BIN)/python -m fescue_sizer.cells.ffbias spec/ffbias.toml cells/ffbias.spice
+
+layout: install cells
+	$(TOOL) layout ffbias
+
+# Each signoff run empties its own build folder; the verdict is its exit code.
+signoff: layout
+	signoff run signoff/ffbias.toml
+	signoff run signoff/ffota.toml
+
+pytest: install
+	$(BIN)/python -m pytest -q
+
+test:
+	@start=$$(date +%s); \
+	$(MAKE) --no-print-directory pytest && \
+	$(MAKE) --no-print-directory signoff; status=$$?; \
+	$(BIN)/python -m fescue_sizer.runs build/signoff/ffbias build/signoff/ffota || status=1; \
+	echo "wall time: $$(( $$(date +%s) - start )) s"; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	exit $$status
+
+clean:
+	rm -rf build

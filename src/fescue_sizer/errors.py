@@ -1,0 +1,2 @@
+class FescueError(Exception):
+    """A failure that the command line reports as one clear message."""
