@@ -22,10 +22,12 @@ cells: install
 layout: install cells
 	$(TOOL) layout ffbias
 
-# Each signoff run empties its own build folder; the verdict is its exit code.
+# Both configurations run even when the first fails; each verdict is its exit code.
 signoff: layout
-	signoff run signoff/ffbias.toml
-	signoff run signoff/ffota.toml
+	@status=0; \
+	signoff run signoff/ffbias.toml || status=1; \
+	signoff run signoff/ffota.toml || status=1; \
+	exit $$status
 
 pytest: install
 	$(BIN)/python -m pytest -q

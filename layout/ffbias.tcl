@@ -350,5 +350,5 @@ port make 2
 select top cell
 box values 0 0 0 0
 save ffbias
-gds write /work/main/build/gds/ffbias.gds.part
+gds write ffbias.gds
 quit -noprompt

@@ -1,13 +1,16 @@
 import argparse
 import sys
 
-from . import __version__
+from . import __version__, pdk, spec
 from .errors import FescueError
 
 
 def layout_command(arguments):
-    from . import layout, spec
+    # CHECKS BEFORE ANY WRITE
     spec.check_cell(arguments.cell)
+    pdk.magic_rc(arguments.kit)
+    spec.load(f"spec/{arguments.cell}.toml")
+    from . import layout
     gds = layout.build(spec_path=f"spec/{arguments.cell}.toml",
                        tcl_path=f"layout/{arguments.cell}.tcl",
                        gds_path=f"build/gds/{arguments.cell}.gds",

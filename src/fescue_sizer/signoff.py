@@ -2,7 +2,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from . import pdk
+from . import pdk, spec
 from .errors import FescueError
 
 BUILDERS = {"ffbias": "layout"}
@@ -19,6 +19,8 @@ def run(cell, kit="sky130A"):
     if shutil.which("signoff") is None:
         raise FescueError("the 'signoff' command is not on PATH")
     if cell in BUILDERS:
+        pdk.magic_rc(kit)
+        spec.load(Path("spec") / f"{cell}.toml")
         from . import layout
         layout.build(spec_path=f"spec/{cell}.toml", tcl_path=f"layout/{cell}.tcl",
                      gds_path=f"build/gds/{cell}.gds", kit=kit)

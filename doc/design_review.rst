@@ -1,0 +1,179 @@
+Design review
+=============
+
+One review of the plan against the specification, made before any design work, found the
+cases below. Each finding is a case in which the plan as first written fails, with its fix. The fixes are in the
+plan now, and no limit was eased. The last column names the file, test or run that covers the
+finding, or the step of the order of work that will cover it (hand, lut, size, sim, the OTA on
+the schematic, the OTA layout, the OTA after extraction, views).
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - In unity feedback each output also drives the opposite input's gate and the Cc branch,
+       so a 1 pF CL overstates fu and places the output pole wrongly.
+     - serious
+     - hand and size use CL_eff (load, own output capacitance, opposite input's Cgg at its worst
+       corner, Cc branch, input route). The lvt input pair is the first choice.
+     - Not built. The hand step's test, and the loop bench at ss 125 C in the OTA steps.
+       Pending row ``ffota:spec:ugf``.
+   * - R2
+     - A constant-gm IBIAS rises about twice at ff, res low, 125 C, and every OTA current rises
+       with it.
+     - serious
+     - ffbias runs its pair in moderate inversion (K = 8). The OTA current is budgeted at the
+       worst IBIAS.
+     - For ffbias, the iout bench (``benches/ffbias/iout.sp``) at every corner and temperature.
+       ``signoff sim signoff/ffbias.toml iout --schematic`` gives 1.42 from tt 27 C to ff 125 C.
+       ``signoff run signoff/ffbias.toml`` gives the extracted figure. Not built: hand prints the
+       OTA current at both ends (hand step), and ``ffota:spec:supply_current`` at ff 125 C (the
+       OTA after extraction).
+   * - R3
+     - ngspice applies no temperature coefficient to res_xhigh_po, so the temperature rows see a
+       flat resistor.
+     - serious for the bias cell, moderate for Rc
+     - ffbias uses res_high_po. hand and the crossing runs apply the declared coefficient to Rc,
+       and the datasheet says the signed-off rows do not see it.
+     - For ffbias, R1 is ``sky130_fd_pr__res_high_po_0p69`` in ``spec/ffbias.toml`` and
+       ``cells/ffbias.spice`` (reasons in ``doc/ffbias.md``). Not built: the resistor
+       coefficient test and its listed miss for xhigh_po (lut step), Rc Cc at -40 and 125 C
+       (hand step), the datasheet line (views).
+   * - R4
+     - The CMFB loops pass through no port, and a common-mode probe in the feedback paths opens
+       a third loop through Cc and M7 that reads healthy while CMFB1 oscillates.
+     - serious
+     - cmloop, a command bench that splits each labelled CMFB control net and inserts a Tian
+       probe, one margin a loop.
+     - Not built. The known-answer common-mode macromodel (sim step), the comparison with a
+       probe drawn in the schematic (the OTA on the schematic), the labels (the OTA layout).
+       Pending row ``ffota:spec:cmfb_phase_margin``.
+   * - R5
+     - A deck that reads ``@m`` device parameters stops on the renumbered extracted netlist and
+       voids its row at every corner.
+     - serious
+     - Decks that a row names print only currents and net voltages. Device margins move to a
+       schematic-only bench.
+     - For ffbias, ``benches/ffbias/iout.sp`` and ``startup.sp`` read only ``i(Vload)``,
+       ``i(Vdd)``, ``v(xdut.nbias)`` and ``v(xdut.pbias)``, and ``signoff run
+       signoff/ffbias.toml`` runs them on the extracted netlist. Not built: the op deck on a
+       renumbered netlist and the margins bench (sim step).
+   * - R6
+     - About 255 runs at 60 s each do not fit 60 minutes on 2 cores.
+     - serious
+     - A budget of 120 core-minutes, planned at 90, with each extracted run under 15 s. CI
+       prints its run count and time per run from the first step on.
+     - ``make test``, through ``.ci/run``, prints a table of the runs of each signoff folder
+       (count, mean seconds for extracted and schematic runs, total) and the wall time. Not done
+       yet: a run timed on 2 cores. CI builds only the device tables that sizing reads, from
+       the lut step on.
+   * - R7
+     - Putting CL in place of Co1 in wz2 changes no row, because Gmc from fu already implies
+       wz2 = wpL.
+     - serious
+     - A command fault that runs the hand test on the article's case. hand stops when Gmc from
+       fu and Gmc from the zero condition differ by more than 2 %.
+     - Not built (hand step). Pending row ``faults:cl_for_co1``.
+   * - R8
+     - Opening Rc keeps the feedforward path through Cc, so the phase margin does not move. On
+       transistors the open gate voids the run.
+     - serious
+     - The fault names lvs, and the OTA's note says plainly that the margin does not change.
+     - Not built. lvs in the OTA layout step, and a macromodel pytest with Rc open. Pending row
+       ``faults:rc_opened``.
+   * - R9
+     - Quartering Gmc keeps M7's current, so only fu falls (to 0.57 to 0.60), and the fault is
+       caught only while the worst fu is under 526 MHz.
+     - moderate
+     - The fault names spec:ugf, and the note records the ratio and the worst fu. Above
+       526 MHz it stays in as a listed miss, and the design is not weakened.
+     - Not built (the OTA after extraction). Pending row ``faults:gmc_width_quartered``.
+   * - R10
+     - A pfet_01v8 M5 needs 1.49 V of VSG at ss -40 C and leaves the input pair 84 mV.
+     - moderate
+     - M5 and its CMFB1 replica are pfet_01v8_lvt. The sizer checks vds - vdsat of M1, the tail
+       and M3 at ss -40 C and ff 125 C.
+     - Not built. The size step, and the margins bench at ss -40 C and ff 125 C (sim step and the
+       OTA on the schematic).
+
+Cases after the review
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 30 35
+
+   * - Case
+     - Fix
+     - Status
+   * - An operating point at the start of the start-up bench sees the ramp at 0 V, so the
+       reference current would be zero.
+     - The reference comes from a dc sweep of one point, Vdd at full supply.
+     - Built in ``benches/ffbias/startup.sp``. Known-answer runs on first-order cells in
+       ``tests/test_bench_ffbias.py``.
+   * - A cell that rests at zero current settles at once on its own leakage and would print a
+       start-up time.
+     - A reference of leakage alone (1 uA or less), or a final error of 1 % or more, prints
+       "start-up failed" and no figure, so the row has no value and fails.
+     - Built in ``benches/ffbias/startup.sp``. Tests ``test_dead_cell_prints_no_time`` and
+       ``test_unsettled_cell_prints_no_time``.
+   * - A disturbance after the first settling would be missed by the first crossing.
+     - The start-up time is taken at the last crossing of the 1 % band.
+     - Built in ``benches/ffbias/startup.sp``. Test ``test_disturbance_takes_last_crossing``.
+   * - Removing the start-up branch may leave a cell that still starts from the supply ramp.
+     - The fault removes MS1 to MS3 and names spec:starts. If the cell starts, the fault stays in
+       as a listed miss and the bench is not weakened.
+     - On the schematic the cell without MS1 to MS3 did not start in 5 of 30 runs
+       (``doc/ffbias.md``). The ``[[fault]]`` entry is not in ``signoff/ffbias.toml`` yet, and
+       ``signoff/pending`` has no row for it.
+   * - The current spread row cannot hold in a cell that keeps gm steady.
+     - None in this cell. The row stays pending with its best figure until the analysis and
+       three recorded attempts show it out of reach.
+     - The analysis is in ``doc/ffbias.md``, schematic best 14.78 to 28.6 uA. No attempt is
+       recorded. The row ``ffbias:spec:current_spread`` is not on ``signoff/pending`` yet.
+   * - The CMFB margin must be judged with each loop in unity feedback and with the inputs
+       driven at vicm.
+     - cmloop judges both set-ups.
+     - Not built. Pending row ``ffota:spec:cmfb_phase_margin``.
+
+Faults
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Fault
+     - Item that fails
+     - Status
+   * - Poly spacing cut
+     - drc, ffbias first
+     - No ``[[fault]]`` entry in ``signoff/ffbias.toml`` yet. The ffota entry is pending as
+       ``faults:poly_spacing_ffota``.
+   * - Start-up branch removed (ours)
+     - spec:starts on ffbias
+     - As in the case above.
+   * - Gmc width quartered
+     - spec:ugf (R9)
+     - Pending ``faults:gmc_width_quartered``.
+   * - Rc opened in the layout
+     - lvs (R8)
+     - Pending ``faults:rc_opened``.
+   * - Output pair shorted
+     - lvs
+     - Pending ``faults:output_pair_shorted``.
+   * - Tap ring deleted
+     - our guard-ring check
+     - Pending ``faults:tap_ring_deleted``.
+   * - CL in place of Co1 in wz2
+     - the hand test on the article's case (R7)
+     - Pending ``faults:cl_for_co1``.

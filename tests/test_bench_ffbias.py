@@ -1,0 +1,155 @@
+import math
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from fescue_sizer import figures
+from fescue_sizer.errors import FescueError
+
+ROOT = Path(__file__).resolve().parent.parent
+STARTUP = "benches/ffbias/startup.sp"
+IOUT = "benches/ffbias/iout.sp"
+VDD = 1.8
+VLOAD = 0.7
+STEP = 1e-9
+RAMP = 1e-6
+GAIN = 1e-5
+
+
+def row(name):
+    limits = tomllib.loads((ROOT / "signoff/ffbias.limits.toml").read_text())
+    return next(entry for entry in limits["spec"] if entry["name"] == name)
+
+
+def within(entry, value):
+    return entry.get("min", -math.inf) <= value <= entry.get("max", math.inf)
+
+
+# The node a follows VDD through R1 into C1, and G1 sources GAIN * v(a) out of IBIAS, as the PMOS output does.
+def first_order(tau, *extra, resistance=1e3):
+    return "\n".join([
+        ".subckt ffbias VDD VSS IBIAS",
+        f"R1 VDD a {resistance:g}",
+        f"C1 a VSS {tau / resistance:g}",
+        f"G1 VSS IBIAS a VSS {GAIN:g}",
+        *extra,
+        ".ends ffbias",
+    ])
+
+
+def settling(tau, tramp):
+    """1% settling after a linear ramp of tramp into tau: the error left at the ramp's end decays as exp(-t/tau)."""
+    left = (tau / tramp) * -math.expm1(-tramp / tau)
+    return tau * math.log(100 * left)
+
+
+def start_up(bench, cell, tramp):
+    return bench(STARTUP, cell, vdd=VDD, vload=VLOAD, tramp=tramp)
+
+
+# START-UP TIME
+
+def test_hand_figures():
+    assert settling(1e-6, STEP) == pytest.approx(4.605e-6, rel=1e-3)
+    assert settling(1e-6, RAMP) == pytest.approx(4.146e-6, rel=1e-3)
+
+
+@pytest.mark.parametrize("tramp", [STEP, RAMP], ids=["step", "ramp"])
+def test_first_order_settling(bench, tramp):
+    tau = 1e-6
+    output = start_up(bench, first_order(tau), tramp)
+    measured = figures.read(output, ["t_start_us"])["t_start_us"]
+    assert measured == pytest.approx(settling(tau, tramp) * 1e6, rel=0.02)
+
+
+@pytest.mark.parametrize("ratio, meets", [(1.02, False), (0.98, True)], ids=["over", "under"])
+def test_start_up_limit(bench, ratio, meets):
+    starts = row("starts")
+    tau = ratio * starts["max"] * 1e-6 / math.log(100)
+    output = start_up(bench, first_order(tau), STEP)
+    measured = figures.read(output, ["t_start_us"])["t_start_us"]
+    assert measured == pytest.approx(settling(tau, STEP) * 1e6, rel=0.02)
+    assert within(starts, measured) is meets
+
+
+@pytest.mark.parametrize("cell", [
+    "\n".join([".subckt ffbias VDD VSS IBIAS", "I1 VSS IBIAS 1n", ".ends ffbias"]),
+    first_order(1e-6).replace("G1 VSS IBIAS", "G1 IBIAS VSS"),
+], ids=["leakage", "reversed"])
+def test_dead_cell_prints_no_time(bench, cell):
+    output = start_up(bench, cell, RAMP)
+    assert "t_start_us" not in output
+    assert "start-up failed" in output
+    with pytest.raises(FescueError):
+        figures.read(output, ["t_start_us"])
+
+
+def test_unsettled_cell_prints_no_time(bench):
+    tau = 10e-6
+    output = start_up(bench, first_order(tau), RAMP)
+    assert "t_start_us" not in output
+    assert "start-up failed" in output
+    with pytest.raises(FescueError):
+        figures.read(output, ["t_start_us"])
+
+
+def test_disturbance_takes_last_crossing(bench):
+    tau = 0.5e-6
+    delay, rise, width, fall = 6e-6, 10e-9, 1e-6, 2e-6
+    pulse = 0.1 * GAIN * VDD
+    cell = first_order(tau, f"I2 VSS IBIAS pulse(0 {pulse:g} {delay:g} {rise:g} {fall:g} {width:g} 100u)")
+    output = start_up(bench, cell, RAMP)
+    measured = figures.read(output, ["t_start_us"])["t_start_us"]
+    # The pulse falls from 10% to 1% of the current in nine tenths of its fall.
+    last = delay + rise + width + 0.9 * fall - RAMP
+    assert measured == pytest.approx(last * 1e6, rel=0.02)
+    assert measured > 2 * settling(tau, RAMP) * 1e6
+
+
+# OUTPUT AND SUPPLY CURRENT
+
+def source_cell(plus, minus, amps):
+    return "\n".join([
+        ".subckt ffbias VDD VSS IBIAS",
+        f"I1 {plus} {minus} {amps:g}",
+        "R1 VDD VSS 18k",
+        ".ends ffbias",
+    ])
+
+
+@pytest.mark.parametrize("amps", [20e-6, 40e-6], ids=["20uA", "40uA"])
+def test_output_and_supply_current(bench, amps):
+    output = bench(IOUT, source_cell("VDD", "IBIAS", amps), vdd=VDD, vload=VLOAD)
+    found = figures.read(output, ["ibias_ua", "idd_ua"])
+    assert found["ibias_ua"] == pytest.approx(amps * 1e6, rel=0.005)
+    assert found["idd_ua"] == pytest.approx(VDD / 18e3 * 1e6, rel=0.005)
+
+
+def test_swapped_source_reads_negative(bench):
+    output = bench(IOUT, source_cell("IBIAS", "VDD", 20e-6), vdd=VDD, vload=VLOAD)
+    found = figures.read(output, ["ibias_ua", "idd_ua"])
+    assert found["ibias_ua"] == pytest.approx(-20, rel=0.005)
+    assert not within(row("current_spread"), found["ibias_ua"])
+    assert found["idd_ua"] == pytest.approx(100, rel=0.005)
+
+
+# READING FIGURES
+
+@pytest.mark.parametrize("text", [
+    "t_start_us = 4.1x\nidd_ua = 100\n",
+    "t_start_us = 4.1 us\nidd_ua = 100\n",
+    "t_start_us = \nidd_ua = 100\n",
+    "idd_ua = 100\n",
+    "t_start_us = nan\nidd_ua = 100\n",
+    "t_start_us = inf\nidd_ua = 100\n",
+    "t_start_us = 4.1\nidd_ua = 100\nt_start_us = 4.2\n",
+], ids=["garbled", "with_unit", "empty", "missing", "nan", "inf", "twice"])
+def test_bad_figures_raise(text):
+    with pytest.raises(FescueError):
+        figures.read(text, ["t_start_us", "idd_ua"])
+
+
+def test_clean_figures_read():
+    text = "No. of Data Rows : 1\nt_start_us = 4.14641\nidd_ua = 1.0e2\nother = x\n"
+    assert figures.read(text, ["t_start_us", "idd_ua"]) == {"t_start_us": 4.14641, "idd_ua": 100.0}

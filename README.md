@@ -1,0 +1,59 @@
+# fescue-sizer
+
+fescue-sizer sizes, simulates, lays out and signs off two blocks on the sky130A kit. They are
+`ffota`, a fully differential OTA compensated by a Gm feedforward branch, and `ffbias`, the
+beta-multiplier bias cell that feeds it. At this step the tool takes `ffbias` from its spec file
+through its netlist and layout to `signoff`. The OTA's commands (hand, lut, size, sim, views)
+come in later steps.
+
+## What it needs
+
+- Python 3.11. `make` installs numpy, scipy, sympy, jinja2, spicelib and pytest into `.venv`.
+- ngspice 45, Magic 8.3 and netgen on PATH.
+- The sky130A kit under `$PDK_ROOT`.
+- The `signoff` command, which judges what the project builds.
+
+The last line of `signoff run` is the verdict.
+
+| Last line | Meaning |
+|---|---|
+| SIGNOFF PASS | every check passed, and only this is signed off |
+| SIGNOFF OPEN | every check that failed stands on signoff/pending, exit 0 |
+| SIGNOFF FAIL, SIGNOFF ERROR | a check failed that is not pending, or a configuration can't be read |
+
+## Set-up on a fresh machine
+
+```
+make          # installs into .venv, then the ffbias flow: netlist, layout, signoff
+make test     # what CI runs
+```
+
+`make test` runs pytest, builds the netlist and the layout from source, and runs
+`signoff run signoff/ffbias.toml` and `signoff run signoff/ffota.toml`. It ends with a table of
+the simulation runs and their times, the wall time and signoff/pending. CI calls it through
+`.ci/run`.
+
+## Commands
+
+```
+fescue-sizer layout ffbias    # writes layout/ffbias.tcl and build/gds/ffbias.gds
+fescue-sizer signoff NAME     # builds the GDS, then runs signoff run signoff/NAME.toml
+```
+
+While designing, `signoff sim signoff/ffbias.toml iout --schematic` prints what one bench prints
+on the schematic, at every corner. It is not a sign-off.
+
+## Project layout
+
+| Folder | What it holds |
+|---|---|
+| src/fescue_sizer/ | the tool: command line, spec reading, netlist and layout generators |
+| spec/ | each block's sizes and device choices |
+| cells/ | netlists written from spec/ by the generators |
+| layout/ | Magic Tcl written by `fescue-sizer layout` |
+| benches/ | the ngspice decks that signoff runs, one folder a block |
+| signoff/ | signoff configurations, the locked limits files and the pending list |
+| doc/ | design notes and the design review |
+| tests/ | pytest, with test inputs we write in cases/ and files taken from elsewhere in fixtures/ |
+| .ci/ | `run`, the CI entry |
+| build/ | GDS, simulation runs and signoff reports, never committed |
