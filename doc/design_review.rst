@@ -73,9 +73,10 @@ Findings
      - A budget of 120 core-minutes, planned at 90, with each extracted run under 15 s. CI
        prints its run count and time per run from the first step on.
      - ``make test``, through ``.ci/run``, prints a table of the runs of each signoff folder
-       (count, mean seconds for extracted and schematic runs, total) and the wall time. Not done
-       yet: a run timed on 2 cores. CI builds only the device tables that sizing reads, from
-       the lut step on.
+       (count, mean seconds for extracted and schematic runs, total) and the wall time. The
+       clean-clone run of this step, held to 2 cores, made 60 extracted runs at 0.51 s each and
+       took 83 s in all. CI builds only the device tables that sizing reads, from the lut step
+       on.
    * - R7
      - Putting CL in place of Co1 in wz2 changes no row, because Gmc from fu already implies
        wz2 = wpL.
@@ -105,8 +106,46 @@ Findings
      - Not built. The size step, and the margins bench at ss -40 C and ff 125 C (sim step and the
        OTA on the schematic).
 
-Cases after the review
-----------------------
+Cases from the second review
+----------------------------
+
+A second reading of the plan gave three more cases. Each is entered here as it stands now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - Case
+     - Failing case
+     - Fix
+     - Status
+   * - 1
+     - In unity feedback the OTA can rest with both outputs at 0 V and both x1 nodes at VDD,
+       and every OTA bench starts from an operating point that may find the working state.
+     - A start-up device that pulls x1 down or lifts the outputs while their common mode is
+       low, and a unity-feedback supply-ramp bench with ffbias, run also from that dead state.
+     - Not built: the OTA has no netlist yet. Our row ``starts_from_dead_state`` in
+       ``signoff/ffota.toml`` stands pending and carries the rule for the OTA steps.
+   * - 2
+     - A bias cell that never starts settles at once on its own leakage, so a start-up time
+       read against the end of the run would be small and pass.
+     - The final value is the conducting operating point at the same corner and vload, from a
+       dc sweep of one point at full supply. A reference of 1 uA or less, or a final error of
+       1 % or more, prints "start-up failed" and no figure. The time is taken at the last
+       crossing of the 1 % band.
+     - Fixed in ``benches/ffbias/startup.sp``. Known-answer tests in
+       ``tests/test_bench_ffbias.py`` (a dead cell, a cell that never settles, a disturbance
+       after the first settling, the limit just passed in both senses). With the start-up branch
+       removed, the schematic runs at -40 C printed no figure and failed.
+   * - 3
+     - The CMFB margin differs between unity feedback, where Cc acts as a Miller capacitor, and
+       inputs driven at vicm, where Cc shunts to ground.
+     - cmloop measures each loop in both set-ups and prints every margin, so the worst is judged.
+     - Not built: cmloop comes with the OTA. The rule is in the pending row
+       ``ffota:spec:cmfb_phase_margin``.
+
+Other cases met while building ffbias
+-------------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -120,30 +159,15 @@ Cases after the review
      - The reference comes from a dc sweep of one point, Vdd at full supply.
      - Built in ``benches/ffbias/startup.sp``. Known-answer runs on first-order cells in
        ``tests/test_bench_ffbias.py``.
-   * - A cell that rests at zero current settles at once on its own leakage and would print a
-       start-up time.
-     - A reference of leakage alone (1 uA or less), or a final error of 1 % or more, prints
-       "start-up failed" and no figure, so the row has no value and fails.
-     - Built in ``benches/ffbias/startup.sp``. Tests ``test_dead_cell_prints_no_time`` and
-       ``test_unsettled_cell_prints_no_time``.
-   * - A disturbance after the first settling would be missed by the first crossing.
-     - The start-up time is taken at the last crossing of the 1 % band.
-     - Built in ``benches/ffbias/startup.sp``. Test ``test_disturbance_takes_last_crossing``.
    * - Removing the start-up branch may leave a cell that still starts from the supply ramp.
      - The fault removes MS1 to MS3 and names spec:starts. If the cell starts, the fault stays in
        as a listed miss and the bench is not weakened.
-     - On the schematic the cell without MS1 to MS3 did not start in 5 of 30 runs
-       (``doc/ffbias.md``). The ``[[fault]]`` entry is not in ``signoff/ffbias.toml`` yet, and
-       ``signoff/pending`` has no row for it.
+     - On the extracted netlist the cell without the branch started at all 30 points, slowest
+       6.63 us, so the fault is not caught. Listed miss ``ffbias:faults:startup_removed``.
    * - The current spread row cannot hold in a cell that keeps gm steady.
-     - None in this cell. The row stays pending with its best figure until the analysis and
-       three recorded attempts show it out of reach.
-     - The analysis is in ``doc/ffbias.md``, schematic best 14.78 to 28.6 uA. No attempt is
-       recorded. The row ``ffbias:spec:current_spread`` is not on ``signoff/pending`` yet.
-   * - The CMFB margin must be judged with each loop in unity feedback and with the inputs
-       driven at vicm.
-     - cmloop judges both set-ups.
-     - Not built. Pending row ``ffota:spec:cmfb_phase_margin``.
+     - None in this cell. The row stays pending with its best figure, and the analysis and the
+       recorded attempts are in ``doc/ffbias.md``.
+     - Extracted 14.82 to 28.75 uA. Pending row ``ffbias:spec:current_spread``.
 
 Faults
 ------
@@ -157,11 +181,12 @@ Faults
      - Status
    * - Poly spacing cut
      - drc, ffbias first
-     - No ``[[fault]]`` entry in ``signoff/ffbias.toml`` yet. The ffota entry is pending as
+     - ``poly_spacing`` in ``signoff/ffbias.toml`` moves R1 to 0.15 um from the dummy gates.
+       Caught by poly.2 in Magic and KLayout. The ffota entry is pending as
        ``faults:poly_spacing_ffota``.
    * - Start-up branch removed (ours)
      - spec:starts on ffbias
-     - As in the case above.
+     - Not caught on the extracted netlist. Listed miss ``ffbias:faults:startup_removed``.
    * - Gmc width quartered
      - spec:ugf (R9)
      - Pending ``faults:gmc_width_quartered``.

@@ -106,29 +106,58 @@ The loop also balances with no current at all, nbias at VSS and pbias at VDD.
 
 ## Results
 
-These are schematic figures, from `signoff sim signoff/ffbias.toml iout --schematic` and
-`signoff sim signoff/ffbias.toml startup --schematic`. Both ran all five corners (tt, ss with
-res high, ff with res low, sf, fs), each at -40, 27 and 125 C and at vload 0.5 and 0.9 V, 30 runs
-a bench. The extracted figures come from `signoff run signoff/ffbias.toml`, which `make test`
-runs, and are not quoted here.
+The schematic figures come from `signoff sim signoff/ffbias.toml iout --schematic` and
+`signoff sim signoff/ffbias.toml startup --schematic`. The extracted figures come from
+`signoff run signoff/ffbias.toml` in the clean-clone CI run of this step (`bash .ci/run`, held to
+two cores), on the netlist that Magic extracts with R and C from `build/gds/ffbias.gds`. Both
+cover all five corners (tt, ss with res high, ff with res low, sf, fs), each at -40, 27 and
+125 C and at vload 0.5 and 0.9 V, 30 runs a bench.
 
-| Row or figure | Limit | Schematic | Where |
-|---|---|---|---|
-| IBIAS, typical | 20 uA nominal | 20.1 uA | tt, 27 C, vload 0.5 V |
-| Current spread (stretch) | 16 to 24 uA | 14.78 to 28.6 uA, missed, 7 of 30 outside | low at ss -40 C, high at ff 125 C |
-| IBIAS ratio, ff 125 C over tt 27 C | none (finding R2 plans for 1.6 to 2.2) | 1.42 | both vload |
-| Bias supply current, IBIAS excluded | at most 150 uA | at most 28.5 uA | ff, 125 C |
-| Starts | at most 10 us | at most 0.058 us | ss, -40 C, vload 0.5 V |
-| Start-up time (stretch) | at most 1 us | at most 0.058 us | ss, -40 C, vload 0.5 V |
-| Start-up branch static current | none | 2.5 to 151 nA (one-off run) | ff, 125 C |
+| Row or figure | Limit | Schematic | Extracted | Where (extracted) |
+|---|---|---|---|---|
+| IBIAS, typical | 20 uA nominal | 20.1 uA | | tt, 27 C |
+| Current spread | 16 to 24 uA | 14.78 to 28.6 uA | 14.82 to 28.75 uA, missed | high at ff 125 C vload 0.5 V |
+| IBIAS ratio, ff 125 C over tt 27 C | none (finding R2 plans for 1.6 to 2.2) | 1.42 | | |
+| Bias supply current, IBIAS excluded | at most 150 uA | at most 28.5 uA | at most 28.6 uA, met | ff, 125 C, vload 0.5 V |
+| Starts | at most 10 us | at most 0.058 us | at most 0.016 us, met | ss, 27 C, vload 0.9 V |
+| Start-up time | at most 1 us | at most 0.058 us | at most 0.016 us, met | ss, 27 C, vload 0.9 V |
+| Start-up branch static current | none | 2.5 to 151 nA (one-off run) | | ff, 125 C |
 
 The one-off runs named above used decks that read device currents and the resistor on its own.
 They were run once on the schematic and are not kept in benches/, because a deck that a row
 names must print only currents and net voltages (design review, finding R5).
 
+The extracted cell starts faster than the schematic. We read this as the wiring's capacitance
+from the supply to nbias and pbias helping the ramp to kick the loop; no run has isolated it.
+
 The crossing of passives against transistors (res high with fast devices, res low with slow
 ones) has not been run. The corners set res with the process, so slow and cold and fast and hot
 are inside the runs above.
+
+## Layout
+
+`fescue-sizer layout ffbias` writes `layout/ffbias.tcl` from `src/fescue_sizer/layout/ffbias.py`
+and runs Magic on it. The kit's device generators draw every transistor and R1 as one-finger
+cells without their own rings. Placement, wiring and rings are ours.
+
+| Region | Contents |
+|---|---|
+| NMOS row | dummy, four M2 units, M1, four M2 units, dummy, then MS1 and MS3 |
+| Below the NMOS row | R1, laid flat |
+| P-tap ring | round the NMOS row and R1, tied to VSS |
+| N-well with n-tap ring | MS2 on its own row, then dummy, M5, M3, M4, M5, dummy, tied to VDD |
+| Right of the rings | metal 3 risers for rtop, kick, pbias and nbias |
+
+- M1 sits at the centre of the K pair with four M2 units on each side, so the centroids of M1
+  and M2 coincide. Every unit has its source on the left, so all units share one orientation.
+- The dummies have their gates, sources and drains on the row's rail.
+- Each row carries its nets on horizontal metal 2 tracks over the devices, one via on each
+  source or drain stripe. Gates of the row's main net join on a metal 1 strip above the row.
+- VDD, VSS and IBIAS are labelled ports on metal in the top cell. nbias, pbias, kick and rtop are
+  labelled on their risers, so a bench probes them on the extracted netlist.
+
+In the clean-clone CI run, DRC (Magic and KLayout) and LVS (Magic and netgen, 17 devices, 3
+ports) passed and the area was 862 um2.
 
 ## The current spread row
 
@@ -192,21 +221,21 @@ its best figure.
 
 ## Start-up branch removed
 
-Our fault for this cell removes MS1 to MS3 and expects the row `starts` to fail. A cell without
-the branch can still start in transient, because the supply ramp couples into nbias.
+Our fault for this cell, `startup_removed` in `signoff/ffbias.toml`, patches the schematic and
+layout generators to drop MS1 to MS3 and expects the row `starts` to fail. A cell without the
+branch can still start in transient, because the supply ramp couples into nbias.
 
-We tried this on the schematic with `signoff sim signoff/ffbias.toml startup --schematic`, on
-copies of the netlist.
+We tried it first on the schematic with `signoff sim signoff/ffbias.toml startup --schematic`,
+on copies of the netlist.
 
-| Removed | Result |
+| Removed | Result on the schematic |
 |---|---|
 | MS1, MS2 and MS3 | no start in 5 of 30 runs, all at -40 C (no t_start_us printed), and 16 us at ff -40 C and 13.5 us at sf 27 C, both at vload 0.5 V |
 | MS3 only | starts in every run, at most 0.055 us |
 | MS1 and MS3, MS2 kept | starts in every run, at most 0.048 us |
 | MS2 and MS3, MS1 kept | no start in 5 of 30 runs |
 
-So on the schematic the fault fails `starts`. With MS3 gone and MS2 kept the cell still starts,
-which we read as the ramp coupling through MS2's 20 um2 gate on nbias. The `[[fault]]` entry is
-not yet in signoff/ffbias.toml, and its result on the extracted netlist is not known. If the
-extracted cell starts without the branch, the fault stays in as a listed miss, and the bench is
-not weakened to catch it.
+On the extracted netlist, in the faults check of `signoff run signoff/ffbias.toml`, the cell
+without MS1 to MS3 started at all 30 points, the slowest in 6.63 us, under the 10 us limit. The
+fault is therefore not caught. It stays in as a listed miss on `signoff/pending`
+(`ffbias:faults:startup_removed`), and the bench is not weakened to catch it.
