@@ -1,11 +1,10 @@
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from fescue_sizer import layout, pdk, spec
+from fescue_sizer import layout, spec
 from fescue_sizer.errors import FescueError
 from fescue_sizer.layout import ffbias, magic
 from fescue_sizer.layout.magic import Rect, Script
@@ -126,7 +125,6 @@ def test_pair_is_common_centroid_with_dummies():
 
 def test_pair_placement_is_symmetric_about_m1():
     script = ffbias.build_script(table(), "test")
-    nmos, startup, pmos, resistor = ffbias.plan(table())
     placed = dict(re.findall(r"^place (\S+) \S+ (-?\d+) ", "\n".join(script.lines), re.M))
     units = sorted(int(placed[name]) for name in placed if name.startswith("M2_"))
     centre = int(placed["M1"])
@@ -172,13 +170,10 @@ def test_pair_too_narrow_for_its_tracks_fails():
         ffbias.build_script(data, "test")
 
 
-def test_gate_under_the_strip_fails():
-    nmos, startup, pmos, resistor = ffbias.plan(table())
-    data = table()
-    data["startup"]["inject"]["l_um"] = 2.0
+def test_gate_under_the_strip_fails(monkeypatch):
     original = ffbias.plan
 
-    def swapped(table_data):
+    def moved(table_data):
         rows = original(table_data)
         devices = rows[0].devices
         inject = next(device for device in devices if device.name == "MS3")
@@ -186,12 +181,9 @@ def test_gate_under_the_strip_fails():
         devices.insert(3, inject)
         return rows
 
-    ffbias.plan, saved = swapped, ffbias.plan
-    try:
-        with pytest.raises(FescueError, match="under the nbias gate strip"):
-            ffbias.build_script(data, "test")
-    finally:
-        ffbias.plan = saved
+    monkeypatch.setattr(ffbias, "plan", moved)
+    with pytest.raises(FescueError, match="under the nbias gate strip"):
+        ffbias.build_script(table(), "test")
 
 
 def test_magic_error_fails(tmp_path):
