@@ -73,25 +73,23 @@ def test_start_up_limit(bench, ratio, meets):
     assert within(starts, measured) is meets
 
 
+def assert_no_time(output):
+    assert "t_start_us" not in output
+    assert "start-up failed" in output
+    with pytest.raises(FescueError):
+        figures.read(output, ["t_start_us"])
+
+
 @pytest.mark.parametrize("cell", [
     "\n".join([".subckt ffbias VDD VSS IBIAS", "I1 VSS IBIAS 1n", ".ends ffbias"]),
     first_order(1e-6).replace("G1 VSS IBIAS", "G1 IBIAS VSS"),
 ], ids=["leakage", "reversed"])
 def test_dead_cell_prints_no_time(bench, cell):
-    output = start_up(bench, cell, RAMP)
-    assert "t_start_us" not in output
-    assert "start-up failed" in output
-    with pytest.raises(FescueError):
-        figures.read(output, ["t_start_us"])
+    assert_no_time(start_up(bench, cell, RAMP))
 
 
 def test_unsettled_cell_prints_no_time(bench):
-    tau = 10e-6
-    output = start_up(bench, first_order(tau), RAMP)
-    assert "t_start_us" not in output
-    assert "start-up failed" in output
-    with pytest.raises(FescueError):
-        figures.read(output, ["t_start_us"])
+    assert_no_time(start_up(bench, first_order(10e-6), RAMP))
 
 
 def test_disturbance_takes_last_crossing(bench):
