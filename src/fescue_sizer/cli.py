@@ -19,6 +19,14 @@ def layout_command(arguments):
     return 0
 
 
+def hand_command(arguments):
+    from . import hand
+    if arguments.example == (arguments.spec is not None):
+        raise FescueError("give either a spec file or --example")
+    hand.run(arguments.spec, example_case=arguments.example)
+    return 0
+
+
 def signoff_command(arguments):
     from . import signoff
     return signoff.run(arguments.cell, kit=arguments.kit)
@@ -29,6 +37,11 @@ def parser():
                                   description="Sizes, lays out and signs off the ffota OTA and its ffbias bias cell on sky130A.")
     top.add_argument("--version", action="version", version=f"fescue-sizer {__version__}")
     commands = top.add_subparsers(dest="command", required=True)
+
+    hand = commands.add_parser("hand", help="the article's pole-zero sizing of the OTA")
+    hand.add_argument("spec", nargs="?")
+    hand.add_argument("--example", action="store_true", help="the article's worked case, section 5")
+    hand.set_defaults(run=hand_command)
 
     layout = commands.add_parser("layout", help="write the Magic Tcl and the GDS of a cell")
     layout.add_argument("cell")
