@@ -164,7 +164,7 @@ def design(table_data):
     extra = {
         "cl_eff": cl, "cx": cx, "gmc_worst": gmc_worst,
         "supply_typical": current, "supply_worst": current * ratio, "ibias_ratio": ratio,
-        "rccc_over_ro1co1": {str(temp): factor for temp, factor in scale.items()},
+        "rccc_over_ro1co1": {str(temp): factor for temp, factor in scale.items()}, "tnom_c": tnom,
     }
     return Figures(d, gmc, gmc_from_zero, gm1 * gm2 * ro1 * rl, table(d), extra)
 
@@ -208,9 +208,10 @@ def report(figures):
             "",
             f"Supply current {extra['supply_typical'] * 1e3:.2f} mA at the typical IBIAS, "
             f"{extra['supply_worst'] * 1e3:.2f} mA at the worst (IBIAS ratio {extra['ibias_ratio']:g}).",
-            f"Rc Cc over Ro1 Co1 with the declared coefficient of res_xhigh_po: "
-            f"{extra['rccc_over_ro1co1']['-40']:.3f} at -40 C, {extra['rccc_over_ro1co1']['125']:.3f} at 125 C "
-            "(ngspice holds Rc flat).",
+            f"Rc Cc with the declared coefficient of res_xhigh_po: {d.rc * d.cc * 1e9:.0f} ns at {extra['tnom_c']:g} C, "
+            f"{d.rc * d.cc * extra['rccc_over_ro1co1']['-40'] * 1e9:.0f} ns ({extra['rccc_over_ro1co1']['-40']:.3f} Ro1 Co1) at -40 C, "
+            f"{d.rc * d.cc * extra['rccc_over_ro1co1']['125'] * 1e9:.0f} ns ({extra['rccc_over_ro1co1']['125']:.3f} Ro1 Co1) at 125 C. "
+            "ngspice holds Rc flat.",
         ]
     return "\n".join(lines)
 
