@@ -5,9 +5,9 @@ TOOL := $(BIN)/fescue-sizer
 CELLS := cells/ffbias.spice
 LAYOUTS := build/gds/ffbias.gds
 
-.PHONY: all install cells layout signoff test pytest summary clean
+.PHONY: all install cells layout hand signoff test pytest summary clean
 
-all: install cells layout
+all: install cells layout hand
 	$(TOOL) signoff ffbias
 
 $(BIN)/python:
@@ -22,8 +22,11 @@ cells: install
 layout: install cells
 	$(TOOL) layout ffbias
 
+hand: install
+	$(TOOL) hand spec/ffota.toml
+
 # Both configurations run even when the first fails; each verdict is its exit code.
-signoff: layout
+signoff: layout hand
 	@status=0; \
 	signoff run signoff/ffbias.toml || status=1; \
 	signoff run signoff/ffota.toml || status=1; \
