@@ -25,8 +25,10 @@ Findings
      - serious
      - hand and size use CL_eff (load, own output capacitance, opposite input's Cgg at its worst
        corner, Cc branch, input route). The lvt input pair is the first choice.
-     - Not built. The hand step's test, and the loop bench at ss 125 C in the OTA steps.
-       Pending row ``ffota:spec:ugf``.
+     - ``spec/ffota.toml`` lists the five parts of CL_eff, and ``fescue-sizer hand`` sizes Gmc
+       and the output pole on their 1.55 pF sum (``doc/ffota.md``). Not built: the Cgg from the
+       device tables (lut step) and the loop bench at ss 125 C (the OTA steps). Pending row
+       ``ffota:spec:ugf``.
    * - R2
      - A constant-gm IBIAS rises about twice at ff, res low, 125 C, and every OTA current rises
        with it.
@@ -35,9 +37,9 @@ Findings
        worst IBIAS.
      - For ffbias, the iout bench (``benches/ffbias/iout.sp``) at every corner and temperature.
        ``signoff sim signoff/ffbias.toml iout --schematic`` gives 1.42 from tt 27 C to ff 125 C.
-       ``signoff run signoff/ffbias.toml`` gives the extracted figure. Not built: hand prints the
-       OTA current at both ends (hand step), and ``ffota:spec:supply_current`` at ff 125 C (the
-       OTA after extraction).
+       ``signoff run signoff/ffbias.toml`` gives the extracted figure. ``fescue-sizer hand``
+       prints the OTA current at the typical and the worst IBIAS, 1.30 and 1.86 mA. Not built:
+       ``ffota:spec:supply_current`` at ff 125 C (the OTA after extraction).
    * - R3
      - ngspice applies no temperature coefficient to res_xhigh_po, so the temperature rows see a
        flat resistor.
@@ -46,8 +48,9 @@ Findings
        and the datasheet says the signed-off rows do not see it.
      - For ffbias, R1 is ``sky130_fd_pr__res_high_po_0p69`` in ``spec/ffbias.toml`` and
        ``cells/ffbias.spice`` (reasons in ``doc/ffbias.md``). Not built: the resistor
-       coefficient test and its listed miss for xhigh_po (lut step), Rc Cc at -40 and 125 C
-       (hand step), the datasheet line (views).
+       coefficient test and its listed miss for xhigh_po (lut step) and the datasheet line
+       (views). ``fescue-sizer hand`` prints Rc Cc at -40 and 125 C with the kit's declared
+       coefficient, 1.17 and 0.78 times Ro1 Co1.
    * - R4
      - The CMFB loops pass through no port, and a common-mode probe in the feedback paths opens
        a third loop through Cc and M7 that reads healthy while CMFB1 oscillates.
@@ -83,14 +86,17 @@ Findings
      - serious
      - A command fault that runs the hand test on the article's case. hand stops when Gmc from
        fu and Gmc from the zero condition differ by more than 2 %.
-     - Not built (hand step). Pending row ``faults:cl_for_co1``.
+     - ``hand.check`` stops past 2 % in either order (``tests/test_hand.py``). The
+       ``cl_for_co1`` fault in ``signoff/ffota.toml`` runs the article-case test, which fails with
+       31.4 mS from the zero condition against 62.8 mS from fu.
    * - R8
      - Opening Rc keeps the feedforward path through Cc, so the phase margin does not move. On
        transistors the open gate voids the run.
      - serious
      - The fault names lvs, and the OTA's note says plainly that the margin does not change.
-     - Not built. lvs in the OTA layout step, and a macromodel pytest with Rc open. Pending row
-       ``faults:rc_opened``.
+     - ``test_rc_open_keeps_fu_and_phase_so_lvs_must_catch_it`` in ``tests/test_hand.py`` shows
+       fu and the phase at fu unchanged on the macromodel. Not built: lvs in the OTA layout step.
+       Pending row ``faults:rc_opened``.
    * - R9
      - Quartering Gmc keeps M7's current, so only fu falls (to 0.57 to 0.60), and the fault is
        caught only while the worst fu is under 526 MHz.
@@ -201,4 +207,4 @@ Faults
      - Pending ``faults:tap_ring_deleted``.
    * - CL in place of Co1 in wz2
      - the hand test on the article's case (R7)
-     - Pending ``faults:cl_for_co1``.
+     - Caught. ``cl_for_co1`` in ``signoff/ffota.toml``.

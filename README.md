@@ -2,9 +2,9 @@
 
 fescue-sizer sizes, simulates, lays out and signs off two blocks on the sky130A kit. They are
 `ffota`, a fully differential OTA compensated by a Gm feedforward branch, and `ffbias`, the
-beta-multiplier bias cell that feeds it. At this step the tool takes `ffbias` from its spec file
-through its netlist and layout to `signoff`. The OTA's commands (hand, lut, size, sim, views)
-come in later steps.
+beta-multiplier bias cell that feeds it. The tool takes `ffbias` from its spec file through its
+netlist and layout to `signoff`, and gives the OTA's hand figures from the article's pole-zero
+conditions. The OTA's device tables, sizing, benches and views come in later steps.
 
 ## What it needs
 
@@ -24,11 +24,11 @@ The last line of `signoff run` is the verdict.
 ## Set-up on a fresh machine
 
 ```
-make          # installs into .venv, then the ffbias flow: netlist, layout, signoff
+make          # installs into .venv, then the ffbias flow (netlist, layout, signoff) and the hand figures
 make test     # what CI runs
 ```
 
-`make test` runs pytest, builds the netlist and the layout from source, and runs
+`make test` runs pytest, builds the netlist, the layout and the hand figures from source, and runs
 `signoff run signoff/ffbias.toml` and `signoff run signoff/ffota.toml`. It ends with a table of
 the simulation runs and their times, the wall time and signoff/pending. CI calls it through
 `.ci/run`.
@@ -36,8 +36,10 @@ the simulation runs and their times, the wall time and signoff/pending. CI calls
 ## Commands
 
 ```
-fescue-sizer layout ffbias    # writes layout/ffbias.tcl and build/gds/ffbias.gds
-fescue-sizer signoff NAME     # builds the GDS, then runs signoff run signoff/NAME.toml
+fescue-sizer hand spec/ffota.toml   # pole-zero sizing, also writes build/hand/ffota.json
+fescue-sizer hand --example         # the article's worked case, section 5
+fescue-sizer layout ffbias          # writes layout/ffbias.tcl and build/gds/ffbias.gds
+fescue-sizer signoff NAME           # builds the GDS, then runs signoff run signoff/NAME.toml
 ```
 
 While designing, `signoff sim signoff/ffbias.toml iout --schematic` prints what one bench prints
