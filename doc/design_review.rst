@@ -173,7 +173,8 @@ Other cases met while building ffbias
    * - The current spread row cannot hold in a cell that keeps gm steady.
      - None in this cell. The row stays pending with its best figure, and the analysis and the
        recorded attempts are in ``doc/ffbias.md``.
-     - Extracted 14.82 to 28.75 uA. Pending row ``ffbias:spec:current_spread``.
+     - Extracted 14.82 to 28.75 uA. Three schematic attempts with ``signoff sim`` gave at best
+       15.05 to 28.03 uA with 6 of 30 points outside. Pending row ``ffbias:spec:current_spread``.
 
 Faults
 ------

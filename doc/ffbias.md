@@ -215,9 +215,112 @@ None of these fits in this cell.
   simulated as built.
 
 The specification lets a stretch row stand unmet at a release only after the analysis and three
-recorded attempts show it out of reach. This note gives the analysis. No attempt is recorded
-yet, so until then the row belongs on signoff/pending as `ffbias:spec:current_spread`, with
-its best figure.
+recorded attempts show it out of reach. We made the three attempts on the schematic, each with R1
+retuned for 20 uA at tt 27 C and vload 0.7 V, and each run at all 30 points of the row with
+`signoff sim signoff/ffbias.toml iout startup --schematic`. `signoff run` has no schematic
+switch, so these runs use `signoff sim`, which judges the same rows. The operating points quoted
+(gm/Id, the voltage on rtop) come from single ngspice op runs on decks copied from the bench's
+run folders, which are not kept. The committed design is unchanged by the attempts.
+
+### Attempt 1, deep weak inversion
+
+In weak inversion IBIAS follows Ut ln(K) / R. R1's process spread then enters once rather than
+squared, and the devices' mobility spread drops out. We raised K to 16, took L to 2 um against
+the pair's unequal drain voltages, and widened the units in three steps to W = 20, 40 and 100 um.
+Each step moved the same way. The spread over temperature at tt rose from 1.46 to 1.54, and the
+spread over corners at 27 C fell from 1.34 to 1.32. The max-to-min ratio stayed near 2.0 (2.00,
+1.99, 2.01) with 10 points outside each time. The recorded attempt is the widest step,
+W/L = 100/2, K = 16, R1 l = 19.38 um. At tt 27 C M1 runs at gm/Id = 22 /V and each M2 unit at
+25 /V, against 13.8 and 21 in the current design, and rtop sits at 96 mV against
+Ut ln 16 = 72 mV. The pair is therefore near the weak-inversion limit, not fully in it. The tt
+spread over temperature of 1.54 is close to the hand law's 1.57. The cost is a pair of 3400 um2
+of gate and a start-up that slows to 0.50 us.
+
+### Attempt 2, strong inversion
+
+For comparison we took the pair into strong inversion with K = 4 and W/L = 2/4, where IBIAS
+follows 2 (1 - 1/sqrt K)^2 / (beta R^2). R1 had to grow to 36.40 um. At tt 27 C M1 runs at
+gm/Id = 4.5 /V and rtop at 175 mV. The spread over temperature at tt became 1.91, close to the
+hand figure of 1.88, and the spread over corners at 27 C 1.63, near R1's squared ratio of 1.67.
+The max-to-min ratio is 3.08 with 18 of 30 points outside. It is the worst of the three, as
+expected.
+
+### Attempt 3, a narrower resistor
+
+The mirror is not where the spread comes from. In the current design M3 and M4 differ by 0.7 %
+at tt 27 C and 1.2 % at ff 125 C, and vload moves IBIAS by at most 1.6 %. Those together are a
+few percent of a ratio of 1.94. R1's corner spread is the larger lever, so we changed R1's width.
+In the kit's models every res_high_po width shares one body sheet spread (+45 and -48 Ohm/sq on
+325) and one head spread (12.5 %). The ss and ff corners also move the poly CD by 5.5 nm, which
+widens R1 at ss (res high) and narrows it at ff (res low), against the sheet shift. A narrower
+resistor feels that CD shift more. From the model file we computed R1's ratio between ss and ff
+at 1.29 for res_high_po_0p69 and 1.25 for res_high_po_0p35. So we kept the current pair and
+mirror, the best inversion level of the three runs, and drew R1 as res_high_po_0p35 of
+l = 8.80 um. The spread over corners at 27 C fell from 1.39 to 1.33, and the max-to-min ratio
+from 1.94 to 1.86, with 6 points outside. The gain rests on the kit pairing the CD shift with
+the FET corner, not on a smaller sheet spread. The narrower body also doubles R1's modelled
+mismatch sigma (from about 0.6 % to 1.2 %), and the layout generator holds the head and pad
+offsets of the 0p69 device only.
+
+### Attempts compared
+
+All runs on the schematic. Min and max are over the 30 points of `current_spread`.
+
+| Design | Pair W/L (um), K | Mirror W/L (um) | R1 | R1 l (um) | IBIAS tt 27 C | Min IBIAS, where | Max IBIAS, where | Max/min | Outside 16..24 | ff 125 C / tt 27 C | starts (worst) | bias_supply_current (worst) | Device area |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| Baseline, current design | 5/1, 8 | 4/2 lvt | res_high_po_0p69 | 19.50 | 20.02 uA | 14.78 uA, ss -40 C 0.9 V | 28.65 uA, ff 125 C 0.5 V | 1.94 | 7 | 1.42 | met, 0.058 us | met, 28.5 uA | 113 um2 |
+| 1, deep weak inversion | 100/2, 16 | 4/2 lvt | res_high_po_0p69 | 19.38 | 20.00 uA | 14.41 uA, ss -40 C 0.9 V | 28.99 uA, ff 125 C 0.5 V | 2.01 | 10 | 1.44 | met, 0.50 us | met, 29.1 uA | 3470 um2, x31 |
+| 2, strong inversion | 2/4, 4 | 4/2 lvt | res_high_po_0p69 | 36.40 | 19.99 uA | 11.88 uA, ss -40 C 0.9 V | 36.57 uA, ff 125 C 0.5 V | 3.08 | 18 | 1.82 | met, 0.62 us | met, 35.5 uA | 119 um2, x1.06 |
+| 3, res_high_po_0p35 | 5/1, 8 | 4/2 lvt | res_high_po_0p35 | 8.80 | 20.00 uA | 15.05 uA, ss -40 C 0.9 V | 28.03 uA, ff 125 C 0.5 V | 1.86 | 6 | 1.39 | met, 0.056 us | met, 27.9 uA | 102 um2, x0.91 |
+
+The start-up branch is unchanged in all four (MS1 2/0.5, MS2 1/20, MS3 0.5/2), and M5 is two
+units throughout. IBIAS at tt 27 C is read at vload 0.7 V.
+
+### What the attempts show
+
+We split each ratio into a temperature term, tt from -40 to 125 C at vload 0.5 V, and a process
+term, ff over ss at 27 C and vload 0.5 V. Their product comes within 2 % of the full ratio.
+
+| Design | Temperature term | Process term | Product | Max/min |
+|---|---|---|---|---|
+| Baseline | 1.38 | 1.39 | 1.91 | 1.94 |
+| 1, deep weak inversion | 1.54 | 1.32 | 2.04 | 2.01 |
+| 2, strong inversion | 1.91 | 1.63 | 3.11 | 3.08 |
+| 3, res_high_po_0p35 | 1.38 | 1.33 | 1.83 | 1.86 |
+
+- The two terms trade against each other through the inversion level. Weak inversion shrinks
+  the process term towards R1's own ratio and grows the temperature term towards T/R. Strong
+  inversion grows both. The current moderate-inversion pair has the smallest temperature term
+  of the three levels we ran.
+- At the best point, attempt 3, temperature is the larger term (1.38 against 1.33). In the
+  current design the two are equal. Neither alone uses up the window of 1.5, but their product
+  does.
+- R1's process spread sets a floor near 1.25 to 1.29 on the process term. With that floor the
+  temperature term would have to fall to about 1.18 for the product to fit 1.5. No inversion
+  level we ran came below 1.38, and res_high_po's coefficient is the same at every width.
+- The output mirror adds 1.6 % through vload, and the pair's mirror mismatch less. They are not
+  what keeps the row out.
+
+Within a beta multiplier with one res_high_po resistor, the row is out of reach on these runs.
+Attempt 3 is the best figure, 1.86 with 6 points outside, against 1.94 and 7 now. The remedies
+in doc/ffbias.md (trim, a bandgap-derived current) are what would close it.
+
+### Reproducing an attempt
+
+Set the sizes from the table in spec/ffbias.toml, then from the clone's root:
+
+```
+.venv/bin/python -m fescue_sizer.cells.ffbias spec/ffbias.toml cells/ffbias.spice
+signoff sim signoff/ffbias.toml iout --schematic --corner tt --at temp=27 --at vload=0.7 -j 2 --out build/tune
+signoff sim signoff/ffbias.toml iout startup --schematic -j 2
+```
+
+The second command is the tuning run, repeated with R1's length adjusted until IBIAS reads
+20 uA. The third gives the 30 points and the row verdicts, and leaves them in
+build/signoff/ffbias.sim.iout+startup/spec/values.csv.
+
+The row therefore stays on signoff/pending as `ffbias:spec:current_spread`, unmet, with the
+extracted figure of the committed design and the best schematic figure of the attempts.
 
 ## Start-up branch removed
 
