@@ -26,8 +26,10 @@ Findings
      - hand and size use CL_eff (load, own output capacitance, opposite input's Cgg at its worst
        corner, Cc branch, input route). The lvt input pair is the first choice.
      - ``spec/ffota.toml`` lists the five parts of CL_eff, and ``fescue-sizer hand`` sizes Gmc
-       and the output pole on their 1.55 pF sum (``doc/ffota.md``). Not built: the Cgg from the
-       device tables (lut step) and the loop bench at ss 125 C (the OTA steps). Pending row
+       and the output pole on their 1.38 pF sum (``doc/ffota.md``). The input device's Cgg is
+       read from the device tables at its drain current, the largest of five corners and three
+       temperatures (83 fF at ff -40 C). Tables checked against fresh op, AC and noise runs in
+       ``tests/test_lut.py``. Not built: the loop bench at ss 125 C (the OTA steps). Pending row
        ``ffota:spec:ugf``.
    * - R2
      - A constant-gm IBIAS rises about twice at ff, res low, 125 C, and every OTA current rises
@@ -38,7 +40,7 @@ Findings
      - For ffbias, the iout bench (``benches/ffbias/iout.sp``) at every corner and temperature.
        ``signoff sim signoff/ffbias.toml iout --schematic`` gives 1.42 from tt 27 C to ff 125 C.
        ``signoff run signoff/ffbias.toml`` gives the extracted figure. ``fescue-sizer hand``
-       prints the OTA current at the typical and the worst IBIAS, 1.30 and 1.86 mA. Not built:
+       prints the OTA current at the typical and the worst IBIAS, 1.20 and 1.72 mA. Not built:
        ``ffota:spec:supply_current`` at ff 125 C (the OTA after extraction).
    * - R3
      - ngspice applies no temperature coefficient to res_xhigh_po, so the temperature rows see a
@@ -47,10 +49,12 @@ Findings
      - ffbias uses res_high_po. hand and the crossing runs apply the declared coefficient to Rc,
        and the datasheet says the signed-off rows do not see it.
      - For ffbias, R1 is ``sky130_fd_pr__res_high_po_0p69`` in ``spec/ffbias.toml`` and
-       ``cells/ffbias.spice`` (reasons in ``doc/ffbias.md``). Not built: the resistor
-       coefficient test and its listed miss for xhigh_po (lut step) and the datasheet line
-       (views). ``fescue-sizer hand`` prints Rc Cc at -40 and 125 C with the kit's declared
-       coefficient, 1.17 and 0.78 times Ro1 Co1.
+       ``cells/ffbias.spice`` (reasons in ``doc/ffbias.md``). ``tests/test_resistors.py`` reads
+       tc1 and tc2 of both types from the kit and runs ngspice at -40, 27 and 125 C. res_high_po
+       agrees within 1 %. res_xhigh_po reads flat (0.9998 and 0.9990 against 1.178 and 0.784),
+       kept as a strict xfail and the listed miss ``misses:res_xhigh_po_tc``. ``fescue-sizer
+       hand`` takes the declared coefficient from the kit and prints Rc Cc at -40 and 125 C,
+       1.17 and 0.78 times Ro1 Co1. Not built: the datasheet line (views).
    * - R4
      - The CMFB loops pass through no port, and a common-mode probe in the feedback paths opens
        a third loop through Cc and M7 that reads healthy while CMFB1 oscillates.

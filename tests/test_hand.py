@@ -215,7 +215,11 @@ def broken(change):
 @pytest.mark.parametrize("change,key", [
     (lambda d: d["load"].pop("route_pf"), "load.route_pf"),
     (lambda d: d["load"].__setitem__("output_pf", -0.1), "load.output_pf"),
-    (lambda d: d["load"]["input_cgg_pf"].__setitem__("value", 0), "load.input_cgg_pf"),
+    (lambda d: d["load"]["input_cgg"].pop("device"), "load.input_cgg.device"),
+    (lambda d: d["load"]["input_cgg"].__setitem__("l_um", 0), "load.input_cgg.l_um"),
+    (lambda d: d["load"]["input_cgg"].__setitem__("corners", []), "load.input_cgg.corners"),
+    (lambda d: d["load"]["input_cgg"].__setitem__("corners", ["typical"]), "unknown corner 'typical'"),
+    (lambda d: d["rc_temperature"].__setitem__("device", "sky130_fd_pr__res_missing_po"), "res_missing_po"),
     (lambda d: d["targets"].__setitem__("cc_pf", 0), "targets.cc_pf"),
     (lambda d: d["targets"].__setitem__("gm1_ms", "fast"), "targets.gm1_ms"),
     (lambda d: d["targets"]["co1_parasitic_pf"].__setitem__("value", 5.0), "targets.co1_parasitic_pf"),
@@ -224,6 +228,11 @@ def broken(change):
 def test_bad_spec_names_the_key(change, key):
     with pytest.raises(FescueError, match=re.escape(key)):
         hand.design(broken(change))
+
+
+def test_missing_device_tables_fail(tmp_path):
+    with pytest.raises(FescueError, match="no device table; write it with 'fescue-sizer lut'"):
+        hand.design(table(), tables=tmp_path)
 
 
 def test_cli_bad_input_exits_two_and_writes_nothing(tmp_path, monkeypatch, capsys):

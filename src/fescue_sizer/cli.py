@@ -23,7 +23,47 @@ def hand_command(arguments):
     from . import hand
     if arguments.example == (arguments.spec is not None):
         raise FescueError("give either a spec file or --example")
-    hand.run(arguments.spec, example_case=arguments.example)
+    hand.run(arguments.spec, example_case=arguments.example, tables=arguments.tables)
+    return 0
+
+
+def lut_command(arguments):
+    from .lut import sweep
+    devices = sweep.DEVICES if arguments.device == "all" else (arguments.device,)
+    corners = sweep.CORNERS if arguments.corner == "all" else (arguments.corner,)
+    for device in devices:
+        for corner in corners:
+            sweep.check(device, corner)
+    grid = sweep.grid(arguments.grid, arguments.grids)
+    if arguments.jobs is not None and arguments.jobs < 1:
+        raise FescueError(f"--jobs must be at least 1, not {arguments.jobs}")
+    for result in sweep.build_all(devices, corners, grid, arguments.out, arguments.kit, arguments.jobs):
+        print(sweep.summary(result))
+    return 0
+
+
+def lookup_command(arguments):
+    from .lut import sweep, table
+    sweep.check(arguments.device, arguments.corner)
+    data = table.Table(table.path(arguments.device, arguments.corner, arguments.tables))
+    where = dict(l=arguments.l, vds=arguments.vds, vsb=arguments.vsb, temp=arguments.temp)
+    if (arguments.vgs is None) == (arguments.gm_id is None):
+        raise FescueError("give either --vgs or --gm-id")
+    vgs = arguments.vgs if arguments.vgs is not None else data.vgs_for("gm_id", arguments.gm_id, **where)
+    rows = [
+        ("VGS", f"{vgs:.3f} V"),
+        ("id/W", f"{data.value('id_w', vgs=vgs, **where) * 1e6:.4g} uA/um"),
+        ("gm/ID", f"{data.gm_id(vgs=vgs, **where):.2f} 1/V"),
+        ("gm/gds", f"{data.gm_gds(vgs=vgs, **where):.1f} V/V"),
+        ("Cgg/W", f"{data.value('cgg', vgs=vgs, **where) / data.width * 1e15:.3f} fF/um"),
+        ("fT", f"{data.ft(vgs=vgs, **where) / 1e9:.3g} GHz"),
+        ("VTH", f"{data.value('vth', vgs=vgs, **where):.3f} V"),
+        ("VDSAT", f"{data.value('vdsat', vgs=vgs, **where):.3f} V"),
+    ]
+    print(f"{data.device} {data.corner}, L = {arguments.l:g} um, VDS = {arguments.vds:g} V, "
+          f"VSB = {arguments.vsb:g} V, {arguments.temp:g} C ({data.path})")
+    for name, text in rows:
+        print(f"  {name:<7} {text}")
     return 0
 
 
@@ -41,7 +81,30 @@ def parser():
     hand = commands.add_parser("hand", help="the article's pole-zero sizing of the OTA")
     hand.add_argument("spec", nargs="?")
     hand.add_argument("--example", action="store_true", help="the article's worked case, section 5")
+    hand.add_argument("--tables", default="build/lut", help="the device tables' folder")
     hand.set_defaults(run=hand_command)
+
+    lut = commands.add_parser("lut", help="device tables from ngspice sweeps, one model load per device and corner")
+    lut.add_argument("--device", required=True, help="a device name or all")
+    lut.add_argument("--corner", required=True, help="tt, ss, ff, sf, fs or all")
+    lut.add_argument("--grid", default="full", help="a grid of the grids file")
+    lut.add_argument("--grids", default="spec/lut.toml")
+    lut.add_argument("--out", default="build/lut")
+    lut.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs, default the core count")
+    lut.add_argument("--kit", default="sky130A")
+    lut.set_defaults(run=lut_command)
+
+    lookup = commands.add_parser("lookup", help="read a device table at one bias point")
+    lookup.add_argument("--device", required=True)
+    lookup.add_argument("--corner", required=True)
+    lookup.add_argument("--l", type=float, required=True, help="um")
+    lookup.add_argument("--vgs", type=float, help="V")
+    lookup.add_argument("--gm-id", type=float, help="1/V, inverted to VGS")
+    lookup.add_argument("--vds", type=float, default=0.9, help="V")
+    lookup.add_argument("--vsb", type=float, default=0.0, help="V")
+    lookup.add_argument("--temp", type=float, default=27.0, help="C")
+    lookup.add_argument("--tables", default="build/lut")
+    lookup.set_defaults(run=lookup_command)
 
     layout = commands.add_parser("layout", help="write the Magic Tcl and the GDS of a cell")
     layout.add_argument("cell")

@@ -109,10 +109,54 @@ def positive(table_data, key):
     return number
 
 
-def design(table_data):
+def worst(readings):
+    """The largest reading and where it was seen, from (value, where) pairs."""
+    if not readings:
+        raise FescueError("no readings to take the worst of")
+    return max(readings, key=lambda reading: reading[0])
+
+
+def input_cgg(table_data, tables):
+    """Cgg of the opposite input device at its drain current, the largest over corners and temperatures."""
+    from .lut import sweep
+    from .lut.table import Table, path
+
+    device = spec.need(table_data, "load.input_cgg.device", str)
+    corners = spec.need(table_data, "load.input_cgg.corners", list)
+    temps = spec.need(table_data, "load.input_cgg.temps_c", list)
+    if not corners or not temps:
+        raise FescueError("spec keys 'load.input_cgg.corners' and 'load.input_cgg.temps_c' must not be empty")
+    for corner in corners:
+        sweep.check(device, corner)
+    length = positive(table_data, "load.input_cgg.l_um")
+    vds = positive(table_data, "load.input_cgg.vds_v")
+    vsb = value(table_data, "load.input_cgg.vsb_v")
+    current = positive(table_data, "targets.gm1_ms") * 1e-3 / positive(table_data, "current.input_gm_over_id")
+
+    # WIDTH FROM GM/ID AT TT 27 C
+    typical = Table(path(device, "tt", tables))
+    gm_id = positive(table_data, "current.input_gm_over_id")
+    id_w = typical.id_w(gm_id, length, vds, vsb, 27.0)
+    width = current / id_w
+
+    # CGG AT THE SAME CURRENT EVERYWHERE
+    readings = []
+    for corner in corners:
+        data = typical if corner == "tt" else Table(path(device, corner, tables))
+        for temp in temps:
+            vgs = data.vgs_for("id_w", current / width, length, vds, vsb, float(temp))
+            cgg = data.value("cgg", length, vgs, vds, vsb, float(temp), w_um=width)
+            readings.append((cgg, f"{corner} {temp:g} C"))
+    cgg, where = worst(readings)
+    return cgg, {"device": device, "w_um": width, "l_um": length, "id_ua": current * 1e6,
+                 "gm_over_id": gm_id, "worst_at": where, "cgg_pf": cgg * 1e12}
+
+
+def design(table_data, tables="build/lut"):
     # CL_EFF
-    parts = ("load.load_pf", "load.output_pf", "load.input_cgg_pf", "load.cc_branch_pf", "load.route_pf")
-    cl = sum(positive(table_data, key) for key in parts) * 1e-12
+    parts = ("load.load_pf", "load.output_pf", "load.cc_branch_pf", "load.route_pf")
+    cgg, input_device = input_cgg(table_data, tables)
+    cl = sum(positive(table_data, key) for key in parts) * 1e-12 + cgg
 
     # TARGETS
     a0 = 10 ** (positive(table_data, "targets.a0_db") / 20)
@@ -156,15 +200,16 @@ def design(table_data):
                                                 + positive(table_data, "current.bias_ma")) * 1e-3
     ratio = positive(table_data, "current.ibias_worst_over_typical")
 
-    # RC CC OVER TEMPERATURE
-    tc1 = value(table_data, "rc_temperature.tc1_per_k")
-    tc2 = value(table_data, "rc_temperature.tc2_per_k2")
-    tnom = value(table_data, "rc_temperature.tnom_c")
-    scale = {temp: 1 + tc1 * (temp - tnom) + tc2 * (temp - tnom) ** 2 for temp in (-40, 125)}
+    # RC CC OVER TEMPERATURE, THE KIT'S DECLARED COEFFICIENT
+    from .lut import resistors
+    declared = resistors.declared(spec.need(table_data, "rc_temperature.device", str))
+    tnom = declared.tnom
+    scale = {temp: declared.factor(temp) for temp in (-40, 125)}
     extra = {
-        "cl_eff": cl, "cx": cx, "gmc_worst": gmc_worst,
+        "cl_eff": cl, "input_device": input_device, "cx": cx, "gmc_worst": gmc_worst,
         "supply_typical": current, "supply_worst": current * ratio, "ibias_ratio": ratio,
         "rccc_over_ro1co1": {str(temp): factor for temp, factor in scale.items()}, "tnom_c": tnom,
+        "rc_tc": {"tc1_per_k": declared.tc1, "tc2_per_k2": declared.tc2, "source": f"{declared.path}:{declared.line}"},
     }
     return Figures(d, gmc, gmc_from_zero, gm1 * gm2 * ro1 * rl, table(d), extra)
 
@@ -206,9 +251,13 @@ def report(figures):
     if extra:
         lines += [
             "",
+            f"Input device Cgg: {extra['input_device']['device']} W = {extra['input_device']['w_um']:.1f} um, "
+            f"L = {extra['input_device']['l_um']:g} um at {extra['input_device']['id_ua']:.0f} uA, largest "
+            f"{extra['input_device']['cgg_pf'] * 1e3:.0f} fF at {extra['input_device']['worst_at']} (device tables).",
             f"Supply current {extra['supply_typical'] * 1e3:.2f} mA at the typical IBIAS, "
             f"{extra['supply_worst'] * 1e3:.2f} mA at the worst (IBIAS ratio {extra['ibias_ratio']:g}).",
-            f"Rc Cc with the declared coefficient of res_xhigh_po: {d.rc * d.cc * 1e9:.0f} ns at {extra['tnom_c']:g} C, "
+            f"Rc Cc with the kit's declared coefficient of res_xhigh_po (tc1 {extra['rc_tc']['tc1_per_k']:.3g} /K, "
+            f"tc2 {extra['rc_tc']['tc2_per_k2']:.3g} /K2): {d.rc * d.cc * 1e9:.0f} ns at {extra['tnom_c']:g} C, "
             f"{d.rc * d.cc * extra['rccc_over_ro1co1']['-40'] * 1e9:.0f} ns ({extra['rccc_over_ro1co1']['-40']:.3f} Ro1 Co1) at -40 C, "
             f"{d.rc * d.cc * extra['rccc_over_ro1co1']['125'] * 1e9:.0f} ns ({extra['rccc_over_ro1co1']['125']:.3f} Ro1 Co1) at 125 C. "
             "ngspice holds Rc flat.",
@@ -228,12 +277,12 @@ def write_json(figures, path):
     return path
 
 
-def run(spec_path=None, example_case=False, out="build/hand/ffota.json"):
+def run(spec_path=None, example_case=False, out="build/hand/ffota.json", tables="build/lut"):
     if example_case:
         figures = example()
         print(report(figures))
         return figures
-    figures = design(spec.load(spec_path))
+    figures = design(spec.load(spec_path), tables)
     print(report(figures))
     write_json(figures, out)
     print(f"wrote {out}")

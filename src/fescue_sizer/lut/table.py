@@ -1,0 +1,120 @@
+import math
+import zipfile
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import RegularGridInterpolator
+
+from ..errors import FescueError
+from .sweep import QUANTITIES
+
+AXES = ("temp", "l", "vgs", "vds", "vsb")
+NOISE_AXES = ("temp", "l", "noise_vgs", "noise_vds")
+NOISE = ("noise_10k", "noise_1meg")
+# Quantities that scale with the finger width; the rest are per device or per width already
+EXTENSIVE = ("gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "noise_10k", "noise_1meg")
+UNITS = {"id_w": "A/um", "gm": "S", "gds": "S", "gmb": "S", "cgg": "F", "cgs": "F", "cgd": "F", "cdd": "F",
+         "vth": "V", "vdsat": "V", "noise_10k": "A^2/Hz", "noise_1meg": "A^2/Hz"}
+
+
+class Table:
+    def __init__(self, path):
+        self.path = Path(path)
+        if not self.path.is_file():
+            raise FescueError(f"{self.path}: no device table; write it with 'fescue-sizer lut'")
+        try:
+            with np.load(self.path, allow_pickle=False) as data:
+                self.data = {key: data[key] for key in data.files}
+        except (OSError, ValueError, zipfile.BadZipFile, EOFError) as error:
+            raise FescueError(f"{self.path}: not a readable device table ({error})") from None
+        missing = [key for key in (*AXES, *NOISE_AXES, *QUANTITIES, *NOISE, "device", "corner", "w_um")
+                   if key not in self.data]
+        if missing:
+            raise FescueError(f"{self.path}: device table lacks {', '.join(missing)}")
+        self.device = str(self.data["device"])
+        self.corner = str(self.data["corner"])
+        self.width = float(self.data["w_um"])
+        shape = tuple(self.data[axis].size for axis in AXES)
+        noise_shape = tuple(self.data[axis].size for axis in NOISE_AXES)
+        for name in QUANTITIES:
+            if self.data[name].shape != shape:
+                raise FescueError(f"{self.path}: {name} has shape {self.data[name].shape}, the grid {shape}")
+        for name in NOISE:
+            if self.data[name].shape != noise_shape:
+                raise FescueError(f"{self.path}: {name} has shape {self.data[name].shape}, the grid {noise_shape}")
+        self.interpolators = {}
+
+    def axis(self, name):
+        return self.data[name]
+
+    # INTERPOLATION
+    # L enters as log(L) because the device quantities follow 1/L rather than L.
+    def interpolator(self, name):
+        if name not in self.interpolators:
+            axes = NOISE_AXES if name in NOISE else AXES
+            grid = tuple(np.log(self.data[axis]) if axis == "l" else self.data[axis] for axis in axes)
+            self.interpolators[name] = RegularGridInterpolator(grid, self.data[name].astype(float))
+        return self.interpolators[name]
+
+    def inside(self, axis, value):
+        values = self.data[axis]
+        if not values.min() - 1e-9 <= value <= values.max() + 1e-9:
+            raise FescueError(f"{self.device} {self.corner}: {axis} = {value:g} is outside the table "
+                              f"({values.min():g} to {values.max():g}); the table never extrapolates")
+        return min(max(value, values.min()), values.max())
+
+    def value(self, name, l, vgs, vds, vsb=0.0, temp=27.0, w_um=None):
+        if name not in (*QUANTITIES, *NOISE):
+            raise FescueError(f"unknown table quantity '{name}': {', '.join((*QUANTITIES, *NOISE))}")
+        if name in NOISE:
+            if vsb != 0:
+                raise FescueError("the noise sub-grid holds VSB = 0 only")
+            point = (self.inside("temp", temp), math.log(self.inside("l", l)),
+                     self.inside("noise_vgs", vgs), self.inside("noise_vds", vds))
+        else:
+            point = (self.inside("temp", temp), math.log(self.inside("l", l)), self.inside("vgs", vgs),
+                     self.inside("vds", vds), self.inside("vsb", vsb))
+        result = float(self.interpolator(name)([point])[0])
+        if w_um is not None and name in EXTENSIVE:
+            result *= w_um / self.width
+        return result
+
+    def gm_id(self, l, vgs, vds, vsb=0.0, temp=27.0):
+        return self.value("gm", l, vgs, vds, vsb, temp) / (self.value("id_w", l, vgs, vds, vsb, temp) * self.width)
+
+    def gm_gds(self, l, vgs, vds, vsb=0.0, temp=27.0):
+        return self.value("gm", l, vgs, vds, vsb, temp) / self.value("gds", l, vgs, vds, vsb, temp)
+
+    def ft(self, l, vgs, vds, vsb=0.0, temp=27.0):
+        return self.value("gm", l, vgs, vds, vsb, temp) / (2 * math.pi * self.value("cgg", l, vgs, vds, vsb, temp))
+
+    # INVERSION
+    def vgs_for(self, quantity, target, l, vds, vsb=0.0, temp=27.0):
+        """VGS on the strong side of the gm/ID peak that gives gm/ID or id/W equal to target."""
+        if quantity not in ("gm_id", "id_w"):
+            raise FescueError(f"cannot invert '{quantity}': give gm_id or id_w")
+        vgs = self.data["vgs"]
+        self.value("gm", l, vgs[0], vds, vsb, temp)
+        points = [(temp, math.log(l), v, vds, vsb) for v in vgs]
+        gm = self.interpolator("gm")(points)
+        current = self.interpolator("id_w")(points) * self.width
+        with np.errstate(divide="ignore", invalid="ignore"):
+            curve = gm / current if quantity == "gm_id" else current / self.width
+        valid = np.isfinite(curve) & (current > 0)
+        start = int(np.argmax(np.where(valid, gm / np.where(current > 0, current, np.inf), -np.inf)))
+        side_vgs, side = vgs[start:], curve[start:]
+        # gm/ID falls and id/W rises from the peak upwards
+        order = side[::-1] if quantity == "gm_id" else side
+        grid = side_vgs[::-1] if quantity == "gm_id" else side_vgs
+        if not order.min() <= target <= order.max() or np.any(np.diff(order) <= 0):
+            raise FescueError(f"{self.device} {self.corner}: {quantity} = {target:g} is not reached between "
+                              f"VGS {side_vgs[0]:g} and {side_vgs[-1]:g} V at L = {l:g} um")
+        return float(np.interp(target, order, grid))
+
+    def id_w(self, gm_id, l, vds, vsb=0.0, temp=27.0):
+        vgs = self.vgs_for("gm_id", gm_id, l, vds, vsb, temp)
+        return self.value("id_w", l, vgs, vds, vsb, temp)
+
+
+def path(device, corner, folder="build/lut"):
+    return Path(folder) / f"{device}-{corner}.npz"

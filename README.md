@@ -3,8 +3,9 @@
 fescue-sizer sizes, simulates, lays out and signs off two blocks on the sky130A kit. They are
 `ffota`, a fully differential OTA compensated by a Gm feedforward branch, and `ffbias`, the
 beta-multiplier bias cell that feeds it. The tool takes `ffbias` from its spec file through its
-netlist and layout to `signoff`, and gives the OTA's hand figures from the article's pole-zero
-conditions. The OTA's device tables, sizing, benches and views come in later steps.
+netlist and layout to `signoff`, writes the gm/ID device tables from ngspice sweeps, and gives the
+OTA's hand figures from the article's pole-zero conditions with the input device read from those
+tables. The OTA's sizing, benches and views come in later steps.
 
 ## What it needs
 
@@ -24,11 +25,12 @@ The last line of `signoff run` is the verdict.
 ## Set-up on a fresh machine
 
 ```
-make          # installs into .venv, then the ffbias flow (netlist, layout, signoff) and the hand figures
+make          # installs into .venv, then the ffbias flow (netlist, layout, signoff), the device tables and the hand figures
 make test     # what CI runs
 ```
 
-`make test` runs pytest, builds the netlist, the layout and the hand figures from source, and runs
+`make test` builds the device tables that sizing reads (nfet_01v8_lvt at five corners), runs
+pytest, builds the netlist, the layout and the hand figures from source, and runs
 `signoff run signoff/ffbias.toml` and `signoff run signoff/ffota.toml`. It ends with a table of
 the simulation runs and their times, the wall time and signoff/pending. CI calls it through
 `.ci/run`.
@@ -36,11 +38,18 @@ the simulation runs and their times, the wall time and signoff/pending. CI calls
 ## Commands
 
 ```
+fescue-sizer lut --device nfet_01v8 --corner ss      # one device table, build/lut/nfet_01v8-ss.npz
+fescue-sizer lut --device all --corner all --jobs 2 # every table, two ngspice runs at a time
+fescue-sizer lookup --device nfet_01v8 --corner ss --l 0.5 --vgs 0.7   # gm/ID, gm/gds, Cgg, fT
 fescue-sizer hand spec/ffota.toml   # pole-zero sizing, also writes build/hand/ffota.json
 fescue-sizer hand --example         # the article's worked case, section 5
 fescue-sizer layout ffbias          # writes layout/ffbias.tcl and build/gds/ffbias.gds
 fescue-sizer signoff NAME           # builds the GDS, then runs signoff run signoff/NAME.toml
 ```
+
+`make benchmark` prints the model loads, points and seconds of one table on one core.
+`python -m fescue_sizer.lut.resistors` prints the kit's declared resistor temperature
+coefficients beside what ngspice applies.
 
 While designing, `signoff sim signoff/ffbias.toml iout --schematic` prints what one bench prints
 on the schematic, at every corner. It is not a sign-off.
@@ -50,7 +59,7 @@ on the schematic, at every corner. It is not a sign-off.
 | Folder | What it holds |
 |---|---|
 | src/fescue_sizer/ | the tool: command line, spec reading, netlist and layout generators |
-| spec/ | each block's sizes and device choices |
+| spec/ | each block's sizes and device choices, and the device-table grids |
 | cells/ | netlists written from spec/ by the generators |
 | layout/ | Magic Tcl written by `fescue-sizer layout` |
 | benches/ | the ngspice decks that signoff runs, one folder a block |
