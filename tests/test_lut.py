@@ -193,6 +193,30 @@ def test_inversion_out_of_reach_fails(fixture_table):
         fixture_table.vgs_for("gds", 1e-6, 0.5, 0.9)
 
 
+def peaked_table(folder, peak_vgs):
+    axes = {"temp": np.array([27.0, 125.0]), "l": np.array([0.5, 1.0]), "vgs": np.arange(0.0, 1.8001, 0.05),
+            "vds": np.array([0.9, 1.8]), "vsb": np.array([0.0, 0.4]),
+            "noise_vgs": np.array([0.6, 1.2]), "noise_vds": np.array([0.9, 1.8])}
+    shape = tuple(axes[axis].size for axis in ("temp", "l", "vgs", "vds", "vsb"))
+    vgs = axes["vgs"][None, None, :, None, None]
+    id_w = np.broadcast_to(1e-7 * np.exp(2 * vgs), shape)
+    gm_id = np.broadcast_to(20 * np.exp(-(vgs - peak_vgs) ** 2 / 0.1), shape)
+    arrays = {name: np.ones(shape) for name in sweep.QUANTITIES}
+    arrays.update(id_w=id_w, gm=gm_id * id_w * 10.0)
+    noise = {name: np.ones((2, 2, 2, 2)) for name in ("noise_10k", "noise_1meg")}
+    path = folder / f"peak-{peak_vgs:g}.npz"
+    np.savez(path, **axes, **arrays, **noise, device="peaked", corner="tt", w_um=10.0)
+    return Table(path)
+
+
+# The target is met on both sides of the peak; only the strong side is a bias point we want.
+@pytest.mark.parametrize("peak_vgs", [0.4, 1.0])
+def test_inversion_takes_the_strong_side_of_the_peak(tmp_path, peak_vgs):
+    table = peaked_table(tmp_path, peak_vgs)
+    strong = peak_vgs + math.sqrt(0.1 * math.log(20 / 15))
+    assert table.vgs_for("gm_id", 15.0, 0.7, 1.2) == pytest.approx(strong, abs=0.01)
+
+
 def test_strong_inversion_has_lower_gm_id_and_higher_ft(fixture_table):
     weak, strong = (fixture_table.vgs_for("gm_id", target, 0.5, 0.9) for target in (18.0, 6.0))
     assert weak < strong
