@@ -1,3 +1,5 @@
+import shutil
+
 import pytest
 
 from fescue_sizer.errors import FescueError
@@ -110,6 +112,7 @@ def test_missing_pdk_root_fails(monkeypatch):
 
 def copied_kit(tmp_path, models):
     """Links the kit into tmp_path but for models_resistors.spice, which gets the given text or none."""
+    # The library is copied, not linked: ngspice resolves a linked file's includes beside its target.
     source = resistors.kit_root()
     kit = tmp_path / "sky130A"
     folder = kit.joinpath(*COMBINED, "continuous")
@@ -118,7 +121,9 @@ def copied_kit(tmp_path, models):
         if entry.name != "libs.tech":
             (kit / entry.name).symlink_to(entry)
     for entry in source.joinpath(*COMBINED).iterdir():
-        if entry.name != "continuous":
+        if entry.name == "sky130.lib.spice":
+            shutil.copyfile(entry, folder.parent / entry.name)
+        elif entry.name != "continuous":
             (folder.parent / entry.name).symlink_to(entry)
     for entry in source.joinpath(*COMBINED, "continuous").iterdir():
         if entry.name != "models_resistors.spice":
@@ -157,3 +162,21 @@ def test_copied_kit_reads_like_the_kit(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(copied_kit(tmp_path, kit_models())))
     copy = resistors.declared(XHIGH)
     assert (copy.tc1, copy.tc2, copy.tnom) == (kit.tc1, kit.tc2, kit.tnom)
+
+
+# ngspice reads a card without tnom at 27 C. A large tc2 makes the reference temperature show:
+# tnom = 25 moves the simulated ratio at 125 C by about 2 %.
+def test_card_without_tnom_reads_like_ngspice(tmp_path, monkeypatch):
+    text = kit_models()
+    card = "tc2 = {tc2sky130_fd_pr__res_generic_pobody} tnom = 30"
+    assert card in text
+    ratios = {}
+    for name, replacement in (("none", "tc2 = 1e-4"), ("27", "tc2 = 1e-4 tnom = 27"), ("25", "tc2 = 1e-4 tnom = 25")):
+        folder = tmp_path / name
+        monkeypatch.setenv("PDK_ROOT", str(copied_kit(folder, text.replace(card, replacement))))
+        rows = resistors.compare(HIGH, run_folder=folder / "run")
+        ratios[name] = [row.simulated for row in rows]
+        if name == "none":
+            assert resistors.declared(HIGH).tnom == 27
+    assert ratios["none"] == pytest.approx(ratios["27"], rel=1e-4)
+    assert ratios["25"][2] / ratios["none"][2] - 1 > 0.01

@@ -18,7 +18,8 @@ TEMPERATURES = (-40, 27, 125)
 REFERENCE = 27
 WIDTH_UM = 0.69
 LENGTH_UM = 10
-DEFAULT_TNOM = 25
+# ngspice's tnom for a model card that names none
+DEFAULT_TNOM = 27
 # The high_po head has no coefficient in the kit and is 8 % of a 0.69 x 10 um segment, so the
 # segment's ratio sits up to 0.5 % inside the body's at 125 C. 1 % keeps twice that margin and is
 # well below what a dropped coefficient costs at 125 C, 6 % for high_po and 22 % for xhigh_po.
@@ -301,7 +302,6 @@ def declared(device, kit="sky130A", corner="tt"):
     tc1 = local.value(values["tc1"], card) if "tc1" in values else 0.0
     tc2 = local.value(values["tc2"], card) if "tc2" in values else 0.0
     tnom_text = values.get("tnom", values.get("tref"))
-    # A card without tnom is read at 25 C. ngspice would read it at its circuit tnom, 27 C.
     tnom = local.value(tnom_text, card) if tnom_text is not None else float(DEFAULT_TNOM)
     # ngspice turns a resistor whose value reads a node voltage into a behavioural source,
     # and that source drops the model's tc1 and tc2.
