@@ -82,8 +82,8 @@ Findings
      - ``make test``, through ``.ci/run``, prints a table of the runs of each signoff folder
        (count, mean seconds for extracted and schematic runs, total) and the wall time. The
        clean-clone run of the lut step, held to 2 cores, made 60 extracted runs at 0.38 s each
-       and took 145 s in all, of which the five nfet_01v8_lvt tables that sizing reads took
-       79 s. CI builds no other table.
+       and took 145 s in all. The five nfet_01v8_lvt tables that sizing reads took 12 to 20 s
+       each on two workers, and CI builds no other table.
    * - R7
      - Putting CL in place of Co1 in wz2 changes no row, because Gmc from fu already implies
        wz2 = wpL.
