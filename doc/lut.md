@@ -73,7 +73,9 @@ VDS and VSB (scipy's RegularGridInterpolator). A point outside the grid stops wi
 its range, because the table never extrapolates.
 
 - `vgs_for("gm_id", target, ...)` and `vgs_for("id_w", target, ...)` invert to VGS on the
-  strong-inversion side of the gm/ID peak, where both curves are monotonic.
+  strong-inversion side of the gm/ID peak, where both curves are monotonic. Two made-up tables
+  with the peak at 0.4 and at 1.0 V, where the target is met on both sides, check that the
+  strong side is taken.
 - `gm_id`, `gm_gds` and `ft` (gm over 2 pi cgg) follow from the stored quantities.
 - `fescue-sizer lookup --device nfet_01v8 --corner ss --l 0.5 --vgs 0.7` prints VGS, id/W,
   gm/ID, gm/gds, Cgg/W, fT, VTH and VDSAT with their units. `--gm-id 15` in place of `--vgs`
@@ -144,3 +146,6 @@ each at -40, 27 and 125 C. The figures are R(T) over R(27 C), from that command 
   xfail and the listed miss `misses:res_xhigh_po_tc`.
 - `fescue-sizer hand` takes the declared coefficient of res_xhigh_po from here for Rc Cc over
   temperature.
+- A card that names no tnom reads at 27 C, as in ngspice. A test copies the kit with a large
+  tc2 on the res_high_po card and runs ngspice with no tnom, with tnom 27 and with tnom 25. The
+  first two give the same ratios, and tnom 25 moves the 125 C ratio by 1.8 %.
