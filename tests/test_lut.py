@@ -278,7 +278,7 @@ def tiny(tmp_path_factory):
     folder = tmp_path_factory.mktemp("tiny")
     (folder / "grids.toml").write_text(TINY)
     grid = sweep.grid("tiny", folder / "grids.toml")
-    result = sweep.build("pfet_01v8_lvt", "tt", grid, out=folder / "lut", run_root=folder / "run")
+    result = sweep.build("pfet_01v8_lvt", "tt", grid, out=folder / "lut", run_root=folder / "run", keep=True)
     return folder, grid, result
 
 
@@ -296,10 +296,10 @@ def test_tiny_run_writes_a_pmos_table_and_reports_the_skipped_length(tiny):
 
 
 def test_raw_file_cut_short_fails(tiny, tmp_path):
-    folder, grid, _ = tiny
+    _, grid, result = tiny
     for name, kept in (("dc.raw", 0.5), ("noise.raw", 0.5)):
         for raw in ("dc.raw", "noise.raw"):
-            shutil.copy(folder / "run" / "pfet_01v8_lvt-tt" / raw, tmp_path / raw)
+            shutil.copy(result.folder / raw, tmp_path / raw)
         data = (tmp_path / name).read_bytes()
         (tmp_path / name).write_bytes(data[:int(len(data) * kept)])
         with pytest.raises(FescueError, match="cut short|cannot be read"):

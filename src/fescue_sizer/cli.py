@@ -1,8 +1,11 @@
 import argparse
+import math
+import signal
 import sys
+import threading
 
 from . import __version__, pdk, spec
-from .errors import FescueError
+from .errors import FescueError, Stopped
 
 
 def layout_command(arguments):
@@ -45,7 +48,7 @@ def lut_command(arguments):
 def lookup_command(arguments):
     from .lut import sweep, table
     sweep.check(arguments.device, arguments.corner)
-    data = table.Table(table.path(arguments.device, arguments.corner, arguments.tables))
+    data = table.load(arguments.device, arguments.corner, arguments.tables)
     where = dict(l=arguments.l, vds=arguments.vds, vsb=arguments.vsb, temp=arguments.temp)
     if (arguments.vgs is None) == (arguments.gm_id is None):
         raise FescueError("give either --vgs or --gm-id")
@@ -70,6 +73,16 @@ def lookup_command(arguments):
 def signoff_command(arguments):
     from . import signoff
     return signoff.run(arguments.cell, kit=arguments.kit)
+
+
+def finite(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"not a number: {text!r}") from None
+    if not math.isfinite(value):
+        raise argparse.ArgumentTypeError(f"not a finite number: {text!r}")
+    return value
 
 
 def parser():
@@ -97,12 +110,12 @@ def parser():
     lookup = commands.add_parser("lookup", help="read a device table at one bias point")
     lookup.add_argument("--device", required=True)
     lookup.add_argument("--corner", required=True)
-    lookup.add_argument("--l", type=float, required=True, help="um")
-    lookup.add_argument("--vgs", type=float, help="V")
-    lookup.add_argument("--gm-id", type=float, help="1/V, inverted to VGS")
-    lookup.add_argument("--vds", type=float, default=0.9, help="V")
-    lookup.add_argument("--vsb", type=float, default=0.0, help="V")
-    lookup.add_argument("--temp", type=float, default=27.0, help="C")
+    lookup.add_argument("--l", type=finite, required=True, help="um")
+    lookup.add_argument("--vgs", type=finite, help="V")
+    lookup.add_argument("--gm-id", type=finite, help="1/V, inverted to VGS")
+    lookup.add_argument("--vds", type=finite, default=0.9, help="V")
+    lookup.add_argument("--vsb", type=finite, default=0.0, help="V")
+    lookup.add_argument("--temp", type=finite, default=27.0, help="C")
     lookup.add_argument("--tables", default="build/lut")
     lookup.set_defaults(run=lookup_command)
 
@@ -118,13 +131,38 @@ def parser():
     return top
 
 
+def stop(number, frame):
+    raise Stopped(number)
+
+
 def main(argv=None):
     arguments = parser().parse_args(argv)
+    # TERM and HUP unwind like Ctrl-C, so that children are ended and no output is written
+    handlers = {}
+    if threading.current_thread() is threading.main_thread():
+        handlers = {number: signal.signal(number, stop) for number in (signal.SIGTERM, signal.SIGHUP)}
     try:
         return arguments.run(arguments)
     except FescueError as error:
         print(f"fescue-sizer: error: {error}", file=sys.stderr)
         return 2
+    except KeyboardInterrupt:
+        return stopped(signal.SIGINT)
+    except Stopped as error:
+        return stopped(error.number)
+    except OSError as error:
+        where = f": {error.filename}" if error.filename else ""
+        print(f"fescue-sizer: error: {error.strerror or error}{where}", file=sys.stderr)
+        return 2
+    finally:
+        for number, handler in handlers.items():
+            signal.signal(number, handler)
+
+
+def stopped(number):
+    print(f"fescue-sizer: stopped by {signal.Signals(number).name}; the runs under way were ended "
+          "and wrote nothing", file=sys.stderr)
+    return 128 + number
 
 
 if __name__ == "__main__":

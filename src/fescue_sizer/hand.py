@@ -1,9 +1,7 @@
-import json
 import math
 from dataclasses import asdict, dataclass
-from pathlib import Path
 
-from . import spec
+from . import files, spec
 from .errors import FescueError
 
 TOLERANCE = 0.02
@@ -119,13 +117,11 @@ def worst(readings):
 def input_cgg(table_data, tables):
     """Cgg of the opposite input device at its drain current, the largest over corners and temperatures."""
     from .lut import sweep
-    from .lut.table import Table, path
+    from .lut.table import load
 
     device = spec.need(table_data, "load.input_cgg.device", str)
-    corners = spec.need(table_data, "load.input_cgg.corners", list)
-    temps = spec.need(table_data, "load.input_cgg.temps_c", list)
-    if not corners or not temps:
-        raise FescueError("spec keys 'load.input_cgg.corners' and 'load.input_cgg.temps_c' must not be empty")
+    corners = spec.names(table_data, "load.input_cgg.corners")
+    temps = spec.numbers(table_data, "load.input_cgg.temps_c")
     for corner in corners:
         sweep.check(device, corner)
     length = positive(table_data, "load.input_cgg.l_um")
@@ -134,7 +130,7 @@ def input_cgg(table_data, tables):
     current = positive(table_data, "targets.gm1_ms") * 1e-3 / positive(table_data, "current.input_gm_over_id")
 
     # WIDTH FROM GM/ID AT TT 27 C
-    typical = Table(path(device, "tt", tables))
+    typical = load(device, "tt", tables)
     gm_id = positive(table_data, "current.input_gm_over_id")
     id_w = typical.id_w(gm_id, length, vds, vsb, 27.0)
     width = current / id_w
@@ -142,10 +138,10 @@ def input_cgg(table_data, tables):
     # CGG AT THE SAME CURRENT EVERYWHERE
     readings = []
     for corner in corners:
-        data = typical if corner == "tt" else Table(path(device, corner, tables))
+        data = typical if corner == "tt" else load(device, corner, tables)
         for temp in temps:
-            vgs = data.vgs_for("id_w", current / width, length, vds, vsb, float(temp))
-            cgg = data.value("cgg", length, vgs, vds, vsb, float(temp), w_um=width)
+            vgs = data.vgs_for("id_w", current / width, length, vds, vsb, temp)
+            cgg = data.value("cgg", length, vgs, vds, vsb, temp, w_um=width)
             readings.append((cgg, f"{corner} {temp:g} C"))
     cgg, where = worst(readings)
     return cgg, {"device": device, "w_um": width, "l_um": length, "id_ua": current * 1e6,
@@ -265,24 +261,29 @@ def report(figures):
     return "\n".join(lines)
 
 
-def write_json(figures, path):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    data = {"design": asdict(figures.design), "gmc_from_fu": figures.gmc_from_fu,
+def data(figures):
+    return {"design": asdict(figures.design), "gmc_from_fu": figures.gmc_from_fu,
             "gmc_from_zero": figures.gmc_from_zero, "a0": figures.a0,
             "poles_hz": figures.poles, "extra": figures.extra}
-    partial = path.with_suffix(".json.part")
-    partial.write_text(json.dumps(data, indent=2, sort_keys=True) + "\n")
-    partial.replace(path)
-    return path
+
+
+def finite(figures):
+    bad = files.not_finite(data(figures))
+    if bad:
+        raise FescueError(f"the hand figures are not finite: {', '.join(bad)}")
+    return figures
+
+
+def write_json(figures, path):
+    return files.write_json(path, data(figures))
 
 
 def run(spec_path=None, example_case=False, out="build/hand/ffota.json", tables="build/lut"):
     if example_case:
-        figures = example()
+        figures = finite(example())
         print(report(figures))
         return figures
-    figures = design(spec.load(spec_path), tables)
+    figures = finite(design(spec.load(spec_path), tables))
     print(report(figures))
     write_json(figures, out)
     print(f"wrote {out}")

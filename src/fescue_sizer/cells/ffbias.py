@@ -2,7 +2,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import spec
+from .. import files, spec
 from ..errors import FescueError
 
 
@@ -41,13 +41,13 @@ def devices(table):
     pair_model = spec.need(table, "pair.device", str)
     pair_w = spec.positive(table, "pair.w_um")
     pair_l = spec.positive(table, "pair.l_um")
-    ratio = int(spec.positive(table, "pair.ratio"))
+    ratio = spec.whole(table, "pair.ratio")
     if ratio < 2:
         raise FescueError(f"spec key 'pair.ratio' must be at least 2, not {ratio}")
     mirror_model = spec.need(table, "mirror.device", str)
     mirror_w = spec.positive(table, "mirror.w_um")
     mirror_l = spec.positive(table, "mirror.l_um")
-    outputs = int(spec.positive(table, "mirror.output_units"))
+    outputs = spec.whole(table, "mirror.output_units")
     resistor_model = spec.need(table, "resistor.device", str)
     resistor_l = spec.positive(table, "resistor.l_um")
 
@@ -91,14 +91,7 @@ def netlist(table):
 
 
 def write(spec_path, out_path):
-    text = netlist(spec.load(spec_path))
-    out_path = Path(out_path)
-    out_path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = out_path.with_suffix(out_path.suffix + ".part")
-    temporary.write_text(text)
-    temporary.replace(out_path)
-    return out_path
-
+    return files.write_text(out_path, netlist(spec.load(spec_path)))
 
 
 def main(argv):

@@ -1,7 +1,7 @@
 import shutil
 from pathlib import Path
 
-from .. import pdk, spec
+from .. import files, pdk, spec
 from ..errors import FescueError
 from . import ffbias, magic
 
@@ -31,8 +31,6 @@ def build(spec_path, tcl_path, gds_path, kit="sky130A"):
     if not work_gds.is_file() or work_gds.stat().st_size == 0:
         raise FescueError(f"magic wrote no GDS for {cell} (see {folder / 'magic.out'})")
     # OUTPUTS
-    tcl_path.parent.mkdir(parents=True, exist_ok=True)
-    gds_path.parent.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(work_tcl, tcl_path)
-    shutil.move(work_gds, gds_path)
+    files.write_text(tcl_path, text)
+    files.replace(gds_path, lambda temporary: shutil.copyfile(work_gds, temporary))
     return gds_path

@@ -1,8 +1,12 @@
+import contextlib
+import fcntl
 import json
 import os
 import re
 import shutil
 import subprocess
+import tempfile
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -47,9 +51,7 @@ class Grid:
 def steps(table, key):
     value = spec.need(table, key, object)
     if isinstance(value, list):
-        if not value or any(isinstance(v, bool) or not isinstance(v, (int, float)) for v in value):
-            raise FescueError(f"spec key '{key}' must be a list of numbers")
-        return tuple(float(v) for v in value)
+        return spec.numbers(table, key)
     start, stop, step = (spec.need(table, f"{key}.{part}") for part in ("start", "stop", "step"))
     if step <= 0 or stop < start:
         raise FescueError(f"spec key '{key}' needs start <= stop and a positive step")
@@ -66,6 +68,16 @@ def grid(name="full", path="spec/lut.toml"):
     for key in ("l_um", "vgs_v", "vds_v", "vsb_v", "noise_vgs_v", "noise_vds_v"):
         if min(axes[key]) < 0:
             raise FescueError(f"spec key '{name}.{key}' holds a negative value; give magnitudes")
+    for key, values in axes.items():
+        if any(later <= earlier for earlier, later in zip(values, values[1:])):
+            raise FescueError(f"spec key '{name}.{key}' must rise from each value to the next")
+    # The deck sweeps VGS and VDS from their first step, so a list must be evenly spaced
+    for key in ("vgs_v", "vds_v"):
+        gaps = np.diff(axes[key])
+        if gaps.size and not np.allclose(gaps, gaps[0], rtol=1e-6, atol=1e-9):
+            raise FescueError(f"spec key '{name}.{key}' must be evenly spaced")
+    if min(axes["l_um"]) == 0:
+        raise FescueError(f"spec key '{name}.l_um' holds a length of zero")
     return Grid(name, axes["temps_c"], axes["l_um"], axes["vgs_v"], axes["vds_v"], axes["vsb_v"],
                 axes["noise_vgs_v"], axes["noise_vds_v"],
                 spec.positive(data, "device.w_um"), spec.positive(data, "device.diffusion_um"))
@@ -188,7 +200,7 @@ def tables(device, grid_, lengths, dc_raw, noise_raw):
     return arrays, noise
 
 
-# ONE DEVICE AND CORNER
+# PROVENANCE
 def ngspice_version():
     try:
         result = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, timeout=60)
@@ -217,10 +229,106 @@ class Result:
     model_loads: int
     seconds: float
     skipped: tuple
+    folder: Path = None
 
 
-def build(device, corner, grid_, out="build/lut", kit="sky130A", run_root="build/lut/run"):
+# CHILDREN AND SIGNALS
+class Session:
+    """The ngspice runs of one command, which a signal ends together before any table is written."""
+
+    def __init__(self):
+        self.lock = threading.Lock()
+        self.processes = set()
+        self.stopped = False
+
+    def start(self, command, **options):
+        with self.lock:
+            if self.stopped:
+                raise FescueError("stopped before ngspice started")
+            try:
+                process = subprocess.Popen(command, **options)
+            except FileNotFoundError:
+                raise FescueError("ngspice is not on PATH") from None
+            self.processes.add(process)
+        return process
+
+    def wait(self, process):
+        try:
+            return process.wait()
+        finally:
+            with self.lock:
+                self.processes.discard(process)
+
+    def stop(self):
+        with self.lock:
+            self.stopped = True
+            running = list(self.processes)
+        for process in running:
+            process.kill()
+        for process in running:
+            process.wait()
+
+    def commit(self, partial, target):
+        # The check and the rename share the lock, so no table lands after a stop.
+        with self.lock:
+            if self.stopped:
+                raise FescueError(f"stopped before {target} was written")
+            os.replace(partial, target)
+
+
+@contextlib.contextmanager
+def claim(target):
+    """Holds target for one run; a second run of the same table fails at once."""
+    lock = target.with_name(f".{target.name}.lock")
+    # A run that ends unlinks its lock file, so one opened just before that is not the live one.
+    for _ in range(3):
+        handle = os.open(lock, os.O_RDWR | os.O_CREAT, 0o644)
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            os.close(handle)
+            raise FescueError(f"{target}: another lut run is writing this table; "
+                              "wait for it to end or give another --out") from None
+        try:
+            live = os.stat(lock).st_ino == os.fstat(handle).st_ino
+        except FileNotFoundError:
+            live = False
+        if live:
+            break
+        os.close(handle)
+    else:
+        raise FescueError(f"{lock}: the lock file changed three times while it was taken")
+    try:
+        yield
+    finally:
+        lock.unlink(missing_ok=True)
+        os.close(handle)
+
+
+def folder_for(out):
+    out = Path(out)
+    if out.exists() and not out.is_dir():
+        raise FescueError(f"{out}: not a folder, so no table can be written there")
+    out.mkdir(parents=True, exist_ok=True)
+    return out
+
+
+def tools():
+    if shutil.which("ngspice") is None:
+        raise FescueError("ngspice is not on PATH")
+
+
+# ONE DEVICE AND CORNER
+def build(device, corner, grid_, out="build/lut", kit="sky130A", run_root="build/lut/run", keep=False):
     check(device, corner)
+    tools()
+    pdk.kit_root(kit)
+    out = folder_for(out)
+    with claim(out / f"{device}-{corner}.npz"):
+        return run_one(device, corner, grid_, out, kit, run_root, keep, Session())
+
+
+def run_one(device, corner, grid_, out, kit, run_root, keep, session):
     library = pdk.kit_root(kit) / "libs.tech" / "combined" / "sky130.lib.spice"
     if not library.is_file():
         raise FescueError(f"model library missing: {library}")
@@ -232,10 +340,24 @@ def build(device, corner, grid_, out="build/lut", kit="sky130A", run_root="build
         raise FescueError(f"grid '{grid_.name}' needs at least two VGS and two VDS points")
     if len(lengths) < 2:
         raise FescueError(f"{device}: the kit's bins cover {len(lengths)} of the grid's lengths, too few for a table")
-    out = Path(out)
-    folder = Path(run_root) / f"{device}-{corner}"
-    shutil.rmtree(folder, ignore_errors=True)
-    folder.mkdir(parents=True)
+    Path(run_root).mkdir(parents=True, exist_ok=True)
+    folder = Path(tempfile.mkdtemp(prefix=f"{device}-{corner}-", dir=run_root))
+    try:
+        result = simulate(device, corner, grid_, lengths, skipped, library, folder, out, kit, session)
+    except FescueError:
+        # A failed run keeps its folder for the log that the message names
+        if session.stopped:
+            shutil.rmtree(folder, ignore_errors=True)
+        raise
+    except BaseException:
+        shutil.rmtree(folder, ignore_errors=True)
+        raise
+    if not keep:
+        shutil.rmtree(folder, ignore_errors=True)
+    return result
+
+
+def simulate(device, corner, grid_, lengths, skipped, library, folder, out, kit, session):
     # The kit asks for its spinit as .spiceinit where ngspice runs
     spinit = library.parent / "spinit"
     if spinit.is_file():
@@ -246,8 +368,11 @@ def build(device, corner, grid_, out="build/lut", kit="sky130A", run_root="build
     start = time.monotonic()
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     with open(folder / "ngspice.log", "w") as log:
-        status = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT, env=environment).returncode
+        process = session.start(["ngspice", "-b", "sweep.sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=environment)
+        status = session.wait(process)
+    if session.stopped:
+        raise FescueError(f"stopped while ngspice ran {device} {corner}")
     text = (folder / "ngspice.log").read_text(errors="replace")
     errors = [line.strip() for line in text.splitlines() if re.match(r"\s*error", line, re.I)]
     if status != 0 or errors or "lut done" not in text:
@@ -256,40 +381,56 @@ def build(device, corner, grid_, out="build/lut", kit="sky130A", run_root="build
     arrays, noise = tables(device, grid_, lengths, folder / "dc.raw", folder / "noise.raw")
     seconds = time.monotonic() - start
 
-    out.mkdir(parents=True, exist_ok=True)
     target = out / f"{device}-{corner}.npz"
-    partial = out / f".{device}-{corner}.partial.npz"
+    handle, partial = tempfile.mkstemp(prefix=f".{target.name}.", suffix=".part", dir=out)
     try:
-        np.savez_compressed(
-            partial,
-            temp=np.array(grid_.temps), l=np.array(lengths), vgs=np.array(grid_.vgs),
-            vds=np.array(grid_.vds), vsb=np.array(grid_.vsb),
-            noise_vgs=np.array(grid_.noise_vgs), noise_vds=np.array(grid_.noise_vds),
-            **{name: value.astype(np.float32) for name, value in arrays.items()},
-            **{name: value.astype(np.float32) for name, value in noise.items()},
-            device=device, corner=corner, kit=kit, library=str(library), kit_version=kit_version(kit),
-            ngspice=ngspice_version(), grid=grid_.name,
-            generator=f"fescue-sizer lut --device {device} --corner {corner} --grid {grid_.name} --out {out}", w_um=grid_.width, diffusion_um=grid_.diffusion,
-            skipped=np.array(skipped, dtype=str))
-        os.replace(partial, target)
+        with os.fdopen(handle, "wb") as stream:
+            np.savez_compressed(
+                stream,
+                temp=np.array(grid_.temps), l=np.array(lengths), vgs=np.array(grid_.vgs),
+                vds=np.array(grid_.vds), vsb=np.array(grid_.vsb),
+                noise_vgs=np.array(grid_.noise_vgs), noise_vds=np.array(grid_.noise_vds),
+                **{name: value.astype(np.float32) for name, value in arrays.items()},
+                **{name: value.astype(np.float32) for name, value in noise.items()},
+                device=device, corner=corner, kit=kit, library=str(library), kit_version=kit_version(kit),
+                ngspice=ngspice_version(), grid=grid_.name,
+                generator=f"fescue-sizer lut --device {device} --corner {corner} --grid {grid_.name} --out {out}",
+                w_um=grid_.width, diffusion_um=grid_.diffusion, skipped=np.array(skipped, dtype=str))
+        session.commit(partial, target)
     finally:
-        partial.unlink(missing_ok=True)
+        Path(partial).unlink(missing_ok=True)
     return Result(target, device, corner, grid_.points // len(grid_.lengths) * len(lengths),
-                  grid_.noise_points // len(grid_.lengths) * len(lengths), 1, seconds, skipped)
+                  grid_.noise_points // len(grid_.lengths) * len(lengths), 1, seconds, skipped, folder)
 
 
 # MANY DEVICES AND CORNERS
-def build_all(devices, corners, grid_, out="build/lut", kit="sky130A", jobs=None):
+def build_all(devices, corners, grid_, out="build/lut", kit="sky130A", jobs=None, run_root="build/lut/run"):
     for device in devices:
         for corner in corners:
             check(device, corner)
+    tools()
     pdk.kit_root(kit)
+    out = folder_for(out)
     # The cores this process may use, which taskset narrows and os.cpu_count() ignores
     jobs = jobs or len(os.sched_getaffinity(0)) or 1
     pairs = [(device, corner) for device in devices for corner in corners]
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = [pool.submit(build, device, corner, grid_, out, kit) for device, corner in pairs]
-        return [future.result() for future in futures]
+    session = Session()
+    with contextlib.ExitStack() as claims:
+        for device, corner in pairs:
+            claims.enter_context(claim(out / f"{device}-{corner}.npz"))
+        pool = ThreadPoolExecutor(max_workers=jobs)
+        try:
+            futures = [pool.submit(run_one, device, corner, grid_, out, kit, run_root, False, session)
+                       for device, corner in pairs]
+            return [future.result() for future in futures]
+        except FescueError:
+            raise
+        except BaseException:
+            # A signal or Ctrl-C: end every ngspice child and write no table after this point
+            session.stop()
+            raise
+        finally:
+            pool.shutdown(wait=True, cancel_futures=True)
 
 
 def summary(result):

@@ -18,7 +18,7 @@ UNITS = {"id_w": "A/um", "gm": "S", "gds": "S", "gmb": "S", "cgg": "F", "cgs": "
 
 
 class Table:
-    def __init__(self, path):
+    def __init__(self, path, device=None, corner=None):
         self.path = Path(path)
         if not self.path.is_file():
             raise FescueError(f"{self.path}: no device table; write it with 'fescue-sizer lut'")
@@ -33,7 +33,25 @@ class Table:
             raise FescueError(f"{self.path}: device table lacks {', '.join(missing)}")
         self.device = str(self.data["device"])
         self.corner = str(self.data["corner"])
-        self.width = float(self.data["w_um"])
+        # IDENTITY
+        # The file name is only a name, so the table's own record decides what it holds.
+        for asked, held, what in ((device, self.device, "device"), (corner, self.corner, "corner")):
+            if asked is not None and asked != held:
+                raise FescueError(f"{self.path}: the table records {what} {held}, not the {asked} asked for; "
+                                  "write it again with 'fescue-sizer lut'")
+        try:
+            self.width = float(self.data["w_um"])
+        except (TypeError, ValueError):
+            raise FescueError(f"{self.path}: w_um is not a number") from None
+        if not math.isfinite(self.width) or self.width <= 0:
+            raise FescueError(f"{self.path}: w_um is {self.width:g}, not a width")
+        for axis in (*AXES, *NOISE_AXES):
+            values = self.data[axis]
+            if (values.ndim != 1 or values.size < 1 or not np.issubdtype(values.dtype, np.number)
+                    or not np.all(np.isfinite(values)) or np.any(np.diff(values) <= 0)):
+                raise FescueError(f"{self.path}: axis {axis} is not a rising list of finite numbers")
+        if np.any(self.data["l"] <= 0):
+            raise FescueError(f"{self.path}: axis l holds a length that is not above zero")
         shape = tuple(self.data[axis].size for axis in AXES)
         noise_shape = tuple(self.data[axis].size for axis in NOISE_AXES)
         for name in QUANTITIES:
@@ -42,6 +60,9 @@ class Table:
         for name in NOISE:
             if self.data[name].shape != noise_shape:
                 raise FescueError(f"{self.path}: {name} has shape {self.data[name].shape}, the grid {noise_shape}")
+        for name in (*QUANTITIES, *NOISE):
+            if not np.issubdtype(self.data[name].dtype, np.number) or not np.all(np.isfinite(self.data[name])):
+                raise FescueError(f"{self.path}: {name} holds values that are not finite numbers")
         self.interpolators = {}
 
     def axis(self, name):
@@ -118,3 +139,7 @@ class Table:
 
 def path(device, corner, folder="build/lut"):
     return Path(folder) / f"{device}-{corner}.npz"
+
+
+def load(device, corner, folder="build/lut"):
+    return Table(path(device, corner, folder), device, corner)

@@ -1,0 +1,334 @@
+import hashlib
+import json
+import os
+import shutil
+import signal
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from fescue_sizer import cli, files
+from fescue_sizer.cells import ffbias as ffbias_cell
+from fescue_sizer.errors import FescueError
+from fescue_sizer.lut import sweep
+from fescue_sizer.lut.table import Table
+
+ROOT = Path(__file__).resolve().parent.parent
+TABLES = ROOT / "build" / "lut"
+FIXTURE = ROOT / "tests" / "cases" / "nfet_01v8_lvt-tt.npz"
+CORNERS = ("tt", "ss", "ff", "sf", "fs")
+TINY = """
+[device]
+w_um = 10.0
+diffusion_um = 0.29
+
+[tiny]
+temps_c = [27]
+l_um = [0.5, 1.0]
+vgs_v = {start = 0.0, stop = 1.8, step = 0.3}
+vds_v = {start = 0.0, stop = 1.8, step = 0.6}
+vsb_v = [0.0]
+noise_vgs_v = [0.9]
+noise_vds_v = [0.9]
+"""
+
+
+def digest(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def tables_folder(folder):
+    """Links to the built device tables, so that one of them can be replaced."""
+    folder.mkdir()
+    for corner in CORNERS:
+        source = TABLES / f"nfet_01v8_lvt-{corner}.npz"
+        if not source.is_file():
+            pytest.fail(f"{source}: no device table; 'make tables' builds it before pytest")
+        (folder / source.name).symlink_to(source)
+    return folder
+
+
+def refused(capsys, argv, *names):
+    code = cli.main(argv)
+    captured = capsys.readouterr()
+    assert code == 2, captured.err
+    assert captured.err.startswith("fescue-sizer: error: ")
+    for name in names:
+        assert name in captured.err
+    return captured
+
+
+# HAND: NON-FINITE SPEC NUMBERS
+@pytest.fixture
+def hand_project(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "spec").mkdir()
+    shutil.copy(ROOT / "spec" / "ffota.toml", tmp_path / "spec" / "ffota.toml")
+    tables = tables_folder(tmp_path / "tables")
+    assert cli.main(["hand", "spec/ffota.toml", "--tables", str(tables)]) == 0
+    result = tmp_path / "build" / "hand" / "ffota.json"
+    return tmp_path, tables, result, digest(result)
+
+
+@pytest.mark.parametrize("line, replacement, key", [
+    ("a0_db = 56 ", "a0_db = nan ", "targets.a0_db"),
+    ("gm1_ms = 1.5 ", "gm1_ms = inf ", "targets.gm1_ms"),
+    ("rl_kohm = 3.8 ", "rl_kohm = -inf ", "targets.rl_kohm"),
+    ("value = 0.8\n", "value = nan\n", "targets.gmc_worst_over_typical.value"),
+    ("temps_c = [-40, 27, 125]", "temps_c = [-40, nan, 125]", "load.input_cgg.temps_c[1]"),
+    ("temps_c = [-40, 27, 125]", "temps_c = [-40, \"warm\", 125]", "load.input_cgg.temps_c[1]"),
+    ("corners = [\"tt\", \"ss\", \"ff\", \"sf\", \"fs\"]", "corners = [\"tt\", 2]", "load.input_cgg.corners[1]"),
+])
+def test_hand_refuses_a_bad_spec_number_and_keeps_the_result(hand_project, capsys, line, replacement, key):
+    folder, tables, result, before = hand_project
+    path = folder / "spec" / "ffota.toml"
+    text = path.read_text()
+    assert line in text
+    path.write_text(text.replace(line, replacement, 1))
+    captured = refused(capsys, ["hand", "spec/ffota.toml", "--tables", str(tables)], key)
+    assert "nan" not in captured.out
+    assert digest(result) == before
+    assert [item.name for item in result.parent.iterdir()] == ["ffota.json"]
+
+
+def test_hand_refuses_a_table_of_another_corner(hand_project, capsys):
+    folder, tables, result, before = hand_project
+    (tables / "nfet_01v8_lvt-tt.npz").unlink()
+    (tables / "nfet_01v8_lvt-tt.npz").symlink_to(TABLES / "nfet_01v8_lvt-ss.npz")
+    refused(capsys, ["hand", "spec/ffota.toml", "--tables", str(tables)],
+            "nfet_01v8_lvt-tt.npz", "records corner ss, not the tt asked for")
+    assert digest(result) == before
+
+
+def test_lookup_refuses_a_table_of_another_device(tmp_path, capsys):
+    folder = tmp_path / "tables"
+    folder.mkdir()
+    shutil.copy(FIXTURE, folder / "nfet_01v8-tt.npz")
+    before = digest(folder / "nfet_01v8-tt.npz")
+    captured = refused(capsys, ["lookup", "--device", "nfet_01v8", "--corner", "tt", "--l", "0.5",
+                                "--vgs", "0.7", "--tables", str(folder)],
+                       "records device nfet_01v8_lvt, not the nfet_01v8 asked for")
+    assert captured.out == ""
+    assert digest(folder / "nfet_01v8-tt.npz") == before
+
+
+@pytest.mark.parametrize("option", ["--vgs", "--l", "--vds", "--temp"])
+def test_lookup_refuses_a_number_that_is_not_finite(capsys, option):
+    argv = {"--device": "nfet_01v8_lvt", "--corner": "tt", "--l": "0.5", "--vgs": "0.7",
+            "--tables": str(FIXTURE.parent)}
+    argv[option] = "nan"
+    with pytest.raises(SystemExit) as stop:
+        cli.main(["lookup", *(word for pair in argv.items() for word in pair)])
+    assert stop.value.code == 2
+    assert "not a finite number: 'nan'" in capsys.readouterr().err
+
+
+# DEVICE TABLE CONTENTS
+def rewritten(tmp_path, change):
+    with np.load(FIXTURE, allow_pickle=False) as data:
+        arrays = {key: data[key] for key in data.files}
+    change(arrays)
+    path = tmp_path / "nfet_01v8_lvt-tt.npz"
+    np.savez(path, **arrays)
+    return path
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda a: a.__setitem__("gm", np.where(a["gm"] > 0, np.nan, a["gm"])), "gm holds values that are not finite"),
+    (lambda a: a.__setitem__("vgs", a["vgs"][::-1].copy()), "axis vgs is not a rising list"),
+    (lambda a: a.__setitem__("w_um", np.array(0.0)), "w_um is 0, not a width"),
+    (lambda a: a.__setitem__("corner", np.array("ss")), "records corner ss, not the tt asked for"),
+])
+def test_garbled_table_fails_on_load(tmp_path, change, message):
+    path = rewritten(tmp_path, change)
+    with pytest.raises(FescueError, match=message):
+        Table(path, "nfet_01v8_lvt", "tt")
+
+
+def test_table_loads_when_it_holds_what_was_asked():
+    table = Table(FIXTURE, "nfet_01v8_lvt", "tt")
+    assert (table.device, table.corner) == ("nfet_01v8_lvt", "tt")
+
+
+# NETLIST AND LAYOUT SPECS
+@pytest.mark.parametrize("line, replacement, message", [
+    ("w_um = 5.0", "w_um = nan", "spec key 'pair.w_um' must be a finite number"),
+    ("l_um = 19.5", "l_um = inf", "spec key 'resistor.l_um' must be a finite number"),
+    ("ratio = 8", "ratio = 8.5", "spec key 'pair.ratio' must be a whole number"),
+    ("output_units = 2", "output_units = 2.5", "spec key 'mirror.output_units' must be a whole number"),
+])
+def test_netlist_refuses_a_bad_spec_number_and_keeps_the_netlist(tmp_path, capsys, line, replacement, message):
+    path = tmp_path / "ffbias.toml"
+    text = (ROOT / "spec" / "ffbias.toml").read_text()
+    assert line in text
+    path.write_text(text.replace(line, replacement, 1))
+    out = tmp_path / "ffbias.spice"
+    shutil.copy(ROOT / "cells" / "ffbias.spice", out)
+    before = digest(out)
+    assert ffbias_cell.main([str(path), str(out)]) == 2
+    assert message in capsys.readouterr().err
+    assert digest(out) == before
+    assert sorted(item.name for item in tmp_path.iterdir()) == ["ffbias.spice", "ffbias.toml"]
+
+
+def test_netlist_into_a_file_that_is_not_a_folder_fails(tmp_path, capsys):
+    (tmp_path / "cells").write_text("a file")
+    assert ffbias_cell.main([str(ROOT / "spec" / "ffbias.toml"), str(tmp_path / "cells" / "ffbias.spice")]) == 2
+    assert "not a folder" in capsys.readouterr().err
+    assert (tmp_path / "cells").read_text() == "a file"
+
+
+# RESULT FILES
+def test_result_file_with_a_non_finite_figure_is_not_written(tmp_path):
+    path = tmp_path / "result.json"
+    path.write_text("{}\n")
+    with pytest.raises(FescueError, match=r"design\.ro1, poles_hz\[1\] is not finite"):
+        files.write_json(path, {"design": {"ro1": float("nan"), "rl": 1.0}, "poles_hz": [1.0, float("inf")]})
+    assert path.read_text() == "{}\n"
+    assert [item.name for item in tmp_path.iterdir()] == ["result.json"]
+
+
+def test_failed_write_leaves_the_old_file(tmp_path):
+    path = tmp_path / "result.txt"
+    path.write_text("old\n")
+
+    def half(temporary):
+        temporary.write_text("ne")
+        raise OSError("disk full")
+
+    with pytest.raises(OSError):
+        files.replace(path, half)
+    assert path.read_text() == "old\n"
+    assert [item.name for item in tmp_path.iterdir()] == ["result.txt"]
+
+
+# LUT RUNS
+@pytest.fixture
+def lut_project(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "grids.toml").write_text(TINY)
+    out = tmp_path / "lut"
+    out.mkdir()
+    table = out / "nfet_01v8_lvt-tt.npz"
+    shutil.copy(FIXTURE, table)
+    return tmp_path, table, digest(table)
+
+
+def lut_argv(out):
+    return ["lut", "--device", "nfet_01v8_lvt", "--corner", "tt", "--grid", "tiny",
+            "--grids", "grids.toml", "--out", str(out), "--jobs", "1"]
+
+
+def test_lut_without_ngspice_names_the_tool(lut_project, capsys, monkeypatch):
+    folder, table, before = lut_project
+    empty = folder / "bin"
+    empty.mkdir()
+    monkeypatch.setenv("PATH", str(empty))
+    refused(capsys, lut_argv(table.parent), "ngspice is not on PATH")
+    assert digest(table) == before
+    assert not (folder / "build").exists()
+
+
+def test_lut_refuses_a_table_that_another_run_writes(lut_project, capsys):
+    folder, table, before = lut_project
+    with sweep.claim(table):
+        refused(capsys, lut_argv(table.parent), "another lut run is writing this table")
+    assert digest(table) == before
+    assert [item.name for item in table.parent.iterdir()] == [table.name]
+
+
+def test_lut_into_a_file_that_is_not_a_folder_fails(lut_project, capsys):
+    folder, _, _ = lut_project
+    (folder / "plain").write_text("a file")
+    refused(capsys, lut_argv(folder / "plain"), "not a folder")
+    assert (folder / "plain").read_text() == "a file"
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("vsb_v = [0.0]", "vsb_v = [0.0, nan]"), "tiny.vsb_v[1]' must be a finite number"),
+    (lambda text: text.replace("l_um = [0.5, 1.0]", "l_um = [1.0, 0.5]"), "tiny.l_um' must rise"),
+    (lambda text: text.replace("vgs_v = {start = 0.0, stop = 1.8, step = 0.3}", "vgs_v = [0.0, 0.3, 1.2]"),
+     "tiny.vgs_v' must be evenly spaced"),
+    (lambda text: text.replace("step = 0.3", "step = inf"), "tiny.vgs_v.step' must be a finite number"),
+    (lambda text: text.replace("l_um = [0.5, 1.0]", "l_um = [0.0, 1.0]"), "length of zero"),
+])
+def test_lut_refuses_a_bad_grid_and_keeps_the_table(lut_project, capsys, change, message):
+    folder, table, before = lut_project
+    (folder / "grids.toml").write_text(change(TINY))
+    refused(capsys, lut_argv(table.parent), message)
+    assert digest(table) == before
+
+
+def command(out, grids):
+    return [sys.executable, "-m", "fescue_sizer", "lut", "--device", "nfet_01v8_lvt", "--corner", "tt",
+            "--grid", "tiny", "--grids", str(grids), "--out", str(out), "--jobs", "1"]
+
+
+def children(pid):
+    # ngspice starts from a worker thread, so every thread's children are read
+    found = []
+    for task in Path(f"/proc/{pid}/task").glob("*"):
+        try:
+            found += [int(word) for word in (task / "children").read_text().split()]
+        except OSError:
+            continue
+    return found
+
+
+def name_of(pid):
+    try:
+        return Path(f"/proc/{pid}/comm").read_text().strip()
+    except OSError:
+        return ""
+
+
+def alive(pid):
+    try:
+        return Path(f"/proc/{pid}/stat").read_text().split()[2] != "Z"
+    except OSError:
+        return False
+
+
+def test_two_runs_of_one_table_into_two_folders_both_finish(lut_project):
+    folder, _, _ = lut_project
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    runs = [subprocess.Popen(command(folder / name, folder / "grids.toml"), cwd=folder, text=True,
+                             stdout=subprocess.PIPE, stderr=subprocess.PIPE) for name in ("first", "second")]
+    results = [run.communicate(timeout=300) for run in runs]
+    for run, (_, error) in zip(runs, results):
+        assert run.returncode == 0, error
+    for name in ("first", "second"):
+        assert [item.name for item in (folder / name).iterdir()] == ["nfet_01v8_lvt-tt.npz"]
+        Table(folder / name / "nfet_01v8_lvt-tt.npz", "nfet_01v8_lvt", "tt")
+    assert list((folder / "build" / "lut" / "run").iterdir()) == []
+
+
+@pytest.mark.parametrize("number", [signal.SIGTERM, signal.SIGINT])
+def test_signal_stops_ngspice_and_writes_nothing(lut_project, number):
+    folder, table, before = lut_project
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    run = subprocess.Popen(command(table.parent, folder / "grids.toml"), cwd=folder, text=True,
+                           stdout=subprocess.PIPE, stderr=subprocess.PIPE)
+    # Polls by count: ngspice starts after the grid and the kit's bins are read
+    spice = []
+    for _ in range(400):
+        spice = [pid for pid in children(run.pid) if name_of(pid) == "ngspice"]
+        if spice or run.poll() is not None:
+            break
+        time.sleep(0.05)
+    assert spice, "no ngspice child was seen before the run ended"
+    run.send_signal(number)
+    _, error = run.communicate(timeout=120)
+    assert run.returncode == 128 + number
+    assert f"stopped by {signal.Signals(number).name}" in error
+    assert "Traceback" not in error
+    assert not any(alive(pid) for pid in spice)
+    assert digest(table) == before
+    assert [item.name for item in table.parent.iterdir()] == [table.name]
+    assert list((folder / "build" / "lut" / "run").iterdir()) == []
