@@ -1,6 +1,5 @@
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 from .. import files, spec
 from ..errors import FescueError
