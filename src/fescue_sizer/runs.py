@@ -60,7 +60,10 @@ def report(folder):
 
 def born(path):
     """Creation time of a file in nanoseconds. os.stat gives none on Linux, so GNU stat is asked."""
-    result = subprocess.run(["stat", "--format=%.9W", "--", str(path)], capture_output=True, text=True)
+    try:
+        result = subprocess.run(["stat", "--format=%.9W", "--", str(path)], capture_output=True, text=True)
+    except FileNotFoundError:
+        raise FescueError("stat is not on PATH, so the run's time can't be read") from None
     text = result.stdout.strip()
     if result.returncode != 0 or not re.fullmatch(r"\d+\.\d{9}", text) or int(text.replace(".", "")) == 0:
         raise FescueError(f"{path}: the file system gives no creation time, so the run's time can't be read")

@@ -41,8 +41,9 @@ ff, sf and fs.
 ## Normal operation
 
 `fescue-sizer lut --device nfet_01v8 --corner ss` renders the Jinja2 deck
-`src/fescue_sizer/lut/templates/sweep.sp.j2` into `build/lut/run/nfet_01v8-ss/` and runs one
-ngspice process on it with one thread.
+`src/fescue_sizer/lut/templates/sweep.sp.j2` into a new folder under `build/lut/run/` and runs
+one ngspice process on it with one thread. The folder's name starts with the device and corner
+and ends with a random part, so two runs never share one.
 
 - The process loads the kit's `libs.tech/combined/sky130.lib.spice` once, at the corner's
   section.
@@ -66,7 +67,23 @@ noiseless.
 `--device all --corner all --jobs N` runs the device and corner pairs on N workers, each in its
 own run folder. N defaults to the cores this process may use.
 
+## Runs that meet each other or stop
+
+- A run takes a lock on each table it writes (a hidden `.NAME.npz.lock` beside it) before any
+  ngspice starts. A second run of the same table into the same folder stops at once and names
+  the table. Runs into two `--out` folders go ahead together.
+- A run folder is removed once its table is written. A failed run keeps it, because the message
+  names its ngspice log.
+- Ctrl-C, TERM or HUP ends every ngspice child, removes the run folders of the runs under way,
+  writes no table after the signal and exits with 128 plus the signal's number. A table that
+  was renamed into place before the signal stays, because it is whole.
+- A missing ngspice stops the command before any folder is made.
+
 ## Lookup
+
+Each table records its device and corner, and every load compares them with what was asked
+for, so a file copied under another corner's name stops the command. A load also refuses axes
+that do not rise and values that are not finite.
 
 `fescue_sizer.lut.table.Table` interpolates any quantity linearly in temperature, log L, VGS,
 VDS and VSB (scipy's RegularGridInterpolator). A point outside the grid stops with the axis and
