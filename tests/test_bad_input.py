@@ -95,6 +95,38 @@ def test_hand_refuses_a_bad_spec_number_and_keeps_the_result(hand_project, capsy
     assert [item.name for item in result.parent.iterdir()] == ["ffota.json"]
 
 
+def test_hand_refuses_another_rc_device(hand_project, capsys):
+    folder, tables, result, before = hand_project
+    path = folder / "spec" / "ffota.toml"
+    path.write_text(path.read_text().replace('"sky130_fd_pr__res_xhigh_po"', '"sky130_fd_pr__res_high_po"'))
+    refused(capsys, ["hand", "spec/ffota.toml", "--tables", str(tables)],
+            "'rc_temperature.device' must be sky130_fd_pr__res_xhigh_po")
+    assert digest(result) == before
+
+
+def test_hand_refuses_a_spec_that_is_not_text(hand_project, capsys):
+    folder, tables, result, before = hand_project
+    (folder / "spec" / "ffota.toml").write_bytes(b"[targets]\na0_db = \xff\xfe\n")
+    refused(capsys, ["hand", "spec/ffota.toml", "--tables", str(tables)], "not valid TOML (not UTF-8 text)")
+    assert digest(result) == before
+
+
+def test_hand_into_a_folder_where_the_result_goes_fails(hand_project, capsys):
+    folder, tables, result, _ = hand_project
+    result.unlink()
+    result.mkdir()
+    refused(capsys, ["hand", "spec/ffota.toml", "--tables", str(tables)], "a folder stands where the file goes")
+    assert [item.name for item in result.parent.iterdir()] == ["ffota.json"]
+
+
+def test_hand_under_a_file_where_its_folder_goes_fails(hand_project, capsys):
+    folder, tables, result, _ = hand_project
+    shutil.rmtree(result.parent)
+    result.parent.write_text("a file")
+    refused(capsys, ["hand", "spec/ffota.toml", "--tables", str(tables)], "not a folder")
+    assert result.parent.read_text() == "a file"
+
+
 def test_hand_refuses_a_table_of_another_corner(hand_project, capsys):
     folder, tables, result, before = hand_project
     (tables / "nfet_01v8_lvt-tt.npz").unlink()
@@ -125,6 +157,21 @@ def test_lookup_refuses_a_number_that_is_not_finite(capsys, option):
         cli.main(["lookup", *(word for pair in argv.items() for word in pair)])
     assert stop.value.code == 2
     assert "not a finite number: 'nan'" in capsys.readouterr().err
+
+
+def test_lookup_where_no_current_flows_fails(capsys):
+    captured = refused(capsys, ["lookup", "--device", "nfet_01v8_lvt", "--corner", "tt", "--l", "0.5",
+                                "--vgs", "0.7", "--vds", "0", "--tables", str(FIXTURE.parent)],
+                       "gm/ID is undefined at VGS = 0.7 V, VDS = 0 V, where id_w is 0")
+    assert captured.out == ""
+
+
+def test_lookup_below_threshold_still_answers(capsys):
+    # Leakage at VGS = 0 gives weak inversion, where gm/ID sits under 1/(kT/q), 38.7 /V at 27 C
+    assert cli.main(["lookup", "--device", "nfet_01v8_lvt", "--corner", "tt", "--l", "0.5", "--vgs", "0",
+                     "--tables", str(FIXTURE.parent)]) == 0
+    line = next(line for line in capsys.readouterr().out.splitlines() if "gm/ID" in line)
+    assert 20 < float(line.split()[1]) < 38.7
 
 
 # DEVICE TABLE CONTENTS
@@ -173,6 +220,38 @@ def test_netlist_refuses_a_bad_spec_number_and_keeps_the_netlist(tmp_path, capsy
     assert message in capsys.readouterr().err
     assert digest(out) == before
     assert sorted(item.name for item in tmp_path.iterdir()) == ["ffbias.spice", "ffbias.toml"]
+
+
+@pytest.mark.parametrize("line, replacement, message", [
+    ("ratio = 8", "ratio = 1e9", "spec key 'pair.ratio' must be from 2 to 64, not 1000000000"),
+    ("ratio = 8", "ratio = 1", "spec key 'pair.ratio' must be from 2 to 64, not 1"),
+    ('ports = ["VDD", "VSS", "IBIAS"]', "ports = [1, 2, 3]", "spec key 'cell.ports[0]' must be a name"),
+    ('ports = ["VDD", "VSS", "IBIAS"]', "ports = []", "spec key 'cell.ports' must not be empty"),
+    ('ports = ["VDD", "VSS", "IBIAS"]', 'ports = ["VDD", "VSS", "VSS"]', "must hold VDD, VSS, IBIAS once each"),
+    ('name = "ffbias"', 'name = "ff bias"', "spec key 'cell.name' must be ffbias"),
+    ('device = "sky130_fd_pr__nfet_01v8"\nw_um = 5.0', 'device = "nonsense"\nw_um = 5.0',
+     "spec key 'pair.device' must name an NMOS device of the kit"),
+    ('device = "sky130_fd_pr__pfet_01v8_lvt"', 'device = "sky130_fd_pr__nfet_01v8_lvt"',
+     "spec key 'mirror.device' must name a PMOS device of the kit"),
+])
+def test_netlist_refuses_a_spec_that_draws_another_circuit(tmp_path, capsys, line, replacement, message):
+    path = tmp_path / "ffbias.toml"
+    text = (ROOT / "spec" / "ffbias.toml").read_text()
+    assert line in text
+    path.write_text(text.replace(line, replacement, 1))
+    out = tmp_path / "ffbias.spice"
+    shutil.copy(ROOT / "cells" / "ffbias.spice", out)
+    before = digest(out)
+    assert ffbias_cell.main([str(path), str(out)]) == 2
+    assert message in capsys.readouterr().err
+    assert digest(out) == before
+
+
+def test_netlist_into_a_folder_leaves_no_part_file(tmp_path, capsys):
+    (tmp_path / "ffbias.spice").mkdir()
+    assert ffbias_cell.main([str(ROOT / "spec" / "ffbias.toml"), str(tmp_path / "ffbias.spice")]) == 2
+    assert "a folder stands where the file goes" in capsys.readouterr().err
+    assert [item.name for item in tmp_path.iterdir()] == ["ffbias.spice"]
 
 
 def test_netlist_into_a_file_that_is_not_a_folder_fails(tmp_path, capsys):
@@ -241,6 +320,14 @@ def test_lut_refuses_a_table_that_another_run_writes(lut_project, capsys):
     assert [item.name for item in table.parent.iterdir()] == [table.name]
 
 
+def test_lut_refuses_a_folder_where_the_table_goes(lut_project, capsys):
+    folder, table, _ = lut_project
+    table.unlink()
+    table.mkdir()
+    refused(capsys, lut_argv(table.parent), "a folder stands where the table goes")
+    assert not (folder / "build").exists()
+
+
 def test_lut_into_a_file_that_is_not_a_folder_fails(lut_project, capsys):
     folder, _, _ = lut_project
     (folder / "plain").write_text("a file")
@@ -255,6 +342,8 @@ def test_lut_into_a_file_that_is_not_a_folder_fails(lut_project, capsys):
      "tiny.vgs_v' must be evenly spaced"),
     (lambda text: text.replace("step = 0.3", "step = inf"), "tiny.vgs_v.step' must be a finite number"),
     (lambda text: text.replace("l_um = [0.5, 1.0]", "l_um = [0.0, 1.0]"), "length of zero"),
+    (lambda text: text.replace("temps_c = [27]", "temps_c = [27, 27]"), "tiny.temps_c' must rise"),
+    (lambda text: text.replace("step = 0.3", "step = 1e-300"), "more than the 1000 a table axis may hold"),
 ])
 def test_lut_refuses_a_bad_grid_and_keeps_the_table(lut_project, capsys, change, message):
     folder, table, before = lut_project

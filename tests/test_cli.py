@@ -94,3 +94,23 @@ def test_kit_without_magic_rc(project, capsys, monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(bare))
     message = refused(project, capsys, ["layout", "ffbias"])
     assert "sky130A.magicrc" in message
+
+
+# BAD SPEC NUMBERS KEEP THE LAST LAYOUT
+@pytest.mark.parametrize("line, replacement, message", [
+    ("w_um = 5.0", "w_um = nan", "spec key 'pair.w_um' must be a finite number"),
+    ("l_um = 19.5", "l_um = inf", "spec key 'resistor.l_um' must be a finite number"),
+    ("ratio = 8", "ratio = 2.5", "spec key 'pair.ratio' must be a whole number"),
+])
+@pytest.mark.parametrize("command", ["layout", "signoff"])
+def test_bad_spec_number_keeps_the_layout(project, capsys, command, line, replacement, message):
+    (project / "layout").mkdir()
+    shutil.copy(ROOT / "layout" / "ffbias.tcl", project / "layout" / "ffbias.tcl")
+    before = (project / "layout" / "ffbias.tcl").read_bytes()
+    path = project / "spec" / "ffbias.toml"
+    assert line in path.read_text()
+    path.write_text(path.read_text().replace(line, replacement, 1))
+    assert cli.main([command, "ffbias"]) == 2
+    assert message in capsys.readouterr().err
+    assert (project / "layout" / "ffbias.tcl").read_bytes() == before
+    assert not (project / "build" / "gds").exists()

@@ -77,9 +77,10 @@ def test_garbled_report(tmp_path, capsys):
     ({"checks": {}}, "no spec check"),
     ({"checks": {"drc": {"status": "pass", "seconds": 1.0}}}, "no spec check"),
     ({"not_run": ["spec"]}, "spec check was not run"),
+    ({"not_run": 5}, "not_run is 5, not a list"),
     ({"checks": {"spec": {"status": "open"}}}, "seconds is not a time"),
     ({"checks": {"spec": {"status": "open", "seconds": "12"}}}, "seconds is not a time"),
-], ids=["no_name", "no_checks", "no_spec", "spec_not_run", "no_seconds", "text_seconds"])
+], ids=["no_name", "no_checks", "no_spec", "spec_not_run", "not_run_number", "no_seconds", "text_seconds"])
 def test_report_without_fields(tmp_path, capsys, changes, words):
     folder = write_report(tmp_path / "ffbias", **changes)
     write_run(folder, "tt", 1.0)

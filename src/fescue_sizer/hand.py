@@ -5,6 +5,7 @@ from . import files, spec
 from .errors import FescueError
 
 TOLERANCE = 0.02
+RC_DEVICE = "sky130_fd_pr__res_xhigh_po"
 TWO_PI = 2 * math.pi
 
 
@@ -198,7 +199,10 @@ def design(table_data, tables="build/lut"):
 
     # RC CC OVER TEMPERATURE, THE KIT'S DECLARED COEFFICIENT
     from .lut import resistors
-    declared = resistors.declared(spec.need(table_data, "rc_temperature.device", str))
+    device = spec.need(table_data, "rc_temperature.device", str)
+    if device != RC_DEVICE:
+        raise FescueError(f"spec key 'rc_temperature.device' must be {RC_DEVICE}, the specification's Rc, not {device!r}")
+    declared = resistors.declared(device)
     tnom = declared.tnom
     scale = {temp: declared.factor(temp) for temp in (-40, 125)}
     extra = {

@@ -44,7 +44,10 @@ def report(folder):
         raise FescueError(f"{path}: not JSON ({error})") from None
     if not isinstance(data, dict) or not isinstance(data.get("name"), str):
         raise FescueError(f"{path}: no design name, so not a signoff report")
-    if "spec" in (data.get("not_run") or []):
+    not_run = data.get("not_run") or []
+    if not isinstance(not_run, list):
+        raise FescueError(f"{path}: not_run is {not_run!r}, not a list of checks")
+    if "spec" in not_run:
         raise FescueError(f"{path}: the spec check was not run")
     checks = data.get("checks")
     spec = checks.get("spec") if isinstance(checks, dict) else None

@@ -1,8 +1,14 @@
+import re
 import sys
 from dataclasses import dataclass
 
 from .. import files, spec
 from ..errors import FescueError
+
+PORTS = ("VDD", "VSS", "IBIAS")
+# A unit count past this is a typing slip, and would fill the memory before the netlist is written
+MOST_UNITS = 64
+KINDS = {"nfet": "an NMOS", "pfet": "a PMOS", "res": "a resistor"}
 
 
 @dataclass(frozen=True)
@@ -36,18 +42,31 @@ class Resistor:
         return f"X{self.name} {self.plus} {self.minus} {self.body} {self.model} l={self.l:g}"
 
 
+def model(table, key, kind):
+    name = spec.need(table, key, str)
+    if not re.fullmatch(rf"sky130_fd_pr__{kind}_\w+", name):
+        raise FescueError(f"spec key '{key}' must name {KINDS[kind]} device of the kit "
+                          f"(sky130_fd_pr__{kind}_...), not {name!r}")
+    return name
+
+
+def units(table, key, least):
+    count = spec.whole(table, key)
+    if not least <= count <= MOST_UNITS:
+        raise FescueError(f"spec key '{key}' must be from {least} to {MOST_UNITS}, not {count}")
+    return count
+
+
 def devices(table):
-    pair_model = spec.need(table, "pair.device", str)
+    pair_model = model(table, "pair.device", "nfet")
     pair_w = spec.positive(table, "pair.w_um")
     pair_l = spec.positive(table, "pair.l_um")
-    ratio = spec.whole(table, "pair.ratio")
-    if ratio < 2:
-        raise FescueError(f"spec key 'pair.ratio' must be at least 2, not {ratio}")
-    mirror_model = spec.need(table, "mirror.device", str)
+    ratio = units(table, "pair.ratio", 2)
+    mirror_model = model(table, "mirror.device", "pfet")
     mirror_w = spec.positive(table, "mirror.w_um")
     mirror_l = spec.positive(table, "mirror.l_um")
-    outputs = spec.whole(table, "mirror.output_units")
-    resistor_model = spec.need(table, "resistor.device", str)
+    outputs = units(table, "mirror.output_units", 1)
+    resistor_model = model(table, "resistor.device", "res")
     resistor_l = spec.positive(table, "resistor.l_um")
 
     # NETS
@@ -65,12 +84,12 @@ def devices(table):
         parts.append(Device(f"M5_{unit}", mirror_model, "IBIAS", "pbias", "VDD", "VDD",
                             mirror_w, mirror_l, "mirror"))
     startup = [
-        ("MS1", "sense", "kick", "nbias", "VSS", "VSS"),
-        ("MS2", "pullup", "kick", "nbias", "VDD", "VDD"),
-        ("MS3", "inject", "pbias", "kick", "nbias", "VSS"),
+        ("MS1", "sense", "nfet", "kick", "nbias", "VSS", "VSS"),
+        ("MS2", "pullup", "pfet", "kick", "nbias", "VDD", "VDD"),
+        ("MS3", "inject", "nfet", "pbias", "kick", "nbias", "VSS"),
     ]
-    for name, key, drain, gate, source, body in startup:
-        parts.append(Device(name, spec.need(table, f"startup.{key}.device", str),
+    for name, key, kind, drain, gate, source, body in startup:
+        parts.append(Device(name, model(table, f"startup.{key}.device", kind),
                             drain, gate, source, body,
                             spec.positive(table, f"startup.{key}.w_um"),
                             spec.positive(table, f"startup.{key}.l_um"), "startup"))
@@ -79,7 +98,12 @@ def devices(table):
 
 def netlist(table):
     name = spec.need(table, "cell.name", str)
-    ports = " ".join(spec.need(table, "cell.ports", list))
+    if name != "ffbias":
+        raise FescueError(f"spec key 'cell.name' must be ffbias for this generator, not {name!r}")
+    ports = spec.names(table, "cell.ports")
+    if sorted(ports) != sorted(PORTS) or len(ports) != len(PORTS):
+        raise FescueError(f"spec key 'cell.ports' must hold {', '.join(PORTS)} once each, not {list(ports)}")
+    ports = " ".join(ports)
     lines = [
         f"* {name}: written by fescue-sizer (src/fescue_sizer/cells/ffbias.py) from spec/ffbias.toml",
         f".subckt {name} {ports}",

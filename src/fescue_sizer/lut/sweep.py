@@ -23,6 +23,8 @@ CORNERS = ("tt", "ss", "ff", "sf", "fs")
 QUANTITIES = ("id_w", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "vth", "vdsat")
 PARAMETERS = ("id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cdd", "vth", "vdsat", "cgso", "cgdo", "cgbo", "capbd")
 TEMPLATES = Path(__file__).parent / "templates"
+# The full grid's longest axis holds 73 steps
+MOST_STEPS = 1000
 
 
 @dataclass(frozen=True)
@@ -51,11 +53,15 @@ class Grid:
 def steps(table, key):
     value = spec.need(table, key, object)
     if isinstance(value, list):
+        if len(value) > MOST_STEPS:
+            raise FescueError(f"spec key '{key}' holds {len(value)} values, more than the {MOST_STEPS} a table axis may hold")
         return spec.numbers(table, key)
     start, stop, step = (spec.need(table, f"{key}.{part}") for part in ("start", "stop", "step"))
     if step <= 0 or stop < start:
         raise FescueError(f"spec key '{key}' needs start <= stop and a positive step")
     count = int(round((stop - start) / step)) + 1
+    if count > MOST_STEPS:
+        raise FescueError(f"spec key '{key}' gives {count} steps, more than the {MOST_STEPS} a table axis may hold")
     return tuple(round(start + index * step, 6) for index in range(count))
 
 
@@ -279,6 +285,8 @@ class Session:
 @contextlib.contextmanager
 def claim(target):
     """Holds target for one run; a second run of the same table fails at once."""
+    if target.is_dir():
+        raise FescueError(f"{target}: a folder stands where the table goes")
     lock = target.with_name(f".{target.name}.lock")
     # A run that ends unlinks its lock file, so one opened just before that is not the live one.
     for _ in range(3):

@@ -100,14 +100,21 @@ class Table:
             result *= w_um / self.width
         return result
 
+    def ratio(self, top, bottom, what, l, vgs, vds, vsb, temp):
+        below = self.value(bottom, l, vgs, vds, vsb, temp)
+        if below <= 0:
+            raise FescueError(f"{self.device} {self.corner}: {what} is undefined at VGS = {vgs:g} V, "
+                              f"VDS = {vds:g} V, where {bottom} is {below:g}")
+        return self.value(top, l, vgs, vds, vsb, temp) / below
+
     def gm_id(self, l, vgs, vds, vsb=0.0, temp=27.0):
-        return self.value("gm", l, vgs, vds, vsb, temp) / (self.value("id_w", l, vgs, vds, vsb, temp) * self.width)
+        return self.ratio("gm", "id_w", "gm/ID", l, vgs, vds, vsb, temp) / self.width
 
     def gm_gds(self, l, vgs, vds, vsb=0.0, temp=27.0):
-        return self.value("gm", l, vgs, vds, vsb, temp) / self.value("gds", l, vgs, vds, vsb, temp)
+        return self.ratio("gm", "gds", "gm/gds", l, vgs, vds, vsb, temp)
 
     def ft(self, l, vgs, vds, vsb=0.0, temp=27.0):
-        return self.value("gm", l, vgs, vds, vsb, temp) / (2 * math.pi * self.value("cgg", l, vgs, vds, vsb, temp))
+        return self.ratio("gm", "cgg", "fT", l, vgs, vds, vsb, temp) / (2 * math.pi)
 
     # INVERSION
     def vgs_for(self, quantity, target, l, vds, vsb=0.0, temp=27.0):
