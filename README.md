@@ -47,6 +47,19 @@ fescue-sizer layout ffbias          # writes layout/ffbias.tcl and build/gds/ffb
 fescue-sizer signoff NAME           # builds the GDS, then runs signoff run signoff/NAME.toml
 ```
 
+## When a command stops
+
+- Bad input stops a command with one line that starts `fescue-sizer: error:`, names the file,
+  key or tool at fault, and exits 2. A missing spec, a key that is missing, not a number or not
+  finite, an unknown device, corner or kit, a device table whose record names another device
+  or corner, and a tool missing from PATH all stop this way.
+- Every result file (the netlist, the layout Tcl and GDS, build/hand/ffota.json and the device
+  tables) is written under a temporary name and renamed over the old one. A run that stops
+  leaves the earlier file as it was.
+- Ctrl-C, TERM or HUP ends the ngspice children of `lut`, writes no table after the signal and
+  exits with 128 plus the signal's number.
+- Two `lut` runs of one table into one folder cannot run together. The second stops at once.
+
 `make benchmark` prints the model loads, points and seconds of one table on one core.
 `python -m fescue_sizer.lut.resistors` prints the kit's declared resistor temperature
 coefficients beside what ngspice applies.
