@@ -335,6 +335,18 @@ def test_lut_into_a_file_that_is_not_a_folder_fails(lut_project, capsys):
     assert (folder / "plain").read_text() == "a file"
 
 
+def test_lut_into_a_name_the_file_system_refuses_fails(lut_project, capsys):
+    folder, table, before = lut_project
+    refused(capsys, lut_argv(folder / ("x" * 300)), "File name too long")
+    assert digest(table) == before
+
+
+def test_netlist_into_a_name_the_file_system_refuses_fails(tmp_path, capsys):
+    assert ffbias_cell.main([str(ROOT / "spec" / "ffbias.toml"), str(tmp_path / ("x" * 300) / "ffbias.spice")]) == 2
+    assert capsys.readouterr().err.startswith("fescue-sizer: error: File name too long")
+    assert list(tmp_path.iterdir()) == []
+
+
 @pytest.mark.parametrize("change, message", [
     (lambda text: text.replace("vsb_v = [0.0]", "vsb_v = [0.0, nan]"), "tiny.vsb_v[1]' must be a finite number"),
     (lambda text: text.replace("l_um = [0.5, 1.0]", "l_um = [1.0, 0.5]"), "tiny.l_um' must rise"),

@@ -5,7 +5,7 @@ import sys
 import threading
 
 from . import __version__, pdk, spec
-from .errors import FescueError, Stopped
+from .errors import FescueError, Stopped, message
 
 
 def layout_command(arguments):
@@ -143,17 +143,13 @@ def main(argv=None):
         handlers = {number: signal.signal(number, stop) for number in (signal.SIGTERM, signal.SIGHUP)}
     try:
         return arguments.run(arguments)
-    except FescueError as error:
-        print(f"fescue-sizer: error: {error}", file=sys.stderr)
+    except (FescueError, OSError) as error:
+        print(message(error), file=sys.stderr)
         return 2
     except KeyboardInterrupt:
         return stopped(signal.SIGINT)
     except Stopped as error:
         return stopped(error.number)
-    except OSError as error:
-        where = f": {error.filename}" if error.filename else ""
-        print(f"fescue-sizer: error: {error.strerror or error}{where}", file=sys.stderr)
-        return 2
     finally:
         for number, handler in handlers.items():
             signal.signal(number, handler)

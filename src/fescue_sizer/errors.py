@@ -8,3 +8,11 @@ class Stopped(BaseException):
     def __init__(self, number):
         super().__init__(number)
         self.number = number
+
+
+def message(error):
+    """The one line a command prints for a FescueError or a file system error."""
+    if isinstance(error, OSError):
+        where = f": {error.filename}" if error.filename else ""
+        return f"fescue-sizer: error: {error.strerror or error}{where}"
+    return f"fescue-sizer: error: {error}"

@@ -6,7 +6,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from .errors import FescueError
+from .errors import FescueError, message
 
 EXTRACTED = "extracted"
 SCHEMATIC = "schematic"
@@ -146,8 +146,8 @@ def main(argv):
         return 2
     try:
         summaries = [summary(folder) for folder in argv]
-    except FescueError as error:
-        print(f"fescue-sizer: error: {error}", file=sys.stderr)
+    except (FescueError, OSError) as error:
+        print(message(error), file=sys.stderr)
         return 2
     print(table(summaries))
     return 0

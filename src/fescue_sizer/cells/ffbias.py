@@ -3,7 +3,7 @@ import sys
 from dataclasses import dataclass
 
 from .. import files, spec
-from ..errors import FescueError
+from ..errors import FescueError, message
 
 PORTS = ("VDD", "VSS", "IBIAS")
 # A unit count past this is a typing slip, and would fill the memory before the netlist is written
@@ -123,8 +123,8 @@ def main(argv):
         return 2
     try:
         print(f"wrote {write(argv[0], argv[1])}")
-    except FescueError as error:
-        print(f"fescue-sizer: error: {error}", file=sys.stderr)
+    except (FescueError, OSError) as error:
+        print(message(error), file=sys.stderr)
         return 2
     return 0
 

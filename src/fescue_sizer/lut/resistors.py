@@ -10,7 +10,7 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..errors import FescueError
+from ..errors import FescueError, message
 from ..pdk import kit_root
 
 DEVICES = ("sky130_fd_pr__res_high_po", "sky130_fd_pr__res_xhigh_po")
@@ -467,8 +467,8 @@ def main(argv=None):
                       "which no finding explains")
                 status = 1
             print()
-    except FescueError as error:
-        print(f"fescue-sizer: error: {error}", file=sys.stderr)
+    except (FescueError, OSError) as error:
+        print(message(error), file=sys.stderr)
         return 2
     return status
 

@@ -47,6 +47,13 @@ fescue-sizer layout ffbias          # writes layout/ffbias.tcl and build/gds/ffb
 fescue-sizer signoff NAME           # builds the GDS, then runs signoff run signoff/NAME.toml
 ```
 
+`make benchmark` prints the model loads, points and seconds of one table on one core.
+`python -m fescue_sizer.lut.resistors` prints the kit's declared resistor temperature
+coefficients beside what ngspice applies.
+
+While designing, `signoff sim signoff/ffbias.toml iout --schematic` prints what one bench prints
+on the schematic, at every corner. It is not a sign-off.
+
 ## When a command stops
 
 - Bad input stops a command with one line that starts `fescue-sizer: error:`, names the file,
@@ -59,13 +66,6 @@ fescue-sizer signoff NAME           # builds the GDS, then runs signoff run sign
 - Ctrl-C, TERM or HUP ends the ngspice children of `lut`, writes no table after the signal and
   exits with 128 plus the signal's number.
 - Two `lut` runs of one table into one folder cannot run together. The second stops at once.
-
-`make benchmark` prints the model loads, points and seconds of one table on one core.
-`python -m fescue_sizer.lut.resistors` prints the kit's declared resistor temperature
-coefficients beside what ngspice applies.
-
-While designing, `signoff sim signoff/ffbias.toml iout --schematic` prints what one bench prints
-on the schematic, at every corner. It is not a sign-off.
 
 ## Project layout
 
