@@ -21,20 +21,7 @@ ROOT = Path(__file__).resolve().parent.parent
 TABLES = ROOT / "build" / "lut"
 FIXTURE = ROOT / "tests" / "cases" / "nfet_01v8_lvt-tt.npz"
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
-TINY = """
-[device]
-w_um = 10.0
-diffusion_um = 0.29
-
-[tiny]
-temps_c = [27]
-l_um = [0.5, 1.0]
-vgs_v = {start = 0.0, stop = 1.8, step = 0.3}
-vds_v = {start = 0.0, stop = 1.8, step = 0.6}
-vsb_v = [0.0]
-noise_vgs_v = [0.9]
-noise_vds_v = [0.9]
-"""
+TINY = (ROOT / "tests" / "cases" / "tiny-grid.toml").read_text()
 
 
 def digest(path):
@@ -207,22 +194,6 @@ def test_table_loads_when_it_holds_what_was_asked():
     ("l_um = 19.5", "l_um = inf", "spec key 'resistor.l_um' must be a finite number"),
     ("ratio = 8", "ratio = 8.5", "spec key 'pair.ratio' must be a whole number"),
     ("output_units = 2", "output_units = 2.5", "spec key 'mirror.output_units' must be a whole number"),
-])
-def test_netlist_refuses_a_bad_spec_number_and_keeps_the_netlist(tmp_path, capsys, line, replacement, message):
-    path = tmp_path / "ffbias.toml"
-    text = (ROOT / "spec" / "ffbias.toml").read_text()
-    assert line in text
-    path.write_text(text.replace(line, replacement, 1))
-    out = tmp_path / "ffbias.spice"
-    shutil.copy(ROOT / "cells" / "ffbias.spice", out)
-    before = digest(out)
-    assert ffbias_cell.main([str(path), str(out)]) == 2
-    assert message in capsys.readouterr().err
-    assert digest(out) == before
-    assert sorted(item.name for item in tmp_path.iterdir()) == ["ffbias.spice", "ffbias.toml"]
-
-
-@pytest.mark.parametrize("line, replacement, message", [
     ("ratio = 8", "ratio = 1e9", "spec key 'pair.ratio' must be from 2 to 64, not 1000000000"),
     ("ratio = 8", "ratio = 1", "spec key 'pair.ratio' must be from 2 to 64, not 1"),
     ('ports = ["VDD", "VSS", "IBIAS"]', "ports = [1, 2, 3]", "spec key 'cell.ports[0]' must be a name"),
@@ -234,7 +205,7 @@ def test_netlist_refuses_a_bad_spec_number_and_keeps_the_netlist(tmp_path, capsy
     ('device = "sky130_fd_pr__pfet_01v8_lvt"', 'device = "sky130_fd_pr__nfet_01v8_lvt"',
      "spec key 'mirror.device' must name a PMOS device of the kit"),
 ])
-def test_netlist_refuses_a_spec_that_draws_another_circuit(tmp_path, capsys, line, replacement, message):
+def test_netlist_refuses_a_bad_spec_and_keeps_the_netlist(tmp_path, capsys, line, replacement, message):
     path = tmp_path / "ffbias.toml"
     text = (ROOT / "spec" / "ffbias.toml").read_text()
     assert line in text
@@ -245,6 +216,7 @@ def test_netlist_refuses_a_spec_that_draws_another_circuit(tmp_path, capsys, lin
     assert ffbias_cell.main([str(path), str(out)]) == 2
     assert message in capsys.readouterr().err
     assert digest(out) == before
+    assert sorted(item.name for item in tmp_path.iterdir()) == ["ffbias.spice", "ffbias.toml"]
 
 
 def test_netlist_into_a_folder_leaves_no_part_file(tmp_path, capsys):
@@ -348,12 +320,12 @@ def test_netlist_into_a_name_the_file_system_refuses_fails(tmp_path, capsys):
 
 
 @pytest.mark.parametrize("change, message", [
-    (lambda text: text.replace("vsb_v = [0.0]", "vsb_v = [0.0, nan]"), "tiny.vsb_v[1]' must be a finite number"),
-    (lambda text: text.replace("l_um = [0.5, 1.0]", "l_um = [1.0, 0.5]"), "tiny.l_um' must rise"),
+    (lambda text: text.replace("vsb_v = [0.0, 0.4]", "vsb_v = [0.0, nan]"), "tiny.vsb_v[1]' must be a finite number"),
+    (lambda text: text.replace("l_um = [0.15, 0.5, 1.0]", "l_um = [0.15, 1.0, 0.5]"), "tiny.l_um' must rise"),
     (lambda text: text.replace("vgs_v = {start = 0.0, stop = 1.8, step = 0.3}", "vgs_v = [0.0, 0.3, 1.2]"),
      "tiny.vgs_v' must be evenly spaced"),
     (lambda text: text.replace("step = 0.3", "step = inf"), "tiny.vgs_v.step' must be a finite number"),
-    (lambda text: text.replace("l_um = [0.5, 1.0]", "l_um = [0.0, 1.0]"), "length of zero"),
+    (lambda text: text.replace("l_um = [0.15, 0.5, 1.0]", "l_um = [0.0, 0.5, 1.0]"), "length of zero"),
     (lambda text: text.replace("temps_c = [27]", "temps_c = [27, 27]"), "tiny.temps_c' must rise"),
     (lambda text: text.replace("step = 0.3", "step = 1e-300"), "more than the 1000 a table axis may hold"),
 ])

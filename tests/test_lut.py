@@ -15,20 +15,7 @@ from fescue_sizer.lut.table import Table
 ROOT = Path(__file__).resolve().parent.parent
 FIXTURE = ROOT / "tests" / "cases" / "nfet_01v8_lvt-tt.npz"
 DEVICE = "sky130_fd_pr__nfet_01v8_lvt"
-TINY = """
-[device]
-w_um = 10.0
-diffusion_um = 0.29
-
-[tiny]
-temps_c = [27]
-l_um = [0.15, 0.5, 1.0]
-vgs_v = {start = 0.0, stop = 1.8, step = 0.3}
-vds_v = {start = 0.0, stop = 1.8, step = 0.6}
-vsb_v = [0.0, 0.4]
-noise_vgs_v = [0.6, 1.2]
-noise_vds_v = [0.9]
-"""
+TINY = (ROOT / "tests" / "cases" / "tiny-grid.toml").read_text()
 
 
 @pytest.fixture(scope="module")
