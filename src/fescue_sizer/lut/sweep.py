@@ -332,8 +332,15 @@ def build(device, corner, grid_, out="build/lut", kit="sky130A", run_root="build
     tools()
     pdk.kit_root(kit)
     out = folder_for(out)
+    session = Session()
     with claim(out / f"{device}-{corner}.npz"):
-        return run_one(device, corner, grid_, out, kit, run_root, keep, Session())
+        try:
+            return run_one(device, corner, grid_, out, kit, run_root, keep, session)
+        except FescueError:
+            raise
+        except BaseException:
+            session.stop()
+            raise
 
 
 def run_one(device, corner, grid_, out, kit, run_root, keep, session):
