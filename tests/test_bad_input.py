@@ -257,6 +257,13 @@ def test_failed_write_leaves_the_old_file(tmp_path):
     assert [item.name for item in tmp_path.iterdir()] == ["result.txt"]
 
 
+def test_result_file_has_the_mode_a_plain_write_gives(tmp_path):
+    plain, written = tmp_path / "plain.txt", tmp_path / "written.txt"
+    plain.write_text("x\n")
+    files.write_text(written, "x\n")
+    assert written.stat().st_mode & 0o777 == plain.stat().st_mode & 0o777
+
+
 # LUT RUNS
 @pytest.fixture
 def lut_project(tmp_path, monkeypatch):
@@ -290,6 +297,31 @@ def test_lut_refuses_a_table_that_another_run_writes(lut_project, capsys):
         refused(capsys, lut_argv(table.parent), "another lut run is writing this table")
     assert digest(table) == before
     assert [item.name for item in table.parent.iterdir()] == [table.name]
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("l_um = [0.15, 0.5, 1.0]", "l_um = [50.0, 100.0]"), "cover 0 of the grid's lengths"),
+    (lambda text: text.replace("vgs_v = {start = 0.0, stop = 1.8, step = 0.3}", "vgs_v = [0.9]"),
+     "needs at least two VGS and two VDS points"),
+])
+def test_lut_refusal_after_the_kit_is_read_makes_no_folder(lut_project, capsys, change, message):
+    folder, _, _ = lut_project
+    (folder / "grids.toml").write_text(change(TINY))
+    refused(capsys, lut_argv(folder / "fresh"), message)
+    assert not (folder / "fresh").exists()
+    assert not (folder / "build").exists()
+
+
+@pytest.mark.parametrize("stop, allowed", [(0.999, True), (1.0, False)])
+def test_grid_axis_of_a_thousand_steps_is_the_most(tmp_path, stop, allowed):
+    path = tmp_path / "grids.toml"
+    path.write_text(TINY.replace("vgs_v = {start = 0.0, stop = 1.8, step = 0.3}",
+                                 f"vgs_v = {{start = 0.0, stop = {stop}, step = 0.001}}"))
+    if allowed:
+        assert len(sweep.grid("tiny", path).vgs) == 1000
+    else:
+        with pytest.raises(FescueError, match="more than the 1000 steps"):
+            sweep.grid("tiny", path)
 
 
 def test_lut_refuses_a_folder_where_the_table_goes(lut_project, capsys):
@@ -327,7 +359,7 @@ def test_netlist_into_a_name_the_file_system_refuses_fails(tmp_path, capsys):
     (lambda text: text.replace("step = 0.3", "step = inf"), "tiny.vgs_v.step' must be a finite number"),
     (lambda text: text.replace("l_um = [0.15, 0.5, 1.0]", "l_um = [0.0, 0.5, 1.0]"), "length of zero"),
     (lambda text: text.replace("temps_c = [27]", "temps_c = [27, 27]"), "tiny.temps_c' must rise"),
-    (lambda text: text.replace("step = 0.3", "step = 1e-300"), "more than the 1000 a table axis may hold"),
+    (lambda text: text.replace("step = 0.3", "step = 1e-300"), "more than the 1000 steps a table axis may hold"),
 ])
 def test_lut_refuses_a_bad_grid_and_keeps_the_table(lut_project, capsys, change, message):
     folder, table, before = lut_project
@@ -405,3 +437,41 @@ def test_signal_stops_ngspice_and_writes_nothing(lut_project, number):
     assert digest(table) == before
     assert [item.name for item in table.parent.iterdir()] == [table.name]
     assert list((folder / "build" / "lut" / "run").iterdir()) == []
+
+
+SINGLE = """
+import os, signal, sys, threading
+from fescue_sizer.errors import Stopped
+from fescue_sizer.lut import sweep
+
+def stop(number, frame):
+    raise Stopped(number)
+
+signal.signal(signal.SIGTERM, stop)
+grid = sweep.grid("tiny", "grids.toml")
+try:
+    sweep.build("nfet_01v8_lvt", "tt", grid, out="lut", run_root="run")
+except Stopped:
+    print("stopped")
+"""
+
+
+def test_signal_during_a_single_table_build_ends_its_ngspice(lut_project):
+    folder, table, before = lut_project
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    run = subprocess.Popen([sys.executable, "-c", SINGLE], cwd=folder, text=True,
+                           stdout=subprocess.PIPE, stderr=subprocess.PIPE)
+    spice = []
+    for _ in range(400):
+        spice = [pid for pid in children(run.pid) if name_of(pid) == "ngspice"]
+        if spice or run.poll() is not None:
+            break
+        time.sleep(0.05)
+    assert spice, "no ngspice child was seen before the run ended"
+    run.send_signal(signal.SIGTERM)
+    output, error = run.communicate(timeout=120)
+    assert output.strip() == "stopped", error
+    assert not any(alive(pid) for pid in spice)
+    assert digest(table) == before
+    assert list((folder / "run").iterdir()) == []

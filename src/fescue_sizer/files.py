@@ -7,6 +7,25 @@ from pathlib import Path
 from .errors import FescueError
 
 
+def _umask():
+    mask = os.umask(0)
+    os.umask(mask)
+    return mask
+
+
+# Read once at import, while one thread runs: os.umask can only be read by setting it.
+UMASK = _umask()
+
+
+def temporary(folder, name):
+    """An empty file beside the one it will replace, with the mode a plain open would give."""
+    handle, path = tempfile.mkstemp(prefix=f".{name}.", suffix=".part", dir=folder)
+    os.close(handle)
+    # mkstemp makes the file 0600, which would leave the result unreadable to others
+    os.chmod(path, 0o666 & ~UMASK)
+    return Path(path)
+
+
 def replace(path, write):
     """Writes through a temporary file beside path, then renames it over path."""
     path = Path(path)
@@ -15,13 +34,12 @@ def replace(path, write):
     if path.is_dir():
         raise FescueError(f"{path}: a folder stands where the file goes")
     path.parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(prefix=f".{path.name}.", suffix=".part", dir=path.parent)
-    os.close(handle)
+    partial = temporary(path.parent, path.name)
     try:
-        write(Path(temporary))
-        os.replace(temporary, path)
+        write(partial)
+        os.replace(partial, path)
     finally:
-        Path(temporary).unlink(missing_ok=True)
+        partial.unlink(missing_ok=True)
     return path
 
 

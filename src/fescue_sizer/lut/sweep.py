@@ -15,7 +15,7 @@ from pathlib import Path
 import jinja2
 import numpy as np
 
-from .. import pdk, spec
+from .. import files, pdk, spec
 from ..errors import FescueError
 
 DEVICES = ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt")
@@ -54,14 +54,14 @@ def steps(table, key):
     value = spec.need(table, key, object)
     if isinstance(value, list):
         if len(value) > MOST_STEPS:
-            raise FescueError(f"spec key '{key}' holds {len(value)} values, more than the {MOST_STEPS} a table axis may hold")
+            raise FescueError(f"spec key '{key}' holds more than the {MOST_STEPS} steps a table axis may hold")
         return spec.numbers(table, key)
     start, stop, step = (spec.need(table, f"{key}.{part}") for part in ("start", "stop", "step"))
     if step <= 0 or stop < start:
         raise FescueError(f"spec key '{key}' needs start <= stop and a positive step")
+    if (stop - start) / step >= MOST_STEPS:
+        raise FescueError(f"spec key '{key}' gives more than the {MOST_STEPS} steps a table axis may hold")
     count = int(round((stop - start) / step)) + 1
-    if count > MOST_STEPS:
-        raise FescueError(f"spec key '{key}' gives {count} steps, more than the {MOST_STEPS} a table axis may hold")
     return tuple(round(start + index * step, 6) for index in range(count))
 
 
@@ -261,6 +261,11 @@ class Session:
     def wait(self, process):
         try:
             return process.wait()
+        except BaseException:
+            # A signal in the waiting thread: the child goes with it
+            process.kill()
+            process.wait()
+            raise
         finally:
             with self.lock:
                 self.processes.discard(process)
@@ -327,23 +332,18 @@ def tools():
 
 
 # ONE DEVICE AND CORNER
-def build(device, corner, grid_, out="build/lut", kit="sky130A", run_root="build/lut/run", keep=False):
+@dataclass(frozen=True)
+class Plan:
+    device: str
+    corner: str
+    library: Path
+    lengths: tuple
+    skipped: tuple
+
+
+def plan(device, corner, grid_, kit):
+    """Everything a run needs from the kit and the grid, checked before any file is made."""
     check(device, corner)
-    tools()
-    pdk.kit_root(kit)
-    out = folder_for(out)
-    session = Session()
-    with claim(out / f"{device}-{corner}.npz"):
-        try:
-            return run_one(device, corner, grid_, out, kit, run_root, keep, session)
-        except FescueError:
-            raise
-        except BaseException:
-            session.stop()
-            raise
-
-
-def run_one(device, corner, grid_, out, kit, run_root, keep, session):
     library = pdk.kit_root(kit) / "libs.tech" / "combined" / "sky130.lib.spice"
     if not library.is_file():
         raise FescueError(f"model library missing: {library}")
@@ -355,16 +355,30 @@ def run_one(device, corner, grid_, out, kit, run_root, keep, session):
         raise FescueError(f"grid '{grid_.name}' needs at least two VGS and two VDS points")
     if len(lengths) < 2:
         raise FescueError(f"{device}: the kit's bins cover {len(lengths)} of the grid's lengths, too few for a table")
+    return Plan(device, corner, library, lengths, skipped)
+
+
+def build(device, corner, grid_, out="build/lut", kit="sky130A", run_root="build/lut/run", keep=False):
+    tools()
+    job = plan(device, corner, grid_, kit)
+    out = folder_for(out)
+    with claim(out / f"{device}-{corner}.npz"):
+        return run_one(job, grid_, out, kit, run_root, keep, Session())
+
+
+def run_one(job, grid_, out, kit, run_root, keep, session):
     Path(run_root).mkdir(parents=True, exist_ok=True)
-    folder = Path(tempfile.mkdtemp(prefix=f"{device}-{corner}-", dir=run_root))
+    folder = Path(tempfile.mkdtemp(prefix=f"{job.device}-{job.corner}-", dir=run_root))
     try:
-        result = simulate(device, corner, grid_, lengths, skipped, library, folder, out, kit, session)
+        result = simulate(job, grid_, folder, out, kit, session)
     except FescueError:
         # A failed run keeps its folder for the log that the message names
         if session.stopped:
             shutil.rmtree(folder, ignore_errors=True)
         raise
     except BaseException:
+        # A signal in this thread: ngspice is ended before its folder goes
+        session.stop()
         shutil.rmtree(folder, ignore_errors=True)
         raise
     if not keep:
@@ -372,7 +386,8 @@ def run_one(device, corner, grid_, out, kit, run_root, keep, session):
     return result
 
 
-def simulate(device, corner, grid_, lengths, skipped, library, folder, out, kit, session):
+def simulate(job, grid_, folder, out, kit, session):
+    device, corner, library, lengths, skipped = job.device, job.corner, job.library, job.lengths, job.skipped
     # The kit asks for its spinit as .spiceinit where ngspice runs
     spinit = library.parent / "spinit"
     if spinit.is_file():
@@ -397,9 +412,9 @@ def simulate(device, corner, grid_, lengths, skipped, library, folder, out, kit,
     seconds = time.monotonic() - start
 
     target = out / f"{device}-{corner}.npz"
-    handle, partial = tempfile.mkstemp(prefix=f".{target.name}.", suffix=".part", dir=out)
+    partial = files.temporary(out, target.name)
     try:
-        with os.fdopen(handle, "wb") as stream:
+        with open(partial, "wb") as stream:
             np.savez_compressed(
                 stream,
                 temp=np.array(grid_.temps), l=np.array(lengths), vgs=np.array(grid_.vgs),
@@ -424,19 +439,17 @@ def build_all(devices, corners, grid_, out="build/lut", kit="sky130A", jobs=None
         for corner in corners:
             check(device, corner)
     tools()
-    pdk.kit_root(kit)
+    plans = [plan(device, corner, grid_, kit) for device in devices for corner in corners]
     out = folder_for(out)
     # The cores this process may use, which taskset narrows and os.cpu_count() ignores
     jobs = jobs or len(os.sched_getaffinity(0)) or 1
-    pairs = [(device, corner) for device in devices for corner in corners]
     session = Session()
     with contextlib.ExitStack() as claims:
-        for device, corner in pairs:
-            claims.enter_context(claim(out / f"{device}-{corner}.npz"))
+        for job in plans:
+            claims.enter_context(claim(out / f"{job.device}-{job.corner}.npz"))
         pool = ThreadPoolExecutor(max_workers=jobs)
         try:
-            futures = [pool.submit(run_one, device, corner, grid_, out, kit, run_root, False, session)
-                       for device, corner in pairs]
+            futures = [pool.submit(run_one, job, grid_, out, kit, run_root, False, session) for job in plans]
             return [future.result() for future in futures]
         except FescueError:
             raise
