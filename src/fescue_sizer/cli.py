@@ -70,6 +70,21 @@ def lookup_command(arguments):
     return 0
 
 
+def size_command(arguments):
+    if arguments.cell == "ffbias":
+        from .cells import ffbias
+        print(f"wrote {ffbias.write('spec/ffbias.toml', 'cells/ffbias.spice')}")
+        return 0
+    if arguments.cell != "ffota":
+        raise FescueError(f"unknown cell '{arguments.cell}': size builds ffota and ffbias")
+    from .size import ffota
+    if arguments.passes < 1:
+        raise FescueError(f"--passes must be at least 1, not {arguments.passes}")
+    ffota.build(tables=arguments.tables, kit=arguments.kit, passes=arguments.passes)
+    print("wrote cells/ffota.spice and build/size/ffota.json")
+    return 0
+
+
 def signoff_command(arguments):
     from . import signoff
     return signoff.run(arguments.cell, kit=arguments.kit)
@@ -118,6 +133,13 @@ def parser():
     lookup.add_argument("--temp", type=finite, default=27.0, help="C")
     lookup.add_argument("--tables", default="build/lut")
     lookup.set_defaults(run=lookup_command)
+
+    size = commands.add_parser("size", help="W, L and units from the hand figures and the device tables, then the netlist")
+    size.add_argument("cell")
+    size.add_argument("--tables", default="build/lut")
+    size.add_argument("--passes", type=int, default=4, help="closure passes, each one operating point")
+    size.add_argument("--kit", default="sky130A")
+    size.set_defaults(run=size_command)
 
     layout = commands.add_parser("layout", help="write the Magic Tcl and the GDS of a cell")
     layout.add_argument("cell")

@@ -1,0 +1,638 @@
+import json
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+from .. import files, spec
+from ..errors import FescueError
+
+PORTS = ("VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "VOCM", "IBIAS")
+# cap_mim_m3_1 in the kit's combined models: sw_cap_mim_ca per um2 over each side grown by sw_cap_mim_dw
+MIM_F_PER_UM2 = 2e-15
+MIM_GROWTH_UM = 0.15
+MIM_SMALLEST_UM = 2.0
+RESISTOR = "sky130_fd_pr__res_xhigh_po"
+GRID_UM = 0.005
+
+
+def snap(um):
+    return round(um / GRID_UM) * GRID_UM
+
+
+# PARTS
+@dataclass(frozen=True)
+class Mos:
+    name: str
+    device: str
+    drain: str
+    gate: str
+    source: str
+    body: str
+    l_um: float
+    finger_um: float
+    fingers: int
+    units: int
+    role: str
+    unit_a: float
+    gm_over_id: float
+    vds_v: float
+    vsb_v: float
+
+    @property
+    def w_um(self):
+        return self.finger_um * self.fingers
+
+    def lines(self, diffusion):
+        area = self.fingers * self.finger_um * diffusion
+        perimeter = self.fingers * 2 * (self.finger_um + diffusion)
+        values = (f"w={self.w_um:.4g} l={self.l_um:g} nf={self.fingers} ad={area:.4g} as={area:.4g} "
+                  f"pd={perimeter:.4g} ps={perimeter:.4g}")
+        return [f"X{name} {self.drain} {self.gate} {self.source} {self.body} sky130_fd_pr__{self.device} {values}"
+                for name in instance_names(self.name, self.units)]
+
+
+@dataclass(frozen=True)
+class Mim:
+    name: str
+    top: str
+    bottom: str
+    w_um: float
+    l_um: float
+    units: int
+
+    @property
+    def farad(self):
+        return self.units * mim_farad(self.w_um, self.l_um)
+
+    def lines(self):
+        return [f"X{name} {self.top} {self.bottom} sky130_fd_pr__cap_mim_m3_1 w={self.w_um:g} l={self.l_um:g}"
+                for name in instance_names(self.name, self.units)]
+
+
+@dataclass(frozen=True)
+class Resistor:
+    name: str
+    plus: str
+    minus: str
+    w_um: float
+    l_um: float
+    segments: int
+    ohm: float
+
+    def lines(self):
+        nets = [self.plus] + [f"{self.name.lower()}_{index}" for index in range(1, self.segments)] + [self.minus]
+        model = f"{RESISTOR}_{self.w_um:.2f}".replace(".", "p")
+        return [f"X{name} {nets[index]} {nets[index + 1]} VSS {model} l={self.l_um:g}"
+                for index, name in enumerate(instance_names(self.name, self.segments))]
+
+
+def instance_names(name, count):
+    return [name] if count == 1 else [f"{name}_{index}" for index in range(1, count + 1)]
+
+
+def mim_farad(w_um, l_um):
+    return MIM_F_PER_UM2 * (w_um + MIM_GROWTH_UM) * (l_um + MIM_GROWTH_UM)
+
+
+def mim(name, top, bottom, farad, side):
+    """Full square units of the given side, and one trimmed unit for the rest."""
+    if farad <= 0:
+        raise FescueError(f"{name} would be {farad * 1e12:.3g} pF; the sizing leaves no room for it")
+    unit = mim_farad(side, side)
+    whole = int(farad // unit)
+    rest = farad - whole * unit
+    parts = []
+    if whole:
+        parts.append(Mim(name, top, bottom, side, side, whole))
+    trim = snap(rest / (MIM_F_PER_UM2 * (side + MIM_GROWTH_UM)) - MIM_GROWTH_UM)
+    if trim >= MIM_SMALLEST_UM:
+        parts.append(Mim(f"{name}T", top, bottom, side, trim, 1))
+    if not parts:
+        raise FescueError(f"{name} of {farad * 1e15:.0f} fF is under the smallest MIM unit")
+    return parts
+
+
+# RESISTANCE OF A SEGMENT
+@dataclass(frozen=True)
+class Line:
+    """R = intercept + slope * l of one res_xhigh_po segment, from ngspice at tt 27 C."""
+    intercept: float
+    slope: float
+
+    def length(self, ohm):
+        return (ohm - self.intercept) / self.slope
+
+
+def resistor_line(width_um, kit="sky130A"):
+    from ..lut import resistors
+    short, long = 10.0, 40.0
+    values = [resistors.simulated(RESISTOR, width_um, length, (27,), "tt", None, kit)[27] for length in (short, long)]
+    slope = (values[1] - values[0]) / (long - short)
+    if not slope > 0:
+        raise FescueError(f"{RESISTOR} {width_um} um: ngspice gives no resistance that grows with length")
+    return Line(values[0] - slope * short, slope)
+
+
+def resistor(name, plus, minus, ohm, width_um, longest_um, line):
+    segments = max(1, math.ceil(line.length(ohm) / longest_um))
+    while True:
+        length = snap(line.length(ohm / segments))
+        if length <= longest_um:
+            break
+        segments += 1
+    if length < 2 * width_um:
+        raise FescueError(f"{name} of {ohm / 1e3:.3g} kOhm needs segments of {length:g} um, too short to draw")
+    return Resistor(name, plus, minus, width_um, length, segments, segments * (line.intercept + line.slope * length))
+
+
+# ROLES AND TABLES
+def role(table, name):
+    key = f"size.roles.{name}"
+    return {
+        "name": name,
+        "device": spec.need(table, f"{key}.device", str),
+        "l_um": spec.positive(table, f"{key}.l_um"),
+        "vds_v": spec.positive(table, f"{key}.vds_v"),
+        "vsb_v": spec.need(table, f"{key}.vsb_v"),
+    }
+
+
+def tables_for(devices, folder):
+    from ..lut.table import load
+    return {device: load(device, "tt", folder) for device in sorted(set(devices))}
+
+
+def bin_of(device, l_um, finger_um, kit):
+    from ..lut import sweep
+    for lmin, lmax, wmin, wmax in sweep.bins(device, kit):
+        if lmin <= l_um <= lmax and wmin <= finger_um <= wmax:
+            return wmin, wmax
+    raise FescueError(f"{device}: no model bin holds L = {l_um:g} um at the tables' finger of {finger_um:g} um")
+
+
+def fingers(name, device, l_um, width_um, finger_um, kit):
+    """Fingers near the tables' width, each inside the tables' bin."""
+    wmin, wmax = bin_of(device, l_um, finger_um, kit)
+    count = max(1, round(width_um / finger_um))
+    finger = snap(width_um / count)
+    if not wmin <= finger <= wmax:
+        raise FescueError(f"{name}: W = {width_um:.3g} um gives fingers of {finger:g} um, outside the tables' "
+                          f"bin of {wmin:g} to {wmax:g} um; change its gm/ID, L or current")
+    return finger, count
+
+
+def sized(name, kind, drain, gate, source, body, unit_a, units, gm_over_id, lookup, finger_um, kit):
+    table = lookup[kind["device"]]
+    id_w = table.id_w(gm_over_id, kind["l_um"], kind["vds_v"], kind["vsb_v"], 27.0)
+    width = unit_a / id_w
+    finger, count = fingers(name, kind["device"], kind["l_um"], width, finger_um, kit)
+    return Mos(name, kind["device"], drain, gate, source, body, kind["l_um"], finger, count, units,
+               kind["name"], unit_a, gm_over_id, kind["vds_v"], kind["vsb_v"])
+
+
+# THE CIRCUIT
+@dataclass(frozen=True)
+class Circuit:
+    devices: tuple
+    capacitors: tuple
+    resistors: tuple
+    diffusion_um: float
+
+    def device(self, name):
+        return next(part for part in self.devices if part.name == name)
+
+
+def currents(table, hand_data):
+    unit = spec.positive(table, "size.unit_ua") * 1e-6
+    design = hand_data["design"]
+    gmc, gm1, gm2 = design["gmc"], design["gm1"], design["gm2"]
+    branch_units = max(1, round(gmc / spec.positive(table, "current.gmc_gm_over_id") / unit))
+    branch = branch_units * unit
+    return {
+        "unit": unit,
+        "branch_units": branch_units,
+        "branch": branch,
+        "input": gm1 / spec.positive(table, "current.input_gm_over_id"),
+        "gm1_over_id": spec.positive(table, "current.input_gm_over_id"),
+        "gm2_over_id": gm2 / branch,
+        # M7 keeps the spec's gm/ID; near weak inversion a small change in it moves W several times over
+        "gmc_over_id": spec.positive(table, "current.gmc_gm_over_id"),
+    }
+
+
+def circuit(table, hand_data, lookup, line, kit="sky130A", branch_scale=1.0, cx=None, rc=None):
+    roles = {name: role(table, name) for name in spec.need(table, "size.roles", dict)}
+    for needed in ("pair", "load", "gm2", "gmc", "ibias", "rail", "sink", "sense1", "sense2"):
+        if needed not in roles:
+            raise FescueError(f"spec key 'size.roles.{needed}' is missing")
+    flow = currents(table, hand_data)
+    unit = flow["unit"]
+    ibias = spec.positive(table, "size.ibias_ua") * 1e-6
+    if abs(ibias - unit) > 1e-12:
+        raise FescueError("spec keys 'size.ibias_ua' and 'size.unit_ua' must be equal: every mirror copies IBIAS")
+    finger = spec.positive(table, "size.finger_um")
+    tail_units = spec.whole(table, "size.tail_units")
+    load_units = spec.whole(table, "size.load_units")
+    cmfb1_units = spec.whole(table, "size.cmfb1_units")
+    cmfb2_units = spec.whole(table, "size.cmfb2_units")
+    branch_units = flow["branch_units"]
+    if abs(2 * flow["input"] - tail_units * unit) > 0.02 * tail_units * unit:
+        raise FescueError(f"the tail of {tail_units} units gives {tail_units * unit * 1e6:g} uA, but the pair needs "
+                          f"{2 * flow['input'] * 1e6:.0f} uA for Gm1 at its gm/ID")
+    if abs(load_units * unit - tail_units * unit / 2) > 1e-12:
+        raise FescueError("spec key 'size.load_units' must carry half the tail")
+    if cmfb2_units * unit / 2 != unit:
+        raise FescueError("spec key 'size.cmfb2_units' must be 2: each CMFB2 load is one unit of M7")
+    # M5 and M7 units carry branch_scale units of current at their own gm/ID, so that each stays at
+    # the current density of its reference (M5R, and the CMFB2 loads) while the branch moves
+    branch_unit = unit * branch_scale
+    gmc_over_id = flow["gmc_over_id"]
+
+    def part(name, kind, drain, gate, source, body, unit_a, units, gm_over_id):
+        return sized(name, roles[kind], drain, gate, source, body, unit_a, units, gm_over_id, lookup, finger, kit)
+
+    own = {kind: spec.positive(table, f"size.roles.{kind}.gm_over_id")
+           for kind in ("load", "ibias", "rail", "sink", "sense1", "sense2")}
+    sense1 = cmfb1_units * unit / 2
+    pair_units = spec.whole(table, "size.roles.pair.units")
+    devices = [
+        # BIAS
+        part("MB", "ibias", "IBIAS", "IBIAS", "VSS", "VSS", unit, 1, own["ibias"]),
+        part("MR", "ibias", "prail", "IBIAS", "VSS", "VSS", unit, 1, own["ibias"]),
+        part("MPR", "rail", "prail", "prail", "VDD", "VDD", unit, 1, own["rail"]),
+        part("MPS", "rail", "nsink", "prail", "VDD", "VDD", unit, 1, own["rail"]),
+        part("MS", "sink", "nsink", "nsink", "VSS", "VSS", unit, 1, own["sink"]),
+        # FIRST STAGE
+        part("M0", "sink", "tail", "nsink", "VSS", "VSS", unit, tail_units, own["sink"]),
+        part("M1P", "pair", "x1p", "INP", "tail", "VSS", flow["input"] / pair_units, pair_units, flow["gm1_over_id"]),
+        part("M1N", "pair", "x1n", "INN", "tail", "VSS", flow["input"] / pair_units, pair_units, flow["gm1_over_id"]),
+        part("M3P", "load", "x1p", "cmfb1", "VDD", "VDD", unit, load_units, own["load"]),
+        part("M3N", "load", "x1n", "cmfb1", "VDD", "VDD", unit, load_units, own["load"]),
+        # CMFB1: X1'S COMMON MODE AGAINST THE M5 REFERENCE
+        part("MD", "load", "cmfb1", "cmfb1", "VDD", "VDD", unit, 1, own["load"]),
+        part("MNR", "sink", "vref", "nsink", "VSS", "VSS", unit, 1, own["sink"]),
+        part("M5R", "gm2", "vref", "vref", "VDD", "VDD", unit, 1, flow["gm2_over_id"]),
+        part("MCA", "sink", "sense_a", "nsink", "VSS", "VSS", unit, cmfb1_units, own["sink"]),
+        part("MCB", "sink", "sense_b", "nsink", "VSS", "VSS", unit, cmfb1_units, own["sink"]),
+        part("MSA1", "sense1", "VDD", "x1p", "sense_a", "VSS", sense1, 1, own["sense1"]),
+        part("MSA2", "sense1", "cmfb1", "vref", "sense_a", "VSS", sense1, 1, own["sense1"]),
+        part("MSB1", "sense1", "VDD", "x1n", "sense_b", "VSS", sense1, 1, own["sense1"]),
+        part("MSB2", "sense1", "cmfb1", "vref", "sense_b", "VSS", sense1, 1, own["sense1"]),
+        # OUTPUT BRANCH
+        part("M5P", "gm2", "OUTP", "x1p", "VDD", "VDD", branch_unit, branch_units, flow["gm2_over_id"]),
+        part("M5N", "gm2", "OUTN", "x1n", "VDD", "VDD", branch_unit, branch_units, flow["gm2_over_id"]),
+        part("M7P", "gmc", "OUTP", "gffp", "VSS", "VSS", branch_unit, branch_units, gmc_over_id),
+        part("M7N", "gmc", "OUTN", "gffn", "VSS", "VSS", branch_unit, branch_units, gmc_over_id),
+        # CMFB2: OUTPUT COMMON MODE ONTO VBFF, LOADED BY M7 UNITS
+        part("MT2", "rail", "tail2", "prail", "VDD", "VDD", unit, cmfb2_units, own["rail"]),
+        part("MQA", "sense2", "drive", "ocm", "tail2", "VDD", unit, 1, own["sense2"]),
+        part("MQB", "sense2", "vbff", "VOCM", "tail2", "VDD", unit, 1, own["sense2"]),
+        part("MDA", "gmc", "drive", "drive", "VSS", "VSS", unit, 1, gmc_over_id),
+        part("MDB", "gmc", "vbff", "vbff", "VSS", "VSS", unit, 1, gmc_over_id),
+    ]
+    side = spec.positive(table, "size.mim_um")
+    cc = hand_data["design"]["cc"]
+    cx = hand_data["extra"]["cx"] if cx is None else cx
+    rc = hand_data["design"]["rc"] if rc is None else rc
+    capacitors = [*mim("CXP", "x1p", "VDD", cx, side), *mim("CXN", "x1n", "VDD", cx, side),
+                  *mim("CCP", "gffp", "INN", cc, side), *mim("CCN", "gffn", "INP", cc, side)]
+    width = spec.positive(table, "size.resistor_w_um")
+    longest = spec.positive(table, "size.resistor_segment_um")
+    sense = spec.positive(table, "size.sense_kohm") * 1e3
+    resistors_ = [resistor("RCP", "gffp", "vbff", rc, width, longest, line),
+                  resistor("RCN", "gffn", "vbff", rc, width, longest, line),
+                  resistor("RSP", "OUTP", "ocm", sense, width, longest, line),
+                  resistor("RSN", "OUTN", "ocm", sense, width, longest, line)]
+    return Circuit(tuple(devices), tuple(capacitors), tuple(resistors_), spec.positive(table, "size.diffusion_um"))
+
+
+# NETLIST
+def netlist(circuit_, source):
+    lines = [f"* ffota: written by fescue-sizer ({source}). Edit the generator or the spec, not this file.",
+             f".subckt ffota {' '.join(PORTS)}"]
+    for device in circuit_.devices:
+        lines += device.lines(circuit_.diffusion_um)
+    for capacitor in circuit_.capacitors:
+        lines += capacitor.lines()
+    for resistor_ in circuit_.resistors:
+        lines += resistor_.lines()
+    lines += [".ends ffota", ""]
+    return "\n".join(lines)
+
+
+# SMALL-SIGNAL FIGURES
+@dataclass(frozen=True)
+class Point:
+    """One device's small-signal figures, for all its units together."""
+    id_a: float
+    gm: float
+    gds: float
+    cgg: float
+    cgd: float
+    cdd: float
+
+
+def predicted(device, lookup):
+    table = lookup[device.device]
+    vgs = table.vgs_for("gm_id", device.gm_over_id, device.l_um, device.vds_v, device.vsb_v, 27.0)
+    width = device.w_um * device.units
+    where = (device.l_um, vgs, device.vds_v, device.vsb_v, 27.0)
+    return Point(device.unit_a * device.units, *(table.value(name, *where, w_um=width)
+                                                for name in ("gm", "gds", "cgg", "cgd", "cdd")))
+
+
+def series(first, second):
+    return first * second / (first + second)
+
+
+def figures(circuit_, points, table):
+    """Ro1, Co1, RL, CL_eff and the pole and zero table from each device's figures."""
+    load = spec.positive(table, "load.load_pf") * 1e-12
+    route = spec.positive(table, "load.route_pf") * 1e-12
+    sense = next(part for part in circuit_.resistors if part.name == "RSP").ohm
+    cc = sum(part.farad for part in circuit_.capacitors if part.name.startswith("CCP"))
+    cx = sum(part.farad for part in circuit_.capacitors if part.name.startswith("CXP"))
+    rc = next(part for part in circuit_.resistors if part.name == "RCP").ohm
+    m1, m3, m5, m7, sense1 = (points[name] for name in ("M1P", "M3P", "M5P", "M7P", "MSA1"))
+    ro1 = 1 / (m1.gds + m3.gds)
+    rl = 1 / (m5.gds + m7.gds + 1 / sense)
+    # The Miller part of M5's gate-drain capacitance beyond what its Cgg already holds
+    parasitic = m5.cgg + m1.cdd + m3.cdd + sense1.cgg + m5.cgd * m5.gm * rl
+    co1 = parasitic + cx
+    cl = load + route + m5.cdd + m7.cdd + m1.cgg + series(cc, m7.cgg)
+    from ..hand import Design, table as pole_table
+    design = Design(m1.gm, m5.gm, m7.gm, ro1, co1, rl, cl, rc, cc)
+    return {
+        "gm1_s": m1.gm, "gm2_s": m5.gm, "gmc_s": m7.gm, "ro1_ohm": ro1, "rl_ohm": rl,
+        "co1_f": co1, "co1_parasitic_f": parasitic, "cx_f": cx, "cl_eff_f": cl, "cc_f": cc, "rc_ohm": rc,
+        "a0_v_per_v": m1.gm * ro1 * m5.gm * rl,
+        "poles_hz": {f"{name}_hz": value for name, value in pole_table(design).items()},
+    }
+
+
+# OPERATING POINT IN NGSPICE
+PROBED = ("M1P", "M3P", "M5P", "M7P", "MSA1")
+PARAMETERS = ("id", "gm", "gds", "cgg", "cgd", "cdd", "cgso", "cgdo", "cgbo", "capbd")
+
+
+def probe(device, parameter):
+    first = instance_names(device.name, device.units)[0].lower()
+    return f"@m.xdut.x{first}.msky130_fd_pr__{device.device}[{parameter}]"
+
+
+def deck(circuit_, library, bias_cell):
+    lines = ["size ffota: operating point at tt 27 C with ffbias",
+             f'.lib "{library}" tt',
+             f".include {bias_cell}",
+             ".include ffota.spice",
+             "Vdd vdd 0 1.8",
+             "Vdda vdda 0 1.8",
+             "Vinp inp 0 0.9",
+             "Vinn inn 0 0.9",
+             "Vocm vocm 0 0.9",
+             "Xbias vdd 0 ibias ffbias",
+             "Xdut vdda 0 inp inn outp outn vocm ibias ffota",
+             ".control",
+             "set num_threads=1",
+             "op",
+             "echo ibias_a = $&i(Vdd)",
+             "echo outp_v = $&v(outp)",
+             "echo x1p_v = $&v(xdut.x1p)"]
+    for name in PROBED:
+        device = circuit_.device(name)
+        for parameter in PARAMETERS:
+            lines.append(f"echo {name}.{parameter} = $&{probe(device, parameter)}")
+    lines += ["echo closure done", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def read_points(text, circuit_):
+    found = {}
+    for line in text.splitlines():
+        parts = line.split(" = ")
+        if len(parts) == 2:
+            try:
+                found[parts[0].strip()] = float(parts[1])
+            except ValueError:
+                raise FescueError(f"ngspice printed '{line.strip()}', which is not a number") from None
+    needed = ["ibias_a", "outp_v", "x1p_v"] + [f"{name}.{parameter}" for name in PROBED for parameter in PARAMETERS]
+    missing = [name for name in needed if name not in found]
+    if missing or "closure done" not in text:
+        raise FescueError(f"the operating point printed no {', '.join(missing[:4]) or 'end line'}")
+    if not all(math.isfinite(value) for value in found.values()):
+        raise FescueError("the operating point printed a figure that is not finite")
+    points = {}
+    for name in PROBED:
+        units = circuit_.device(name).units
+        value = {parameter: abs(found[f"{name}.{parameter}"]) for parameter in PARAMETERS}
+        # BSIM4 intrinsic capacitances, with overlap and junction parts added as in the device tables
+        points[name] = Point(value["id"] * units, value["gm"] * units, value["gds"] * units,
+                             (value["cgg"] + value["cgso"] + value["cgdo"] + value["cgbo"]) * units,
+                             (value["cgd"] + value["cgdo"]) * units,
+                             (value["cdd"] + value["cgdo"] + value["capbd"]) * units)
+    return points, found
+
+
+def ngspice(circuit_, kit="sky130A", bias_cell="cells/ffbias.spice", run_root="build/size/run"):
+    import shutil
+    import subprocess
+    import tempfile
+
+    from .. import pdk
+    if shutil.which("ngspice") is None:
+        raise FescueError("ngspice is not on PATH")
+    library = pdk.kit_root(kit) / "libs.tech" / "combined" / "sky130.lib.spice"
+    bias = Path(bias_cell).resolve()
+    if not bias.is_file():
+        raise FescueError(f"{bias_cell}: no bias cell netlist; write it with 'fescue-sizer size ffbias'")
+    Path(run_root).mkdir(parents=True, exist_ok=True)
+    folder = Path(tempfile.mkdtemp(prefix="ffota-", dir=run_root))
+    spinit = library.parent / "spinit"
+    if spinit.is_file():
+        shutil.copyfile(spinit, folder / ".spiceinit")
+    (folder / "ffota.spice").write_text(netlist(circuit_, "closure pass"))
+    (folder / "op.sp").write_text(deck(circuit_, library, bias))
+    result = subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, capture_output=True, text=True,
+                            stdin=subprocess.DEVNULL, env={**__import__("os").environ, "OMP_NUM_THREADS": "1"})
+    text = result.stdout + result.stderr
+    (folder / "op.log").write_text(text)
+    if result.returncode != 0:
+        raise FescueError(f"ngspice stopped with exit code {result.returncode} on the operating point; see {folder / 'op.log'}")
+    points, found = read_points(text, circuit_)
+    # A dead operating point carries no branch current and leaves the outputs near a rail
+    if points["M7P"].id_a < 0.2 * circuit_.device("M7P").unit_a * circuit_.device("M7P").units or not 0.3 < found["outp_v"] < 1.5:
+        raise FescueError(f"the operating point is dead (M7 carries {points['M7P'].id_a * 1e6:.1f} uA, OUTP at "
+                          f"{found['outp_v']:.3f} V); see {folder / 'op.log'}")
+    shutil.rmtree(folder, ignore_errors=True)
+    return points
+
+
+# CLOSURE LOOP (THE ARTICLE, SECTION 7.2, STEP 8)
+TOLERANCE = 0.02
+
+
+@dataclass(frozen=True)
+class Pass:
+    number: int
+    figures: dict
+    gmc_from_fu: float
+    gmc_from_zero: float
+    branch_scale: float
+
+
+def targets(table):
+    fu = spec.positive(table, "targets.fu_worst_mhz") * 1e6
+    from ..hand import value
+    derate = value(table, "targets.gmc_worst_over_typical")
+    if not 0 < derate <= 1:
+        raise FescueError(f"spec key 'targets.gmc_worst_over_typical' must be above 0 and at most 1, not {derate:g}")
+    return fu, derate
+
+
+def close(table, hand_data, lookup, line, simulate, passes, kit="sky130A", report=print):
+    """Sizes, simulates and resizes a fixed number of times; the last pass must have settled."""
+    fu, derate = targets(table)
+    branch_scale, cx, rc = 1.0, None, None
+    history = []
+    for number in range(1, passes + 1):
+        circuit_ = circuit(table, hand_data, lookup, line, kit, branch_scale, cx, rc)
+        points = simulate(circuit_)
+        now = figures(circuit_, points, table)
+        wpl = 1 / (now["rl_ohm"] * now["cl_eff_f"])
+        gmc_from_fu = 2 * math.pi * fu * now["cl_eff_f"] / derate
+        gmc_from_zero = now["gm1_s"] * now["gm2_s"] / (now["co1_f"] * wpl)
+        step = Pass(number, now, gmc_from_fu, gmc_from_zero, branch_scale)
+        report(describe(step, history[-1] if history else None))
+        history.append(step)
+        # The branch current moves Gmc onto fu, Cx puts wz2 on wpL for that Gmc, Rc keeps Rc Cc = Ro1 Co1
+        branch_scale = step.branch_scale * gmc_from_fu / now["gmc_s"]
+        cx = now["gm1_s"] * now["gm2_s"] / (gmc_from_fu * wpl) - now["co1_parasitic_f"]
+        rc = now["ro1_ohm"] * (cx + now["co1_parasitic_f"]) / now["cc_f"]
+    settled(history)
+    return circuit_, points, history
+
+
+def moved(now, before, key):
+    return abs(now.figures["poles_hz"][key] / before.figures["poles_hz"][key] - 1)
+
+
+def settled(history):
+    last = history[-1]
+    if len(history) > 1:
+        before = history[-2]
+        for key in ("fz2_hz", "fpL_hz"):
+            if moved(last, before, key) > TOLERANCE:
+                raise FescueError(f"the closure loop has not settled after {len(history)} passes: "
+                                  f"{key[:-3]} moved {moved(last, before, key):.1%} in the last pass; no netlist written")
+    mismatch = max(last.gmc_from_fu, last.gmc_from_zero) / min(last.gmc_from_fu, last.gmc_from_zero) - 1
+    if mismatch > TOLERANCE:
+        raise FescueError(f"after {len(history)} passes Gmc from the zero condition ({last.gmc_from_zero * 1e3:.2f} mS) "
+                          f"and Gmc from fu ({last.gmc_from_fu * 1e3:.2f} mS) differ by {mismatch:.1%}; "
+                          "no netlist written")
+
+
+def describe(step, before):
+    from ..hand import engineering
+    now = step.figures
+    lines = [f"pass {step.number}: Gm1 {engineering(now['gm1_s'], 'S')}, Gm2 {engineering(now['gm2_s'], 'S')}, "
+             f"Gmc {engineering(now['gmc_s'], 'S')} (from fu {engineering(step.gmc_from_fu, 'S')}, "
+             f"from the zero condition {engineering(step.gmc_from_zero, 'S')}), Ro1 {engineering(now['ro1_ohm'], 'Ohm')}, "
+             f"Co1 {engineering(now['co1_f'], 'F')}, RL {engineering(now['rl_ohm'], 'Ohm')}, "
+             f"CL_eff {engineering(now['cl_eff_f'], 'F')}"]
+    row = []
+    for key, frequency in now["poles_hz"].items():
+        change = f" ({frequency / before.figures['poles_hz'][key] - 1:+.1%})" if before else ""
+        row.append(f"{key[:-3]} {engineering(frequency, 'Hz')}{change}")
+    lines.append("  " + ", ".join(row))
+    return "\n".join(lines)
+
+
+# THE COMMAND
+PASSES = 4
+SOURCE = "src/fescue_sizer/size/ffota.py from spec/ffota.toml and build/hand/ffota.json"
+
+
+def hand_figures(path):
+    path = Path(path)
+    if not path.is_file():
+        raise FescueError(f"{path}: no hand figures; write them with 'fescue-sizer hand spec/ffota.toml'")
+    try:
+        data = json.loads(path.read_text())
+    except (ValueError, UnicodeDecodeError) as error:
+        raise FescueError(f"{path}: not JSON ({error})") from None
+    needed = [("design", key) for key in ("gm1", "gm2", "gmc", "rc", "cc")] + [("extra", "cx")]
+    for group, key in needed:
+        number = data.get(group, {}).get(key) if isinstance(data.get(group), dict) else None
+        if isinstance(number, bool) or not isinstance(number, (int, float)) or not math.isfinite(number) or number <= 0:
+            raise FescueError(f"{path}: {group}.{key} is {number!r}, not a positive number")
+    return data
+
+
+def worst_over_typical(device, lookup, folder):
+    """gm of one M7 unit at its current, lowest over corners and temperatures, over tt 27 C."""
+    from ..lut.table import load
+    typical = predicted(device, lookup).gm
+    unit_width = device.w_um
+    readings = []
+    for corner in ("tt", "ss", "ff", "sf", "fs"):
+        table = lookup[device.device] if corner == "tt" else load(device.device, corner, folder)
+        for temp in (-40.0, 27.0, 125.0):
+            vgs = table.vgs_for("id_w", device.unit_a / unit_width, device.l_um, device.vds_v, device.vsb_v, temp)
+            gm = table.value("gm", device.l_um, vgs, device.vds_v, device.vsb_v, temp, w_um=unit_width * device.units)
+            readings.append((gm / typical, f"{corner} {temp:g} C"))
+    return min(readings, key=lambda reading: reading[0])
+
+
+def record(table, circuit_, points, history, lookup, folder, line):
+    devices = {}
+    for device in circuit_.devices:
+        point = predicted(device, lookup)
+        entry = {"device": device.device, "drain": device.drain, "gate": device.gate, "source": device.source,
+                 "w_um": device.w_um, "l_um": device.l_um, "finger_um": device.finger_um, "fingers": device.fingers,
+                 "units": device.units, "gm_over_id": device.gm_over_id, "id_ua": device.unit_a * device.units * 1e6,
+                 "predicted": {"gm_ms": point.gm * 1e3, "gds_us": point.gds * 1e6, "cgg_ff": point.cgg * 1e15}}
+        if device.name in points:
+            done = points[device.name]
+            entry["simulated"] = {"id_ua": done.id_a * 1e6, "gm_ms": done.gm * 1e3, "gds_us": done.gds * 1e6,
+                                  "cgg_ff": done.cgg * 1e15}
+        devices[device.name] = entry
+    predictions = {device.name: predicted(device, lookup) for device in circuit_.devices}
+    ratio, where = worst_over_typical(circuit_.device("M7P"), lookup, folder)
+    last = history[-1]
+    return {
+        "generator": SOURCE,
+        "devices": devices,
+        "capacitors": {part.name: {"w_um": part.w_um, "l_um": part.l_um, "units": part.units, "top": part.top,
+                                   "bottom": part.bottom, "pf": part.farad * 1e12} for part in circuit_.capacitors},
+        "resistors": {part.name: {"w_um": part.w_um, "l_um": part.l_um, "segments": part.segments,
+                                  "kohm": part.ohm / 1e3} for part in circuit_.resistors},
+        "resistor_line": {"intercept_ohm": line.intercept, "ohm_per_um": line.slope},
+        "predicted": figures(circuit_, predictions, table),
+        "simulated": last.figures,
+        "gmc_from_fu_ms": last.gmc_from_fu * 1e3,
+        "gmc_from_zero_ms": last.gmc_from_zero * 1e3,
+        "gmc_worst_over_typical": {"value": ratio, "at": where},
+        "passes": [{"pass": step.number, "branch_scale": step.branch_scale, **step.figures} for step in history],
+    }
+
+
+def build(spec_path="spec/ffota.toml", hand_path="build/hand/ffota.json", tables="build/lut",
+          out="cells/ffota.spice", record_path="build/size/ffota.json", kit="sky130A",
+          simulate=None, passes=PASSES, report=print):
+    table = spec.load(spec_path)
+    hand_data = hand_figures(hand_path)
+    roles = spec.need(table, "size.roles", dict)
+    devices = []
+    for name in roles:
+        device = spec.need(table, f"size.roles.{name}.device", str)
+        from ..lut import sweep
+        sweep.check(device, "tt")
+        devices.append(device)
+    lookup = tables_for(devices, tables)
+    line = resistor_line(spec.positive(table, "size.resistor_w_um"), kit)
+    simulate = simulate or (lambda circuit_: ngspice(circuit_, kit))
+    circuit_, points, history = close(table, hand_data, lookup, line, simulate, passes, kit, report)
+    data = record(table, circuit_, points, history, lookup, tables, line)
+    files.write_json(record_path, data)
+    files.write_text(out, netlist(circuit_, SOURCE))
+    return circuit_, data
