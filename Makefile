@@ -2,16 +2,16 @@ PYTHON ?= python3
 VENV := .venv
 BIN := $(VENV)/bin
 TOOL := $(BIN)/fescue-sizer
-CELLS := cells/ffbias.spice
-LAYOUTS := build/gds/ffbias.gds
-# Only the tables that sizing reads: hand's input device at the corners of spec/ffota.toml
-TABLE_DEVICE := nfet_01v8_lvt
-TABLES := $(foreach corner,tt ss ff sf fs,build/lut/$(TABLE_DEVICE)-$(corner).npz)
+CORNERS := tt ss ff sf fs
+# Only the tables that hand and size read: the input device and M7's device at every corner,
+# the PMOS devices at tt
+NMOS_TABLES := $(foreach corner,$(CORNERS),build/lut/nfet_01v8_lvt-$(corner).npz build/lut/nfet_01v8-$(corner).npz)
+TABLES := $(NMOS_TABLES) build/lut/pfet_01v8_lvt-tt.npz
 TABLE_SOURCES := spec/lut.toml src/fescue_sizer/lut/sweep.py src/fescue_sizer/lut/templates/sweep.sp.j2
 
-.PHONY: all install cells layout tables hand signoff test pytest benchmark summary clean
+.PHONY: all install cells layout tables hand size signoff test pytest benchmark summary clean
 
-all: install cells layout tables hand
+all: install cells layout tables hand size
 	$(TOOL) signoff ffbias
 
 $(BIN)/python:
@@ -21,25 +21,36 @@ install: $(BIN)/python
 	$(BIN)/pip install --quiet --disable-pip-version-check -e ".[test]"
 
 cells: install
-	$(BIN)/python -m fescue_sizer.cells.ffbias spec/ffbias.toml cells/ffbias.spice
+	$(TOOL) size ffbias
 
 layout: install cells
 	$(TOOL) layout ffbias
 
 tables: $(TABLES)
 
-$(TABLES) &: $(TABLE_SOURCES) | install
-	$(TOOL) lut --device $(TABLE_DEVICE) --corner all
+$(NMOS_TABLES) &: $(TABLE_SOURCES) | install
+	$(TOOL) lut --device nfet_01v8_lvt --corner all
+	$(TOOL) lut --device nfet_01v8 --corner all
+
+build/lut/pfet_01v8_lvt-tt.npz: $(TABLE_SOURCES) | install
+	$(TOOL) lut --device pfet_01v8_lvt --corner tt
 
 hand: install tables
 	$(TOOL) hand spec/ffota.toml
 
-# Model loads, points and seconds of one device and corner on one core; not a timed test.
-benchmark: install
+# The netlist goes to build/size and signoff's rebuilt check holds cells/ffota.spice equal to it.
+size: install tables hand cells
+	$(TOOL) size ffota --out build/size/ffota.spice
+
+# Model loads, points and seconds of one table, then the time of size ffota, each on one core; not timed tests.
+benchmark: install tables hand cells
 	$(TOOL) lut --device nfet_01v8 --corner tt --jobs 1 --out build/benchmark
+	@start=$$(date +%s); \
+	$(TOOL) size ffota --out build/benchmark/ffota.spice; \
+	echo "size ffota: $$(( $$(date +%s) - start )) s on one core"
 
 # Both configurations run even when the first fails; each verdict is its exit code.
-signoff: layout hand
+signoff: layout size
 	@status=0; \
 	signoff run signoff/ffbias.toml || status=1; \
 	signoff run signoff/ffota.toml || status=1; \

@@ -72,8 +72,11 @@ Findings
        schematic-only bench.
      - For ffbias, ``benches/ffbias/iout.sp`` and ``startup.sp`` read only ``i(Vload)``,
        ``i(Vdd)``, ``v(xdut.nbias)`` and ``v(xdut.pbias)``, and ``signoff run
-       signoff/ffbias.toml`` runs them on the extracted netlist. Not built: the op deck on a
-       renumbered netlist and the margins bench (sim step).
+       signoff/ffbias.toml`` runs them on the extracted netlist. For ffota,
+       ``benches/ffota/op.sp`` reads only source currents and net voltages, and its known-answer
+       tests in ``tests/test_size.py`` run it on stand-in cells. The margins bench
+       (``fescue_sizer.benches.margins``) reads ``@m`` parameters and no row names it. Not built:
+       the op deck on a renumbered extracted netlist (the OTA layout).
    * - R6
      - About 255 runs at 60 s each do not fit 60 minutes on 2 cores.
      - serious
@@ -113,8 +116,27 @@ Findings
      - moderate
      - M5 and its CMFB1 replica are pfet_01v8_lvt. The sizer checks vds - vdsat of M1, the tail
        and M3 at ss -40 C and ff 125 C.
-     - Not built. The size step, and the margins bench at ss -40 C and ff 125 C (sim step and the
-       OTA on the schematic).
+     - ``cells/ffota.spice`` has M5, M5R, M3 and every other PMOS as pfet_01v8_lvt. ``signoff
+       sim signoff/ffota.toml margins --schematic --at temp=-40,27,125`` gives every device at
+       least 109 mV past VDSAT at ss -40 C and 150 mV at ff 125 C, and 62 mV at worst over all 15
+       points (``doc/ffota.md``).
+   * - R12
+     - signoff/ffota.toml listed only ffota, so the OTA benches would simulate the ffbias
+       schematic and never see the extracted bias cell.
+     - serious
+     - ffbias is a second cell of the OTA's configuration with its layout and ``parasitics =
+       "rc"``, and every OTA deck instantiates it. No OTA bench has an ideal bias source.
+     - ``signoff/ffota.toml`` lists both cells, and ``benches/ffota/op.sp`` and the margins
+       bench (``cell = ["ffota", "ffbias"]``) instantiate ffbias. Across the 15 points of
+       ``signoff sim signoff/ffota.toml op --schematic`` IBIAS runs from 14.9 to 28.5 uA. Not
+       built: the extracted run, which waits for the ffota layout.
+   * - R17
+     - A dead operating point draws almost nothing and meets the supply-current maximum.
+     - note
+     - The op bench prints idd_ma only while IBIAS and the output common mode show that the OTA
+       runs, and otherwise a failing 999 with the reason.
+     - ``tests/test_size.py``: a known load of 1.8 kOhm reads 1.0 mA within 1 %, and stand-ins
+       with the outputs at VSS or with no IBIAS print 999.
 
 Cases from the second review
 ----------------------------

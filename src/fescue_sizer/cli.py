@@ -80,8 +80,8 @@ def size_command(arguments):
     from .size import ffota
     if arguments.passes < 1:
         raise FescueError(f"--passes must be at least 1, not {arguments.passes}")
-    ffota.build(tables=arguments.tables, kit=arguments.kit, passes=arguments.passes)
-    print("wrote cells/ffota.spice and build/size/ffota.json")
+    ffota.build(tables=arguments.tables, out=arguments.out, kit=arguments.kit, passes=arguments.passes)
+    print(f"wrote {arguments.out} and build/size/ffota.json")
     return 0
 
 
@@ -137,6 +137,7 @@ def parser():
     size = commands.add_parser("size", help="W, L and units from the hand figures and the device tables, then the netlist")
     size.add_argument("cell")
     size.add_argument("--tables", default="build/lut")
+    size.add_argument("--out", default="cells/ffota.spice", help="the ffota netlist")
     size.add_argument("--passes", type=int, default=4, help="closure passes, each one operating point")
     size.add_argument("--kit", default="sky130A")
     size.set_defaults(run=size_command)

@@ -1,0 +1,31 @@
+ffota operating point with IBIAS from ffbias, the supplies apart
+Vdd vdd 0 {vdd}
+Vdda vdda 0 {vdd}
+Vss vss 0 0
+Vinp inp 0 {vicm}
+Vinn inn 0 {vicm}
+Vocm vocm 0 {vocm}
+Vibias ibias_out ibias 0
+Xbias vdd vss ibias_out ffbias
+Xdut vdda vss inp inn outp outn vocm ibias ffota
+
+.control
+set num_threads=1
+op
+let idd_ma = -i(Vdda) * 1e3
+let ibias_ua = i(Vibias) * 1e6
+let ocm_v = (v(outp) + v(outn)) / 2
+let x1cm_v = (v(xdut.x1p) + v(xdut.x1n)) / 2
+let error_v = abs(ocm_v - v(vocm))
+echo "ibias_ua = $&ibias_ua"
+echo "ocm_v = $&ocm_v"
+echo "x1cm_v = $&x1cm_v"
+* A dead operating point draws almost nothing, so the supply current counts only while the OTA runs
+if (ibias_ua > 5) & (ibias_ua < 60) & (error_v < 0.2)
+  echo "idd_ma = $&idd_ma"
+else
+  echo "op: the OTA does not run (IBIAS $&ibias_ua uA, output common mode $&ocm_v V); idd_ma is printed as failing"
+  echo "idd_ma = 999"
+end
+.endc
+.end

@@ -1,0 +1,246 @@
+import json
+import math
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from fescue_sizer import cli, spec
+from fescue_sizer.benches import margins
+from fescue_sizer.errors import FescueError
+from fescue_sizer.lut.table import Table
+from fescue_sizer.size import ffota
+
+ROOT = Path(__file__).resolve().parent.parent
+FIXTURE = ROOT / "tests" / "cases" / "nfet_01v8_lvt-tt.npz"
+LINE = ffota.Line(0.0, 3000.0)
+
+
+def table():
+    return spec.load(ROOT / "spec" / "ffota.toml")
+
+
+# W FROM THE TABLES
+def test_width_is_the_current_over_id_w_within_one_finger():
+    lookup = {"nfet_01v8_lvt": Table(FIXTURE, "nfet_01v8_lvt", "tt")}
+    kind = {"name": "pair", "device": "nfet_01v8_lvt", "l_um": 0.5, "vds_v": 0.9, "vsb_v": 0.2}
+    # At a grid VGS the table reads back exactly, so id/W and gm/ID there are the known answer
+    data = lookup["nfet_01v8_lvt"]
+    vgs = 0.7
+    id_w = data.value("id_w", 0.5, vgs, 0.9, 0.2, 27.0)
+    gm_over_id = data.gm_id(0.5, vgs, 0.9, 0.2, 27.0)
+    known = 100e-6 / id_w
+    device = ffota.sized("M1", kind, "d", "g", "s", "b", 100e-6, 2, gm_over_id, lookup, 10.0, "sky130A")
+    assert abs(device.w_um - known) <= device.finger_um
+    assert device.w_um == pytest.approx(known, rel=0.02)
+    assert 7 <= device.finger_um <= 1010
+
+
+def test_width_outside_the_tables_bin_fails():
+    lookup = {"nfet_01v8_lvt": Table(FIXTURE, "nfet_01v8_lvt", "tt")}
+    kind = {"name": "pair", "device": "nfet_01v8_lvt", "l_um": 0.5, "vds_v": 0.9, "vsb_v": 0.2}
+    with pytest.raises(FescueError, match=r"outside the tables' bin of 7 to 1010 um"):
+        ffota.sized("M1", kind, "d", "g", "s", "b", 2e-6, 1, 10.0, lookup, 10.0, "sky130A")
+
+
+@pytest.mark.parametrize("farad, units, trimmed", [(1e-12, 4, True), (4 * ffota.mim_farad(10, 10), 4, False)])
+def test_mim_units_and_trim_add_up(farad, units, trimmed):
+    parts = ffota.mim("CX", "a", "b", farad, 10.0)
+    assert parts[0].units == units
+    assert (len(parts) == 2) == trimmed
+    assert sum(part.farad for part in parts) == pytest.approx(farad, rel=0.005)
+
+
+def test_resistor_segments_stay_under_the_longest():
+    part = ffota.resistor("RC", "a", "b", 217e3, 0.69, 40.0, LINE)
+    assert part.segments == 2 and part.l_um <= 40.0
+    assert part.ohm == pytest.approx(217e3, rel=0.001)
+    assert [line.split()[1:3] for line in part.lines()] == [["a", "rc_1"], ["rc_1", "b"]]
+
+
+def test_repeated_units_carry_no_multiplier():
+    device = ffota.Mos("M5P", "pfet_01v8_lvt", "OUTP", "x1p", "VDD", "VDD", 1.0, 10.0, 2, 3, "gm2",
+                       20e-6, 12.0, 0.9, 0.0)
+    lines = device.lines(0.29)
+    assert [line.split()[0] for line in lines] == ["XM5P_1", "XM5P_2", "XM5P_3"]
+    assert all(" m=" not in line and " mult=" not in line for line in lines)
+    # ad and pd of two fingers, each as the table sweeps draw one
+    assert "ad=5.8 " in lines[0] and "pd=41.16 " in lines[0]
+
+
+# THE CLOSURE LOOP ON A STAND-IN SIMULATOR
+def stand_in(gain_of_scale):
+    """Known figures: gm follows the branch current, which follows M5's and M7's unit current."""
+    def simulate(circuit_):
+        scale = circuit_.device("M7P").unit_a / 20e-6
+        gmc = gain_of_scale(scale)
+        return {
+            "M1P": ffota.Point(100e-6, 1.5e-3, 20e-6, 80e-15, 7e-15, 17e-15),
+            "M3P": ffota.Point(100e-6, 1.0e-3, 15e-6, 300e-15, 1e-15, 29e-15),
+            "M5P": ffota.Point(200e-6 * scale, 2.4e-3 * scale, 35e-6 * scale, 1.3e-12 * scale, 9e-15 * scale,
+                               180e-15 * scale),
+            "M7P": ffota.Point(200e-6 * scale, gmc, 110e-6 * scale, 200e-15 * scale, 40e-15 * scale,
+                               110e-15 * scale),
+            "MSA1": ffota.Point(10e-6, 0.18e-3, 2e-6, 50e-15, 3e-15, 6e-15),
+        }
+    return simulate
+
+
+def hand_data():
+    return {"design": {"gm1": 1.5e-3, "gm2": 2.4e-3, "gmc": 4.2e-3, "rc": 206e3, "cc": 1e-12},
+            "extra": {"cx": 3.6e-12}}
+
+
+@pytest.fixture(scope="module")
+def lookup():
+    tables = ROOT / "build" / "lut"
+    devices = {"nfet_01v8_lvt", "nfet_01v8", "pfet_01v8_lvt"}
+    if not all((tables / f"{device}-tt.npz").is_file() for device in devices):
+        pytest.fail("no tt device tables in build/lut; 'make tables' builds them before pytest")
+    return ffota.tables_for(devices, tables)
+
+
+def test_closure_converges_to_the_known_answer(lookup):
+    reports = []
+    circuit_, points, history = ffota.close(table(), hand_data(), lookup, LINE, stand_in(lambda scale: 5.0e-3 * scale),
+                                            5, report=reports.append)
+    last = history[-1]
+    fu, derate = ffota.targets(table())
+    # Known answer: Gmc = 2 pi fu CL_eff / derate with CL_eff from the stand-in's capacitances at that scale
+    assert last.figures["gmc_s"] == pytest.approx(2 * math.pi * fu * last.figures["cl_eff_f"] / derate, rel=0.02)
+    wpl = 1 / (last.figures["rl_ohm"] * last.figures["cl_eff_f"])
+    assert last.figures["poles_hz"]["fz2_hz"] == pytest.approx(wpl / (2 * math.pi), rel=0.02)
+    assert last.figures["rc_ohm"] * last.figures["cc_f"] == pytest.approx(
+        last.figures["ro1_ohm"] * last.figures["co1_f"], rel=0.02)
+    assert len(reports) == 5 and "pass 5" in reports[-1]
+
+
+def test_closure_that_never_settles_stops_after_the_count(lookup):
+    # Gmc that jumps with each pass: the branch never settles
+    count = {"runs": 0}
+
+    def restless(scale):
+        count["runs"] += 1
+        return 5.0e-3 * scale * (1.6 if count["runs"] % 2 else 0.6)
+
+    with pytest.raises(FescueError, match="not settled after 3 passes|differ by"):
+        ffota.close(table(), hand_data(), lookup, LINE, stand_in(restless), 3, report=lambda text: None)
+    assert count["runs"] == 3
+
+
+# BAD INPUT LEAVES NO NETLIST
+@pytest.fixture
+def project(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    shutil.copytree(ROOT / "spec", tmp_path / "spec")
+    (tmp_path / "build" / "hand").mkdir(parents=True)
+    (tmp_path / "build" / "hand" / "ffota.json").write_text(json.dumps(hand_data()))
+    return tmp_path
+
+
+def test_garbled_hand_file_fails_and_writes_no_netlist(project, capsys):
+    (project / "build" / "hand" / "ffota.json").write_text('{"design": {"gm1": ')
+    assert cli.main(["size", "ffota", "--tables", str(ROOT / "build" / "lut")]) == 2
+    assert "build/hand/ffota.json: not JSON" in capsys.readouterr().err
+    assert not (project / "cells").exists()
+
+
+def test_hand_file_without_a_figure_fails(project, capsys):
+    data = hand_data()
+    data["design"]["gmc"] = float("nan")
+    (project / "build" / "hand" / "ffota.json").write_text(json.dumps(data))
+    assert cli.main(["size", "ffota", "--tables", str(ROOT / "build" / "lut")]) == 2
+    assert "design.gmc is nan, not a positive number" in capsys.readouterr().err
+    assert not (project / "cells").exists()
+
+
+def test_missing_device_table_fails_and_writes_no_netlist(project, capsys):
+    assert cli.main(["size", "ffota", "--tables", str(project / "nothing")]) == 2
+    assert "no device table; write it with 'fescue-sizer lut'" in capsys.readouterr().err
+    assert not (project / "cells").exists()
+
+
+def test_unknown_cell_fails(project, capsys):
+    assert cli.main(["size", "nocell"]) == 2
+    assert "unknown cell 'nocell'" in capsys.readouterr().err
+
+
+# THE OP BENCH ON KNOWN CELLS
+RUNNING = """.subckt ffbias VDD VSS IBIAS
+Ibias VDD IBIAS 20u
+.ends ffbias
+.subckt ffota VDD VSS INP INN OUTP OUTN VOCM IBIAS
+Rload VDD VSS 1.8k
+Rdiode IBIAS VSS 35k
+Rp OUTP VOCM 1k
+Rn OUTN VOCM 1k
+Rx1p x1p VSS 1k
+Rx1n x1n VSS 1k
+.ends ffota"""
+
+
+def op(bench, cells):
+    return bench("benches/ffota/op.sp", cells, vdd=1.8, vicm=0.9, vocm=0.9, cl="1e-12")
+
+
+def figure(text, name):
+    lines = [line for line in text.splitlines() if line.startswith(f"{name} = ")]
+    assert len(lines) == 1, text
+    return float(lines[0].split(" = ")[1])
+
+
+def test_op_reads_the_current_of_a_known_load(bench):
+    text = op(bench, RUNNING)
+    # 1.8 V over 1.8 kOhm, and nothing else drawn from the OTA's VDD
+    assert figure(text, "idd_ma") == pytest.approx(1.0, rel=0.01)
+    assert figure(text, "ibias_ua") == pytest.approx(20, rel=0.01)
+
+
+def test_op_prints_a_failing_figure_for_a_dead_cell(bench):
+    dead = RUNNING.replace("Rp OUTP VOCM 1k", "Rp OUTP VSS 1k").replace("Rn OUTN VOCM 1k", "Rn OUTN VSS 1k")
+    text = op(bench, dead)
+    assert figure(text, "idd_ma") == 999
+    assert "op: the OTA does not run" in text
+
+
+def test_op_prints_a_failing_figure_without_ibias(bench):
+    starved = RUNNING.replace("Ibias VDD IBIAS 20u", "Ibias VDD IBIAS 0")
+    assert figure(op(bench, starved), "idd_ma") == 999
+
+
+# MARGINS
+NETLIST = """.subckt ffbias VDD VSS IBIAS
+XMB IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1
+.ends ffbias
+.subckt ffota VDD VSS INP INN OUTP OUTN VOCM IBIAS
+XM1P x1p INP tail VSS sky130_fd_pr__nfet_01v8_lvt w=14 l=0.5 nf=1
+XM5P_1 OUTP x1p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4
+XCX x1p VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+.ends ffota
+"""
+
+
+def test_margins_lists_the_transistors_of_the_cell_only():
+    assert margins.devices(NETLIST) == [("XM1P", "nfet_01v8_lvt"), ("XM5P_1", "pfet_01v8_lvt")]
+    with pytest.raises(FescueError, match="no transistor of cell ffota"):
+        margins.devices(NETLIST.replace("ffota", "other"))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_margins_takes_the_least_in_either_order(order):
+    found = [("XA", "nfet_01v8"), ("XB", "pfet_01v8")][::order]
+    lines = ["margin XA 0.5 0.1", "margin XB -0.3 -0.25"][::order]
+    name, value = margins.least("\n".join(lines + ["margins done"]), found)
+    assert name == "XB" and value == pytest.approx(0.05)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("margin XA 0.5 0.1\nmargins done", "no margin printed for XB"),
+    ("margin XA 0.5 0.1\nmargin XB 0.5 0.1", "the end line"),
+    ("margin XA 0.5 nan0\nmargin XB 0.4 0.1\nmargins done", "holds no numbers"),
+])
+def test_margins_missing_or_garbled_output_fails(text, message):
+    with pytest.raises(FescueError, match=message):
+        margins.least(text, [("XA", "nfet_01v8"), ("XB", "nfet_01v8")])

@@ -5,7 +5,9 @@ fescue-sizer sizes, simulates, lays out and signs off two blocks on the sky130A 
 beta-multiplier bias cell that feeds it. The tool takes `ffbias` from its spec file through its
 netlist and layout to `signoff`, writes the gm/ID device tables from ngspice sweeps, and gives the
 OTA's hand figures from the article's pole-zero conditions with the input device read from those
-tables. The OTA's sizing, benches and views come in later steps.
+tables. `size` turns the hand figures into the OTA's transistor netlist through the article's
+closure loop on the operating point. The OTA's loop, noise and mismatch benches, its layout and
+the views come in later steps.
 
 ## What it needs
 
@@ -29,8 +31,9 @@ make          # installs into .venv, then the ffbias flow (netlist, layout, sign
 make test     # what CI runs
 ```
 
-`make test` builds the device tables that sizing reads (nfet_01v8_lvt at five corners), runs
-pytest, builds the netlist, the layout and the hand figures from source, and runs
+`make test` builds the device tables that hand and size read (nfet_01v8_lvt and nfet_01v8 at
+five corners, pfet_01v8_lvt at tt), runs pytest, builds the netlists, the layout and the hand
+figures from source, and runs
 `signoff run signoff/ffbias.toml` and `signoff run signoff/ffota.toml`. It ends with a table of
 the simulation runs and their times, the wall time and signoff/pending. CI calls it through
 `.ci/run`.
@@ -43,11 +46,14 @@ fescue-sizer lut --device all --corner all --jobs 2 # every table, two ngspice r
 fescue-sizer lookup --device nfet_01v8 --corner ss --l 0.5 --vgs 0.7   # gm/ID, gm/gds, Cgg, fT
 fescue-sizer hand spec/ffota.toml   # pole-zero sizing, also writes build/hand/ffota.json
 fescue-sizer hand --example         # the article's worked case, section 5
+fescue-sizer size ffota             # cells/ffota.spice and build/size/ffota.json, four closure passes
+fescue-sizer size ffbias            # cells/ffbias.spice
 fescue-sizer layout ffbias          # writes layout/ffbias.tcl and build/gds/ffbias.gds
 fescue-sizer signoff NAME           # builds the GDS, then runs signoff run signoff/NAME.toml
 ```
 
-`make benchmark` prints the model loads, points and seconds of one table on one core.
+`make benchmark` prints the model loads, points and seconds of one table, and the time of
+`size ffota`, each on one core.
 `python -m fescue_sizer.lut.resistors` prints the kit's declared resistor temperature
 coefficients beside what ngspice applies.
 

@@ -11,8 +11,136 @@ zero, and the second zero wz2 = Gm1 Gm2 / (Gmc Co1) cancels the output pole (the
 sections 3 and 4.3).
 
 At this step the hand figures exist, with the input device read from the device tables
-(`doc/lut.md`). The sizing, the netlist, the layout and the benches come in later steps, and
-every OTA row stands on `signoff/pending`.
+(`doc/lut.md`), and `fescue-sizer size ffota` turns them into the transistor netlist
+`cells/ffota.spice`. The op and margins benches run on it. The loop, noise, mismatch and
+start-up benches and the layout come in later steps, and every OTA row stands on
+`signoff/pending`.
+
+## The schematic
+
+Each side has the main path M1, x1, M5 and the feedforward path Cc, gff, M7, as in the
+architecture. The p side is drawn below; the n side mirrors it, and Cc of each side comes from the
+opposite input.
+
+```
+ VDD ─┬──────────┬────────────┬───────────────┬──────────────┐
+    M3P (cmfb1) CXP to x1p  M5P (x1p)        MD diode       M5R diode
+      │          │            │               │ cmfb1         │ vref
+ INP─M1P── x1p ──┴──── gate   OUTP ── RSP ── ocm              MNR to VSS
+      │ tail                  │
+     M0 (10 units)          M7P (gffp)
+                              │
+ INN ── CCP ── gffp ── RCP ── vbff
+```
+
+| Net | What sets it |
+|---|---|
+| IBIAS | MB, the NMOS diode that sinks the bias cell's current (about 0.72 V at 20 uA) |
+| prail, nsink | MR copies IBIAS into the PMOS diode MPR, MPS copies that into MS, a long NMOS diode at gm/ID 18 whose copies keep their VDSAT under 0.1 V |
+| tail | M0, ten units of MS, under the input pair |
+| x1p, x1n | CMFB1 holds their common mode on vref |
+| vref | M5R, one unit of M5 carrying one unit of current, so M5 carries its unit count |
+| cmfb1 | MD, one unit of M3, fed by the reference sides of the two CMFB1 sense pairs |
+| ocm | the mean of the outputs through RSP and RSN |
+| vbff | MDB, one unit of M7, fed by the VOCM side of the CMFB2 pair; Rc carries it to gff with no DC current |
+
+- CMFB1 has two NMOS sense pairs, MSA1 and MSA2 on x1p, MSB1 and MSB2 on x1n, each against vref.
+  When x1 rises the reference sides carry less, MD's gate rises and M3 gives less current, so x1
+  falls. At balance MD carries one unit and M3, five units of MD, carries half the tail.
+- CMFB2 is a PMOS pair (MQA on ocm, MQB on VOCM) loaded by MDA and MDB, two units of M7. When the
+  outputs rise MQB carries more, vbff rises, M7 sinks more and the outputs fall. Its gain from ocm
+  to vbff is near one, so the loop crosses below the output pole. The Rc pole sits inside this
+  loop, which is why the gain is kept low.
+- M5 and M7 share one branch. CMFB1 fixes M5's current through x1 = vref, and CMFB2 moves vbff
+  until M7 sinks the same current at VOCM.
+- Every device is repeated as units of one finger width or more, with no `m=`. Each carries ad,
+  as, pd and ps of its fingers, drawn as the table sweeps draw one finger (0.29 um of diffusion).
+  Cx and Cc are 10 by 10 um cap_mim_m3_1 units with one trimmed unit, and Rc and the sense
+  resistors are res_xhigh_po_0p69 segments of at most 40 um, sized from the combined model's
+  resistance (ngspice, two lengths, tt 27 C).
+
+## Why the plan's devices changed
+
+- M7 runs at gm/ID 20, L = 0.18 um, not gm/ID 10, L = 0.3 um. The CMFB2 loads are units of M7 at
+  one unit of current, and every finger must stay in the device tables' width bin of 7 um and
+  more. At gm/ID 10 a 20 uA unit needs 1.3 um. Near weak inversion Gmc follows current rather
+  than W, so the closure loop moves the branch current, not M7's gm/ID.
+- With M7 at gm/ID 20 the branch carries about 200 uA rather than 400 uA, and M5 at gm/ID 12
+  gives Gm2 of 2.4 mS (the spec's target) rather than 1.4 mS. The lower first-stage resistance
+  of the lvt pair at L = 0.5 um (about 30 kOhm, against the plan's 79 kOhm) is made up by Gm2 RL.
+- M5 is L = 1 um. At L = 0.5 um its low output resistance gave M5 44 % more current than its
+  reference M5R at tt 27 C, because M5R's drain sits 0.3 V above M5's.
+- M3 is pfet_01v8_lvt at L = 1 um and gm/ID 10. At gm/ID 8 it kept only 29 mV past VDSAT at
+  fs 125 C, where x1 sits highest.
+- The CMFB2 pair runs at gm/ID 15, which lowers its VSG and gives the tail MT2 room at sf -40 C
+  (7 mV past VDSAT at gm/ID 12).
+
+## Sizing and the closure loop
+
+`fescue-sizer size ffota` reads spec/ffota.toml, build/hand/ffota.json and the device tables.
+
+- Every current is a count of 20 uA units, copied from IBIAS. The input pair takes Gm1 at gm/ID
+  15, the branch Gmc at M7's gm/ID, rounded to whole units.
+- Each device's W is its unit current over id/W at its gm/ID, L, VDS and VSB at tt 27 C. W is
+  split into fingers near 10 um, and a finger outside the tables' bin stops the command.
+- The closure loop of the article's section 7.2, step 8, then runs four passes. Each writes the
+  netlist, simulates the operating point at tt 27 C with ffbias, reads gm, gds and the
+  capacitances of M1, M3, M5, M7 and the CMFB1 sense device, and works Ro1, RL, Co1 (M5's gate
+  with its Miller part, the drains on x1 and the sense gate, plus Cx) and CL_eff (1 pF, the route,
+  the output drains, the opposite input's gate and Cc in series with M7's gate).
+- Between passes the branch current moves Gmc onto 2 pi fu CL_eff over the worst-over-typical
+  ratio, Cx puts wz2 on wpL for that Gmc, and Rc keeps Rc Cc = Ro1 Co1. M5 and M7 units change
+  their current together, so each stays at its reference's current density.
+- When the last pass still moves fz2 or fpL by more than 2 %, or Gmc from the zero condition and
+  Gmc from fu differ by more than 2 %, the command stops and writes no netlist.
+- build/size/ffota.json holds every device's W, L, fingers, units, gm/ID and current with the
+  tables' gm, gds and Cgg, the simulated figures of the probed devices, the predicted and
+  simulated Ro1, Co1, RL, CL_eff and pole and zero table, and each pass.
+
+The last pass of `fescue-sizer size ffota` on the committed spec (the run behind the committed
+netlist, four passes, 45 s on one core):
+
+| Figure | Tables, at the nominal unit current | Simulated, tt 27 C |
+|---|---|---|
+| M1 gm, current | 1.49 mS, 100 uA | 1.56 mS, 105 uA |
+| M5 gm, current | 2.12 mS, 194 uA | 2.45 mS, 239 uA |
+| M7 gm, current | 3.87 mS, 194 uA | 4.68 mS, 239 uA |
+| Ro1, RL | 29.3 kOhm, 6.46 kOhm | 29.3 kOhm, 5.57 kOhm |
+| Co1 (Cx 5.55 pF), CL_eff | 6.87 pF, 1.53 pF | 6.93 pF, 1.53 pF |
+| A0 | 597 V/V | 620 V/V (55.8 dB) |
+| fpo, fz1 | 791 kHz, 784 kHz | 785 kHz, 784 kHz |
+| fpL, fz2 | 16.1 MHz, 18.9 MHz | 18.7 MHz, 18.7 MHz |
+| fu from Gmc and CL_eff | 403 MHz | 487 MHz |
+
+- The tables predict each device's gm at its current within a few percent (M7's gm/ID is 19.6
+  in simulation against 20). The mirrors carry 5 % to 23 % more than their nominal units: long
+  channels still leave VDS differences between each diode and its copies, and x1 settles a few
+  millivolts under vref. The loop absorbs this by moving the branch scale to 0.87.
+- The hand estimates in spec/ffota.toml now come from this run: the Co1 parasitic (1.34 pF
+  against the first cut's 0.6 pF) and the worst-over-typical Gmc (0.76 at ss 125 C, M7's gm at
+  its unit current over the device tables' corners and temperatures, against the first cut's
+  0.8). hand prints each with its source.
+- A rough open-loop AC run of this netlist at tt 27 C (differential input, 1.3 pF on each
+  output, not a bench of the project) gave 55.8 dB at DC, 29.1 dB at 10 MHz, 397 MHz unity gain
+  and a phase of -90.5 degrees there. The loop bench of the next step measures these in unity
+  feedback.
+
+## Operating point and margins
+
+`signoff sim signoff/ffota.toml op --schematic --at temp=-40,27,125` runs the op bench with ffbias
+at the five corners and three temperatures. The supply current into the OTA's VDD (the bias
+cell's own supply is apart) runs from 0.61 mA at ss -40 C to 1.22 mA at ff 125 C, against the
+3 mA row. IBIAS runs from 14.9 to 28.5 uA over the same points.
+
+The op bench prints idd_ma only while IBIAS lies between 5 and 60 uA and the output common mode
+is within 0.2 V of VOCM (design review, R17). Otherwise it prints 999 and says why, so a dead
+operating point cannot meet the maximum.
+
+The margins bench (`signoff sim signoff/ffota.toml margins --schematic --at temp=-40,27,125`,
+schematic only, no row) runs `fescue_sizer.benches.margins`. It reads every transistor of ffota
+from the netlist that signoff hands it, prints vds and vdsat of each from the operating point and
+reports the least |vds| - |vdsat| with its device. Every device keeps at least 62 mV, least at
+sf -40 C on the CMFB2 tail MT2, 109 mV at ss -40 C and 150 mV at ff 125 C.
 
 ## Hand figures
 
