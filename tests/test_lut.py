@@ -366,3 +366,25 @@ def test_worst_picks_the_largest_in_either_order():
     assert hand.worst(readings[::-1]) == (0.26e-12, "ss -40 C")
     with pytest.raises(FescueError):
         hand.worst([])
+
+
+# RATIOS BY NAME
+def test_look_up_gives_each_ratio_over_lengths(fixture_table):
+    lengths = [0.25, 1.0]
+    for ratio in ("gm_gds", "ft", "id_w", "cgg_w"):
+        values = fixture_table.look_up(ratio, 12.0, lengths, 0.9)
+        assert values.shape == (2,) and np.all(values > 0)
+    for index, l in enumerate(lengths):
+        vgs = fixture_table.vgs_for("gm_id", 12.0, l, 0.9)
+        assert fixture_table.look_up("gm_gds", 12.0, lengths, 0.9)[index] == pytest.approx(
+            fixture_table.gm_gds(l, vgs, 0.9))
+        assert fixture_table.look_up("cgg_w", 12.0, lengths, 0.9)[index] == pytest.approx(
+            fixture_table.value("cgg", l, vgs, 0.9) / fixture_table.width)
+    # A longer device has more gain and less speed at the same gm/ID
+    gain, speed = (fixture_table.look_up(ratio, 12.0, lengths, 0.9) for ratio in ("gm_gds", "ft"))
+    assert gain[1] > gain[0] and speed[1] < speed[0]
+
+
+def test_look_up_of_an_unknown_ratio_fails(fixture_table):
+    with pytest.raises(FescueError, match="unknown ratio 'gain'"):
+        fixture_table.look_up("gain", 12.0, [0.5], 0.9)

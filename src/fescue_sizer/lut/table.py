@@ -139,6 +139,27 @@ class Table:
                               f"VGS {side_vgs[0]:g} and {side_vgs[-1]:g} V at L = {l:g} um")
         return float(np.interp(target, order, grid))
 
+    # RATIOS BY NAME
+    RATIOS = ("gm_gds", "ft", "id_w", "cgg_w")
+
+    def look_up(self, ratio, gm_id, lengths, vds, vsb=0.0, temp=27.0):
+        """A named ratio at the given gm/ID for each L, in the way of pygmid's look_up."""
+        if ratio not in self.RATIOS:
+            raise FescueError(f"unknown ratio '{ratio}': {', '.join(self.RATIOS)}")
+        values = []
+        for l in np.atleast_1d(lengths):
+            l = float(l)
+            vgs = self.vgs_for("gm_id", gm_id, l, vds, vsb, temp)
+            if ratio == "gm_gds":
+                values.append(self.gm_gds(l, vgs, vds, vsb, temp))
+            elif ratio == "ft":
+                values.append(self.ft(l, vgs, vds, vsb, temp))
+            elif ratio == "id_w":
+                values.append(self.value("id_w", l, vgs, vds, vsb, temp))
+            else:
+                values.append(self.value("cgg", l, vgs, vds, vsb, temp) / self.width)
+        return np.array(values)
+
     def id_w(self, gm_id, l, vds, vsb=0.0, temp=27.0):
         vgs = self.vgs_for("gm_id", gm_id, l, vds, vsb, temp)
         return self.value("id_w", l, vgs, vds, vsb, temp)

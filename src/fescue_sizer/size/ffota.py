@@ -183,7 +183,7 @@ def fingers(name, device, l_um, width_um, finger_um, kit):
 
 def sized(name, kind, drain, gate, source, body, unit_a, units, gm_over_id, lookup, finger_um, kit):
     table = lookup[kind["device"]]
-    id_w = table.id_w(gm_over_id, kind["l_um"], kind["vds_v"], kind["vsb_v"], 27.0)
+    id_w = float(table.look_up("id_w", gm_over_id, kind["l_um"], kind["vds_v"], kind["vsb_v"], 27.0)[0])
     width = unit_a / id_w
     finger, count = fingers(name, kind["device"], kind["l_um"], width, finger_um, kit)
     return Mos(name, kind["device"], drain, gate, source, body, kind["l_um"], finger, count, units,

@@ -115,7 +115,7 @@ netlist, four passes, 45 s on one core):
 - The tables predict each device's gm at its current within a few percent (M7's gm/ID is 19.6
   in simulation against 20). The mirrors carry 5 % to 23 % more than their nominal units: long
   channels still leave VDS differences between each diode and its copies, and x1 settles a few
-  millivolts under vref. The loop absorbs this by moving the branch scale to 0.87.
+  millivolts under vref. The loop absorbs this by moving the branch scale to 0.88.
 - The hand estimates in spec/ffota.toml now come from this run: the Co1 parasitic (1.34 pF
   against the first cut's 0.6 pF) and the worst-over-typical Gmc (0.76 at ss 125 C, M7's gm at
   its unit current over the device tables' corners and temperatures, against the first cut's
