@@ -398,6 +398,20 @@ def alive(pid):
         return False
 
 
+def started(argv, folder):
+    """A run and its ngspice children, once they are there."""
+    run = subprocess.Popen(argv, cwd=folder, text=True, stdout=subprocess.PIPE, stderr=subprocess.PIPE)
+    # Polls by count: ngspice starts after the grid and the kit's bins are read
+    spice = []
+    for _ in range(400):
+        spice = [pid for pid in children(run.pid) if name_of(pid) == "ngspice"]
+        if spice or run.poll() is not None:
+            break
+        time.sleep(0.05)
+    assert spice, "no ngspice child was seen before the run ended"
+    return run, spice
+
+
 def test_two_runs_of_one_table_into_two_folders_both_finish(lut_project):
     folder, _, _ = lut_project
     if shutil.which("ngspice") is None:
@@ -418,16 +432,7 @@ def test_signal_stops_ngspice_and_writes_nothing(lut_project, number):
     folder, table, before = lut_project
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
-    run = subprocess.Popen(command(table.parent, folder / "grids.toml"), cwd=folder, text=True,
-                           stdout=subprocess.PIPE, stderr=subprocess.PIPE)
-    # Polls by count: ngspice starts after the grid and the kit's bins are read
-    spice = []
-    for _ in range(400):
-        spice = [pid for pid in children(run.pid) if name_of(pid) == "ngspice"]
-        if spice or run.poll() is not None:
-            break
-        time.sleep(0.05)
-    assert spice, "no ngspice child was seen before the run ended"
+    run, spice = started(command(table.parent, folder / "grids.toml"), folder)
     run.send_signal(number)
     _, error = run.communicate(timeout=120)
     assert run.returncode == 128 + number
@@ -460,15 +465,7 @@ def test_signal_during_a_single_table_build_ends_its_ngspice(lut_project):
     folder, table, before = lut_project
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
-    run = subprocess.Popen([sys.executable, "-c", SINGLE], cwd=folder, text=True,
-                           stdout=subprocess.PIPE, stderr=subprocess.PIPE)
-    spice = []
-    for _ in range(400):
-        spice = [pid for pid in children(run.pid) if name_of(pid) == "ngspice"]
-        if spice or run.poll() is not None:
-            break
-        time.sleep(0.05)
-    assert spice, "no ngspice child was seen before the run ended"
+    run, spice = started([sys.executable, "-c", SINGLE], folder)
     run.send_signal(signal.SIGTERM)
     output, error = run.communicate(timeout=120)
     assert output.strip() == "stopped", error
