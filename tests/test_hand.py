@@ -222,7 +222,7 @@ def broken(change):
     (lambda d: d["rc_temperature"].__setitem__("device", "sky130_fd_pr__res_missing_po"), "res_missing_po"),
     (lambda d: d["targets"].__setitem__("cc_pf", 0), "targets.cc_pf"),
     (lambda d: d["targets"].__setitem__("gm1_ms", "fast"), "targets.gm1_ms"),
-    (lambda d: d["targets"]["co1_parasitic_pf"].__setitem__("value", 5.0), "targets.co1_parasitic_pf"),
+    (lambda d: d["targets"]["co1_parasitic_pf"].__setitem__("value", 50.0), "targets.co1_parasitic_pf"),
     (lambda d: d["targets"].__setitem__("a0_db", 20), "targets.a0_db"),
 ])
 def test_bad_spec_names_the_key(change, key):

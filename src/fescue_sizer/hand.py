@@ -101,6 +101,11 @@ def value(table_data, key):
     return spec.need(table_data, key)
 
 
+def source(table_data, key):
+    found = spec.need(table_data, key, object)
+    return spec.need(table_data, f"{key}.source", str) if isinstance(found, dict) else "spec/ffota.toml"
+
+
 def positive(table_data, key):
     number = value(table_data, key)
     if number <= 0:
@@ -206,6 +211,8 @@ def design(table_data, tables="build/lut"):
     tnom = declared.tnom
     scale = {temp: declared.factor(temp) for temp in (-40, 125)}
     extra = {
+        "sources": {key: {"value": value(table_data, key), "source": source(table_data, key)}
+                    for key in ("targets.gmc_worst_over_typical", "targets.co1_parasitic_pf")},
         "cl_eff": cl, "input_device": input_device, "cx": cx, "gmc_worst": gmc_worst,
         "supply_typical": current, "supply_worst": current * ratio, "ibias_ratio": ratio,
         "rccc_over_ro1co1": {str(temp): factor for temp, factor in scale.items()}, "tnom_c": tnom,
@@ -262,6 +269,7 @@ def report(figures):
             f"{d.rc * d.cc * extra['rccc_over_ro1co1']['125'] * 1e9:.0f} ns ({extra['rccc_over_ro1co1']['125']:.3f} Ro1 Co1) at 125 C. "
             "ngspice holds Rc flat.",
         ]
+        lines += [f"{key} = {entry['value']:g} from {entry['source']}." for key, entry in extra["sources"].items()]
     return "\n".join(lines)
 
 
