@@ -88,6 +88,10 @@ XMQA drive ocm tail2 VDD sky130_fd_pr__pfet_01v8_lvt w=75.6 l=0.5 nf=8 ad=21.92 
 XMQB vbff VOCM tail2 VDD sky130_fd_pr__pfet_01v8_lvt w=75.6 l=0.5 nf=8 ad=21.92 as=21.92 pd=155.8 ps=155.8
 XMDA drive drive VSS VSS sky130_fd_pr__nfet_01v8 w=15.48 l=0.18 nf=2 ad=4.489 as=4.489 pd=32.12 ps=32.12
 XMDB vbff vbff VSS VSS sky130_fd_pr__nfet_01v8 w=15.48 l=0.18 nf=2 ad=4.489 as=4.489 pd=32.12 ps=32.12
+XMSK dead nsink VSS VSS sky130_fd_pr__nfet_01v8 w=24.86 l=1 nf=2 ad=7.209 as=7.209 pd=50.88 ps=50.88
+XMSS dead ocm VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSUP x1p dead VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSUN x1n dead VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCXP_1 x1p VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCXP_2 x1p VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCXP_3 x1p VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10

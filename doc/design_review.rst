@@ -130,6 +130,22 @@ Findings
        bench (``cell = ["ffota", "ffbias"]``) instantiate ffbias. Across the 15 points of
        ``signoff sim signoff/ffota.toml op --schematic`` IBIAS runs from 14.9 to 28.5 uA. Not
        built: the extracted run, which waits for the ffota layout.
+   * - R13
+     - Two starts in one run print one figure name, and a failed start that prints nothing hides
+       behind the other start's time.
+     - serious
+     - Each start prints its own t_start_us, and a start that does not settle prints the run's
+       length, which is over the limit, and says so.
+     - ``tests/test_bench_ffbias.py`` and ``tests/test_bench_ffota.py``: a cell that never
+       starts, one that starts too late, and one that starts from the ramp but stays dead from
+       the dead state, each failing the row; first-order cells with hand-worked times from
+       both states.
+   * - R14
+     - ``.ic`` with ``uic`` starts the extracted pieces of a net at 0 V and kicks the circuit.
+     - serious
+     - The dead state is set by ``.ic`` alone, and the bench prints a held net at t = 0.
+     - Both start-up benches. The ffota bench prints x1p 1.8 V and OUTP 0 V at t = 0 at every
+       point. The extracted runs of ffbias print nbias at t = 0.
    * - R17
      - A dead operating point draws almost nothing and meets the supply-current maximum.
      - note
@@ -156,8 +172,11 @@ A second reading of the plan gave three more cases. Each is entered here as it s
        and every OTA bench starts from an operating point that may find the working state.
      - A start-up device that pulls x1 down or lifts the outputs while their common mode is
        low, and a unity-feedback supply-ramp bench with ffbias, run also from that dead state.
-     - Not built: the OTA has no netlist yet. Our row ``starts_from_dead_state`` in
-       ``signoff/ffota.toml`` stands pending and carries the rule for the OTA steps.
+     - Built. MSS senses the output common mode and, while it is low, MSUP and MSUN pull x1
+       down (``doc/ffota.md``). ``benches/ffota/startup.sp`` starts one copy from the ramp and
+       one from the dead state. On the schematic both start at all 15 points, slowest 3.77 us.
+       The fault ``startup_device_removed`` removes the device and fails
+       ``spec:starts_from_dead_state``. The extracted row waits for the ffota layout.
    * - 2
      - A bias cell that never starts settles at once on its own leakage, so a start-up time
        read against the end of the run would be small and pass.
@@ -192,10 +211,18 @@ Other cases met while building ffbias
      - Built in ``benches/ffbias/startup.sp``. Known-answer runs on first-order cells in
        ``tests/test_bench_ffbias.py``.
    * - Removing the start-up branch may leave a cell that still starts from the supply ramp.
-     - The fault removes MS1 to MS3 and names spec:starts. If the cell starts, the fault stays in
-       as a listed miss and the bench is not weakened.
-     - On the extracted netlist the cell without the branch started at all 30 points, slowest
-       6.63 us, so the fault is not caught. Listed miss ``ffbias:faults:startup_removed``.
+     - The start-up bench also starts a copy from the dead state (nbias at VSS, pbias at VDD,
+       supply up), and each start prints its own figure.
+     - On the extracted netlist the cell without the branch started from the ramp at all 30
+       points, slowest 6.63 us, so the ramp alone could not catch the fault. With the second
+       start the fault ``startup_removed`` fails spec:starts: 24 of 60 starts print the run's
+       20 us.
+   * - Two copies in one transient share its time steps. With the trapezoidal rule the held
+       copy's current rang by 1.2 % at each 20 ns step until the ramp's breakpoint at 1 us, so
+       every dead-state start read about 1.0 us.
+     - Both start-up benches integrate with Gear (``.option method=gear``).
+     - The ffbias dead-state start at tt 27 C fell from 1.0002 us to 0.042 us, and a cell
+       without the branch still fails from the dead state.
    * - The current spread row cannot hold in a cell that keeps gm steady.
      - None in this cell. The row stays pending with its best figure, and the analysis and the
        recorded attempts are in ``doc/ffbias.md``.
@@ -219,7 +246,11 @@ Faults
        ``faults:poly_spacing_ffota``.
    * - Start-up branch removed (ours)
      - spec:starts on ffbias
-     - Not caught on the extracted netlist. Listed miss ``ffbias:faults:startup_removed``.
+     - Caught on the extracted netlist by the dead-state start (``startup_removed`` in
+       ``signoff/ffbias.toml``).
+   * - Start-up device removed (ours)
+     - spec:starts_from_dead_state on ffota
+     - Caught on the schematic (``startup_device_removed`` in ``signoff/ffota.toml``).
    * - Gmc width quartered
      - spec:ugf (R9)
      - Pending ``faults:gmc_width_quartered``.

@@ -224,22 +224,26 @@ XCX x1p VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 def test_margins_lists_the_transistors_of_the_cell_only():
     assert margins.devices(NETLIST) == [("XM1P", "nfet_01v8_lvt"), ("XM5P_1", "pfet_01v8_lvt")]
+    assert margins.devices(NETLIST, skipped=("M5P",)) == [("XM1P", "nfet_01v8_lvt")]
     with pytest.raises(FescueError, match="no transistor of cell ffota"):
         margins.devices(NETLIST.replace("ffota", "other"))
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_margins_takes_the_least_in_either_order(order):
-    found = [("XA", "nfet_01v8"), ("XB", "pfet_01v8")][::order]
-    lines = ["margin XA 0.5 0.1", "margin XB -0.3 -0.25"][::order]
-    name, value = margins.least("\n".join(lines + ["margins done"]), found)
+    found = [("XA", "nfet_01v8"), ("XB", "pfet_01v8"), ("XC", "nfet_01v8")][::order]
+    lines = ["margin XA 0.5 0.1 1e-5", "margin XB -0.3 -0.25 -2e-5", "margin XC 0.0 0.05 1e-9"][::order]
+    name, value, off = margins.least("\n".join(lines + ["margins done"]), found)
     assert name == "XB" and value == pytest.approx(0.05)
+    # XC carries 1 nA: off, listed and not judged, though its margin would be the least
+    assert off == ["XC"]
 
 
 @pytest.mark.parametrize("text, message", [
-    ("margin XA 0.5 0.1\nmargins done", "no margin printed for XB"),
-    ("margin XA 0.5 0.1\nmargin XB 0.5 0.1", "the end line"),
-    ("margin XA 0.5 nan0\nmargin XB 0.4 0.1\nmargins done", "holds no numbers"),
+    ("margin XA 0.5 0.1 1e-5\nmargins done", "no margin printed for XB"),
+    ("margin XA 0.5 0.1 1e-5\nmargin XB 0.5 0.1 1e-5", "the end line"),
+    ("margin XA 0.5 nan0 1e-5\nmargin XB 0.4 0.1 1e-5\nmargins done", "holds no numbers"),
+    ("margin XA 0.5 0.1 1e-9\nmargin XB 0.4 0.1 0\nmargins done", "no device conducts"),
 ])
 def test_margins_missing_or_garbled_output_fails(text, message):
     with pytest.raises(FescueError, match=message):

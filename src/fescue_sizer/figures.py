@@ -27,3 +27,22 @@ def read(text, names):
     if missing:
         raise FescueError(f"figures missing from the bench output: {', '.join(missing)}")
     return found
+
+
+def every(text, name):
+    """Every value printed as 'name = number', in order; a bench that prints one per start gives several."""
+    values = []
+    for line in text.splitlines():
+        match = LINE.match(line)
+        if not match or match.group(1) != name:
+            continue
+        try:
+            number = float(match.group(2))
+        except ValueError:
+            raise FescueError(f"figure {name} is not a number: {line.strip()!r}") from None
+        if not math.isfinite(number):
+            raise FescueError(f"figure {name} is not finite: {line.strip()!r}")
+        values.append(number)
+    if not values:
+        raise FescueError(f"figure missing from the bench output: {name}")
+    return values

@@ -9,8 +9,8 @@ from ..errors import FescueError, message
 FET = re.compile(r"^(X\S+)\s+(?:\S+\s+){4}sky130_fd_pr__([np]fet\w*)\b", re.I)
 
 
-def devices(netlist_text, cell="ffota"):
-    """Every kit transistor inside the cell's subcircuit, as (instance, model)."""
+def devices(netlist_text, cell="ffota", skipped=()):
+    """Every kit transistor inside the cell's subcircuit, as (instance, model), less the skipped devices."""
     inside, found = False, []
     for line in netlist_text.splitlines():
         words = line.split()
@@ -22,11 +22,16 @@ def devices(netlist_text, cell="ffota"):
             inside = False
         elif inside:
             match = FET.match(line)
-            if match:
+            if match and base(match.group(1)) not in skipped:
                 found.append((match.group(1), match.group(2)))
     if not found:
         raise FescueError(f"no transistor of cell {cell} in the netlist")
     return found
+
+
+def base(instance):
+    """The device's name from its instance: XM5P_3 is a unit of M5P."""
+    return re.sub(r"_\d+$", "", instance[1:])
 
 
 def deck(header, netlist, found, bench):
@@ -34,27 +39,36 @@ def deck(header, netlist, found, bench):
              f".include {header}", f".include {netlist}", bench, ".control", "set num_threads=1", "op"]
     for instance, model in found:
         path = f"@m.xdut.{instance.lower()}.msky130_fd_pr__{model.lower()}"
-        lines.append(f"echo margin {instance} $&{path}[vds] $&{path}[vdsat]")
+        lines.append(f"echo margin {instance} $&{path}[vds] $&{path}[vdsat] $&{path}[id]")
     lines += ["echo margins done", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
+# A device under this current is off, as the start-up devices are while the OTA runs
+OFF_A = 100e-9
+
+
 def least(text, found):
-    """The smallest |vds| - |vdsat| and its device; every device must be printed."""
-    margins = {}
+    """The smallest |vds| - |vdsat| of the devices that conduct, its device, and the devices that are off."""
+    margins, off = {}, []
     for line in text.splitlines():
         words = line.split()
-        if len(words) == 4 and words[0] == "margin":
+        if len(words) == 5 and words[0] == "margin":
             try:
-                vds, vdsat = float(words[2]), float(words[3])
+                vds, vdsat, current = (float(word) for word in words[2:])
             except ValueError:
                 raise FescueError(f"ngspice printed '{line.strip()}', which holds no numbers") from None
-            margins[words[1]] = abs(vds) - abs(vdsat)
-    missing = [instance for instance, _ in found if instance not in margins]
+            if abs(current) < OFF_A:
+                off.append(words[1])
+            else:
+                margins[words[1]] = abs(vds) - abs(vdsat)
+    missing = [instance for instance, _ in found if instance not in margins and instance not in off]
     if missing or "margins done" not in text:
         raise FescueError(f"no margin printed for {', '.join(missing[:4]) or 'the end line'}")
+    if not margins:
+        raise FescueError("no device conducts")
     name = min(margins, key=lambda instance: margins[instance])
-    return name, margins[name]
+    return name, margins[name], off
 
 
 BENCH = """Vdd vdd 0 {vdd}
@@ -67,7 +81,13 @@ Xbias vdd vss ibias ffbias
 Xdut vdda vss inp inn outp outn vocm ibias ffota"""
 
 
-def main():
+def main(argv):
+    skipped = ()
+    if argv[:1] == ["--skip"] and len(argv) == 2:
+        skipped = tuple(argv[1].split(","))
+    elif argv:
+        print("usage: python -m fescue_sizer.benches.margins [--skip DEVICE,DEVICE]", file=sys.stderr)
+        return 2
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -75,7 +95,11 @@ def main():
         print(f"fescue-sizer: error: {missing} is not set; signoff runs this bench", file=sys.stderr)
         return 2
     try:
-        found = devices(Path(netlist).read_text())
+        found = devices(Path(netlist).read_text(), skipped=skipped)
+        missing = [name for name in skipped if not any(base(instance) == name for instance, _ in
+                                                         devices(Path(netlist).read_text()))]
+        if missing:
+            raise FescueError(f"--skip names no device of the cell: {', '.join(missing)}")
         (folder / "margins.sp").write_text(deck(header, netlist, found, BENCH))
         result = subprocess.run(["ngspice", "-b", "margins.sp"], cwd=folder, capture_output=True, text=True,
                                 stdin=subprocess.DEVNULL)
@@ -83,14 +107,18 @@ def main():
         (folder / "margins.log").write_text(text)
         if result.returncode != 0:
             raise FescueError(f"ngspice stopped with exit code {result.returncode}; see {folder / 'margins.log'}")
-        name, margin = least(text, found)
+        name, margin, off = least(text, found)
     except (FescueError, OSError) as error:
         print(message(error), file=sys.stderr)
         return 1
+    if skipped:
+        print(f"skipped, not judged: {' '.join(skipped)}")
+    if off:
+        print(f"off, not judged: {' '.join(off)}")
     print(f"least margin at {name}")
     print(f"margin_mv = {margin * 1e3:.1f}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

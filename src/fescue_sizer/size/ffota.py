@@ -190,6 +190,17 @@ def sized(name, kind, drain, gate, source, body, unit_a, units, gm_over_id, look
                kind["name"], unit_a, gm_over_id, kind["vds_v"], kind["vsb_v"])
 
 
+def drawn(table, name, key, drain, gate, source, body):
+    """A start-up device, drawn to the spec's W and L rather than sized from the tables."""
+    where = f"size.startup.{key}"
+    device = spec.need(table, f"{where}.device", str)
+    from ..lut import sweep
+    sweep.check(device, "tt")
+    width = snap(spec.positive(table, f"{where}.w_um"))
+    return Mos(name, device, drain, gate, source, body, spec.positive(table, f"{where}.l_um"), width, 1, 1,
+               "startup", 0.0, 0.0, 0.0, 0.0)
+
+
 # THE CIRCUIT
 @dataclass(frozen=True)
 class Circuit:
@@ -289,6 +300,11 @@ def circuit(table, hand_data, lookup, line, kit="sky130A", branch_scale=1.0, cx=
         part("MQB", "sense2", "vbff", "VOCM", "tail2", "VDD", unit, 1, own["sense2"]),
         part("MDA", "gmc", "drive", "drive", "VSS", "VSS", unit, 1, gmc_over_id),
         part("MDB", "gmc", "vbff", "vbff", "VSS", "VSS", unit, 1, gmc_over_id),
+        # START-UP: OUT OF THE DEAD STATE (OUTPUTS AT VSS, X1 AT VDD)
+        part("MSK", "sink", "dead", "nsink", "VSS", "VSS", unit, 1, own["sink"]),
+        drawn(table, "MSS", "sense", "dead", "ocm", "VDD", "VDD"),
+        drawn(table, "MSUP", "pull", "x1p", "dead", "VSS", "VSS"),
+        drawn(table, "MSUN", "pull", "x1n", "dead", "VSS", "VSS"),
     ]
     side = spec.positive(table, "size.mim_um")
     cc = hand_data["design"]["cc"]
@@ -586,6 +602,11 @@ def worst_over_typical(device, lookup, folder):
 def record(table, circuit_, points, history, lookup, folder, line):
     devices = {}
     for device in circuit_.devices:
+        if device.role == "startup":
+            devices[device.name] = {"device": device.device, "drain": device.drain, "gate": device.gate,
+                                    "source": device.source, "w_um": device.w_um, "l_um": device.l_um,
+                                    "fingers": device.fingers, "units": device.units, "role": "startup"}
+            continue
         point = predicted(device, lookup)
         entry = {"device": device.device, "drain": device.drain, "gate": device.gate, "source": device.source,
                  "w_um": device.w_um, "l_um": device.l_um, "finger_um": device.finger_um, "fingers": device.fingers,
@@ -596,7 +617,7 @@ def record(table, circuit_, points, history, lookup, folder, line):
             entry["simulated"] = {"id_ua": done.id_a * 1e6, "gm_ms": done.gm * 1e3, "gds_us": done.gds * 1e6,
                                   "cgg_ff": done.cgg * 1e15}
         devices[device.name] = entry
-    predictions = {device.name: predicted(device, lookup) for device in circuit_.devices}
+    predictions = {device.name: predicted(device, lookup) for device in circuit_.devices if device.role != "startup"}
     ratio, where = worst_over_typical(circuit_.device("M7P"), lookup, folder)
     last = history[-1]
     return {

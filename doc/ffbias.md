@@ -119,9 +119,15 @@ cover all five corners (tt, ss with res high, ff with res low, sf, fs), each at 
 | Current spread | 16 to 24 uA | 14.78 to 28.6 uA | 14.82 to 28.75 uA, missed | high at ff 125 C vload 0.5 V |
 | IBIAS ratio, ff 125 C over tt 27 C | none (finding R2 plans for 1.6 to 2.2) | 1.42 | | |
 | Bias supply current, IBIAS excluded | at most 150 uA | at most 28.5 uA | at most 28.6 uA, met | ff, 125 C, vload 0.5 V |
-| Starts | at most 10 us | at most 0.058 us | at most 0.016 us, met | ss, 27 C, vload 0.9 V |
-| Start-up time | at most 1 us | at most 0.058 us | at most 0.016 us, met | ss, 27 C, vload 0.9 V |
+| Starts, from the ramp and from the dead state | at most 10 us | at most 0.099 us | at most 0.061 us, met | fs, 27 C, vload 0.9 V |
+| Start-up time, the same starts | at most 1 us | at most 0.099 us | at most 0.061 us, met | fs, 27 C, vload 0.9 V |
 | Start-up branch static current | none | 2.5 to 151 nA (one-off run) | | ff, 125 C |
+
+The start rows hold 60 values at 30 points, one start from the 1 us supply ramp and one from
+the dead state. The schematic starts come from `signoff sim signoff/ffbias.toml startup
+--schematic` after the bench gained the second start; the rest of the schematic column is the
+earlier run. The extracted figures of the start rows come from `signoff run signoff/ffbias.toml`
+after the same change.
 
 The one-off runs named above used decks that read device currents and the resistor on its own.
 They were run once on the schematic and are not kept in benches/, because a deck that a row
@@ -339,6 +345,18 @@ on copies of the netlist.
 | MS2 and MS3, MS1 kept | no start in 5 of 30 runs |
 
 On the extracted netlist, in the faults check of `signoff run signoff/ffbias.toml`, the cell
-without MS1 to MS3 started at all 30 points, the slowest in 6.63 us, under the 10 us limit. The
-fault is therefore not caught. It stays in as a listed miss on `signoff/pending`
-(`ffbias:faults:startup_removed`), and the bench is not weakened to catch it.
+without MS1 to MS3 started from the ramp at all 30 points, the slowest in 6.63 us, under the
+10 us limit, so the ramp alone could not catch the fault.
+
+The start-up bench now also starts a second copy of the cell from the dead state: the supply
+already up, and nbias held at VSS and pbias at VDD at t = 0 by `.ic` without `uic`, so that the
+extracted pieces of each net are held too (design review, R14). The bench prints nbias at t = 0
+(0 V at every extracted point) and each start's own t_start_us, and a start that never settles
+prints the run's 20 us (R13). Without MS1 to MS3 the dead-state copy stays at rest, and the fault
+now fails spec:starts with 24 of 60 starts over the limit. The listed miss is gone from
+`signoff/pending`.
+
+- Two copies in one transient share its time steps. With the trapezoidal rule the held copy's
+  current rang by 1.2 % at each 20 ns step until the ramp's breakpoint, and every dead-state
+  start read about 1.0 us. The bench integrates with Gear, and the dead-state start at tt 27 C
+  fell to 0.042 us.

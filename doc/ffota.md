@@ -12,8 +12,8 @@ sections 3 and 4.3).
 
 At this step the hand figures exist, with the input device read from the device tables
 (`doc/lut.md`), and `fescue-sizer size ffota` turns them into the transistor netlist
-`cells/ffota.spice`. The op and margins benches run on it. The loop, noise, mismatch and
-start-up benches and the layout come in later steps, and every OTA row stands on
+`cells/ffota.spice`. The op, start-up and margins benches run on it. The loop, noise and
+mismatch benches and the layout come in later steps, and every OTA row stands on
 `signoff/pending`.
 
 ## The schematic
@@ -124,6 +124,45 @@ netlist, four passes, 45 s on one core):
   output, not a bench of the project) gave 55.8 dB at DC, 29.1 dB at 10 MHz, 397 MHz unity gain
   and a phase of -90.5 degrees there. The loop bench of the next step measures these in unity
   feedback.
+
+## Start-up
+
+In unity feedback the OTA has a second rest state, with both outputs at VSS and both x1 nodes at
+VDD. The input pair then sees VSS on its gates, M5 and M7 are off, and neither CMFB loop can act
+(second review, case 1). A transient from that state at the five corners and three temperatures
+stayed there for 20 us at 10 of the 15 points before the start-up device was added.
+
+| Device | Nets (d g s) | Size | Role |
+|---|---|---|---|
+| MSS | dead ocm VDD | pfet_01v8, 4/1 | senses the output common mode |
+| MSK | dead nsink VSS | one sink unit | holds dead at VSS |
+| MSUP, MSUN | x1p, x1n dead VSS | nfet_01v8, 1/1 | pull x1 down |
+
+- While ocm is low, MSS (about 1 V of threshold) lifts dead against the 20 uA of MSK, and MSUP and
+  MSUN pull x1 down. M5 then lifts the outputs, the inputs follow in unity feedback and both
+  CMFB loops take over.
+- Once ocm passes about VDD - |VT|, MSS turns off and MSK pulls dead to VSS. At VOCM = 0.9 V MSS
+  still leaks 1.4 uA at ff 125 C, which MSK sinks in triode with dead at 3.4 mV, so MSUP and MSUN
+  stay off. The supply current at ff 125 C rose from 1.2154 to 1.2168 mA.
+- The start-up devices load x1 with two 1/1 um drains and ocm with one gate, a few femtofarads
+  against Co1's 6.9 pF, so they move no small-signal row by a measurable amount. They are drawn
+  to the spec's W and L rather than from the tables, and the margins bench skips them.
+
+`benches/ffota/startup.sp` runs two copies of ffbias and ffota in unity feedback in one
+transient. The first starts from the 1 us supply ramp, with VOCM following the supply. The second
+has its supplies up and is held at t = 0 by `.ic` (no `uic`, design review R14) with both outputs
+at VSS and both x1 nodes at VDD. Each start prints its own t_start_us, the time until both
+outputs stay within 1 % of the first copy's outputs at full supply (a dc sweep of one point), and
+a start that never settles prints the run's 29 us, over the 20 us limit (R13). The bench prints
+x1p and OUTP of the second copy at t = 0.
+
+`signoff sim signoff/ffota.toml startup --schematic --at temp=-40,27,125` on the committed
+netlist:
+
+| Start | Slowest | Where | Every point |
+|---|---|---|---|
+| From the supply ramp | 3.77 us | ss -40 C | 15 of 15 start |
+| From the dead state | 3.22 us | ss -40 C | 15 of 15 start, x1p 1.8 V and OUTP 0 V at t = 0 |
 
 ## Operating point and margins
 
