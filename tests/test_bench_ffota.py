@@ -110,3 +110,95 @@ def test_cell_that_starts_from_the_ramp_only_fails(bench):
     assert within(row("starts_from_dead_state"), ramp)
     assert dead == RUN and not within(row("starts_from_dead_state"), dead)
     assert "start-up failed from the dead state" in output
+
+
+# LOOP: MACROMODELS WITH HAND-WORKED LOOP GAINS
+# G1 turns the differential input into a current, the first pole is R1 C1 at node a, and the
+# optional second pole R2 C2 sits at node b. E sources give each output half of b about VOCM
+# through 1 ohm, and 1 Gohm at each input gives the current probe a load to see.
+LOOP = "benches/ffota/loop.sp"
+
+
+def amplifier(gain, first_hz, second_hz=None, norton=False):
+    lines = [BIAS, ".subckt ffota VDD VSS INP INN OUTP OUTN VOCM IBIAS",
+             f"G1 VSS a INP INN {gain / 1e3:g}", "R1 a VSS 1k", f"C1 a VSS {1 / (2 * math.pi * 1e3 * first_hz):g}"]
+    if norton:
+        # Current outputs into 1 kOhm to VOCM, and inputs of 1 kOhm to VOCM: each output node sees
+        # 500 Ohm, the second pole is that with the bench's load, and neither injection alone
+        # gives the loop gain
+        lines += ["Gp VSS OUTP a VSS 0.5m", "Gn OUTN VSS a VSS 0.5m", "Rp OUTP VOCM 1k", "Rn OUTN VOCM 1k",
+                  "Rip INP VOCM 1k", "Rin INN VOCM 1k", "R3 VDD VSS 10k", "Rd IBIAS VSS 35k", ".ends ffota"]
+        return "\n".join(lines)
+    if second_hz:
+        lines += ["G2 VSS b a VSS 1e-3", "R2 b VSS 1k", f"C2 b VSS {1 / (2 * math.pi * 1e3 * second_hz):g}"]
+    else:
+        lines += ["Eb b VSS a VSS 1"]
+    lines += ["Ep sp VOCM b VSS 0.5", "En sn VOCM b VSS -0.5", "Rp sp OUTP 1", "Rn sn OUTN 1",
+              "Rip INP VSS 1g", "Rin INN VSS 1g", "R3 VDD VSS 10k", "Rd IBIAS VSS 35k", ".ends ffota"]
+    return "\n".join(lines)
+
+
+def hand_loop(gain, first_hz, second_hz=None):
+    """DC gain, gain at 10 MHz, unity-gain frequency and phase margin of gain / ((1 + s/p1)(1 + s/p2))."""
+    def magnitude(f):
+        value = gain / math.hypot(1, f / first_hz)
+        return value / math.hypot(1, f / second_hz) if second_hz else value
+
+    low, high = first_hz, 1e12
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if magnitude(middle) > 1 else (low, middle)
+    ugf = math.sqrt(low * high)
+    phase = math.degrees(math.atan(ugf / first_hz) + (math.atan(ugf / second_hz) if second_hz else 0))
+    return {"dc_gain_db": 20 * math.log10(gain), "gain_10meg_db": 20 * math.log10(magnitude(10e6)),
+            "ugf_mhz": ugf / 1e6, "pm_deg": 180 - phase}
+
+
+@pytest.mark.parametrize("gain, first_hz, second_hz, norton", [
+    (1000, 100e3, None, False),
+    (3000, 50e3, 80e6, False),
+    (1000, 100e3, 1 / (2 * math.pi * 500 * CL), True),
+], ids=["single_pole", "two_pole_low_margin", "current_outputs"])
+def test_loop_gain_of_known_amplifiers(bench, gain, first_hz, second_hz, norton):
+    output = bench(LOOP, amplifier(gain, first_hz, second_hz, norton), vdd=VDD, vocm=VOCM, vicm=VOCM, cl=CL)
+    found = figures.read(output, ["dc_gain_db", "gain_10meg_db", "ugf_mhz", "pm_deg"])
+    # The current outputs see 1 kOhm in parallel with the other side's 1 kOhm input: half the gain
+    hand = hand_loop(gain / 2 if norton else gain, first_hz, second_hz)
+    assert found["dc_gain_db"] == pytest.approx(hand["dc_gain_db"], abs=0.1)
+    assert found["gain_10meg_db"] == pytest.approx(hand["gain_10meg_db"], abs=0.1)
+    assert found["ugf_mhz"] == pytest.approx(hand["ugf_mhz"], rel=0.02)
+    assert found["pm_deg"] == pytest.approx(hand["pm_deg"], abs=1.0)
+
+
+def test_low_margin_fails_its_row():
+    hand = hand_loop(3000, 50e3, 80e6)
+    assert hand["pm_deg"] < 45
+    assert not within(row_of("ffota.limits", "phase_margin"), hand["pm_deg"])
+    assert within(row_of("ffota.limits", "phase_margin"), hand_loop(1000, 100e3)["pm_deg"])
+
+
+def row_of(name, row_name):
+    limits = tomllib.loads((ROOT / "signoff" / f"{name}.toml").read_text())
+    return next(entry for entry in limits["spec"] if entry["name"] == row_name)
+
+
+# NOISE: A RESISTOR OF KNOWN 4kTR AT EACH INPUT
+NOISE = "benches/ffota/noise.sp"
+BOLTZMANN = 1.380649e-23
+
+
+def noisy(resistance):
+    return "\n".join([BIAS, ".subckt ffota VDD VSS INP INN OUTP OUTN VOCM IBIAS",
+                      f"Rp INP a {resistance:g}", f"Rn INN b {resistance:g}",
+                      "Ep OUTP VOCM a b 50", "En OUTN VOCM b a 50",
+                      "R3 VDD VSS 10k", "Rd IBIAS VSS 35k", ".ends ffota"])
+
+
+@pytest.mark.parametrize("resistance", [10e3, 40e3])
+def test_noise_of_two_known_resistors(bench, resistance):
+    output = bench(NOISE, noisy(resistance), vdd=VDD, vocm=VOCM, vicm=VOCM, cl=CL)
+    found = figures.read(output, ["vn_1meg_nv", "vn_10k_nv"])
+    # Each input resistor adds 4kTR of its own at 27 C, and the two are uncorrelated
+    hand = math.sqrt(2 * 4 * BOLTZMANN * 300.15 * resistance) * 1e9
+    assert found["vn_1meg_nv"] == pytest.approx(hand, rel=0.01)
+    assert found["vn_10k_nv"] == pytest.approx(hand, rel=0.01)

@@ -1,0 +1,57 @@
+ffota differential loop gain in unity feedback, Tian probes in both feedback paths
+Vdd vdd 0 {vdd}
+Vdda vdda 0 {vdd}
+Vss vss 0 0
+Vocm vocm 0 {vocm}
+Xbias vdd vss ibias ffbias
+Xdut vdda vss inp inn outp outn vocm ibias ffota
+Cp outp vss {cl}
+Cn outn vss {cl}
+
+* PROBES
+* OUTP drives INN and OUTN drives INP. Each path has a series voltage source (+ on the input side)
+* and a current source into the output side. The two paths are driven in opposite phase, so only
+* the differential loop is excited while both CMFB loops stay closed.
+Vtp inn outp dc 0 ac 1
+Vtn inp outn dc 0 ac 1 180
+Itp 0 outp dc 0 ac 0
+Itn 0 outn dc 0 ac 0 180
+
+.control
+set num_threads=1
+op
+
+* VOLTAGE INJECTION
+ac dec 40 10 10g
+let lv = v(inn) - v(inp)
+let dv = v(outp) - v(outn)
+let tv = -dv / lv
+set voltage = "$curplot"
+
+* CURRENT INJECTION
+alter @Vtp[acmag] = 0
+alter @Vtn[acmag] = 0
+alter @Itp[acmag] = 1
+alter @Itn[acmag] = 1
+ac dec 40 10 10g
+* i(V) enters the source at its + terminal, from the input side; the rest of the injection flows into the
+* driver, which returns it for negative feedback
+let il = -(i(Vtp) - i(Vtn))
+let id = 2 + (i(Vtp) - i(Vtn))
+let ti = id / il
+
+* MIDDLEBROOK'S COMBINATION
+let tv_both = {$voltage}.tv
+let t = (tv_both * ti - 1) / (tv_both + ti + 2)
+let t_db = db(t)
+let t_deg = 180 / pi * cph(t)
+meas ac dc_gain_db find t_db at=100
+meas ac gain_10meg_db find t_db at=10meg
+meas ac ugf when t_db=0 fall=1
+meas ac phase_at_ugf find t_deg when t_db=0 fall=1
+let ugf_mhz = ugf / 1e6
+let pm_deg = 180 + phase_at_ugf
+echo "ugf_mhz = $&ugf_mhz"
+echo "pm_deg = $&pm_deg"
+.endc
+.end

@@ -1,0 +1,29 @@
+ffota differential noise referred to the differential input
+Vdd vdd 0 {vdd}
+Vdda vdda 0 {vdd}
+Vss vss 0 0
+Vocm vocm 0 {vocm}
+* One source drives both inputs in opposite phase about vicm, so the noise is referred to the
+* differential input
+Vcm cm 0 {vicm}
+Vin d 0 dc 0 ac 1
+Einp inp cm d 0 0.5
+Einn inn cm d 0 -0.5
+Xbias vdd vss ibias ffbias
+Xdut vdda vss inp inn outp outn vocm ibias ffota
+Cp outp vss {cl}
+Cn outn vss {cl}
+
+.control
+set num_threads=1
+op
+* ngspice refuses meas after a noise analysis, so each density comes from a one-point run, the
+* only value of the spectrum plot that the run leaves current
+noise v(outp, outn) Vin lin 1 1meg 1meg
+let vn_1meg_nv = inoise_spectrum * 1e9
+echo "vn_1meg_nv = $&vn_1meg_nv"
+noise v(outp, outn) Vin lin 1 10k 10k
+let vn_10k_nv = inoise_spectrum * 1e9
+echo "vn_10k_nv = $&vn_10k_nv"
+.endc
+.end
