@@ -23,9 +23,8 @@ op
 
 * VOLTAGE INJECTION
 ac dec 40 10 10g
-let lv = v(inn) - v(inp)
-let dv = v(outp) - v(outn)
-let tv = -dv / lv
+let vl = v(inn) - v(inp)
+let vd = v(outp) - v(outn)
 set voltage = "$curplot"
 
 * CURRENT INJECTION
@@ -38,11 +37,13 @@ ac dec 40 10 10g
 * driver, which returns it for negative feedback
 let il = -(i(Vtp) - i(Vtn))
 let id = 2 + (i(Vtp) - i(Vtn))
-let ti = id / il
 
 * MIDDLEBROOK'S COMBINATION
-let tv_both = {$voltage}.tv
-let t = (tv_both * ti - 1) / (tv_both + ti + 2)
+* T = (Tv Ti - 1) / (Tv + Ti + 2) with Tv = -vd/vl and Ti = id/il, multiplied out so that an ideal
+* driver or an ideal load, where vl or il is zero, divides by nothing
+let vd_both = {$voltage}.vd
+let vl_both = {$voltage}.vl
+let t = (vd_both * id + vl_both * il) / (vd_both * il - (id + 2 * il) * vl_both)
 let t_db = db(t)
 let t_deg = 180 / pi * cph(t)
 meas ac dc_gain_db find t_db at=100

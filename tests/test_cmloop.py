@@ -1,0 +1,158 @@
+import math
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from fescue_sizer.benches import cmloop
+from fescue_sizer.errors import FescueError
+
+ROOT = Path(__file__).resolve().parent.parent
+HEADER = "\n".join([".param vdd=1.8", ".param vocm=0.9", ".param vicm=0.9", ".param cl=1e-12", ""])
+
+
+# TWO COMMON-MODE LOOPS OF KNOWN MARGIN
+# On each control net a transconductor drives 1 kOhm and C, and a second one, controlled by the
+# net, drives 1 kOhm and C' at an inner node that closes the loop with the opposite sign.
+def loop(net, inner, gain, first_hz, second_hz):
+    g = math.sqrt(gain) / 1e3
+    return [f"G{net}d {net} 0 {inner} 0 {g:g}", f"R{net}a {net} 0 1k",
+            f"C{net}a {net} 0 {1 / (2 * math.pi * 1e3 * first_hz):g}",
+            f"G{net}c 0 {inner} {net} 0 {g:g}", f"R{net}b {inner} 0 1k",
+            f"C{net}b {inner} 0 {1 / (2 * math.pi * 1e3 * second_hz):g}"]
+
+
+def cells(first, second):
+    return "\n".join([
+        ".subckt ffbias VDD VSS IBIAS", "I1 VDD IBIAS 20u", ".ends ffbias",
+        ".subckt ffota VDD VSS INP INN OUTP OUTN VOCM IBIAS",
+        *loop("cmfb1", "inner1", *first), *loop("vbff", "inner2", *second),
+        "Rp OUTP VOCM 1k", "Rn OUTN VOCM 1k", "Rd IBIAS VSS 35k", "R3 VDD VSS 10k",
+        ".ends ffota", ""])
+
+
+def margin(gain, first_hz, second_hz):
+    low, high = 1.0, 1e12
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        size = gain / (math.hypot(1, middle / first_hz) * math.hypot(1, middle / second_hz))
+        low, high = (middle, high) if size > 1 else (low, middle)
+    unity = math.sqrt(low * high)
+    return 180 - math.degrees(math.atan(unity / first_hz) + math.atan(unity / second_hz))
+
+
+def run(folder, text):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    (folder / "header.spice").write_text(HEADER)
+    (folder / "cells.spice").write_text(text)
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(folder / "header.spice"),
+                       SIGNOFF_NETLIST=str(folder / "cells.spice"), PYTHONPATH=str(ROOT / "src"))
+    return subprocess.run([sys.executable, "-m", "fescue_sizer.benches.cmloop", "--schematic",
+                           str(folder / "cells.spice")], cwd=folder, capture_output=True, text=True,
+                          env=environment, timeout=300)
+
+
+def margins(output):
+    return [float(line.split("=")[1]) for line in output.splitlines() if line.startswith("pm_deg = ")]
+
+
+LOW = (100.0, 1e6, 30e6)
+HIGH = (100.0, 1e6, 300e6)
+
+
+def test_hand_margins_differ():
+    assert margin(*LOW) < 45 < margin(*HIGH)
+
+
+@pytest.mark.parametrize("first, second", [(LOW, HIGH), (HIGH, LOW)], ids=["low_first", "low_second"])
+def test_each_loop_in_each_set_up_prints_its_margin(tmp_path, first, second):
+    result = run(tmp_path, cells(first, second))
+    assert result.returncode == 0, result.stderr
+    found = margins(result.stdout)
+    # cmfb1 in unity feedback and driven, then vbff in both
+    hand = [margin(*first)] * 2 + [margin(*second)] * 2
+    assert found == pytest.approx(hand, abs=1.0)
+    assert min(found) == pytest.approx(margin(*LOW), abs=1.0)
+
+
+def test_loop_without_a_crossing_prints_a_failing_margin(tmp_path):
+    result = run(tmp_path, cells((0.5, 1e6, 30e6), HIGH))
+    assert result.returncode == 0, result.stderr
+    assert margins(result.stdout)[:2] == [0.0, 0.0]
+    assert "no unity crossing" in result.stdout
+
+
+# A CONTROL NET IN PIECES
+SCHEMATIC = """.subckt ffota VDD VSS INP INN OUTP OUTN VOCM IBIAS
+XMD cmfb1 cmfb1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1
+XMSA2 cmfb1 vref sa VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1
+XM3P_1 x1p cmfb1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1
+XM3P_2 x1p cmfb1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1
+XM3N_1 x1n cmfb1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1
+XRCP_2 rcp_1 vbff VSS sky130_fd_pr__res_xhigh_po_0p69 l=30
+XMDB vbff vbff VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.18
+.ends ffota
+"""
+
+EXTRACTED = """* ffota, extracted by Magic
+.subckt ffota VDD VSS INP INN OUTP OUTN VOCM IBIAS
+X0 cmfb1__label1xt0 cmfb1__label1xt1 VDD VDD sky130_fd_pr__pfet_01v8_lvt ad=2.9 pd=20.58 as=2.9 ps=20.58
++ w=10 l=1
+X1 cmfb1__label1xt2 vref sa VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1
+X2 x1p cmfb1__label1xt3 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1
+X3 x1p cmfb1__label1xt4 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1
+X4 x1n cmfb1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1
+X5 rcp_1 vbff__label2xt0 VSS sky130_fd_pr__res_xhigh_po_0p69 l=30
+X6 vbff__label2xt1 vbff__label2xt2 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.18
+Rw0 cmfb1 cmfb1__label1xt0 12.5
+Rw1 cmfb1__label1xt0 cmfb1__label1xt1 3.1
+Rw2 cmfb1 cmfb1__label1xt2 40.2
+Rw3 cmfb1__label1xn0 cmfb1__label1xt3 8.0
+Rw4 cmfb1__label1xn0 cmfb1__label1xt4 8.1
+Rw5 cmfb1 cmfb1__label1xn0 2.2
+Rw6 vbff vbff__label2xt0 5.0
+Rw7 vbff vbff__label2xt1 5.0
+Rw8 vbff__label2xt1 vbff__label2xt2 1.0
+C0 cmfb1 VSS 1.5f
+.ends ffota
+"""
+
+
+@pytest.mark.parametrize("net, expected", [("cmfb1", (3, 3)), ("vbff", (2, 1))])
+def test_every_piece_of_a_split_net_is_found(net, expected):
+    schematic = cmloop.counts(SCHEMATIC, "ffota", net)
+    assert schematic == expected
+    text = cmloop.probed(EXTRACTED, "ffota", net, schematic)
+    drive = f"{net}_drive"
+    # The driver's terminals moved to the new node, which is now a port with the piece it left
+    assert text.count(f" {drive}") == expected[0] + 1
+    lines = text.splitlines()
+    header = next(line for line in lines if line.startswith(".subckt ffota"))
+    assert header.endswith(drive)
+    assert all(line.split()[2] != drive for line in lines if line.startswith(("X2", "X3", "X4")))
+
+
+def test_a_gate_off_the_net_fails():
+    missing = EXTRACTED.replace("X3 x1p cmfb1__label1xt4", "X3 x1p other")
+    with pytest.raises(FescueError, match="the schematic has 3 and 3"):
+        cmloop.probed(missing, "ffota", "cmfb1", cmloop.counts(SCHEMATIC, "ffota", "cmfb1"))
+
+
+def test_a_driver_off_the_net_fails():
+    missing = EXTRACTED.replace("X1 cmfb1__label1xt2 vref", "X1 elsewhere vref")
+    with pytest.raises(FescueError, match="2 driver and 3 load terminals found"):
+        cmloop.probed(missing, "ffota", "cmfb1", cmloop.counts(SCHEMATIC, "ffota", "cmfb1"))
+
+
+@pytest.mark.parametrize("text, words", [
+    ("loop_db_1k = \nmargin_deg = 50\n", "no loop gain"),
+    ("loop_db_1k = 4x\n", "not a number"),
+    ("loop_db_1k = inf\n", "not finite"),
+])
+def test_garbled_ngspice_output_fails(text, words):
+    with pytest.raises(FescueError, match=words):
+        cmloop.read(text)
