@@ -202,3 +202,36 @@ def test_noise_of_two_known_resistors(bench, resistance):
     hand = math.sqrt(2 * 4 * BOLTZMANN * 300.15 * resistance) * 1e9
     assert found["vn_1meg_nv"] == pytest.approx(hand, rel=0.01)
     assert found["vn_10k_nv"] == pytest.approx(hand, rel=0.01)
+
+
+# POLES AND ZEROS: TWO POLES AND ONE ZERO
+# The input drives node a through G1 into R1 C1 and node b through G3 directly; a drives b through
+# G2; b holds R2 C2. The transfer is R2 (G1 G2 R1 / (1 + s R1 C1) + G3) / (1 + s R2 C2), whose zero
+# lies at p1 (1 + G1 G2 R1 / G3).
+PZ = "benches/ffota/pz.sp"
+
+
+def poles_and_zero(first_hz, second_hz, forward):
+    return "\n".join([BIAS, ".subckt ffota VDD VSS INP INN OUTP OUTN VOCM IBIAS",
+                      "G1 VSS a INP INN 1m", "R1 a VSS 1k", f"C1 a VSS {1 / (2 * math.pi * 1e3 * first_hz):g}",
+                      "G2 VSS b a VSS 1m", f"G3 VSS b INP INN {forward:g}",
+                      "R2 b VSS 1k", f"C2 b VSS {1 / (2 * math.pi * 1e3 * second_hz):g}",
+                      "Ep OUTP VOCM b VSS 0.5", "En OUTN VOCM b VSS -0.5",
+                      "R3 VDD VSS 10k", "Rd IBIAS VSS 35k", ".ends ffota"])
+
+
+def test_poles_and_zero_of_a_known_amplifier(bench, tmp_path, monkeypatch):
+    import os
+    import subprocess
+    import sys
+    first, second, forward = 1e6, 50e6, 0.1e-3
+    output = bench(PZ, poles_and_zero(first, second, forward), vdd=VDD, vocm=VOCM, vicm=VOCM, cl=CL)
+    (tmp_path / "run.log").write_text(output)
+    result = subprocess.run([sys.executable, "-m", "fescue_sizer.benches.pz"], capture_output=True, text=True,
+                            env=dict(os.environ, SIGNOFF_DIR=str(tmp_path), PYTHONPATH=str(ROOT / "src")))
+    assert result.returncode == 0, result.stderr
+    found = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in result.stdout.splitlines() if " = " in line}
+    assert found["pole1_hz"] == pytest.approx(first, rel=0.01)
+    assert found["pole2_hz"] == pytest.approx(second, rel=0.01)
+    assert found["zero1_hz"] == pytest.approx(first * (1 + 1e-3 * 1e-3 * 1e3 / forward), rel=0.01)
+    assert "zero2_hz" not in found

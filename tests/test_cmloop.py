@@ -156,3 +156,24 @@ def test_a_driver_off_the_net_fails():
 def test_garbled_ngspice_output_fails(text, words):
     with pytest.raises(FescueError, match=words):
         cmloop.read(text)
+
+
+# POLE AND ZERO LOG
+from fescue_sizer.benches import pz  # noqa: E402
+
+
+def test_pz_reads_roots_in_hz_and_sorts_them():
+    text = "pole(1) = -6.283185e+07,0\npole(2) = -6.283185e+06,0\nzero(1) = -1.2566371e+07,0\n"
+    rows = pz.table(pz.roots(text))
+    assert [round(size) for size, _, _ in rows["pole"]] == [1000000, 10000000]
+    assert [round(size) for size, _, _ in rows["zero"]] == [2000000]
+
+
+@pytest.mark.parametrize("text, words", [
+    ("zero(1) = -1e6,0\n", "no pole"),
+    ("pole(1) = -1e6,x\n", "not a complex number"),
+    ("pole(1) = -inf,0\n", "not finite"),
+])
+def test_pz_fails_on_missing_or_garbled_roots(text, words):
+    with pytest.raises(FescueError, match=words):
+        pz.roots(text)

@@ -1,0 +1,23 @@
+ffota poles and zeros of the open-loop differential transfer
+Vdd vdd 0 {vdd}
+Vdda vdda 0 {vdd}
+Vss vss 0 0
+Vocm vocm 0 {vocm}
+* One source drives both inputs in opposite phase about vicm
+Vcm cm 0 {vicm}
+Vin d 0 dc 0 ac 1
+Einp inp cm d 0 0.5
+Einn inn cm d 0 -0.5
+Xbias vdd vss ibias ffbias
+Xdut vdda vss inp inn outp outn vocm ibias ffota
+Cp outp vss {cl}
+Cn outn vss {cl}
+
+.control
+set num_threads=1
+op
+pz d 0 outp outn vol pz
+* fescue_sizer.benches.pz reads these lines from the run's log and prints them in Hz
+print all
+.endc
+.end
