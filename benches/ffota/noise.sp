@@ -1,14 +1,14 @@
-ffota differential noise referred to the differential input
+ffota differential noise referred to the differential input, in unity feedback
 Vdd vdd 0 {vdd}
 Vdda vdda 0 {vdd}
 Vss vss 0 0
 Vocm vocm 0 {vocm}
-* One source drives both inputs in opposite phase about vicm, so the noise is referred to the
-* differential input
-Vcm cm 0 {vicm}
+* One source sits in both feedback paths in opposite phase, so the noise is referred to the
+* differential input. In unity feedback the operating point is defined at every corner; open loop
+* it failed to converge at ss -40 C, where res_xhigh_po's voltage term overflowed.
 Vin d 0 dc 0 ac 1
-Einp inp cm d 0 0.5
-Einn inn cm d 0 -0.5
+Einp inp outn d 0 0.5
+Einn inn outp d 0 -0.5
 Xbias vdd vss ibias ffbias
 Xdut vdda vss inp inn outp outn vocm ibias ffota
 Cp outp vss {cl}

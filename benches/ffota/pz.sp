@@ -12,6 +12,10 @@ Xbias vdd vss ibias ffbias
 Xdut vdda vss inp inn outp outn vocm ibias ffota
 Cp outp vss {cl}
 Cn outn vss {cl}
+* Open loop the operating point failed to converge at ss -40 C, where res_xhigh_po's voltage term
+* overflowed in a wild Newton step. A nodeset at VOCM starts it near the answer; no row reads this
+* bench, and the start-up bench looks for the dead state.
+.nodeset v(outp)={vocm} v(outn)={vocm}
 
 .control
 set num_threads=1

@@ -85,6 +85,17 @@ def size_command(arguments):
     return 0
 
 
+def sim_command(arguments):
+    from . import sim
+    corners = arguments.corners.split(",") if arguments.corners else None
+    if arguments.jobs is not None and arguments.jobs < 1:
+        raise FescueError(f"-j must be at least 1, not {arguments.jobs}")
+    folder, runs = sim.run(arguments.cell, corners, arguments.mc, arguments.seed, arguments.extracted,
+                           arguments.jobs)
+    print(f"{len(runs)} runs; wrote {folder / 'results.csv'} and {folder / 'summary.md'}")
+    return 0
+
+
 def signoff_command(arguments):
     from . import signoff
     return signoff.run(arguments.cell, kit=arguments.kit)
@@ -141,6 +152,15 @@ def parser():
     size.add_argument("--passes", type=int, default=4, help="closure passes, each one operating point")
     size.add_argument("--kit", default="sky130A")
     size.set_defaults(run=size_command)
+
+    sim = commands.add_parser("sim", help="every bench of a cell through 'signoff sim', with a summary")
+    sim.add_argument("cell")
+    sim.add_argument("--corners", help="corners with commas between them, default all of the limits file")
+    sim.add_argument("--mc", type=int, default=0, help="mismatch samples of the mismatch rows")
+    sim.add_argument("--seed", type=int, help="another draw than signoff run's own")
+    sim.add_argument("--extracted", action="store_true", help="the extracted netlists where there are layouts")
+    sim.add_argument("-j", dest="jobs", type=int, help="cores for signoff sim")
+    sim.set_defaults(run=sim_command)
 
     layout = commands.add_parser("layout", help="write the Magic Tcl and the GDS of a cell")
     layout.add_argument("cell")

@@ -10,6 +10,9 @@ ROOT = re.compile(r"^\s*(pole|zero)\((\d+)\)\s*=\s*(\S+?),\s*(\S+)\s*$")
 GAVE_UP = "iteration limit reached"
 # Roots above this are the simulator's search limit or device parasitics, not the datasheet's table
 HIGHEST_HZ = 10e9
+# ngspice leaves roots of a few hertz and less behind when its search fails at a point; the OTA's
+# lowest pole lies near 300 kHz
+LOWEST_HZ = 1e3
 
 
 def roots(text):
@@ -36,7 +39,7 @@ def table(found):
     rows = {"pole": [], "zero": []}
     for kind, real, imaginary in found:
         size = math.hypot(real, imaginary)
-        if size < HIGHEST_HZ and imaginary >= 0:
+        if LOWEST_HZ <= size < HIGHEST_HZ and imaginary >= 0:
             rows[kind].append((size, real, imaginary))
     return {kind: sorted(set(values)) for kind, values in rows.items()}
 

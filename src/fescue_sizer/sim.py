@@ -1,0 +1,186 @@
+import csv
+import io
+import math
+import shutil
+import subprocess
+import tomllib
+from pathlib import Path
+
+from . import files
+from .errors import FescueError
+from .figures import LINE
+
+# The figures that each bench prints, every one of which each run must print
+BENCHES = {
+    "ffota": {
+        "op": ("idd_ma", "ibias_ua", "ocm_v", "x1cm_v"),
+        "loop": ("dc_gain_db", "gain_10meg_db", "ugf_mhz", "pm_deg"),
+        "noise": ("vn_1meg_nv", "vn_10k_nv"),
+        "cmloop": ("pm_deg",),
+        "startup": ("t_start_us", "x1p_start_v", "outp_start_v"),
+        "pz": ("pole1_hz",),
+        "margins": ("margin_mv",),
+    },
+    "ffbias": {
+        "iout": ("ibias_ua", "idd_ua"),
+        "startup": ("t_start_us", "nbias_start_v"),
+    },
+}
+TEMPERATURES = "-40,27,125"
+# Benches of the mismatch rows, run at tt alone with --mc samples; the others run once a point,
+# because signoff sim would draw samples at every corner of every bench it is given
+MISMATCH = {"ffota": (), "ffbias": ()}
+
+
+# RUNNING SIGNOFF SIM
+def command(name, corners, samples, seed, extracted, jobs, folder):
+    benches = [bench for bench in BENCHES[name] if bench not in MISMATCH[name]]
+    words = ["signoff", "sim", f"signoff/{name}.toml", *benches, "--corner", ",".join(corners),
+             "--samples", "0", "--out", str(folder)]
+    # ffbias's rows carry their own temperatures and load voltages
+    if name == "ffota":
+        words += ["--at", f"temp={TEMPERATURES}"]
+    if seed is not None:
+        words += ["--seed", str(seed)]
+    if not extracted:
+        words.append("--schematic")
+    if jobs:
+        words += ["-j", str(jobs)]
+    return words
+
+
+def corners_of(name):
+    """The corners of the locked limits file, and the rows of both it and the configuration."""
+    limits, config = Path("signoff") / f"{name}.limits.toml", Path("signoff") / f"{name}.toml"
+    for path in (limits, config):
+        if not path.is_file():
+            raise FescueError(f"{path}: no such file (run from the project's root)")
+    try:
+        data, own = tomllib.loads(limits.read_text()), tomllib.loads(config.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise FescueError(f"signoff/{name}: a file is not valid TOML ({error})") from None
+    return [corner["name"] for corner in data.get("corner", [])], data.get("spec", []) + own.get("spec", [])
+
+
+# READING THE RUNS
+def figures_of(text):
+    """Every 'name = number' line, each name with all its values in order; a garbled value fails."""
+    found = {}
+    for line in text.splitlines():
+        match = LINE.match(line)
+        if not match:
+            continue
+        name, value = match.groups()
+        try:
+            number = float(value)
+        except ValueError:
+            raise FescueError(f"figure {name} is not a number: {line.strip()!r}") from None
+        if not math.isfinite(number):
+            raise FescueError(f"figure {name} is not finite: {line.strip()!r}")
+        found.setdefault(name, []).append(number)
+    return found
+
+
+def collect(spec_folder, name):
+    """One entry a run: bench, the run's folder name, and each expected figure's values."""
+    runs = []
+    for bench, expected in BENCHES[name].items():
+        folder = Path(spec_folder) / bench
+        points = sorted(path for path in folder.iterdir() if path.is_dir()) if folder.is_dir() else []
+        if not points:
+            raise FescueError(f"bench {bench}: signoff sim left no run in {folder}")
+        for point in points:
+            text = "\n".join(path.read_text(errors="replace") for path in sorted(point.glob("*.log")))
+            found = figures_of(text)
+            missing = [figure for figure in expected if figure not in found]
+            if missing:
+                raise FescueError(f"run {bench} {point.name} printed no {', '.join(missing)}; see {point}")
+            runs.append({"bench": bench, "run": point.name, "figures": {key: found[key] for key in expected}})
+    return runs
+
+
+# RESULTS AND SUMMARY
+def results(runs):
+    names = sorted({figure for run in runs for figure in run["figures"]})
+    stream = io.StringIO()
+    writer = csv.writer(stream, lineterminator="\n")
+    writer.writerow(["bench", "run", *names])
+    for run in runs:
+        writer.writerow([run["bench"], run["run"],
+                         *(" ".join(f"{value:g}" for value in run["figures"].get(figure, [])) for figure in names)])
+    return stream.getvalue()
+
+
+def rows_of(rows, bench, figure):
+    return [row for row in rows if row.get("figure") == f"{bench}.{figure}"]
+
+
+def room(value, rows):
+    """How far a value sits inside its nearest limit; negative outside."""
+    sides = [value - row["min"] for row in rows if "min" in row] + [row["max"] - value for row in rows if "max" in row]
+    return min(sides) if sides else None
+
+
+def worst(values, rows):
+    """The value with the least room to any limit of its rows, and where; with no limit, None."""
+    if not any("min" in row or "max" in row for row in rows):
+        return None
+    return min(values, key=lambda item: room(item[0], rows))
+
+
+def limit_text(rows):
+    parts = []
+    for row in rows:
+        sides = [f"at least {row['min']:g}" if "min" in row else "", f"at most {row['max']:g}" if "max" in row else ""]
+        parts.append(f"{row.get('name', '')}: {' and '.join(side for side in sides if side)}")
+    return "; ".join(parts)
+
+
+def summary(runs, rows, name, command_words, samples=0, seed=None):
+    draw = ("No mismatch bench is built yet, so --mc draws no sample." if not any(MISMATCH[name]) else
+            f"Mismatch: {samples} samples at tt, seed {seed}. signoff run judges its own fixed draw, so these "
+            "samples are others." if samples and seed is not None else
+            f"Mismatch: {samples} samples at tt, signoff's own draw." if samples else "No mismatch samples.")
+    lines = [f"# sim {name}", "", f"Runs of `{' '.join(command_words)}`. The verdict is signoff's; this page judges nothing.",
+             "", draw, "", "| Bench | Figure | Worst | Where | Limit | Least | Greatest | Values |", "|---|---|---|---|---|---|---|---|"]
+    for bench in BENCHES[name]:
+        for figure in BENCHES[name][bench]:
+            values = [(value, run["run"]) for run in runs if run["bench"] == bench
+                      for value in run["figures"][figure]]
+            if not values:
+                raise FescueError(f"bench {bench} has no value of {figure}")
+            limits = rows_of(rows, bench, figure)
+            chosen = worst(values, limits)
+            limit = limit_text(limits)
+            least, greatest = min(values), max(values)
+            lines.append(f"| {bench} | {figure} | {chosen[0]:g} | {chosen[1]} | {limit} | " if chosen else
+                         f"| {bench} | {figure} | | | | ")
+            lines[-1] += f"{least[0]:g} ({least[1]}) | {greatest[0]:g} ({greatest[1]}) | {len(values)} |"
+    return "\n".join(lines) + "\n"
+
+
+def run(name, corners=None, samples=0, seed=None, extracted=False, jobs=None, out="build/sim"):
+    if name not in BENCHES:
+        raise FescueError(f"unknown cell '{name}': sim runs {', '.join(BENCHES)}")
+    known, rows = corners_of(name)
+    corners = corners or known
+    unknown = [corner for corner in corners if corner not in known]
+    if unknown:
+        raise FescueError(f"unknown corner {', '.join(unknown)}: signoff/{name}.limits.toml has {', '.join(known)}")
+    if samples < 0:
+        raise FescueError(f"--mc must be 0 or more, not {samples}")
+    if shutil.which("signoff") is None:
+        raise FescueError("the 'signoff' command is not on PATH")
+    folder = Path(out) / name
+    words = command(name, corners, samples, seed, extracted, jobs, folder / "runs")
+    folder.mkdir(parents=True, exist_ok=True)
+    with open(folder / "signoff.out", "w") as log:
+        status = subprocess.run(words, stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL).returncode
+    # signoff sim exits 1 when a row misses; whether each run printed its figures is read below
+    if status not in (0, 1):
+        raise FescueError(f"signoff sim exited with {status}; see {folder / 'signoff.out'}")
+    runs = collect(folder / "runs" / "spec", name)
+    files.write_text(folder / "results.csv", results(runs))
+    files.write_text(folder / "summary.md", summary(runs, rows, name, words, samples, seed))
+    return folder, runs
+
