@@ -61,9 +61,12 @@ Findings
      - serious
      - cmloop, a command bench that splits each labelled CMFB control net and inserts a Tian
        probe, one margin a loop.
-     - Not built. The known-answer common-mode macromodel (sim step), the comparison with a
-       probe drawn in the schematic (the OTA on the schematic), the labels (the OTA layout).
-       Pending row ``ffota:spec:cmfb_phase_margin``.
+     - ``fescue_sizer.benches.cmloop`` cuts cmfb1 and vbff at their drivers and probes each loop
+       alone. ``tests/test_cmloop.py`` runs it on a macromodel with two loops of hand-worked,
+       unequal margins, in both orders. On the schematic every margin is 51.6 degrees or more
+       over 60 margins. Not built: the comparison with a probe drawn in the schematic, and the
+       labels of the control nets (the OTA layout). Pending row
+       ``ffota:spec:cmfb_phase_margin`` until the extracted run.
    * - R5
      - A deck that reads ``@m`` device parameters stops on the renumbered extracted netlist and
        voids its row at every corner.
@@ -110,7 +113,20 @@ Findings
      - moderate
      - The fault names spec:ugf, and the note records the ratio and the worst fu. Above
        526 MHz it stays in as a listed miss, and the design is not weakened.
-     - Not built (the OTA after extraction). Pending row ``faults:gmc_width_quartered``.
+     - ``gmc_width_quartered`` in ``signoff/ffota.toml`` writes M7P and M7N at a quarter of
+       their sized width after the closure loop. On the schematic it fails spec:ugf: 136.7 to
+       442.5 MHz over 15 points, 12 of them under 300 MHz, against 352 to 534 MHz unquartered.
+       The extracted run waits for the ffota layout.
+   * - R11
+     - On an extracted netlist every gate sits on a piece of its control net (``NET__*``), so a
+       script that looks for gates on the net by name finds none or some.
+     - serious
+     - cmloop takes the net and all its pieces as one, moves the driver's terminals to a new
+       node behind the probe, and stops when the counts of driver and load terminals differ
+       from the schematic's.
+     - ``tests/test_cmloop.py``: a hand-written netlist whose control nets are split into
+       pieces with resistors between them, where every terminal is found, and two where a load
+       gate or a driver sits off the net, which fail.
    * - R10
      - A pfet_01v8 M5 needs 1.49 V of VSG at ss -40 C and leaves the input pair 84 mV.
      - moderate
@@ -192,8 +208,8 @@ A second reading of the plan gave three more cases. Each is entered here as it s
      - The CMFB margin differs between unity feedback, where Cc acts as a Miller capacitor, and
        inputs driven at vicm, where Cc shunts to ground.
      - cmloop measures each loop in both set-ups and prints every margin, so the worst is judged.
-     - Not built: cmloop comes with the OTA. The rule is in the pending row
-       ``ffota:spec:cmfb_phase_margin``.
+     - Built. At tt 27 C CMFB1 has 56.5 degrees in unity feedback and 59.0 driven, CMFB2 94.0
+       and 87.9. The worst of the 60 margins is 51.6 degrees at ff 27 C, CMFB1.
 
 Other cases met while building ffbias
 -------------------------------------

@@ -6,8 +6,9 @@ beta-multiplier bias cell that feeds it. The tool takes `ffbias` from its spec f
 netlist and layout to `signoff`, writes the gm/ID device tables from ngspice sweeps, and gives the
 OTA's hand figures from the article's pole-zero conditions with the input device read from those
 tables. `size` turns the hand figures into the OTA's transistor netlist through the article's
-closure loop on the operating point. The OTA's loop, noise and mismatch benches, its layout and
-the views come in later steps.
+closure loop on the operating point. The OTA's op, start-up, loop, noise, pz, CMFB loop and
+margins benches run on the schematic, and its mismatch benches, its layout and the views come in
+later steps.
 
 ## What it needs
 
@@ -48,6 +49,7 @@ fescue-sizer hand spec/ffota.toml   # pole-zero sizing, also writes build/hand/f
 fescue-sizer hand --example         # the article's worked case, section 5
 fescue-sizer size ffota             # cells/ffota.spice and build/size/ffota.json, four closure passes
 fescue-sizer size ffbias            # cells/ffbias.spice
+fescue-sizer sim ffota --corners tt,ss,ff,sf,fs --mc 30 --seed 7   # every bench, build/sim/ffota/summary.md
 fescue-sizer layout ffbias          # writes layout/ffbias.tcl and build/gds/ffbias.gds
 fescue-sizer signoff NAME           # builds the GDS, then runs signoff run signoff/NAME.toml
 ```
@@ -58,7 +60,10 @@ fescue-sizer signoff NAME           # builds the GDS, then runs signoff run sign
 coefficients beside what ngspice applies.
 
 While designing, `signoff sim signoff/ffbias.toml iout --schematic` prints what one bench prints
-on the schematic, at every corner. It is not a sign-off.
+on the schematic, at every corner. `fescue-sizer sim NAME` hands every bench of the cell to
+`signoff sim` on the schematic (`--extracted` for the extracted netlists), reads each run's
+figures, stops on a run that printed none, and writes build/sim/NAME/results.csv and summary.md.
+Neither is a sign-off.
 
 ## When a command stops
 

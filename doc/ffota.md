@@ -12,8 +12,8 @@ sections 3 and 4.3).
 
 At this step the hand figures exist, with the input device read from the device tables
 (`doc/lut.md`), and `fescue-sizer size ffota` turns them into the transistor netlist
-`cells/ffota.spice`. The op, start-up and margins benches run on it. The loop, noise and
-mismatch benches and the layout come in later steps, and every OTA row stands on
+`cells/ffota.spice`. The op, start-up, loop, noise, pz, cmloop and margins benches run on it.
+The mismatch benches and the layout come in later steps, and every OTA row stands on
 `signoff/pending`.
 
 ## The schematic
@@ -252,3 +252,77 @@ condition, Ro1 3.18 kOhm (the article rounds to 3.2 kOhm), RL 239 Ohm and A0 of 
 | Simulation | `tests/test_hand.py`, ngspice .pz | A macromodel of ideal G, R and C elements built from the hand figures has every pole and zero within 2 % of the hand table, for the article's case and for spec/ffota.toml. |
 | Rc opened | `test_rc_open_keeps_fu_and_phase_so_lvs_must_catch_it` | With Rc open the feedforward still passes through Cc, so fu and the phase at fu stay put (finding R8). The "Rc opened" fault is therefore left to LVS. |
 | CL for Co1 | the `cl_for_co1` fault in `signoff/ffota.toml` | A patch that puts CL in place of Co1 in the zero condition gives 31.4 mS from the zero condition against 62.8 mS from fu on the article's case, and the article-case test fails. |
+
+## Small-signal benches
+
+Every bench instantiates ffbias for IBIAS (design review, R12) and loads each output with the
+specification's 1 pF.
+
+| Bench | Set-up | Figures |
+|---|---|---|
+| loop | unity feedback, a Tian probe in each feedback path driven in opposite phase, both CMFB loops closed | dc_gain_db at 100 Hz, gain_10meg_db, ugf_mhz, pm_deg |
+| noise | unity feedback, one noiseless source in both feedback paths in opposite phase | vn_1meg_nv, vn_10k_nv, referred to the differential input |
+| pz | open loop, the inputs driven in opposite phase about vicm | the poles below 10 GHz in Hz, no row |
+| cmloop | a command bench that cuts each CMFB control net at its driver, in unity feedback and driven at vicm | one pm_deg a loop and set-up |
+
+- The loop bench combines a voltage and a current injection after Middlebrook, T = (Tv Ti - 1) /
+  (Tv + Ti + 2), multiplied out so that an ideal driver or load divides by nothing. Driving both
+  paths in opposite phase excites the differential loop alone.
+- cmloop finds the control net and all its pieces, moves every terminal of the devices whose drain
+  or source sits on it (the driver) to a new node, and checks the counts of driver and load
+  terminals against the schematic's (design review, R11). For cmfb1 the driver is MD and the
+  reference sides of the sense pairs, the loads the ten M3 gates. For vbff the driver is MDB and
+  MQB, the loads the two Rc ends.
+- The noise bench runs in unity feedback because the open-loop operating point failed to
+  converge at ss -40 C, where the res_xhigh_po model's voltage term overflowed in a Newton step.
+  An open-loop run at tt 27 C gave 7.31 and 25.93 nV/rtHz against 7.30 and 25.95 in unity
+  feedback.
+- ngspice's .pz gives plausible poles at 13 of the 15 points. At ff 125 C and sf 125 C its search
+  ends at the iteration limit and leaves poles between 1 and 30 kHz that no AC run shows, and at
+  every point its zero search leaves its decade seeds behind, so the bench prints no zeros where
+  ngspice gave up. The pz bench starts its operating point at VOCM with a nodeset, since no row
+  reads it and the start-up bench looks for the dead state.
+
+Each bench was first run on macromodels of ideal elements whose answer is worked by hand in the
+tests: a single-pole, a two-pole and a current-output amplifier for loop (the last fails when
+the current injection's sign is flipped), two input resistors of known 4kTR for noise, two poles
+and a zero for pz, and two common-mode loops of unequal margin, in both orders, for cmloop.
+
+`fescue-sizer sim ffota --corners tt,ss,ff,sf,fs --mc 30 --seed 7` (105 runs on the schematic,
+38 s on six cores) gives, from build/sim/ffota/summary.md:
+
+| Row | Limit | Worst | Where | Best |
+|---|---|---|---|---|
+| DC gain | at least 50 dB | 49.3 dB, missed | fs 125 C | 56.2 dB |
+| Gain at 10 MHz | at least 28 dB | 27.5 dB, missed | ss 125 C | 30.0 dB |
+| Unity-gain frequency | at least 300 MHz | 352 MHz | ss 125 C | 532 MHz |
+| Phase margin | at least 55 degrees | 90.6 degrees | sf 125 C | 91.4 degrees |
+| Noise at 1 MHz | at most 15 nV/rtHz | 9.4 nV/rtHz | ss 125 C | 5.7 nV/rtHz |
+| Noise at 10 kHz | at most 60 nV/rtHz | 33.5 nV/rtHz | ff 125 C | 21.2 nV/rtHz |
+| CMFB phase margin, each loop | at least 45 degrees | 51.6 degrees | ff 27 C, CMFB1 | |
+| Supply current | at most 3 mA | 1.22 mA | ff 125 C | 0.61 mA |
+| Start from the ramp or the dead state | at most 20 us | 3.77 us | ss -40 C, ramp | 0.10 us |
+
+- The DC gain falls to 49.3 dB at fs 125 C, where x1 sits highest (1.44 V) and M3 keeps the least
+  room, and to 51.0 dB at ff 125 C. The gain at 10 MHz is under 28 dB at ss 27 C and ss 125 C.
+  Both stay listed on signoff/pending with these figures, for the closing of the schematic over
+  corners.
+- The worst unity-gain frequency, 352 MHz at ss 125 C, leaves 17 % over the row.
+
+At tt 27 C the loop bench gives 55.8 dB, 29.0 dB at 10 MHz, 429 MHz and 90.8 degrees, against the
+closure loop's A0 of 620 V/V (55.8 dB) and fu = Gmc / (2 pi CL_eff) of 487 MHz.
+
+- The unity-gain frequency is 12 % under Gmc / CL_eff, because Cc drives M7's gate through a
+  divider with M7's own Cgg and the gate's other parasitics (1 pF against about 0.2 pF), which
+  leaves 0.84 of the feedforward at gff. The closure loop counts that Cgg in CL_eff but not in
+  the feedforward gain.
+- The pz bench finds poles at 361 kHz, 793 kHz, 4.3 MHz, 16.6 MHz, a pair at 32.8 MHz and 42 MHz
+  at tt 27 C. fpo (785 kHz in the closure loop) and the Rc Cc pole (784 kHz) fall together at
+  793 kHz. fpL is 18.7 MHz in the closure loop against 16.6 MHz here, 11 % lower. No zero is
+  printed, so the doublets cannot be paired from this bench.
+
+The fault `gmc_width_quartered` writes M7P and M7N at a quarter of their width after the closure
+loop. M5 still sets the branch current and CMFB2 moves vbff to carry it, so M7 runs at a higher
+gm/ID rather than a quarter of its gm. The unity-gain frequency falls to 136.7 to 442.5 MHz over
+the 15 points, 12 of them under 300 MHz, and `signoff run` catches the fault on spec:ugf (design
+review, R9).
