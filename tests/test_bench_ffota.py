@@ -235,3 +235,82 @@ def test_poles_and_zero_of_a_known_amplifier(bench, tmp_path, monkeypatch):
     assert found["pole2_hz"] == pytest.approx(second, rel=0.01)
     assert found["zero1_hz"] == pytest.approx(first * (1 + 1e-3 * 1e-3 * 1e3 / forward), rel=0.01)
     assert "zero2_hz" not in found
+
+
+# MISMATCH BENCHES: MACROMODELS WITH PLANTED ASYMMETRY
+# G1 and G2 turn each input into a current at node a, with a planted difference between them;
+# G3 adds the supply's share and Vos a planted input offset, x sitting offset above INP. a holds 1 Mohm and 1.6 pF, a
+# single pole at 100 kHz under a DC gain of 1000.
+def planted(mismatch=0.0, supply=0.0, offset=0.0):
+    return "\n".join([BIAS, ".subckt ffota VDD VSS INP INN OUTP OUTN VOCM IBIAS",
+                      f"Vos x INP {offset:g}",
+                      f"G1 VSS a x VSS {1e-3 * (1 + mismatch / 2):g}",
+                      f"G2 a VSS INN VSS {1e-3 * (1 - mismatch / 2):g}",
+                      f"G3 VSS a VDD VSS {supply:g}",
+                      "R1 a VSS 1meg", "C1 a VSS 1.6p",
+                      "Ep OUTP VOCM a VSS 0.5", "En OUTN VOCM a VSS -0.5",
+                      "R3 VDD VSS 10k", "Rd IBIAS VSS 35k", ".ends ffota"])
+
+
+def mismatch_run(bench, deck, cells):
+    return bench(deck, cells, vdd=VDD, vocm=VOCM, vicm=VOCM, cl=CL)
+
+
+@pytest.mark.parametrize("mismatch", [1e-3, -1e-3, 1e-2])
+def test_cmrr_of_a_planted_gm_mismatch(bench, mismatch):
+    found = figures.read(mismatch_run(bench, "benches/ffota/cmrr.sp", planted(mismatch=mismatch)), ["cmrr_1meg_db"])
+    # The common mode reaches a through the difference of G1 and G2 alone: CMRR = 1 / mismatch
+    assert found["cmrr_1meg_db"] == pytest.approx(20 * math.log10(1 / abs(mismatch)), abs=0.1)
+
+
+@pytest.mark.parametrize("supply", [1e-6, -1e-6, 1e-5])
+def test_psrr_of_a_known_supply_gain(bench, supply):
+    found = figures.read(mismatch_run(bench, "benches/ffota/psrr.sp", planted(supply=supply)), ["psrr_1meg_db"])
+    # The differential gain over the supply's: G1 over G3
+    assert found["psrr_1meg_db"] == pytest.approx(20 * math.log10(1e-3 / abs(supply)), abs=0.1)
+
+
+@pytest.mark.parametrize("offset", [1e-3, -2e-3])
+def test_offset_of_a_planted_input_offset(bench, offset):
+    found = figures.read(mismatch_run(bench, "benches/ffota/offset.sp", planted(offset=offset)), ["vos_mv"])
+    assert found["vos_mv"] == pytest.approx(offset * 1e3, rel=0.005)
+
+
+# STEP: FIRST AND SECOND ORDER
+STEP = "benches/ffota/step.sp"
+EDGE_NS = 100.0
+
+
+def closed_loop_step(gain, first_hz, second_hz=None):
+    """Overshoot and 1 % and 0.1 % settling of T / (1 + T), a second simulation in scipy."""
+    import numpy as np
+    from scipy import signal
+    denominator = np.polymul([1 / (2 * math.pi * first_hz), 1], [1 / (2 * math.pi * second_hz), 1] if second_hz else [1])
+    closed = signal.TransferFunction([gain], np.polyadd(denominator, [gain]))
+    time = np.linspace(0, 10e-6, 400001)
+    _, response = signal.step(closed, T=time)
+    final = gain / (1 + gain)
+    error = np.abs(response - final) / final
+    last = {band: time[np.nonzero(error > band)[0][-1]] for band in (0.01, 0.001)}
+    return 100 * max(0.0, (response.max() - final) / final), last[0.01] * 1e9, last[0.001] * 1e9
+
+
+@pytest.mark.parametrize("gain, first_hz, second_hz", [(1e4, 796, None), (1e3, 1e5, 150e6)],
+                         ids=["first_order", "second_order"])
+def test_step_of_known_amplifiers(bench, gain, first_hz, second_hz):
+    output = bench(STEP, amplifier(gain, first_hz, second_hz), vdd=VDD, vocm=VOCM, vicm=VOCM, cl=CL)
+    found = figures.read(output, ["overshoot_pct", "settle1_ns", "settle01_ns", "slew_v_us"])
+    overshoot, settle1, settle01 = closed_loop_step(gain, first_hz, second_hz)
+    if second_hz is None:
+        # First order: tau = 1 / (2 pi GBW) of 20 ns, so 1 % takes tau ln 100 and 0.1 % tau ln 1000
+        tau = 1 / (2 * math.pi * (1 + gain) * first_hz)
+        assert settle1 == pytest.approx(tau * math.log(100) * 1e9, rel=0.01)
+        assert found["overshoot_pct"] == pytest.approx(0, abs=0.01)
+        # The steepest slope is at the edge: 100 mV over tau
+        assert found["slew_v_us"] == pytest.approx(0.1 / tau * 1e-6 * gain / (1 + gain), rel=0.03)
+    else:
+        assert overshoot > 5
+        assert found["overshoot_pct"] == pytest.approx(overshoot, abs=0.5)
+    # Settling counts from the step's edge at 100 ns, not from t = 0
+    assert found["settle1_ns"] == pytest.approx(settle1, rel=0.03)
+    assert found["settle01_ns"] == pytest.approx(settle01, rel=0.03)

@@ -1,3 +1,5 @@
+import statistics
+
 import pytest
 
 from fescue_sizer import cli, sim
@@ -78,10 +80,33 @@ def test_the_command_names_the_draw_and_the_netlists():
     words = sim.command("ffota", ["tt", "ss"], 30, 7, False, 2, "build/sim/ffota/runs")
     assert words[:3] == ["signoff", "sim", "signoff/ffota.toml"]
     assert words[words.index("--corner") + 1] == "tt,ss"
-    # No mismatch bench yet, so no bench draws samples; the seed is passed on for when one comes
+    # The benches without mismatch draw no sample at any corner
     assert words[words.index("--samples") + 1] == "0" and words[words.index("--seed") + 1] == "7"
+    assert not set(sim.MISMATCH["ffota"]) & set(words)
     assert "--schematic" in words
     assert "--schematic" not in sim.command("ffota", ["tt"], 0, None, True, None, "out")
+
+
+def test_the_mismatch_benches_run_at_tt_whatever_the_corners():
+    words = sim.command("ffota", ["tt", "ss", "ff"], 30, 7, False, 2, "out", mismatch=True)
+    assert words[3:3 + len(sim.MISMATCH["ffota"])] == list(sim.MISMATCH["ffota"])
+    assert words[words.index("--corner") + 1] == "tt"
+    assert words[words.index("--samples") + 1] == "30" and words[words.index("--seed") + 1] == "7"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_mismatch_table_gives_mean_sigma_and_the_worst_sample(monkeypatch, order):
+    monkeypatch.setitem(sim.BENCHES, "test", {"cmrr": ("cmrr_1meg_db",)})
+    monkeypatch.setitem(sim.MISMATCH, "test", ("cmrr",))
+    runs = [{"bench": "cmrr", "run": f"tt_sample_{index}", "figures": {"cmrr_1meg_db": [value]}}
+            for index, value in enumerate([72.0, 64.0, 80.0, 70.0][::order])]
+    rows = [{"name": "cmrr_1meg", "figure": "cmrr.cmrr_1meg_db", "min": 60}]
+    line = sim.mismatch_table(runs, rows, "test")[2]
+    cells = [cell.strip() for cell in line.strip("|").split("|")]
+    assert cells[2] == "4"
+    assert float(cells[3]) == pytest.approx(statistics.mean([72, 64, 80, 70]), rel=1e-3)
+    assert float(cells[4]) == pytest.approx(statistics.stdev([72, 64, 80, 70]), rel=1e-3)
+    assert cells[5] == "64" and cells[6] == f"tt_sample_{1 if order == 1 else 2}"
 
 
 @pytest.mark.parametrize("argv, words", [

@@ -18,6 +18,10 @@ BENCHES = {
         "noise": ("vn_1meg_nv", "vn_10k_nv"),
         "cmloop": ("pm_deg",),
         "startup": ("t_start_us", "x1p_start_v", "outp_start_v"),
+        "step": ("overshoot_pct", "settle1_ns", "settle01_ns", "slew_v_us"),
+        "cmrr": ("cmrr_1meg_db",),
+        "psrr": ("psrr_1meg_db",),
+        "offset": ("vos_mv",),
         "pz": ("pole1_hz",),
         "margins": ("margin_mv",),
     },
@@ -29,16 +33,20 @@ BENCHES = {
 TEMPERATURES = "-40,27,125"
 # Benches of the mismatch rows, run at tt alone with --mc samples; the others run once a point,
 # because signoff sim would draw samples at every corner of every bench it is given
-MISMATCH = {"ffota": (), "ffbias": ()}
+MISMATCH = {"ffota": ("cmrr", "psrr", "offset"), "ffbias": ()}
 
 
 # RUNNING SIGNOFF SIM
-def command(name, corners, samples, seed, extracted, jobs, folder):
-    benches = [bench for bench in BENCHES[name] if bench not in MISMATCH[name]]
+def command(name, corners, samples, seed, extracted, jobs, folder, mismatch=False):
+    """signoff sim of the benches without mismatch at the corners, or of the mismatch benches at tt."""
+    if mismatch:
+        benches, corners, drawn = list(MISMATCH[name]), ["tt"], samples
+    else:
+        benches, drawn = [bench for bench in BENCHES[name] if bench not in MISMATCH[name]], 0
     words = ["signoff", "sim", f"signoff/{name}.toml", *benches, "--corner", ",".join(corners),
-             "--samples", "0", "--out", str(folder)]
+             "--samples", str(drawn), "--out", str(folder)]
     # ffbias's rows carry their own temperatures and load voltages
-    if name == "ffota":
+    if name == "ffota" and not mismatch:
         words += ["--at", f"temp={TEMPERATURES}"]
     if seed is not None:
         words += ["--seed", str(seed)]
@@ -81,10 +89,12 @@ def figures_of(text):
     return found
 
 
-def collect(spec_folder, name):
+def collect(spec_folder, name, benches=None):
     """One entry a run: bench, the run's folder name, and each expected figure's values."""
     runs = []
     for bench, expected in BENCHES[name].items():
+        if benches is not None and bench not in benches:
+            continue
         folder = Path(spec_folder) / bench
         points = sorted(path for path in folder.iterdir() if path.is_dir()) if folder.is_dir() else []
         if not points:
@@ -136,14 +146,43 @@ def limit_text(rows):
     return "; ".join(parts)
 
 
-def summary(runs, rows, name, command_words, samples=0, seed=None):
-    draw = ("No mismatch bench is built yet, so --mc draws no sample." if not any(MISMATCH[name]) else
-            f"Mismatch: {samples} samples at tt, seed {seed}. signoff run judges its own fixed draw, so these "
-            "samples are others." if samples and seed is not None else
-            f"Mismatch: {samples} samples at tt, signoff's own draw." if samples else "No mismatch samples.")
+def statistics(values):
+    count = len(values)
+    mean = sum(values) / count
+    sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (count - 1)) if count > 1 else 0.0
+    return mean, sigma
+
+
+def mismatch_table(runs, rows, name):
+    lines = ["| Bench | Figure | Samples | Mean | Sigma | Worst sample | Where | Limit |", "|---|---|---|---|---|---|---|---|"]
+    for bench in MISMATCH[name]:
+        for figure in BENCHES[name][bench]:
+            values = [(value, run["run"]) for run in runs if run["bench"] == bench for value in run["figures"][figure]]
+            if not values:
+                raise FescueError(f"bench {bench} has no value of {figure}")
+            mean, sigma = statistics([value for value, _ in values])
+            limits = rows_of(rows, bench, figure)
+            chosen = worst(values, limits) or max(values, key=lambda item: abs(item[0]))
+            lines.append(f"| {bench} | {figure} | {len(values)} | {mean:.4g} | {sigma:.4g} | {chosen[0]:g} | "
+                         f"{chosen[1]} | {limit_text(limits)} |")
+    return lines
+
+
+def summary(runs, rows, name, command_words, samples=0, seed=None, mismatch_runs=(), mismatch_words=()):
+    if not MISMATCH[name]:
+        draw = ["No bench of this cell draws mismatch samples."]
+    elif not samples:
+        draw = ["No mismatch samples were asked for (--mc 0), so the mismatch benches did not run."]
+    else:
+        source = (f"seed {seed}, another draw than the fixed one that signoff run judges (design review, R16)"
+                  if seed is not None else "signoff's own fixed draw")
+        draw = [f"Mismatch: {samples} samples at tt, {source}, from `{' '.join(mismatch_words)}`.", "",
+                *mismatch_table(mismatch_runs, rows, name)]
     lines = [f"# sim {name}", "", f"Runs of `{' '.join(command_words)}`. The verdict is signoff's; this page judges nothing.",
-             "", draw, "", "| Bench | Figure | Worst | Where | Limit | Least | Greatest | Values |", "|---|---|---|---|---|---|---|---|"]
+             "", *draw, "", "| Bench | Figure | Worst | Where | Limit | Least | Greatest | Values |", "|---|---|---|---|---|---|---|---|"]
     for bench in BENCHES[name]:
+        if bench in MISMATCH[name]:
+            continue
         for figure in BENCHES[name][bench]:
             values = [(value, run["run"]) for run in runs if run["bench"] == bench
                       for value in run["figures"][figure]]
@@ -172,15 +211,24 @@ def run(name, corners=None, samples=0, seed=None, extracted=False, jobs=None, ou
     if shutil.which("signoff") is None:
         raise FescueError("the 'signoff' command is not on PATH")
     folder = Path(out) / name
-    words = command(name, corners, samples, seed, extracted, jobs, folder / "runs")
     folder.mkdir(parents=True, exist_ok=True)
-    with open(folder / "signoff.out", "w") as log:
+    words = command(name, corners, samples, seed, extracted, jobs, folder / "runs")
+    launch(words, folder / "signoff.out")
+    runs = collect(folder / "runs" / "spec", name, [bench for bench in BENCHES[name] if bench not in MISMATCH[name]])
+    mismatch_runs, mismatch_words = [], []
+    if samples and MISMATCH[name]:
+        mismatch_words = command(name, corners, samples, seed, extracted, jobs, folder / "mismatch", mismatch=True)
+        launch(mismatch_words, folder / "mismatch.out")
+        mismatch_runs = collect(folder / "mismatch" / "spec", name, MISMATCH[name])
+    files.write_text(folder / "results.csv", results(runs + mismatch_runs))
+    files.write_text(folder / "summary.md", summary(runs, rows, name, words, samples, seed, mismatch_runs, mismatch_words))
+    return folder, runs + mismatch_runs
+
+
+def launch(words, log_path):
+    with open(log_path, "w") as log:
         status = subprocess.run(words, stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL).returncode
-    # signoff sim exits 1 when a row misses; whether each run printed its figures is read below
+    # signoff sim exits 1 when a row misses; whether each run printed its figures is read afterwards
     if status not in (0, 1):
-        raise FescueError(f"signoff sim exited with {status}; see {folder / 'signoff.out'}")
-    runs = collect(folder / "runs" / "spec", name)
-    files.write_text(folder / "results.csv", results(runs))
-    files.write_text(folder / "summary.md", summary(runs, rows, name, words, samples, seed))
-    return folder, runs
+        raise FescueError(f"signoff sim exited with {status}; see {log_path}")
 
