@@ -15,10 +15,10 @@ XM0_7 tail nsink VSS VSS sky130_fd_pr__nfet_01v8 w=24.86 l=1 nf=2 ad=7.209 as=7.
 XM0_8 tail nsink VSS VSS sky130_fd_pr__nfet_01v8 w=24.86 l=1 nf=2 ad=7.209 as=7.209 pd=50.88 ps=50.88
 XM0_9 tail nsink VSS VSS sky130_fd_pr__nfet_01v8 w=24.86 l=1 nf=2 ad=7.209 as=7.209 pd=50.88 ps=50.88
 XM0_10 tail nsink VSS VSS sky130_fd_pr__nfet_01v8 w=24.86 l=1 nf=2 ad=7.209 as=7.209 pd=50.88 ps=50.88
-XM1P_1 x1p INP tail VSS sky130_fd_pr__nfet_01v8_lvt w=13.9 l=0.5 nf=1 ad=4.031 as=4.031 pd=28.38 ps=28.38
-XM1P_2 x1p INP tail VSS sky130_fd_pr__nfet_01v8_lvt w=13.9 l=0.5 nf=1 ad=4.031 as=4.031 pd=28.38 ps=28.38
-XM1N_1 x1n INN tail VSS sky130_fd_pr__nfet_01v8_lvt w=13.9 l=0.5 nf=1 ad=4.031 as=4.031 pd=28.38 ps=28.38
-XM1N_2 x1n INN tail VSS sky130_fd_pr__nfet_01v8_lvt w=13.9 l=0.5 nf=1 ad=4.031 as=4.031 pd=28.38 ps=28.38
+XM1P_1 x1p INP tail VSS sky130_fd_pr__nfet_01v8_lvt w=28.34 l=0.5 nf=3 ad=8.217 as=8.217 pd=58.41 ps=58.41
+XM1P_2 x1p INP tail VSS sky130_fd_pr__nfet_01v8_lvt w=28.34 l=0.5 nf=3 ad=8.217 as=8.217 pd=58.41 ps=58.41
+XM1N_1 x1n INN tail VSS sky130_fd_pr__nfet_01v8_lvt w=28.34 l=0.5 nf=3 ad=8.217 as=8.217 pd=58.41 ps=58.41
+XM1N_2 x1n INN tail VSS sky130_fd_pr__nfet_01v8_lvt w=28.34 l=0.5 nf=3 ad=8.217 as=8.217 pd=58.41 ps=58.41
 XM3P_1 x1p cmfb1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=23.4 l=1 nf=2 ad=6.786 as=6.786 pd=47.96 ps=47.96
 XM3P_2 x1p cmfb1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=23.4 l=1 nf=2 ad=6.786 as=6.786 pd=47.96 ps=47.96
 XM3P_3 x1p cmfb1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=23.4 l=1 nf=2 ad=6.786 as=6.786 pd=47.96 ps=47.96
@@ -38,50 +38,50 @@ XMSA1 VDD x1p sense_a VSS sky130_fd_pr__nfet_01v8_lvt w=9.885 l=1 nf=1 ad=2.867 
 XMSA2 cmfb1 vref sense_a VSS sky130_fd_pr__nfet_01v8_lvt w=9.885 l=1 nf=1 ad=2.867 as=2.867 pd=20.35 ps=20.35
 XMSB1 VDD x1n sense_b VSS sky130_fd_pr__nfet_01v8_lvt w=9.885 l=1 nf=1 ad=2.867 as=2.867 pd=20.35 ps=20.35
 XMSB2 cmfb1 vref sense_b VSS sky130_fd_pr__nfet_01v8_lvt w=9.885 l=1 nf=1 ad=2.867 as=2.867 pd=20.35 ps=20.35
-XM5P_1 OUTP x1p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=27.6 l=1 nf=3 ad=8.004 as=8.004 pd=56.94 ps=56.94
-XM5P_2 OUTP x1p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=27.6 l=1 nf=3 ad=8.004 as=8.004 pd=56.94 ps=56.94
-XM5P_3 OUTP x1p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=27.6 l=1 nf=3 ad=8.004 as=8.004 pd=56.94 ps=56.94
-XM5P_4 OUTP x1p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=27.6 l=1 nf=3 ad=8.004 as=8.004 pd=56.94 ps=56.94
-XM5P_5 OUTP x1p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=27.6 l=1 nf=3 ad=8.004 as=8.004 pd=56.94 ps=56.94
-XM5P_6 OUTP x1p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=27.6 l=1 nf=3 ad=8.004 as=8.004 pd=56.94 ps=56.94
-XM5P_7 OUTP x1p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=27.6 l=1 nf=3 ad=8.004 as=8.004 pd=56.94 ps=56.94
-XM5P_8 OUTP x1p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=27.6 l=1 nf=3 ad=8.004 as=8.004 pd=56.94 ps=56.94
-XM5P_9 OUTP x1p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=27.6 l=1 nf=3 ad=8.004 as=8.004 pd=56.94 ps=56.94
-XM5P_10 OUTP x1p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=27.6 l=1 nf=3 ad=8.004 as=8.004 pd=56.94 ps=56.94
-XM5P_11 OUTP x1p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=27.6 l=1 nf=3 ad=8.004 as=8.004 pd=56.94 ps=56.94
-XM5N_1 OUTN x1n VDD VDD sky130_fd_pr__pfet_01v8_lvt w=27.6 l=1 nf=3 ad=8.004 as=8.004 pd=56.94 ps=56.94
-XM5N_2 OUTN x1n VDD VDD sky130_fd_pr__pfet_01v8_lvt w=27.6 l=1 nf=3 ad=8.004 as=8.004 pd=56.94 ps=56.94
-XM5N_3 OUTN x1n VDD VDD sky130_fd_pr__pfet_01v8_lvt w=27.6 l=1 nf=3 ad=8.004 as=8.004 pd=56.94 ps=56.94
-XM5N_4 OUTN x1n VDD VDD sky130_fd_pr__pfet_01v8_lvt w=27.6 l=1 nf=3 ad=8.004 as=8.004 pd=56.94 ps=56.94
-XM5N_5 OUTN x1n VDD VDD sky130_fd_pr__pfet_01v8_lvt w=27.6 l=1 nf=3 ad=8.004 as=8.004 pd=56.94 ps=56.94
-XM5N_6 OUTN x1n VDD VDD sky130_fd_pr__pfet_01v8_lvt w=27.6 l=1 nf=3 ad=8.004 as=8.004 pd=56.94 ps=56.94
-XM5N_7 OUTN x1n VDD VDD sky130_fd_pr__pfet_01v8_lvt w=27.6 l=1 nf=3 ad=8.004 as=8.004 pd=56.94 ps=56.94
-XM5N_8 OUTN x1n VDD VDD sky130_fd_pr__pfet_01v8_lvt w=27.6 l=1 nf=3 ad=8.004 as=8.004 pd=56.94 ps=56.94
-XM5N_9 OUTN x1n VDD VDD sky130_fd_pr__pfet_01v8_lvt w=27.6 l=1 nf=3 ad=8.004 as=8.004 pd=56.94 ps=56.94
-XM5N_10 OUTN x1n VDD VDD sky130_fd_pr__pfet_01v8_lvt w=27.6 l=1 nf=3 ad=8.004 as=8.004 pd=56.94 ps=56.94
-XM5N_11 OUTN x1n VDD VDD sky130_fd_pr__pfet_01v8_lvt w=27.6 l=1 nf=3 ad=8.004 as=8.004 pd=56.94 ps=56.94
-XM7P_1 OUTP gffp VSS VSS sky130_fd_pr__nfet_01v8 w=13.68 l=0.18 nf=1 ad=3.967 as=3.967 pd=27.94 ps=27.94
-XM7P_2 OUTP gffp VSS VSS sky130_fd_pr__nfet_01v8 w=13.68 l=0.18 nf=1 ad=3.967 as=3.967 pd=27.94 ps=27.94
-XM7P_3 OUTP gffp VSS VSS sky130_fd_pr__nfet_01v8 w=13.68 l=0.18 nf=1 ad=3.967 as=3.967 pd=27.94 ps=27.94
-XM7P_4 OUTP gffp VSS VSS sky130_fd_pr__nfet_01v8 w=13.68 l=0.18 nf=1 ad=3.967 as=3.967 pd=27.94 ps=27.94
-XM7P_5 OUTP gffp VSS VSS sky130_fd_pr__nfet_01v8 w=13.68 l=0.18 nf=1 ad=3.967 as=3.967 pd=27.94 ps=27.94
-XM7P_6 OUTP gffp VSS VSS sky130_fd_pr__nfet_01v8 w=13.68 l=0.18 nf=1 ad=3.967 as=3.967 pd=27.94 ps=27.94
-XM7P_7 OUTP gffp VSS VSS sky130_fd_pr__nfet_01v8 w=13.68 l=0.18 nf=1 ad=3.967 as=3.967 pd=27.94 ps=27.94
-XM7P_8 OUTP gffp VSS VSS sky130_fd_pr__nfet_01v8 w=13.68 l=0.18 nf=1 ad=3.967 as=3.967 pd=27.94 ps=27.94
-XM7P_9 OUTP gffp VSS VSS sky130_fd_pr__nfet_01v8 w=13.68 l=0.18 nf=1 ad=3.967 as=3.967 pd=27.94 ps=27.94
-XM7P_10 OUTP gffp VSS VSS sky130_fd_pr__nfet_01v8 w=13.68 l=0.18 nf=1 ad=3.967 as=3.967 pd=27.94 ps=27.94
-XM7P_11 OUTP gffp VSS VSS sky130_fd_pr__nfet_01v8 w=13.68 l=0.18 nf=1 ad=3.967 as=3.967 pd=27.94 ps=27.94
-XM7N_1 OUTN gffn VSS VSS sky130_fd_pr__nfet_01v8 w=13.68 l=0.18 nf=1 ad=3.967 as=3.967 pd=27.94 ps=27.94
-XM7N_2 OUTN gffn VSS VSS sky130_fd_pr__nfet_01v8 w=13.68 l=0.18 nf=1 ad=3.967 as=3.967 pd=27.94 ps=27.94
-XM7N_3 OUTN gffn VSS VSS sky130_fd_pr__nfet_01v8 w=13.68 l=0.18 nf=1 ad=3.967 as=3.967 pd=27.94 ps=27.94
-XM7N_4 OUTN gffn VSS VSS sky130_fd_pr__nfet_01v8 w=13.68 l=0.18 nf=1 ad=3.967 as=3.967 pd=27.94 ps=27.94
-XM7N_5 OUTN gffn VSS VSS sky130_fd_pr__nfet_01v8 w=13.68 l=0.18 nf=1 ad=3.967 as=3.967 pd=27.94 ps=27.94
-XM7N_6 OUTN gffn VSS VSS sky130_fd_pr__nfet_01v8 w=13.68 l=0.18 nf=1 ad=3.967 as=3.967 pd=27.94 ps=27.94
-XM7N_7 OUTN gffn VSS VSS sky130_fd_pr__nfet_01v8 w=13.68 l=0.18 nf=1 ad=3.967 as=3.967 pd=27.94 ps=27.94
-XM7N_8 OUTN gffn VSS VSS sky130_fd_pr__nfet_01v8 w=13.68 l=0.18 nf=1 ad=3.967 as=3.967 pd=27.94 ps=27.94
-XM7N_9 OUTN gffn VSS VSS sky130_fd_pr__nfet_01v8 w=13.68 l=0.18 nf=1 ad=3.967 as=3.967 pd=27.94 ps=27.94
-XM7N_10 OUTN gffn VSS VSS sky130_fd_pr__nfet_01v8 w=13.68 l=0.18 nf=1 ad=3.967 as=3.967 pd=27.94 ps=27.94
-XM7N_11 OUTN gffn VSS VSS sky130_fd_pr__nfet_01v8 w=13.68 l=0.18 nf=1 ad=3.967 as=3.967 pd=27.94 ps=27.94
+XM5P_1 OUTP x1p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=29.13 l=1 nf=3 ad=8.448 as=8.448 pd=60 ps=60
+XM5P_2 OUTP x1p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=29.13 l=1 nf=3 ad=8.448 as=8.448 pd=60 ps=60
+XM5P_3 OUTP x1p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=29.13 l=1 nf=3 ad=8.448 as=8.448 pd=60 ps=60
+XM5P_4 OUTP x1p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=29.13 l=1 nf=3 ad=8.448 as=8.448 pd=60 ps=60
+XM5P_5 OUTP x1p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=29.13 l=1 nf=3 ad=8.448 as=8.448 pd=60 ps=60
+XM5P_6 OUTP x1p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=29.13 l=1 nf=3 ad=8.448 as=8.448 pd=60 ps=60
+XM5P_7 OUTP x1p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=29.13 l=1 nf=3 ad=8.448 as=8.448 pd=60 ps=60
+XM5P_8 OUTP x1p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=29.13 l=1 nf=3 ad=8.448 as=8.448 pd=60 ps=60
+XM5P_9 OUTP x1p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=29.13 l=1 nf=3 ad=8.448 as=8.448 pd=60 ps=60
+XM5P_10 OUTP x1p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=29.13 l=1 nf=3 ad=8.448 as=8.448 pd=60 ps=60
+XM5P_11 OUTP x1p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=29.13 l=1 nf=3 ad=8.448 as=8.448 pd=60 ps=60
+XM5N_1 OUTN x1n VDD VDD sky130_fd_pr__pfet_01v8_lvt w=29.13 l=1 nf=3 ad=8.448 as=8.448 pd=60 ps=60
+XM5N_2 OUTN x1n VDD VDD sky130_fd_pr__pfet_01v8_lvt w=29.13 l=1 nf=3 ad=8.448 as=8.448 pd=60 ps=60
+XM5N_3 OUTN x1n VDD VDD sky130_fd_pr__pfet_01v8_lvt w=29.13 l=1 nf=3 ad=8.448 as=8.448 pd=60 ps=60
+XM5N_4 OUTN x1n VDD VDD sky130_fd_pr__pfet_01v8_lvt w=29.13 l=1 nf=3 ad=8.448 as=8.448 pd=60 ps=60
+XM5N_5 OUTN x1n VDD VDD sky130_fd_pr__pfet_01v8_lvt w=29.13 l=1 nf=3 ad=8.448 as=8.448 pd=60 ps=60
+XM5N_6 OUTN x1n VDD VDD sky130_fd_pr__pfet_01v8_lvt w=29.13 l=1 nf=3 ad=8.448 as=8.448 pd=60 ps=60
+XM5N_7 OUTN x1n VDD VDD sky130_fd_pr__pfet_01v8_lvt w=29.13 l=1 nf=3 ad=8.448 as=8.448 pd=60 ps=60
+XM5N_8 OUTN x1n VDD VDD sky130_fd_pr__pfet_01v8_lvt w=29.13 l=1 nf=3 ad=8.448 as=8.448 pd=60 ps=60
+XM5N_9 OUTN x1n VDD VDD sky130_fd_pr__pfet_01v8_lvt w=29.13 l=1 nf=3 ad=8.448 as=8.448 pd=60 ps=60
+XM5N_10 OUTN x1n VDD VDD sky130_fd_pr__pfet_01v8_lvt w=29.13 l=1 nf=3 ad=8.448 as=8.448 pd=60 ps=60
+XM5N_11 OUTN x1n VDD VDD sky130_fd_pr__pfet_01v8_lvt w=29.13 l=1 nf=3 ad=8.448 as=8.448 pd=60 ps=60
+XM7P_1 OUTP gffp VSS VSS sky130_fd_pr__nfet_01v8 w=14.45 l=0.18 nf=1 ad=4.189 as=4.189 pd=29.47 ps=29.47
+XM7P_2 OUTP gffp VSS VSS sky130_fd_pr__nfet_01v8 w=14.45 l=0.18 nf=1 ad=4.189 as=4.189 pd=29.47 ps=29.47
+XM7P_3 OUTP gffp VSS VSS sky130_fd_pr__nfet_01v8 w=14.45 l=0.18 nf=1 ad=4.189 as=4.189 pd=29.47 ps=29.47
+XM7P_4 OUTP gffp VSS VSS sky130_fd_pr__nfet_01v8 w=14.45 l=0.18 nf=1 ad=4.189 as=4.189 pd=29.47 ps=29.47
+XM7P_5 OUTP gffp VSS VSS sky130_fd_pr__nfet_01v8 w=14.45 l=0.18 nf=1 ad=4.189 as=4.189 pd=29.47 ps=29.47
+XM7P_6 OUTP gffp VSS VSS sky130_fd_pr__nfet_01v8 w=14.45 l=0.18 nf=1 ad=4.189 as=4.189 pd=29.47 ps=29.47
+XM7P_7 OUTP gffp VSS VSS sky130_fd_pr__nfet_01v8 w=14.45 l=0.18 nf=1 ad=4.189 as=4.189 pd=29.47 ps=29.47
+XM7P_8 OUTP gffp VSS VSS sky130_fd_pr__nfet_01v8 w=14.45 l=0.18 nf=1 ad=4.189 as=4.189 pd=29.47 ps=29.47
+XM7P_9 OUTP gffp VSS VSS sky130_fd_pr__nfet_01v8 w=14.45 l=0.18 nf=1 ad=4.189 as=4.189 pd=29.47 ps=29.47
+XM7P_10 OUTP gffp VSS VSS sky130_fd_pr__nfet_01v8 w=14.45 l=0.18 nf=1 ad=4.189 as=4.189 pd=29.47 ps=29.47
+XM7P_11 OUTP gffp VSS VSS sky130_fd_pr__nfet_01v8 w=14.45 l=0.18 nf=1 ad=4.189 as=4.189 pd=29.47 ps=29.47
+XM7N_1 OUTN gffn VSS VSS sky130_fd_pr__nfet_01v8 w=14.45 l=0.18 nf=1 ad=4.189 as=4.189 pd=29.47 ps=29.47
+XM7N_2 OUTN gffn VSS VSS sky130_fd_pr__nfet_01v8 w=14.45 l=0.18 nf=1 ad=4.189 as=4.189 pd=29.47 ps=29.47
+XM7N_3 OUTN gffn VSS VSS sky130_fd_pr__nfet_01v8 w=14.45 l=0.18 nf=1 ad=4.189 as=4.189 pd=29.47 ps=29.47
+XM7N_4 OUTN gffn VSS VSS sky130_fd_pr__nfet_01v8 w=14.45 l=0.18 nf=1 ad=4.189 as=4.189 pd=29.47 ps=29.47
+XM7N_5 OUTN gffn VSS VSS sky130_fd_pr__nfet_01v8 w=14.45 l=0.18 nf=1 ad=4.189 as=4.189 pd=29.47 ps=29.47
+XM7N_6 OUTN gffn VSS VSS sky130_fd_pr__nfet_01v8 w=14.45 l=0.18 nf=1 ad=4.189 as=4.189 pd=29.47 ps=29.47
+XM7N_7 OUTN gffn VSS VSS sky130_fd_pr__nfet_01v8 w=14.45 l=0.18 nf=1 ad=4.189 as=4.189 pd=29.47 ps=29.47
+XM7N_8 OUTN gffn VSS VSS sky130_fd_pr__nfet_01v8 w=14.45 l=0.18 nf=1 ad=4.189 as=4.189 pd=29.47 ps=29.47
+XM7N_9 OUTN gffn VSS VSS sky130_fd_pr__nfet_01v8 w=14.45 l=0.18 nf=1 ad=4.189 as=4.189 pd=29.47 ps=29.47
+XM7N_10 OUTN gffn VSS VSS sky130_fd_pr__nfet_01v8 w=14.45 l=0.18 nf=1 ad=4.189 as=4.189 pd=29.47 ps=29.47
+XM7N_11 OUTN gffn VSS VSS sky130_fd_pr__nfet_01v8 w=14.45 l=0.18 nf=1 ad=4.189 as=4.189 pd=29.47 ps=29.47
 XMT2_1 tail2 prail VDD VDD sky130_fd_pr__pfet_01v8_lvt w=23.47 l=1 nf=2 ad=6.806 as=6.806 pd=48.1 ps=48.1
 XMT2_2 tail2 prail VDD VDD sky130_fd_pr__pfet_01v8_lvt w=23.47 l=1 nf=2 ad=6.806 as=6.806 pd=48.1 ps=48.1
 XMQA drive ocm tail2 VDD sky130_fd_pr__pfet_01v8_lvt w=75.6 l=0.5 nf=8 ad=21.92 as=21.92 pd=155.8 ps=155.8
@@ -118,7 +118,14 @@ XCXP_23 x1p VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCXP_24 x1p VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCXP_25 x1p VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCXP_26 x1p VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCXPT x1p VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=9.22
+XCXP_27 x1p VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCXP_28 x1p VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCXP_29 x1p VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCXP_30 x1p VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCXP_31 x1p VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCXP_32 x1p VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCXP_33 x1p VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCXP_34 x1p VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCXN_1 x1n VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCXN_2 x1n VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCXN_3 x1n VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -145,7 +152,14 @@ XCXN_23 x1n VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCXN_24 x1n VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCXN_25 x1n VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCXN_26 x1n VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCXNT x1n VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=9.22
+XCXN_27 x1n VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCXN_28 x1n VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCXN_29 x1n VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCXN_30 x1n VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCXN_31 x1n VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCXN_32 x1n VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCXN_33 x1n VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCXN_34 x1n VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCCP_1 gffp INN sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCCP_2 gffp INN sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCCP_3 gffp INN sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -156,10 +170,10 @@ XCCN_2 gffn INP sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCCN_3 gffn INP sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCCN_4 gffn INP sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCCNT gffn INP sky130_fd_pr__cap_mim_m3_1 w=10 l=8.51
-XRCP_1 gffp rcp_1 VSS sky130_fd_pr__res_xhigh_po_0p69 l=32.17
-XRCP_2 rcp_1 vbff VSS sky130_fd_pr__res_xhigh_po_0p69 l=32.17
-XRCN_1 gffn rcn_1 VSS sky130_fd_pr__res_xhigh_po_0p69 l=32.17
-XRCN_2 rcn_1 vbff VSS sky130_fd_pr__res_xhigh_po_0p69 l=32.17
+XRCP_1 gffp rcp_1 VSS sky130_fd_pr__res_xhigh_po_0p69 l=35.155
+XRCP_2 rcp_1 vbff VSS sky130_fd_pr__res_xhigh_po_0p69 l=35.155
+XRCN_1 gffn rcn_1 VSS sky130_fd_pr__res_xhigh_po_0p69 l=35.155
+XRCN_2 rcn_1 vbff VSS sky130_fd_pr__res_xhigh_po_0p69 l=35.155
 XRSP OUTP ocm VSS sky130_fd_pr__res_xhigh_po_0p69 l=15.86
 XRSN OUTN ocm VSS sky130_fd_pr__res_xhigh_po_0p69 l=15.86
 .ends ffota

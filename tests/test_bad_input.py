@@ -63,7 +63,7 @@ def hand_project(tmp_path, monkeypatch):
 
 @pytest.mark.parametrize("line, replacement, key", [
     ("a0_db = 56 ", "a0_db = nan ", "targets.a0_db"),
-    ("gm1_ms = 1.5 ", "gm1_ms = inf ", "targets.gm1_ms"),
+    ("gm1_ms = 1.8 ", "gm1_ms = inf ", "targets.gm1_ms"),
     ("rl_kohm = 4.5 ", "rl_kohm = -inf ", "targets.rl_kohm"),
     ("value = 0.76\n", "value = nan\n", "targets.gmc_worst_over_typical.value"),
     ("temps_c = [-40, 27, 125]", "temps_c = [-40, nan, 125]", "load.input_cgg.temps_c[1]"),

@@ -89,7 +89,7 @@ def stand_in(gain_of_scale):
 
 
 def hand_data():
-    return {"design": {"gm1": 1.5e-3, "gm2": 2.4e-3, "gmc": 4.2e-3, "rc": 206e3, "cc": 1e-12},
+    return {"design": {"gm1": 1.8e-3, "gm2": 2.4e-3, "gmc": 4.2e-3, "rc": 206e3, "cc": 1e-12},
             "extra": {"cx": 3.6e-12}}
 
 
