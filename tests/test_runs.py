@@ -169,3 +169,30 @@ def test_empty_run_list(tmp_path, capsys):
 def test_no_folder_named(capsys):
     assert runs.main([]) != 0
     assert "usage" in capsys.readouterr().err
+
+
+def test_command_bench_runs_are_timed_from_their_command_log(tmp_path, capsys):
+    folder = write_report(tmp_path / "ffota")
+    write_run(folder, "tt", 1.0, bench="op")
+    run = folder / "spec" / "cmloop" / "tt"
+    run.mkdir(parents=True)
+    (run / "cells.spice").write_text("* The cells of bench cmloop\n" + EXTRACTED)
+    (run / "command.log.cmd").write_text(".venv/bin/python -m fescue_sizer.benches.cmloop\n")
+    log = run / "command.log"
+    log.write_text("pm_deg = 56\n")
+    start = runs.born(log)
+    os.utime(log, ns=(start, start + 3 * 10**9))
+    code, out, err = table(capsys, folder)
+    assert code == 0, err
+    assert row(out, str(folder))[1:3] == ["2", "2"]
+    assert float(row(out, "total")[2]) == pytest.approx(4.0, abs=0.05)
+
+
+def test_command_bench_run_without_its_log_fails(tmp_path, capsys):
+    folder = write_report(tmp_path / "ffota")
+    run = folder / "spec" / "cmloop" / "tt"
+    run.mkdir(parents=True)
+    (run / "cells.spice").write_text(EXTRACTED)
+    (run / "command.log.cmd").write_text(".venv/bin/python -m fescue_sizer.benches.cmloop\n")
+    code, out, err = table(capsys, folder)
+    assert code != 0 and "command.log: no such file" in err

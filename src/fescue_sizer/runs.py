@@ -83,11 +83,14 @@ def netlists(folder):
 
 
 def timed(folder, texts):
-    command, log, cells = folder / "run.log.cmd", folder / "run.log", folder / "cells.spice"
+    # A deck's run leaves run.log; a command bench's run leaves command.log, whose command is the project's
+    deck = not (folder / "command.log.cmd").is_file() or (folder / "run.log.cmd").is_file()
+    stem = "run.log" if deck else "command.log"
+    command, log, cells = folder / f"{stem}.cmd", folder / stem, folder / "cells.spice"
     for path in (command, cells, log):
         if not path.is_file():
             raise FescueError(f"{path}: no such file, so the run did not start or its files were removed")
-    if "ngspice" not in command.read_text(errors="replace"):
+    if deck and "ngspice" not in command.read_text(errors="replace"):
         raise FescueError(f"{command}: not an ngspice run")
     cell_text = cells.read_text(errors="replace")
     if any(text in cell_text for text in texts[SCHEMATIC]):
