@@ -63,7 +63,7 @@ Findings
        probe, one margin a loop.
      - ``fescue_sizer.benches.cmloop`` cuts cmfb1 and vbff at their drivers and probes each loop
        alone. ``tests/test_cmloop.py`` runs it on a macromodel with two loops of hand-worked,
-       unequal margins, in both orders. On the schematic every margin is 51.6 degrees or more
+       unequal margins, in both orders. On the schematic every margin is 56.4 degrees or more
        over 60 margins. Not built: the comparison with a probe drawn in the schematic, and the
        labels of the control nets (the OTA layout). Pending row
        ``ffota:spec:cmfb_phase_margin`` until the extracted run.
@@ -114,8 +114,8 @@ Findings
      - The fault names spec:ugf, and the note records the ratio and the worst fu. Above
        526 MHz it stays in as a listed miss, and the design is not weakened.
      - ``gmc_width_quartered`` in ``signoff/ffota.toml`` writes M7P and M7N at a quarter of
-       their sized width after the closure loop. On the schematic it fails spec:ugf: 136.7 to
-       442.5 MHz over 15 points, 12 of them under 300 MHz, against 352 to 534 MHz unquartered.
+       their sized width after the closure loop. On the schematic it fails spec:ugf: 148.2 to
+       384.1 MHz over 15 points, 12 of them under 300 MHz, against 349 to 523 MHz unquartered.
        The extracted run waits for the ffota layout.
    * - R11
      - On an extracted netlist every gate sits on a piece of its control net (``NET__*``), so a
@@ -134,7 +134,7 @@ Findings
        and M3 at ss -40 C and ff 125 C.
      - ``cells/ffota.spice`` has M5, M5R, M3 and every other PMOS as pfet_01v8_lvt. ``signoff
        sim signoff/ffota.toml margins --schematic --at temp=-40,27,125`` gives every device at
-       least 109 mV past VDSAT at ss -40 C and 150 mV at ff 125 C, and 62 mV at worst over all 15
+       least 109 mV past VDSAT at ss -40 C and 172 mV at ff 125 C, and 62 mV at worst over all 15
        points (``doc/ffota.md``).
    * - R12
      - signoff/ffota.toml listed only ffota, so the OTA benches would simulate the ffbias
@@ -162,6 +162,14 @@ Findings
      - The dead state is set by ``.ic`` alone, and the bench prints a held net at t = 0.
      - Both start-up benches. The ffota bench prints x1p 1.8 V and OUTP 0 V at t = 0 at every
        point. The extracted runs of ffbias print nbias at t = 0.
+   * - R16
+     - ``sim --seed 7`` draws other mismatch samples than the fixed draw that ``signoff run``
+       judges.
+     - note
+     - sim runs the mismatch benches at tt alone, names the draw in summary.md and gives mean,
+       sigma and worst sample of each mismatch figure.
+     - ``tests/test_sim.py``; the three draws (signoff's own, seeds 7 and 11) in
+       ``doc/ffota.md``: offset sigma 1.71, 1.47 and 1.76 mV.
    * - R17
      - A dead operating point draws almost nothing and meets the supply-current maximum.
      - note
@@ -190,7 +198,7 @@ A second reading of the plan gave three more cases. Each is entered here as it s
        low, and a unity-feedback supply-ramp bench with ffbias, run also from that dead state.
      - Built. MSS senses the output common mode and, while it is low, MSUP and MSUN pull x1
        down (``doc/ffota.md``). ``benches/ffota/startup.sp`` starts one copy from the ramp and
-       one from the dead state. On the schematic both start at all 15 points, slowest 3.77 us.
+       one from the dead state. On the schematic both start at all 15 points, slowest 3.76 us.
        The fault ``startup_device_removed`` removes the device and fails
        ``spec:starts_from_dead_state``. The extracted row waits for the ffota layout.
    * - 2
@@ -208,8 +216,8 @@ A second reading of the plan gave three more cases. Each is entered here as it s
      - The CMFB margin differs between unity feedback, where Cc acts as a Miller capacitor, and
        inputs driven at vicm, where Cc shunts to ground.
      - cmloop measures each loop in both set-ups and prints every margin, so the worst is judged.
-     - Built. At tt 27 C CMFB1 has 56.5 degrees in unity feedback and 59.0 driven, CMFB2 94.0
-       and 87.9. The worst of the 60 margins is 51.6 degrees at ff 27 C, CMFB1.
+     - Built. At tt 27 C CMFB1 has 61.3 degrees in unity feedback and 63.2 driven, CMFB2 94.3
+       and 89.2. The worst of the 60 margins is 56.5 degrees at ff 27 C, CMFB1 in unity feedback.
 
 Other cases met while building ffbias
 -------------------------------------

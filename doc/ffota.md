@@ -74,13 +74,18 @@ opposite input.
   fs 125 C, where x1 sits highest.
 - The CMFB2 pair runs at gm/ID 15, which lowers its VSG and gives the tail MT2 room at sf -40 C
   (7 mV past VDSAT at gm/ID 12).
+- The input pair runs at gm/ID 18 for Gm1 of 1.8 mS at the same 100 uA, 54 um wide against the
+  plan's 27.8 um. At gm/ID 15 and Gm1 1.5 mS the offset sigma over 30 samples at tt was 2.39 mV,
+  over the 2 mV row; with twice the gate area it is 1.66 to 1.78 mV. The larger Gm1 also lifted
+  the lowest DC gain from 49.3 to 50.7 dB and the noise at 1 MHz from 9.4 to 8.1 nV/rtHz, and
+  its gate adds about 80 fF to CL_eff.
 
 ## Sizing and the closure loop
 
 `fescue-sizer size ffota` reads spec/ffota.toml, build/hand/ffota.json and the device tables.
 
 - Every current is a count of 20 uA units, copied from IBIAS. The input pair takes Gm1 at gm/ID
-  15, the branch Gmc at M7's gm/ID, rounded to whole units.
+  18, the branch Gmc at M7's gm/ID, rounded to whole units.
 - Each device's W is its unit current over id/W at its gm/ID, L, VDS and VSB at tt 27 C. W is
   split into fingers near 10 um, and a finger outside the tables' bin stops the command.
 - The closure loop of the article's section 7.2, step 8, then runs four passes. Each writes the
@@ -102,28 +107,28 @@ netlist, four passes, 45 s on one core):
 
 | Figure | Tables, at the nominal unit current | Simulated, tt 27 C |
 |---|---|---|
-| M1 gm, current | 1.49 mS, 100 uA | 1.56 mS, 105 uA |
-| M5 gm, current | 2.12 mS, 194 uA | 2.45 mS, 239 uA |
-| M7 gm, current | 3.87 mS, 194 uA | 4.68 mS, 239 uA |
-| Ro1, RL | 29.3 kOhm, 6.46 kOhm | 29.3 kOhm, 5.57 kOhm |
-| Co1 (Cx 5.55 pF), CL_eff | 6.87 pF, 1.53 pF | 6.93 pF, 1.53 pF |
-| A0 | 597 V/V | 620 V/V (55.8 dB) |
-| fpo, fz1 | 791 kHz, 784 kHz | 785 kHz, 784 kHz |
-| fpL, fz2 | 16.1 MHz, 18.9 MHz | 18.7 MHz, 18.7 MHz |
-| fu from Gmc and CL_eff | 403 MHz | 487 MHz |
+| M1 gm, current | 1.80 mS, 100 uA | 1.90 mS, 106 uA |
+| M5 gm, current | 2.24 mS, 205 uA | 2.60 mS, 254 uA |
+| M7 gm, current | 4.09 mS, 205 uA | 4.98 mS, 254 uA |
+| Ro1, RL | 26.6 kOhm, 6.16 kOhm | 26.1 kOhm, 5.27 kOhm |
+| Co1 (Cx 7.01 pF), CL_eff | 8.41 pF, 1.62 pF | 8.48 pF, 1.63 pF |
+| A0 | 660 V/V | 678 V/V (56.6 dB) |
+| fpo, fz1 | 711 kHz, 718 kHz | 719 kHz, 718 kHz |
+| fpL, fz2 | 15.9 MHz, 18.6 MHz | 18.6 MHz, 18.6 MHz |
+| fu from Gmc and CL_eff | 400 MHz | 487 MHz |
 
 - The tables predict each device's gm at its current within a few percent (M7's gm/ID is 19.6
-  in simulation against 20). The mirrors carry 5 % to 23 % more than their nominal units: long
+  in simulation against 20). The mirrors carry 6 % to 24 % more than their nominal units: long
   channels still leave VDS differences between each diode and its copies, and x1 settles a few
-  millivolts under vref. The loop absorbs this by moving the branch scale to 0.88.
-- The hand estimates in spec/ffota.toml now come from this run: the Co1 parasitic (1.34 pF
+  millivolts under vref. The loop absorbs this by moving the branch scale to 0.93.
+- The hand estimates in spec/ffota.toml now come from this run: the Co1 parasitic (1.47 pF
   against the first cut's 0.6 pF) and the worst-over-typical Gmc (0.76 at ss 125 C, M7's gm at
   its unit current over the device tables' corners and temperatures, against the first cut's
   0.8). hand prints each with its source.
-- A rough open-loop AC run of this netlist at tt 27 C (differential input, 1.3 pF on each
-  output, not a bench of the project) gave 55.8 dB at DC, 29.1 dB at 10 MHz, 397 MHz unity gain
-  and a phase of -90.5 degrees there. The loop bench of the next step measures these in unity
-  feedback.
+- Before the input pair moved to gm/ID 18, a rough open-loop AC run at tt 27 C (differential
+  input, 1.3 pF on each output, not a bench of the project) gave 55.8 dB at DC, 29.1 dB at
+  10 MHz, 397 MHz unity gain and a phase of -90.5 degrees there, close to the loop bench's
+  55.8 dB, 29.0 dB, 429 MHz and 90.8 degrees in unity feedback on the same netlist.
 
 ## Start-up
 
@@ -156,19 +161,19 @@ outputs stay within 1 % of the first copy's outputs at full supply (a dc sweep o
 a start that never settles prints the run's 29 us, over the 20 us limit (R13). The bench prints
 x1p and OUTP of the second copy at t = 0.
 
-`signoff sim signoff/ffota.toml startup --schematic --at temp=-40,27,125` on the committed
-netlist:
+The startup runs of `fescue-sizer sim ffota --corners tt,ss,ff,sf,fs --mc 30 --seed 7` on the
+committed netlist, with the ffbias schematic:
 
 | Start | Slowest | Where | Every point |
 |---|---|---|---|
-| From the supply ramp | 3.77 us | ss -40 C | 15 of 15 start |
-| From the dead state | 3.22 us | ss -40 C | 15 of 15 start, x1p 1.8 V and OUTP 0 V at t = 0 |
+| From the supply ramp | 3.76 us | fs -40 C | 15 of 15 start |
+| From the dead state | 3.18 us | ss -40 C | 15 of 15 start, x1p 1.8 V and OUTP 0 V at t = 0 |
 
 ## Operating point and margins
 
 `signoff sim signoff/ffota.toml op --schematic --at temp=-40,27,125` runs the op bench with ffbias
 at the five corners and three temperatures. The supply current into the OTA's VDD (the bias
-cell's own supply is apart) runs from 0.61 mA at ss -40 C to 1.22 mA at ff 125 C, against the
+cell's own supply is apart) runs from 0.64 mA at ss -40 C to 1.26 mA at ff 125 C, against the
 3 mA row. IBIAS runs from 14.9 to 28.5 uA over the same points.
 
 The op bench prints idd_ma only while IBIAS lies between 5 and 60 uA and the output common mode
@@ -179,7 +184,8 @@ The margins bench (`signoff sim signoff/ffota.toml margins --schematic --at temp
 schematic only, no row) runs `fescue_sizer.benches.margins`. It reads every transistor of ffota
 from the netlist that signoff hands it, prints vds and vdsat of each from the operating point and
 reports the least |vds| - |vdsat| with its device. Every device keeps at least 62 mV, least at
-sf -40 C on the CMFB2 tail MT2, 109 mV at ss -40 C and 150 mV at ff 125 C.
+sf -40 C on the CMFB2 tail MT2, 109 mV at ss -40 C (MT2) and 172 mV at ff 125 C (M3P). The
+figures come from the sim run of the start-up table above.
 
 ## Hand figures
 
@@ -288,41 +294,87 @@ tests: a single-pole, a two-pole and a current-output amplifier for loop (the la
 the current injection's sign is flipped), two input resistors of known 4kTR for noise, two poles
 and a zero for pz, and two common-mode loops of unequal margin, in both orders, for cmloop.
 
-`fescue-sizer sim ffota --corners tt,ss,ff,sf,fs --mc 30 --seed 7` (105 runs on the schematic,
-38 s on six cores) gives, from build/sim/ffota/summary.md:
+`fescue-sizer sim ffota --corners tt,ss,ff,sf,fs --mc 30 --seed 7` (210 runs on the schematic
+with the ffbias schematic, 6 min 13 s on two cores) gives, from build/sim/ffota/summary.md:
 
 | Row | Limit | Worst | Where | Best |
 |---|---|---|---|---|
-| DC gain | at least 50 dB | 49.3 dB, missed | fs 125 C | 56.2 dB |
-| Gain at 10 MHz | at least 28 dB | 27.5 dB, missed | ss 125 C | 30.0 dB |
-| Unity-gain frequency | at least 300 MHz | 352 MHz | ss 125 C | 532 MHz |
-| Phase margin | at least 55 degrees | 90.6 degrees | sf 125 C | 91.4 degrees |
-| Noise at 1 MHz | at most 15 nV/rtHz | 9.4 nV/rtHz | ss 125 C | 5.7 nV/rtHz |
-| Noise at 10 kHz | at most 60 nV/rtHz | 33.5 nV/rtHz | ff 125 C | 21.2 nV/rtHz |
-| CMFB phase margin, each loop | at least 45 degrees | 51.6 degrees | ff 27 C, CMFB1 | |
-| Supply current | at most 3 mA | 1.22 mA | ff 125 C | 0.61 mA |
-| Start from the ramp or the dead state | at most 20 us | 3.77 us | ss -40 C, ramp | 0.10 us |
+| DC gain | at least 50 dB | 50.7 dB | fs 125 C | 56.7 dB |
+| Gain at 10 MHz | at least 28 dB | 27.3 dB, missed | ss 125 C | 29.8 dB |
+| Unity-gain frequency | at least 300 MHz | 348 MHz | ss 125 C | 522 MHz |
+| Phase margin | at least 55 degrees | 90.7 degrees | sf 125 C | 91.5 degrees |
+| Noise at 1 MHz | at most 15 nV/rtHz | 8.1 nV/rtHz | ss 125 C | 4.9 nV/rtHz |
+| Noise at 10 kHz | at most 60 nV/rtHz | 20.7 nV/rtHz | sf 125 C | 14.3 nV/rtHz |
+| CMFB phase margin, each loop | at least 45 degrees | 56.5 degrees | ff 27 C, CMFB1 | |
+| Supply current | at most 3 mA | 1.26 mA | ff 125 C | 0.64 mA |
+| Start from the ramp or the dead state | at most 20 us | 3.76 us | fs -40 C, ramp | 0.06 us |
+| Offset sigma, 30 samples at tt, seed 7 | at most 2 mV | 1.47 mV | | |
+| CMRR at 1 MHz, every sample | at least 60 dB | 73.6 dB | | mean 82.4 dB |
+| PSRR at 1 MHz, every sample | at least 50 dB | 83.2 dB | | mean 93.3 dB |
 
-- The DC gain falls to 49.3 dB at fs 125 C, where x1 sits highest (1.44 V) and M3 keeps the least
-  room, and to 51.0 dB at ff 125 C. The gain at 10 MHz is under 28 dB at ss 27 C and ss 125 C.
-  Both stay listed on signoff/pending with these figures, for the closing of the schematic over
-  corners.
-- The worst unity-gain frequency, 352 MHz at ss 125 C, leaves 17 % over the row.
+- The DC gain is least at fs 125 C, where x1 sits highest (1.43 V) and M3 keeps the least room.
+- The gain at 10 MHz is under 28 dB at 3 of the 15 points, worst at ss 125 C. It stays listed on
+  signoff/pending with its figure, for the closing of the schematic over corners.
+- The worst unity-gain frequency, 348 MHz at ss 125 C, leaves 16 % over the row.
 
-At tt 27 C the loop bench gives 55.8 dB, 29.0 dB at 10 MHz, 429 MHz and 90.8 degrees, against the
-closure loop's A0 of 620 V/V (55.8 dB) and fu = Gmc / (2 pi CL_eff) of 487 MHz.
+At tt 27 C the loop bench gives 56.6 dB, 28.8 dB at 10 MHz, 423 MHz and 91.0 degrees, against the
+closure loop's A0 of 678 V/V (56.6 dB) and fu = Gmc / (2 pi CL_eff) of 487 MHz.
 
-- The unity-gain frequency is 12 % under Gmc / CL_eff, because Cc drives M7's gate through a
+- The unity-gain frequency is 13 % under Gmc / CL_eff, because Cc drives M7's gate through a
   divider with M7's own Cgg and the gate's other parasitics (1 pF against about 0.2 pF), which
-  leaves 0.84 of the feedforward at gff. The closure loop counts that Cgg in CL_eff but not in
-  the feedforward gain.
-- The pz bench finds poles at 361 kHz, 793 kHz, 4.3 MHz, 16.6 MHz, a pair at 32.8 MHz and 42 MHz
-  at tt 27 C. fpo (785 kHz in the closure loop) and the Rc Cc pole (784 kHz) fall together at
-  793 kHz. fpL is 18.7 MHz in the closure loop against 16.6 MHz here, 11 % lower. No zero is
-  printed, so the doublets cannot be paired from this bench.
+  leaves about 0.84 of the feedforward at gff. The closure loop counts that Cgg in CL_eff but not
+  in the feedforward gain.
+- The pz bench finds poles at 320 kHz, 725 kHz, 3.7 MHz, 16.6 MHz, 20.1 MHz and near 30 MHz at
+  tt 27 C. fpo (719 kHz in the closure loop) and the Rc Cc pole (718 kHz) fall together at
+  725 kHz. fpL is 18.6 MHz in the closure loop against 16.6 MHz here, 11 % lower. No zero is
+  printed, so the doublets cannot be paired from this bench, and the poles at 320 kHz and
+  3.7 MHz are not explained yet.
+
+## Mismatch and step benches
+
+The mismatch rows run at tt with 30 samples, in unity feedback with IBIAS from ffbias.
+
+| Bench | Set-up | Figure |
+|---|---|---|
+| cmrr | a differential and a common-mode source in both feedback paths, one AC run each | cmrr_1meg_db, the differential output of the first over that of the second |
+| psrr | a differential source in both feedback paths, and the one supply of both cells | psrr_1meg_db |
+| offset | the operating point | vos_mv, the differential output, within 0.2 % of the input offset at 50 dB of gain |
+| step | a 100 mV differential step in both feedback paths at 100 ns, held for 2 us | overshoot_pct, settle1_ns, settle01_ns, slew_v_us, no row |
+
+- Both sources of the cmrr bench reach the inputs through the same loop, so the loop's (1 + T)
+  cancels in the ratio and the figure is the open loop's CMRR. The same holds for the supply in
+  the psrr bench.
+- The mismatch benches start their operating point with the outputs at VOCM. Without it one
+  sample of signoff's draw failed to converge, where res_xhigh_po's voltage term overflowed.
+- The step bench resolves its run to 50 ps. At 1 ns the overshoot of a known second-order loop
+  read 10.4 % against 8.8 % worked in scipy.
+
+Over the three draws of 30 samples on the schematic with the ffbias schematic:
+
+| Draw | Offset sigma | Least CMRR | Least PSRR |
+|---|---|---|---|
+| signoff's own, as `signoff run` judges it | 1.71 mV | 73.9 dB | 82.8 dB |
+| seed 7 | 1.47 mV | 73.6 dB | 83.2 dB |
+| seed 11 | 1.76 mV | 71.3 dB | 83.2 dB |
+
+`signoff run signoff/ffota.toml`, with the extracted ffbias, gives 1.66 mV, 75.9 dB and 83.7 dB
+over its own draw.
+
+The step at the 15 points of the sim run shows no overshoot. 1 % settling takes 9.8 to 13.7 ns
+and 0.1 % settling 24 to 77 ns, longest at fs 125 C, where the doublet near fpo leaves its slow
+tail. The steepest slope of the 100 mV step is 303 to 364 V/us.
+
+Each bench was first run on macromodels with planted asymmetry: a gm mismatch of 0.1 % in both
+signs and of 1 % for cmrr, a supply transconductance of both signs for psrr, an input offset of
++1 and -2 mV for offset, and a first-order and a second-order loop for step, whose settling and
+overshoot a scipy step response of the same transfer function gives.
+
+Not built yet: the input capacitance and the output swing for the datasheet.
+
+## The Gmc fault
 
 The fault `gmc_width_quartered` writes M7P and M7N at a quarter of their width after the closure
 loop. M5 still sets the branch current and CMFB2 moves vbff to carry it, so M7 runs at a higher
-gm/ID rather than a quarter of its gm. The unity-gain frequency falls to 136.7 to 442.5 MHz over
-the 15 points, 12 of them under 300 MHz, and `signoff run` catches the fault on spec:ugf (design
-review, R9).
+gm/ID rather than a quarter of its gm. In `signoff run` the unity-gain frequency falls to 148.2 to
+384.1 MHz over the 15 points, 12 of them under 300 MHz, against 349 to 523 MHz unquartered, and
+the fault is caught on spec:ugf (design review, R9).
