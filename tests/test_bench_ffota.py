@@ -314,3 +314,37 @@ def test_step_of_known_amplifiers(bench, gain, first_hz, second_hz):
     # Settling counts from the step's edge at 100 ns, not from t = 0
     assert found["settle1_ns"] == pytest.approx(settle1, rel=0.03)
     assert found["settle01_ns"] == pytest.approx(settle01, rel=0.03)
+
+
+# INPUT CAPACITANCE AND OUTPUT SWING
+@pytest.mark.parametrize("farad", [200e-15, 500e-15])
+def test_input_capacitance_of_known_capacitors(bench, farad):
+    cells = amplifier(1000, 100e3).replace("Rip INP VSS 1g", f"Rip INP VSS 1g\nCip INP VSS {farad:g}")
+    output = bench(PZ, cells, vdd=VDD, vocm=VOCM, vicm=VOCM, cl=CL)
+    assert figures.read(output, ["cin_ff"])["cin_ff"] == pytest.approx(farad * 1e15, rel=0.01)
+
+
+# The differential output is L tanh(A vin / L): gain A near zero, limited to L.
+def limited(limit, gain=1000):
+    return "\n".join([BIAS, ".subckt ffota VDD VSS INP INN OUTP OUTN VOCM IBIAS",
+                      f"Bd d VSS v='{limit:g} * tanh({gain:g} * (v(INP) - v(INN)) / {limit:g})'",
+                      "Ep sp VOCM d VSS 0.5", "En sn VOCM d VSS -0.5", "Rp sp OUTP 1", "Rn sn OUTN 1",
+                      "Rip INP VSS 1g", "Rin INN VSS 1g", "R3 VDD VSS 10k", "Rd IBIAS VSS 35k", ".ends ffota"])
+
+
+def hand_swing(limit, gain=1000):
+    """The drive at which the output trails it by 1 %: vd = L tanh(A (vs - vd) / L) with vd = 0.99 vs."""
+    low, high = 1e-3, 10.0
+    for _ in range(200):
+        drive = (low + high) / 2
+        out = 0.99 * drive
+        # Where the limited gain can still reach 0.99 of the drive, the drive is under the swing
+        low, high = (drive, high) if limit * math.tanh(gain * 0.01 * drive / limit) >= out else (low, drive)
+    return low
+
+
+@pytest.mark.parametrize("limit", [1.0, 1.4])
+def test_swing_of_a_known_limit(bench, limit):
+    found = figures.read(bench("benches/ffota/swing.sp", limited(limit), vdd=VDD, vocm=VOCM, vicm=VOCM, cl=CL),
+                         ["swing_v"])
+    assert found["swing_v"] == pytest.approx(hand_swing(limit), rel=0.01)

@@ -23,5 +23,12 @@ op
 pz d 0 outp outn vol pz
 * fescue_sizer.benches.pz reads these lines from the run's log and prints them in Hz
 print all
+
+* INPUT CAPACITANCE
+* The current that each input draws under the differential drive, open loop at 1 MHz: the gates,
+* their Miller part and the Cc branch together, as the source sees them
+ac lin 1 1meg 1meg
+let cin_ff = abs(imag(i(Einp))) / (2 * pi * 1e6 * 0.5) * 1e15
+echo "cin_ff = $&cin_ff"
 .endc
 .end

@@ -39,5 +39,6 @@ echo "overshoot_pct = $&overshoot_pct"
 echo "settle1_ns = $&settle1_ns"
 echo "settle01_ns = $&settle01_ns"
 echo "slew_v_us = $&slew_v_us"
+
 .endc
 .end

@@ -22,7 +22,8 @@ BENCHES = {
         "cmrr": ("cmrr_1meg_db",),
         "psrr": ("psrr_1meg_db",),
         "offset": ("vos_mv",),
-        "pz": ("pole1_hz",),
+        "pz": ("pole1_hz", "cin_ff"),
+        "swing": ("swing_v",),
         "margins": ("margin_mv",),
     },
     "ffbias": {

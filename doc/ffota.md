@@ -283,10 +283,11 @@ specification's 1 pF.
   converge at ss -40 C, where the res_xhigh_po model's voltage term overflowed in a Newton step.
   An open-loop run at tt 27 C gave 7.31 and 25.93 nV/rtHz against 7.30 and 25.95 in unity
   feedback.
-- ngspice's .pz gives plausible poles at 13 of the 15 points. At ff 125 C and sf 125 C its search
-  ends at the iteration limit and leaves poles between 1 and 30 kHz that no AC run shows, and at
-  every point its zero search leaves its decade seeds behind, so the bench prints no zeros where
-  ngspice gave up. The pz bench starts its operating point at VOCM with a nodeset, since no row
+- On the design before the input pair moved to gm/ID 18, ngspice's .pz gave plausible poles at
+  13 of the 15 points. At ff 125 C and sf 125 C its search ended at the iteration limit and left
+  poles between 1 and 30 kHz that no AC run shows. On the committed design every point gives
+  its lowest pole between 280 and 415 kHz and none in that band. At every point its zero search leaves its decade seeds
+  behind, so the bench prints no zeros where ngspice gave up, and no point gives zeros now. The pz bench starts its operating point at VOCM with a nodeset, since no row
   reads it and the start-up bench looks for the dead state.
 
 Each bench was first run on macromodels of ideal elements whose answer is worked by hand in the
@@ -369,7 +370,21 @@ signs and of 1 % for cmrr, a supply transconductance of both signs for psrr, an 
 +1 and -2 mV for offset, and a first-order and a second-order loop for step, whose settling and
 overshoot a scipy step response of the same transfer function gives.
 
-Not built yet: the input capacitance and the output swing for the datasheet.
+The datasheet's input capacitance and output swing come from two benches without a row, in
+`signoff sim signoff/ffota.toml swing pz --schematic --at temp=-40,27,125`:
+
+- The pz bench also runs AC at 1 MHz and prints cin_ff, the current that each input draws under
+  the open-loop differential drive. It reads 4.8 to 7.0 pF. The input pair's gate is only about
+  0.16 pF of it: open loop at 1 MHz the outputs swing about 40 times the input, and Cc carries
+  that through M7's gate-drain capacitance and M1's Miller part to the inputs. In unity
+  feedback the inputs see far less.
+- The swing bench ramps the differential drive in unity feedback from 0 to 3.4 V over 40 us and
+  prints swing_v, the differential output at which the output trails the drive by 1 %. It reads
+  1.67 V at fs 125 C to 1.79 V at sf -40 C, each output within about 60 mV of its rail. A dc
+  sweep of the same drive lost convergence at several points, where res_xhigh_po's voltage term
+  overflowed, so the bench ramps in a transient.
+- Both were first run on known models: 200 and 500 fF at each input, and outputs limited to
+  1.0 and 1.4 V by a tanh, whose 1 % point the test works out by bisection.
 
 ## The Gmc fault
 
