@@ -286,7 +286,7 @@ specification's 1 pF.
 - On the design before the input pair moved to gm/ID 18, ngspice's .pz gave plausible poles at
   13 of the 15 points. At ff 125 C and sf 125 C its search ended at the iteration limit and left
   poles between 1 and 30 kHz that no AC run shows. On the committed design every point gives
-  its lowest pole between 280 and 415 kHz and none in that band. At every point its zero search leaves its decade seeds
+  its lowest pole between 280 and 415 kHz, with no pole left below it. At every point its zero search leaves its decade seeds
   behind, so the bench prints no zeros where ngspice gave up, and no point gives zeros now. The pz bench starts its operating point at VOCM with a nodeset, since no row
   reads it and the start-up bench looks for the dead state.
 
