@@ -29,20 +29,27 @@ def read(text, names):
     return found
 
 
-def every(text, name):
-    """Every value printed as 'name = number', in order; a bench that prints one per start gives several."""
-    values = []
+def values(text, names):
+    """Every value printed as 'name = number' under each of names, in order; a garbled one fails."""
+    found = {}
     for line in text.splitlines():
         match = LINE.match(line)
-        if not match or match.group(1) != name:
+        if not match or match.group(1) not in names:
             continue
+        name = match.group(1)
         try:
             number = float(match.group(2))
         except ValueError:
             raise FescueError(f"figure {name} is not a number: {line.strip()!r}") from None
         if not math.isfinite(number):
             raise FescueError(f"figure {name} is not finite: {line.strip()!r}")
-        values.append(number)
-    if not values:
+        found.setdefault(name, []).append(number)
+    return found
+
+
+def every(text, name):
+    """Every value of one figure; a bench that prints one per start gives several."""
+    found = values(text, [name])
+    if name not in found:
         raise FescueError(f"figure missing from the bench output: {name}")
-    return values
+    return found[name]

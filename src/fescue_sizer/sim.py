@@ -6,9 +6,8 @@ import subprocess
 import tomllib
 from pathlib import Path
 
-from . import files
+from . import files, figures
 from .errors import FescueError
-from .figures import LINE
 
 # The figures that each bench prints, every one of which each run must print
 BENCHES = {
@@ -72,24 +71,6 @@ def corners_of(name):
 
 
 # READING THE RUNS
-def figures_of(text):
-    """Every 'name = number' line, each name with all its values in order; a garbled value fails."""
-    found = {}
-    for line in text.splitlines():
-        match = LINE.match(line)
-        if not match:
-            continue
-        name, value = match.groups()
-        try:
-            number = float(value)
-        except ValueError:
-            raise FescueError(f"figure {name} is not a number: {line.strip()!r}") from None
-        if not math.isfinite(number):
-            raise FescueError(f"figure {name} is not finite: {line.strip()!r}")
-        found.setdefault(name, []).append(number)
-    return found
-
-
 def collect(spec_folder, name, benches=None):
     """One entry a run: bench, the run's folder name, and each expected figure's values."""
     runs = []
@@ -102,7 +83,7 @@ def collect(spec_folder, name, benches=None):
             raise FescueError(f"bench {bench}: signoff sim left no run in {folder}")
         for point in points:
             text = "\n".join(path.read_text(errors="replace") for path in sorted(point.glob("*.log")))
-            found = figures_of(text)
+            found = figures.values(text, expected)
             missing = [figure for figure in expected if figure not in found]
             if missing:
                 raise FescueError(f"run {bench} {point.name} printed no {', '.join(missing)}; see {point}")
