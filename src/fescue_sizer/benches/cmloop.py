@@ -1,6 +1,5 @@
 import argparse
 import math
-import os
 import re
 import subprocess
 import sys
@@ -8,6 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..errors import FescueError, message
+from . import signoff_files
 
 LOOPS = ("cmfb1", "vbff")
 FET = re.compile(r"sky130_fd_pr__[np]fet\w*$", re.I)
@@ -208,12 +208,7 @@ def main(argv):
     parser.add_argument("--cell", default="ffota")
     arguments = parser.parse_args(argv)
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    except KeyError as missing:
-        print(f"fescue-sizer: error: {missing} is not set; signoff runs this bench", file=sys.stderr)
-        return 2
-    try:
+        folder, header, netlist = signoff_files()
         schematic = Path(arguments.schematic).read_text()
         text = Path(netlist).read_text()
         for net in LOOPS:

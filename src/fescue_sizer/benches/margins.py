@@ -1,10 +1,10 @@
-import os
 import re
 import subprocess
 import sys
 from pathlib import Path
 
 from ..errors import FescueError, message
+from . import signoff_files
 
 FET = re.compile(r"^(X\S+)\s+(?:\S+\s+){4}sky130_fd_pr__([np]fet\w*)\b", re.I)
 
@@ -89,12 +89,7 @@ def main(argv):
         print("usage: python -m fescue_sizer.benches.margins [--skip DEVICE,DEVICE]", file=sys.stderr)
         return 2
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    except KeyError as missing:
-        print(f"fescue-sizer: error: {missing} is not set; signoff runs this bench", file=sys.stderr)
-        return 2
-    try:
+        folder, header, netlist = signoff_files()
         found = devices(Path(netlist).read_text(), skipped=skipped)
         missing = [name for name in skipped if not any(base(instance) == name for instance, _ in
                                                          devices(Path(netlist).read_text()))]
