@@ -1,9 +1,13 @@
 import json
 import math
+import os
+import shutil
+import subprocess
+import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import files, spec
+from .. import files, pdk, spec
 from ..errors import FescueError
 
 PORTS = ("VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "VOCM", "IBIAS")
@@ -450,11 +454,6 @@ def read_points(text, circuit_):
 
 
 def ngspice(circuit_, kit="sky130A", bias_cell="cells/ffbias.spice", run_root="build/size/run"):
-    import shutil
-    import subprocess
-    import tempfile
-
-    from .. import pdk
     if shutil.which("ngspice") is None:
         raise FescueError("ngspice is not on PATH")
     library = pdk.kit_root(kit) / "libs.tech" / "combined" / "sky130.lib.spice"
@@ -469,7 +468,7 @@ def ngspice(circuit_, kit="sky130A", bias_cell="cells/ffbias.spice", run_root="b
     (folder / "ffota.spice").write_text(netlist(circuit_, "closure pass"))
     (folder / "op.sp").write_text(deck(circuit_, library, bias))
     result = subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, capture_output=True, text=True,
-                            stdin=subprocess.DEVNULL, env={**__import__("os").environ, "OMP_NUM_THREADS": "1"})
+                            stdin=subprocess.DEVNULL, env={**os.environ, "OMP_NUM_THREADS": "1"})
     text = result.stdout + result.stderr
     (folder / "op.log").write_text(text)
     if result.returncode != 0:
