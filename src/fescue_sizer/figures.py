@@ -8,25 +8,14 @@ LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 def read(text, names):
     """Figures printed as 'name = number' by a bench; every name asked for must be there once."""
-    found = {}
-    for line in text.splitlines():
-        match = LINE.match(line)
-        if not match or match.group(1) not in names:
-            continue
-        name, value = match.groups()
-        try:
-            number = float(value)
-        except ValueError:
-            raise FescueError(f"figure {name} is not a number: {line.strip()!r}") from None
-        if not math.isfinite(number):
-            raise FescueError(f"figure {name} is not finite: {line.strip()!r}")
-        if name in found and found[name] != number:
-            raise FescueError(f"figure {name} printed twice with different values")
-        found[name] = number
+    found = values(text, names)
     missing = [name for name in names if name not in found]
     if missing:
         raise FescueError(f"figures missing from the bench output: {', '.join(missing)}")
-    return found
+    twice = [name for name in names if len(set(found[name])) > 1]
+    if twice:
+        raise FescueError(f"figure {twice[0]} printed twice with different values")
+    return {name: found[name][0] for name in names}
 
 
 def values(text, names):
