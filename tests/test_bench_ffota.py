@@ -12,6 +12,8 @@ VDD, VOCM, CL = 1.8, 0.9, 1e-12
 RAMP = 1e-6
 RUN = 29.0
 BIAS = "\n".join([".subckt ffbias VDD VSS IBIAS", "I1 VDD IBIAS 20u", "R1 VDD VSS 90k", ".ends ffbias"])
+# The benches start these nets near their operating point, so every stand-in must hold them
+STARTED = ["Rocm ocm VSS 1g", "Rvbff vbff VSS 1g", "Rgffp gffp VSS 1g", "Rgffn gffn VSS 1g"]
 
 
 def row(name):
@@ -127,14 +129,14 @@ def amplifier(gain, first_hz, second_hz=None, norton=False):
         # 500 Ohm, the second pole is that with the bench's load, and neither injection alone
         # gives the loop gain
         lines += ["Gp VSS OUTP a VSS 0.5m", "Gn OUTN VSS a VSS 0.5m", "Rp OUTP VOCM 1k", "Rn OUTN VOCM 1k",
-                  "Rip INP VOCM 1k", "Rin INN VOCM 1k", "R3 VDD VSS 10k", "Rd IBIAS VSS 35k", ".ends ffota"]
+                  "Rip INP VOCM 1k", "Rin INN VOCM 1k", "R3 VDD VSS 10k", "Rd IBIAS VSS 35k", *STARTED, ".ends ffota"]
         return "\n".join(lines)
     if second_hz:
         lines += ["G2 VSS b a VSS 1e-3", "R2 b VSS 1k", f"C2 b VSS {1 / (2 * math.pi * 1e3 * second_hz):g}"]
     else:
         lines += ["Eb b VSS a VSS 1"]
     lines += ["Ep sp VOCM b VSS 0.5", "En sn VOCM b VSS -0.5", "Rp sp OUTP 1", "Rn sn OUTN 1",
-              "Rip INP VSS 1g", "Rin INN VSS 1g", "R3 VDD VSS 10k", "Rd IBIAS VSS 35k", ".ends ffota"]
+              "Rip INP VSS 1g", "Rin INN VSS 1g", "R3 VDD VSS 10k", "Rd IBIAS VSS 35k", *STARTED, ".ends ffota"]
     return "\n".join(lines)
 
 
@@ -191,7 +193,7 @@ def noisy(resistance):
     return "\n".join([BIAS, ".subckt ffota VDD VSS INP INN OUTP OUTN VOCM IBIAS",
                       f"Rp INP a {resistance:g}", f"Rn INN b {resistance:g}",
                       "Ep OUTP VOCM a b 50", "En OUTN VOCM b a 50",
-                      "R3 VDD VSS 10k", "Rd IBIAS VSS 35k", ".ends ffota"])
+                      "R3 VDD VSS 10k", "Rd IBIAS VSS 35k", *STARTED, ".ends ffota"])
 
 
 @pytest.mark.parametrize("resistance", [10e3, 40e3])
@@ -217,7 +219,7 @@ def poles_and_zero(first_hz, second_hz, forward):
                       "G2 VSS b a VSS 1m", f"G3 VSS b INP INN {forward:g}",
                       "R2 b VSS 1k", f"C2 b VSS {1 / (2 * math.pi * 1e3 * second_hz):g}",
                       "Ep OUTP VOCM b VSS 0.5", "En OUTN VOCM b VSS -0.5",
-                      "R3 VDD VSS 10k", "Rd IBIAS VSS 35k", ".ends ffota"])
+                      "R3 VDD VSS 10k", "Rd IBIAS VSS 35k", *STARTED, ".ends ffota"])
 
 
 def test_poles_and_zero_of_a_known_amplifier(bench, tmp_path, monkeypatch):
@@ -249,7 +251,7 @@ def planted(mismatch=0.0, supply=0.0, offset=0.0):
                       f"G3 VSS a VDD VSS {supply:g}",
                       "R1 a VSS 1meg", "C1 a VSS 1.6p",
                       "Ep OUTP VOCM a VSS 0.5", "En OUTN VOCM a VSS -0.5",
-                      "R3 VDD VSS 10k", "Rd IBIAS VSS 35k", ".ends ffota"])
+                      "R3 VDD VSS 10k", "Rd IBIAS VSS 35k", *STARTED, ".ends ffota"])
 
 
 def mismatch_run(bench, deck, cells):
@@ -329,7 +331,7 @@ def limited(limit, gain=1000):
     return "\n".join([BIAS, ".subckt ffota VDD VSS INP INN OUTP OUTN VOCM IBIAS",
                       f"Bd d VSS v='{limit:g} * tanh({gain:g} * (v(INP) - v(INN)) / {limit:g})'",
                       "Ep sp VOCM d VSS 0.5", "En sn VOCM d VSS -0.5", "Rp sp OUTP 1", "Rn sn OUTN 1",
-                      "Rip INP VSS 1g", "Rin INN VSS 1g", "R3 VDD VSS 10k", "Rd IBIAS VSS 35k", ".ends ffota"])
+                      "Rip INP VSS 1g", "Rin INN VSS 1g", "R3 VDD VSS 10k", "Rd IBIAS VSS 35k", *STARTED, ".ends ffota"])
 
 
 def hand_swing(limit, gain=1000):

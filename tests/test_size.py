@@ -15,7 +15,8 @@ from fescue_sizer.size import ffota
 
 ROOT = Path(__file__).resolve().parent.parent
 FIXTURE = ROOT / "tests" / "cases" / "nfet_01v8_lvt-tt.npz"
-LINE = ffota.Line(0.0, 3000.0)
+LINE = ffota.Line(ffota.RESISTOR, 0.0, 3000.0)
+LINES = {ffota.RESISTOR: LINE, "sky130_fd_pr__res_high_po": ffota.Line("sky130_fd_pr__res_high_po", 0.0, 500.0)}
 
 
 def table():
@@ -89,7 +90,7 @@ def stand_in(gain_of_scale):
 
 
 def hand_data():
-    return {"design": {"gm1": 1.8e-3, "gm2": 2.4e-3, "gmc": 4.2e-3, "rc": 206e3, "cc": 1e-12},
+    return {"design": {"gm1": 1.8e-3, "gm2": 2.4e-3, "gmc": 4.2e-3, "rc": 103e3, "cc": 2e-12},
             "extra": {"cx": 3.6e-12}}
 
 
@@ -104,17 +105,84 @@ def lookup():
 
 def test_closure_converges_to_the_known_answer(lookup):
     reports = []
-    circuit_, points, history = ffota.close(table(), hand_data(), lookup, LINE, stand_in(lambda scale: 5.0e-3 * scale),
+    circuit_, points, history = ffota.close(table(), hand_data(), lookup, LINES, stand_in(lambda scale: 5.0e-3 * scale),
                                             5, report=reports.append)
-    last = history[-1]
+    last = history[-1].figures
     fu, derate = ffota.targets(table())
-    # Known answer: Gmc = 2 pi fu CL_eff / derate with CL_eff from the stand-in's capacitances at that scale
-    assert last.figures["gmc_s"] == pytest.approx(2 * math.pi * fu * last.figures["cl_eff_f"] / derate, rel=0.02)
-    wpl = 1 / (last.figures["rl_ohm"] * last.figures["cl_eff_f"])
-    assert last.figures["poles_hz"]["fz2_hz"] == pytest.approx(wpl / (2 * math.pi), rel=0.02)
-    assert last.figures["rc_ohm"] * last.figures["cc_f"] == pytest.approx(
-        last.figures["ro1_ohm"] * last.figures["co1_f"], rel=0.02)
+    # Known answer: Gmc = 2 pi fu CL_eff / (derate divider), with CL_eff and the divider from the
+    # stand-in's capacitances at that scale
+    divider = last["cc_f"] / (last["cc_f"] + 200e-15 * last["gmc_s"] / 5.0e-3 + last["cn_f"])
+    assert last["divider"] == pytest.approx(divider, rel=1e-6)
+    assert last["gmc_s"] == pytest.approx(2 * math.pi * fu * last["cl_eff_f"] / (derate * divider), rel=0.02)
+    wpl = 1 / (last["rl_ohm"] * last["cl_eff_f"])
+    assert last["poles_hz"]["fz2_hz"] == pytest.approx(wpl / (2 * math.pi), rel=0.02)
+    assert last["rc_ohm"] * (last["cc_f"] + last["gate_f"]) == pytest.approx(last["ro1_ohm"] * last["co1_f"], rel=0.02)
+    assert last["cn_f"] == pytest.approx(0.75 * last["m7_cgd_f"], rel=0.02)
     assert len(reports) == 5 and "pass 5" in reports[-1]
+
+
+def test_closure_reaches_the_branch_within_its_count(lookup):
+    # The stand-in's CL_eff grows with the branch, so the plain ratio alone takes more passes
+    history = ffota.close(table(), hand_data(), lookup, LINES, stand_in(lambda scale: 5.0e-3 * scale), 4,
+                          report=lambda text: None)[2]
+    assert history[-1].figures["gmc_s"] == pytest.approx(history[-1].gmc_from_fu, rel=0.005)
+
+
+def step(scale, gmc, gmc_from_fu):
+    return ffota.Pass(1, {"gmc_s": gmc}, gmc_from_fu, gmc_from_fu, scale)
+
+
+def test_next_scale_takes_the_secant_to_a_known_answer():
+    # Gmc = 5 mS x scale and Gmc from fu = 4 mS x scale^0.5 meet at scale 0.64
+    history = [step(scale, 5e-3 * scale, 4e-3 * scale ** 0.5) for scale in (1.0, 0.8)]
+    assert ffota.next_scale(history) == pytest.approx(0.64, rel=1e-9)
+    assert ffota.next_scale(history[:1]) == pytest.approx(0.8)
+
+
+@pytest.mark.parametrize("misses", [(0.05, 0.10), (0.10, 0.09), (0.10, 0.10)])
+def test_next_scale_falls_back_to_the_ratio_when_the_secant_fails(misses):
+    # A secant that points away from Gmc from fu, one that lands past three plain steps, and one
+    # through two equal misses
+    history = [step(scale, gmc, gmc * math.exp(miss)) for scale, gmc, miss in zip((1.0, 1.2), (5e-3, 6e-3), misses)]
+    assert ffota.next_scale(history) == pytest.approx(1.2 * math.exp(misses[1]), rel=1e-9)
+
+
+# NEUTRALISATION AND THE GAIN AT 10 MHZ
+@pytest.mark.parametrize("fraction, fails", [(1.0, False), (1.01, True), (0.0, True)])
+def test_neutralisation_stays_within_m7_gate_drain(fraction, fails):
+    data = table()
+    data["size"]["neutralisation"] = fraction
+    if fails:
+        with pytest.raises(FescueError, match="size.neutralisation"):
+            ffota.neutralisation(data)
+    else:
+        assert ffota.neutralisation(data) == fraction
+
+
+def test_square_mim_under_the_smallest_fails():
+    smallest = ffota.mim_farad(ffota.MIM_SMALLEST_UM, ffota.MIM_SMALLEST_UM)
+    part = ffota.mim_square("CZP", "gffp", "OUTN", smallest)
+    assert part.w_um == part.l_um == ffota.MIM_SMALLEST_UM and part.farad == pytest.approx(smallest)
+    with pytest.raises(FescueError, match="CZP of .* fF is under the smallest MIM unit"):
+        ffota.mim_square("CZP", "gffp", "OUTN", 0.98 * smallest)
+
+
+def test_gain_at_10meg_is_the_cancelled_gain_over_the_gate_drain_feedback(lookup):
+    circuit_ = ffota.circuit(table(), hand_data(), lookup, LINES, cn=30e-15)
+    points = stand_in(lambda scale: 5.0e-3 * scale)(circuit_)
+    now = ffota.figures(circuit_, points, table())
+    # Worked by hand from the stand-in: Ro1 = 1/(20 + 15 uS), RL = 1/(35 + 110 uS + 1/50 kOhm)
+    ro1, rl = 1 / 35e-6, 1 / (145e-6 + 1 / 50e3)
+    cc = 2e-12
+    a0 = 1.5e-3 * ro1 * 2.4e-3 * rl
+    feedback = 5.0e-3 * rl * (40e-15 - 30e-15) / (cc + 200e-15 + 30e-15)
+    fpo = 1 / (2 * math.pi * ro1 * now["co1_f"])
+    known = a0 / math.hypot(1, 10e6 / fpo) / (1 + feedback)
+    assert now["cc_f"] == pytest.approx(cc, rel=0.005)
+    assert now["gain_10meg_db"] == pytest.approx(20 * math.log10(known), abs=0.05)
+    # Without CZ the whole gate-drain capacitance feeds back: the gain falls
+    bare = ffota.figures(ffota.circuit(table(), hand_data(), lookup, LINES, cn=ffota.mim_farad(2, 2)), points, table())
+    assert bare["gain_10meg_db"] < now["gain_10meg_db"]
 
 
 def test_closure_that_never_settles_stops_after_the_count(lookup):
@@ -126,7 +194,7 @@ def test_closure_that_never_settles_stops_after_the_count(lookup):
         return 5.0e-3 * scale * (1.6 if count["runs"] % 2 else 0.6)
 
     with pytest.raises(FescueError, match="not settled after 3 passes|differ by"):
-        ffota.close(table(), hand_data(), lookup, LINE, stand_in(restless), 3, report=lambda text: None)
+        ffota.close(table(), hand_data(), lookup, LINES, stand_in(restless), 3, report=lambda text: None)
     assert count["runs"] == 3
 
 
@@ -178,6 +246,10 @@ Rp OUTP VOCM 1k
 Rn OUTN VOCM 1k
 Rx1p x1p VSS 1k
 Rx1n x1n VSS 1k
+Rocm ocm VSS 1g
+Rvbff vbff VSS 1g
+Rgffp gffp VSS 1g
+Rgffn gffn VSS 1g
 .ends ffota"""
 
 
@@ -248,3 +320,25 @@ def test_margins_takes_the_least_in_either_order(order):
 def test_margins_missing_or_garbled_output_fails(text, message):
     with pytest.raises(FescueError, match=message):
         margins.least(text, [("XA", "nfet_01v8"), ("XB", "nfet_01v8")])
+
+
+# SENSE RESISTORS
+@pytest.mark.parametrize("device, fails", [("sky130_fd_pr__res_high_po", False), ("sky130_fd_pr__res_xhigh_po", False),
+                                           ("sky130_fd_pr__res_generic_nd", True), ("nokit_res", True)])
+def test_sense_resistor_is_a_poly_resistor_of_the_kit(device, fails):
+    data = table()
+    data["size"]["sense_resistor"] = device
+    if fails:
+        with pytest.raises(FescueError, match="size.sense_resistor"):
+            ffota.sense_resistor(data)
+    else:
+        assert ffota.sense_resistor(data) == device
+
+
+def test_sense_resistors_take_their_own_device_and_line(lookup):
+    circuit_ = ffota.circuit(table(), hand_data(), lookup, LINES, cn=30e-15)
+    found = {part.name: part for part in circuit_.resistors}
+    assert found["RCP"].device == ffota.RESISTOR and found["RSP"].device == "sky130_fd_pr__res_high_po"
+    # 50 kOhm on a line of 500 Ohm/um in segments of at most 40 um
+    assert found["RSP"].segments == 3 and found["RSP"].l_um == pytest.approx(100 / 3, abs=0.005)
+    assert all("sky130_fd_pr__res_high_po_0p69 " in line for line in found["RSP"].lines())

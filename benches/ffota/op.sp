@@ -9,6 +9,11 @@ Vibias ibias_out ibias 0
 Xbias vdd vss ibias_out ffbias
 Xdut vdda vss inp inn outp outn vocm ibias ffota
 
+* START NEAR THE ANSWER
+* From all nodes at 0 V Newton failed at most points, and its fallback passed through steps where
+* res_xhigh_po's voltage term overflowed, which ngspice reports as an error. Both ends of Rc and
+* of the sense resistors start near their operating point; the start-up bench looks for the dead state.
+.nodeset v(outp)={vocm} v(outn)={vocm} v(xdut.ocm)={vocm} v(xdut.vbff)=0.65 v(xdut.gffp)=0.65 v(xdut.gffn)=0.65
 .control
 set num_threads=1
 op

@@ -7,15 +7,17 @@ Xbias vdd vss ibias ffbias
 Xdut vdd vss inp inn outp outn vocm ibias ffota
 Cp outp vss {cl}
 Cn outn vss {cl}
-* A mismatch sample's operating point failed to converge once, where res_xhigh_po's voltage term
-* overflowed in a Newton step. The outputs start at VOCM; the start-up bench looks for the dead state.
-.nodeset v(outp)={vocm} v(outn)={vocm}
 
 * INJECTION IN BOTH FEEDBACK PATHS, IN OPPOSITE PHASE
 Vd d 0 dc 0 ac 1
 Edp inp outn d 0 0.5
 Edn inn outp d 0 -0.5
 
+* START NEAR THE ANSWER
+* From all nodes at 0 V Newton failed at most points, and its fallback passed through steps where
+* res_xhigh_po's voltage term overflowed, which ngspice reports as an error. Both ends of Rc and
+* of the sense resistors start near their operating point; the start-up bench looks for the dead state.
+.nodeset v(outp)={vocm} v(outn)={vocm} v(xdut.ocm)={vocm} v(xdut.vbff)=0.65 v(xdut.gffp)=0.65 v(xdut.gffn)=0.65
 .control
 set num_threads=1
 op

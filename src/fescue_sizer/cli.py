@@ -78,9 +78,10 @@ def size_command(arguments):
     if arguments.cell != "ffota":
         raise FescueError(f"unknown cell '{arguments.cell}': size builds ffota and ffbias")
     from .size import ffota
-    if arguments.passes < 1:
-        raise FescueError(f"--passes must be at least 1, not {arguments.passes}")
-    ffota.build(tables=arguments.tables, out=arguments.out, kit=arguments.kit, passes=arguments.passes)
+    passes = ffota.PASSES if arguments.passes is None else arguments.passes
+    if passes < 1:
+        raise FescueError(f"--passes must be at least 1, not {passes}")
+    ffota.build(tables=arguments.tables, out=arguments.out, kit=arguments.kit, passes=passes)
     print(f"wrote {arguments.out} and build/size/ffota.json")
     return 0
 
@@ -149,7 +150,7 @@ def parser():
     size.add_argument("cell")
     size.add_argument("--tables", default="build/lut")
     size.add_argument("--out", default="cells/ffota.spice", help="the ffota netlist")
-    size.add_argument("--passes", type=int, default=4, help="closure passes, each one operating point")
+    size.add_argument("--passes", type=int, help="closure passes, each one operating point (5 unless given)")
     size.add_argument("--kit", default="sky130A")
     size.set_defaults(run=size_command)
 

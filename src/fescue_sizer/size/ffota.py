@@ -16,6 +16,8 @@ MIM_F_PER_UM2 = 2e-15
 MIM_GROWTH_UM = 0.15
 MIM_SMALLEST_UM = 2.0
 RESISTOR = "sky130_fd_pr__res_xhigh_po"
+# Resistors that the sense network may use: xhigh_po, or high_po, whose model is a plain resistor
+SENSE_RESISTORS = (RESISTOR, "sky130_fd_pr__res_high_po")
 GRID_UM = 0.005
 
 
@@ -76,6 +78,7 @@ class Mim:
 @dataclass(frozen=True)
 class Resistor:
     name: str
+    device: str
     plus: str
     minus: str
     w_um: float
@@ -85,7 +88,7 @@ class Resistor:
 
     def lines(self):
         nets = [self.plus] + [f"{self.name.lower()}_{index}" for index in range(1, self.segments)] + [self.minus]
-        model = f"{RESISTOR}_{self.w_um:.2f}".replace(".", "p")
+        model = f"{self.device}_{self.w_um:.2f}".replace(".", "p")
         return [f"X{name} {nets[index]} {nets[index + 1]} VSS {model} l={self.l_um:g}"
                 for index, name in enumerate(instance_names(self.name, self.segments))]
 
@@ -116,10 +119,19 @@ def mim(name, top, bottom, farad, side):
     return parts
 
 
+def mim_square(name, top, bottom, farad):
+    """One square unit of the given capacitance."""
+    side = snap(math.sqrt(max(farad, 0) / MIM_F_PER_UM2) - MIM_GROWTH_UM)
+    if side < MIM_SMALLEST_UM:
+        raise FescueError(f"{name} of {farad * 1e15:.1f} fF is under the smallest MIM unit")
+    return Mim(name, top, bottom, side, side, 1)
+
+
 # RESISTANCE OF A SEGMENT
 @dataclass(frozen=True)
 class Line:
-    """R = intercept + slope * l of one res_xhigh_po segment, from ngspice at tt 27 C."""
+    """R = intercept + slope * l of one segment of a resistor device, from ngspice at tt 27 C."""
+    device: str
     intercept: float
     slope: float
 
@@ -127,14 +139,26 @@ class Line:
         return (ohm - self.intercept) / self.slope
 
 
-def resistor_line(width_um, kit="sky130A"):
+def resistor_line(device, width_um, kit="sky130A"):
     from ..lut import resistors
     short, long = 10.0, 40.0
-    values = [resistors.simulated(RESISTOR, width_um, length, (27,), "tt", None, kit)[27] for length in (short, long)]
+    values = [resistors.simulated(device, width_um, length, (27,), "tt", None, kit)[27] for length in (short, long)]
     slope = (values[1] - values[0]) / (long - short)
     if not slope > 0:
-        raise FescueError(f"{RESISTOR} {width_um} um: ngspice gives no resistance that grows with length")
-    return Line(values[0] - slope * short, slope)
+        raise FescueError(f"{device} {width_um} um: ngspice gives no resistance that grows with length")
+    return Line(device, values[0] - slope * short, slope)
+
+
+def sense_resistor(table):
+    device = spec.need(table, "size.sense_resistor", str)
+    if device not in SENSE_RESISTORS:
+        raise FescueError(f"spec key 'size.sense_resistor' must be one of {', '.join(SENSE_RESISTORS)}, not {device!r}")
+    return device
+
+
+def resistor_lines(table, kit="sky130A"):
+    width = spec.positive(table, "size.resistor_w_um")
+    return {device: resistor_line(device, width, kit) for device in {RESISTOR, sense_resistor(table)}}
 
 
 def resistor(name, plus, minus, ohm, width_um, longest_um, line):
@@ -146,7 +170,8 @@ def resistor(name, plus, minus, ohm, width_um, longest_um, line):
         segments += 1
     if length < 2 * width_um:
         raise FescueError(f"{name} of {ohm / 1e3:.3g} kOhm needs segments of {length:g} um, too short to draw")
-    return Resistor(name, plus, minus, width_um, length, segments, segments * (line.intercept + line.slope * length))
+    return Resistor(name, line.device, plus, minus, width_um, length, segments,
+                    segments * (line.intercept + line.slope * length))
 
 
 # ROLES AND TABLES
@@ -235,7 +260,7 @@ def currents(table, hand_data):
     }
 
 
-def circuit(table, hand_data, lookup, line, kit="sky130A", branch_scale=1.0, cx=None, rc=None):
+def circuit(table, hand_data, lookup, lines, kit="sky130A", branch_scale=1.0, cx=None, rc=None, cn=None):
     roles = {name: role(table, name) for name in spec.need(table, "size.roles", dict)}
     for needed in ("pair", "load", "gm2", "gmc", "ibias", "rail", "sink", "sense1", "sense2"):
         if needed not in roles:
@@ -314,16 +339,29 @@ def circuit(table, hand_data, lookup, line, kit="sky130A", branch_scale=1.0, cx=
     cc = hand_data["design"]["cc"]
     cx = hand_data["extra"]["cx"] if cx is None else cx
     rc = hand_data["design"]["rc"] if rc is None else rc
+    if cn is None:
+        m7 = next(part for part in devices if part.name == "M7P")
+        cn = neutralisation(table) * predicted(m7, lookup).cgd
     capacitors = [*mim("CXP", "x1p", "VDD", cx, side), *mim("CXN", "x1n", "VDD", cx, side),
-                  *mim("CCP", "gffp", "INN", cc, side), *mim("CCN", "gffn", "INP", cc, side)]
+                  *mim("CCP", "gffp", "INN", cc, side), *mim("CCN", "gffn", "INP", cc, side),
+                  mim_square("CZP", "gffp", "OUTN", cn), mim_square("CZN", "gffn", "OUTP", cn)]
     width = spec.positive(table, "size.resistor_w_um")
     longest = spec.positive(table, "size.resistor_segment_um")
     sense = spec.positive(table, "size.sense_kohm") * 1e3
-    resistors_ = [resistor("RCP", "gffp", "vbff", rc, width, longest, line),
-                  resistor("RCN", "gffn", "vbff", rc, width, longest, line),
-                  resistor("RSP", "OUTP", "ocm", sense, width, longest, line),
-                  resistor("RSN", "OUTN", "ocm", sense, width, longest, line)]
+    rc_line, sense_line = lines[RESISTOR], lines[sense_resistor(table)]
+    resistors_ = [resistor("RCP", "gffp", "vbff", rc, width, longest, rc_line),
+                  resistor("RCN", "gffn", "vbff", rc, width, longest, rc_line),
+                  resistor("RSP", "OUTP", "ocm", sense, width, longest, sense_line),
+                  resistor("RSN", "OUTN", "ocm", sense, width, longest, sense_line)]
     return Circuit(tuple(devices), tuple(capacitors), tuple(resistors_), spec.positive(table, "size.diffusion_um"))
+
+
+def neutralisation(table):
+    fraction = spec.positive(table, "size.neutralisation")
+    if fraction > 1:
+        raise FescueError(f"spec key 'size.neutralisation' must be at most 1, not {fraction:g}: "
+                          "more than M7's gate-drain capacitance turns its local feedback positive")
+    return fraction
 
 
 # NETLIST
@@ -366,12 +404,13 @@ def series(first, second):
 
 
 def figures(circuit_, points, table):
-    """Ro1, Co1, RL, CL_eff and the pole and zero table from each device's figures."""
+    """Ro1, Co1, RL, CL_eff, the feedforward divider and the pole and zero table from each device's figures."""
     load = spec.positive(table, "load.load_pf") * 1e-12
     route = spec.positive(table, "load.route_pf") * 1e-12
     sense = next(part for part in circuit_.resistors if part.name == "RSP").ohm
     cc = sum(part.farad for part in circuit_.capacitors if part.name.startswith("CCP"))
     cx = sum(part.farad for part in circuit_.capacitors if part.name.startswith("CXP"))
+    cn = sum(part.farad for part in circuit_.capacitors if part.name == "CZP")
     rc = next(part for part in circuit_.resistors if part.name == "RCP").ohm
     m1, m3, m5, m7, sense1 = (points[name] for name in ("M1P", "M3P", "M5P", "M7P", "MSA1"))
     ro1 = 1 / (m1.gds + m3.gds)
@@ -379,13 +418,24 @@ def figures(circuit_, points, table):
     # The Miller part of M5's gate-drain capacitance beyond what its Cgg already holds
     parasitic = m5.cgg + m1.cdd + m3.cdd + sense1.cgg + m5.cgd * m5.gm * rl
     co1 = parasitic + cx
-    cl = load + route + m5.cdd + m7.cdd + m1.cgg + series(cc, m7.cgg)
+    # Cc drives M7's gate against its Cgg and the neutraliser, so Gmc reaches the input through this
+    # divider, and Rc sees Cc and that capacitance together
+    gate = m7.cgg + cn
+    divider = cc / (cc + gate)
+    # CZ's far end, the opposite gff, moves against the output by the divider
+    cl = load + route + m5.cdd + m7.cdd + m1.cgg + series(cc, m7.cgg) + cn * (1 + divider)
     from ..hand import Design, table as pole_table
-    design = Design(m1.gm, m5.gm, m7.gm, ro1, co1, rl, cl, rc, cc)
+    design = Design(m1.gm, m5.gm, m7.gm * divider, ro1, co1, rl, cl, rc, cc + gate)
+    a0 = m1.gm * ro1 * m5.gm * rl
+    # With both cancellations the gain is A0 / (1 + s/wpo). Above fc, the part of M7's gate-drain
+    # capacitance that CZ leaves feeds the output back into gff and loads it by that much more.
+    feedback = m7.gm * rl * (m7.cgd - cn) / (cc + gate)
+    gain_10meg = a0 / abs(1 + 1j * 10e6 * 2 * math.pi * ro1 * co1) / (1 + feedback)
     return {
         "gm1_s": m1.gm, "gm2_s": m5.gm, "gmc_s": m7.gm, "ro1_ohm": ro1, "rl_ohm": rl,
         "co1_f": co1, "co1_parasitic_f": parasitic, "cx_f": cx, "cl_eff_f": cl, "cc_f": cc, "rc_ohm": rc,
-        "a0_v_per_v": m1.gm * ro1 * m5.gm * rl,
+        "cn_f": cn, "m7_cgd_f": m7.cgd, "gate_f": gate, "divider": divider,
+        "a0_v_per_v": a0, "gate_drain_feedback": feedback, "gain_10meg_db": 20 * math.log10(gain_10meg),
         "poles_hz": {f"{name}_hz": value for name, value in pole_table(design).items()},
     }
 
@@ -504,27 +554,53 @@ def targets(table):
     return fu, derate
 
 
-def close(table, hand_data, lookup, line, simulate, passes, kit="sky130A", report=print):
+def close(table, hand_data, lookup, lines, simulate, passes, kit="sky130A", report=print):
     """Sizes, simulates and resizes a fixed number of times; the last pass must have settled."""
     fu, derate = targets(table)
-    branch_scale, cx, rc = 1.0, None, None
+    fraction = neutralisation(table)
+    branch_scale, cx, rc, cn = 1.0, None, None, None
     history = []
     for number in range(1, passes + 1):
-        circuit_ = circuit(table, hand_data, lookup, line, kit, branch_scale, cx, rc)
+        circuit_ = circuit(table, hand_data, lookup, lines, kit, branch_scale, cx, rc, cn)
         points = simulate(circuit_)
         now = figures(circuit_, points, table)
         wpl = 1 / (now["rl_ohm"] * now["cl_eff_f"])
-        gmc_from_fu = 2 * math.pi * fu * now["cl_eff_f"] / derate
-        gmc_from_zero = now["gm1_s"] * now["gm2_s"] / (now["co1_f"] * wpl)
+        divider = now["divider"]
+        gmc_from_fu = 2 * math.pi * fu * now["cl_eff_f"] / (derate * divider)
+        gmc_from_zero = now["gm1_s"] * now["gm2_s"] / (now["co1_f"] * wpl * divider)
         step = Pass(number, now, gmc_from_fu, gmc_from_zero, branch_scale)
         report(describe(step, history[-1] if history else None))
         history.append(step)
         # The branch current moves Gmc onto fu, Cx puts wz2 on wpL for that Gmc, Rc keeps Rc Cc = Ro1 Co1
-        branch_scale = step.branch_scale * gmc_from_fu / now["gmc_s"]
-        cx = now["gm1_s"] * now["gm2_s"] / (gmc_from_fu * wpl) - now["co1_parasitic_f"]
-        rc = now["ro1_ohm"] * (cx + now["co1_parasitic_f"]) / now["cc_f"]
+        # with the gate's capacitance beside Cc, and CZ follows M7's gate-drain capacitance
+        branch_scale = next_scale(history)
+        cx = now["gm1_s"] * now["gm2_s"] / (gmc_from_fu * divider * wpl) - now["co1_parasitic_f"]
+        rc = now["ro1_ohm"] * (cx + now["co1_parasitic_f"]) / (now["cc_f"] + now["gate_f"])
+        cn = fraction * now["m7_cgd_f"]
     settled(history)
     return circuit_, points, history
+
+
+def next_scale(history):
+    """The branch scale at which Gmc meets Gmc from fu, by the secant through the last two passes.
+
+    Gmc from fu grows with the branch too (M7's drain and gate load the output, and its gate the
+    Cc divider), so the plain ratio creeps up on the answer over many passes.
+    """
+    last = history[-1]
+    plain = last.branch_scale * last.gmc_from_fu / last.figures["gmc_s"]
+    if len(history) < 2:
+        return plain
+    before = history[-2]
+    miss = [math.log(step.gmc_from_fu / step.figures["gmc_s"]) for step in (before, last)]
+    run = math.log(last.branch_scale / before.branch_scale)
+    if run == 0 or miss[1] == miss[0]:
+        return plain
+    step = -miss[1] * run / (miss[1] - miss[0])
+    # A secant that points against the plain step, or far past it, is not trusted
+    if step * miss[1] <= 0 or abs(step) > 3 * abs(miss[1]):
+        return plain
+    return last.branch_scale * math.exp(step)
 
 
 def moved(now, before, key):
@@ -553,7 +629,8 @@ def describe(step, before):
              f"Gmc {engineering(now['gmc_s'], 'S')} (from fu {engineering(step.gmc_from_fu, 'S')}, "
              f"from the zero condition {engineering(step.gmc_from_zero, 'S')}), Ro1 {engineering(now['ro1_ohm'], 'Ohm')}, "
              f"Co1 {engineering(now['co1_f'], 'F')}, RL {engineering(now['rl_ohm'], 'Ohm')}, "
-             f"CL_eff {engineering(now['cl_eff_f'], 'F')}"]
+             f"CL_eff {engineering(now['cl_eff_f'], 'F')}, Cc divider {now['divider']:.3f}, "
+             f"gain at 10 MHz {now['gain_10meg_db']:.1f} dB"]
     row = []
     for key, frequency in now["poles_hz"].items():
         change = f" ({frequency / before.figures['poles_hz'][key] - 1:+.1%})" if before else ""
@@ -563,7 +640,7 @@ def describe(step, before):
 
 
 # THE COMMAND
-PASSES = 4
+PASSES = 5
 SOURCE = "src/fescue_sizer/size/ffota.py from spec/ffota.toml and build/hand/ffota.json"
 
 
@@ -598,7 +675,7 @@ def worst_over_typical(device, lookup, folder):
     return min(readings, key=lambda reading: reading[0])
 
 
-def record(table, circuit_, points, history, lookup, folder, line):
+def record(table, circuit_, points, history, lookup, folder, lines):
     devices = {}
     for device in circuit_.devices:
         if device.role == "startup":
@@ -624,9 +701,10 @@ def record(table, circuit_, points, history, lookup, folder, line):
         "devices": devices,
         "capacitors": {part.name: {"w_um": part.w_um, "l_um": part.l_um, "units": part.units, "top": part.top,
                                    "bottom": part.bottom, "pf": part.farad * 1e12} for part in circuit_.capacitors},
-        "resistors": {part.name: {"w_um": part.w_um, "l_um": part.l_um, "segments": part.segments,
-                                  "kohm": part.ohm / 1e3} for part in circuit_.resistors},
-        "resistor_line": {"intercept_ohm": line.intercept, "ohm_per_um": line.slope},
+        "resistors": {part.name: {"device": part.device, "w_um": part.w_um, "l_um": part.l_um,
+                                  "segments": part.segments, "kohm": part.ohm / 1e3} for part in circuit_.resistors},
+        "resistor_lines": {device: {"intercept_ohm": line.intercept, "ohm_per_um": line.slope}
+                           for device, line in lines.items()},
         "predicted": figures(circuit_, predictions, table),
         "simulated": last.figures,
         "gmc_from_fu_ms": last.gmc_from_fu * 1e3,
@@ -649,10 +727,10 @@ def build(spec_path="spec/ffota.toml", hand_path="build/hand/ffota.json", tables
         sweep.check(device, "tt")
         devices.append(device)
     lookup = tables_for(devices, tables)
-    line = resistor_line(spec.positive(table, "size.resistor_w_um"), kit)
+    lines = resistor_lines(table, kit)
     simulate = simulate or (lambda circuit_: ngspice(circuit_, kit))
-    circuit_, points, history = close(table, hand_data, lookup, line, simulate, passes, kit, report)
-    data = record(table, circuit_, points, history, lookup, tables, line)
+    circuit_, points, history = close(table, hand_data, lookup, lines, simulate, passes, kit, report)
+    data = record(table, circuit_, points, history, lookup, tables, lines)
     files.write_json(record_path, data)
     files.write_text(out, netlist(circuit_, SOURCE))
     return circuit_, data
