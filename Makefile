@@ -9,7 +9,7 @@ NMOS_TABLES := $(foreach corner,$(CORNERS),build/lut/nfet_01v8_lvt-$(corner).npz
 TABLES := $(NMOS_TABLES) build/lut/pfet_01v8_lvt-tt.npz
 TABLE_SOURCES := spec/lut.toml src/fescue_sizer/lut/sweep.py src/fescue_sizer/lut/templates/sweep.sp.j2
 
-.PHONY: all install cells layout tables hand size signoff test pytest benchmark summary clean
+.PHONY: all install cells layout tables hand size signoff crossings test pytest benchmark summary clean
 
 all: install cells layout tables hand size
 	$(TOOL) signoff ffbias
@@ -54,6 +54,24 @@ signoff: layout size
 	@status=0; \
 	signoff run signoff/ffbias.toml || status=1; \
 	signoff run signoff/ffota.toml || status=1; \
+	exit $$status
+
+# The crossings, outside CI (design review, R15). Each temperature has its copy of ffota with
+# res_xhigh_po at the resistance the kit declares there, and runs the crossing corners; the check then
+# reads every run's netlists for the scaled segments.
+CROSSINGS := $(BIN)/python -m fescue_sizer.crossings
+CROSSING_POINTS := cold:-40:ss_cold,ff_rc_high,ss_rc_low room:27:ff_rc_high,ss_rc_low hot:125:ff_hot,ff_rc_high,ss_rc_low
+JOBS ?= 2
+
+crossings: layout size
+	@status=0; \
+	for point in $(CROSSING_POINTS); do \
+	  name=$${point%%:*}; rest=$${point#*:}; temp=$${rest%%:*}; corners=$${rest#*:}; \
+	  $(CROSSINGS) write --temp $$temp --out build/crossings/ffota-$$name.spice || exit 1; \
+	  signoff sim signoff/ffota-crossings.toml op loop cmloop -D temperature=$$name --corner $$corners \
+	    --at temp=$$temp --out build/crossings/$$name -j $(JOBS) || status=1; \
+	done; \
+	$(CROSSINGS) check build/crossings/cold build/crossings/room build/crossings/hot || status=1; \
 	exit $$status
 
 pytest: install tables
