@@ -26,11 +26,13 @@ Findings
      - hand and size use CL_eff (load, own output capacitance, opposite input's Cgg at its worst
        corner, Cc branch, input route). The lvt input pair is the first choice.
      - ``spec/ffota.toml`` lists the five parts of CL_eff, and ``fescue-sizer hand`` sizes Gmc
-       and the output pole on their 1.38 pF sum (``doc/ffota.md``). The input device's Cgg is
-       read from the device tables at its drain current, the largest of five corners and three
-       temperatures (83 fF at ff -40 C). Tables checked against fresh op, AC and noise runs in
-       ``tests/test_lut.py``. Not built: the loop bench at ss 125 C (the OTA steps). Pending row
-       ``ffota:spec:ugf``.
+       and the output pole on their sum, 1.46 pF at this step (``doc/ffota.md``). The input
+       device's Cgg is read from the device tables at its drain current, the largest of five
+       corners and three temperatures (157 fF at ff -40 C). Tables checked against fresh op, AC
+       and noise runs in ``tests/test_lut.py``. The closure loop of ``fescue-sizer size ffota``
+       works CL_eff from the simulated devices, 1.84 pF, and predicts 486 MHz at tt 27 C, where
+       the loop bench gives 498 MHz. On the schematic the loop bench holds 399 MHz at ss 125 C.
+       Pending row ``ffota:spec:ugf`` until the extracted run.
    * - R2
      - A constant-gm IBIAS rises about twice at ff, res low, 125 C, and every OTA current rises
        with it.
@@ -40,21 +42,27 @@ Findings
      - For ffbias, the iout bench (``benches/ffbias/iout.sp``) at every corner and temperature.
        ``signoff sim signoff/ffbias.toml iout --schematic`` gives 1.42 from tt 27 C to ff 125 C.
        ``signoff run signoff/ffbias.toml`` gives the extracted figure. ``fescue-sizer hand``
-       prints the OTA current at the typical and the worst IBIAS, 1.20 and 1.72 mA. Not built:
-       ``ffota:spec:supply_current`` at ff 125 C (the OTA after extraction).
+       prints the OTA current at the typical and the worst IBIAS, 0.85 and 1.21 mA, for the
+       article's ideal Gmc. ``signoff run signoff/ffota.toml``, with the extracted ffbias, gives
+       1.49 mA at ff 125 C on the OTA schematic, where IBIAS is 28.6 uA. Not built: the same row
+       on the extracted OTA.
    * - R3
      - ngspice applies no temperature coefficient to res_xhigh_po, so the temperature rows see a
        flat resistor.
      - serious for the bias cell, moderate for Rc
-     - ffbias uses res_high_po. hand and the crossing runs apply the declared coefficient to Rc,
-       and the datasheet says the signed-off rows do not see it.
+     - ffbias uses res_high_po, and so do the OTA's CMFB2 sense resistors. hand and the crossing
+       runs apply the declared coefficient to Rc, and the datasheet says the signed-off rows do
+       not see it.
      - For ffbias, R1 is ``sky130_fd_pr__res_high_po_0p69`` in ``spec/ffbias.toml`` and
        ``cells/ffbias.spice`` (reasons in ``doc/ffbias.md``). ``tests/test_resistors.py`` reads
        tc1 and tc2 of both types from the kit and runs ngspice at -40, 27 and 125 C. res_high_po
        agrees within 1 %. res_xhigh_po reads flat (0.9998 and 0.9990 against 1.178 and 0.784),
        kept as a strict xfail and the listed miss ``misses:res_xhigh_po_tc``. ``fescue-sizer
        hand`` takes the declared coefficient from the kit and prints Rc Cc at -40 and 125 C,
-       1.17 and 0.78 times Ro1 Co1. Not built: the datasheet line (views).
+       1.17 and 0.78 times Ro1 Co1. ``make crossings`` runs Rc at its declared value: against
+       the flat Rc the gain at 10 MHz moves by +0.06 dB at ss -40 C and -0.13 dB at ff 125 C,
+       and fu and the phase margin by under 0.1 % (``doc/ffota.md``). Not built: the datasheet
+       line (views).
    * - R4
      - The CMFB loops pass through no port, and a common-mode probe in the feedback paths opens
        a third loop through Cc and M7 that reads healthy while CMFB1 oscillates.
@@ -63,8 +71,8 @@ Findings
        probe, one margin a loop.
      - ``fescue_sizer.benches.cmloop`` cuts cmfb1 and vbff at their drivers and probes each loop
        alone. ``tests/test_cmloop.py`` runs it on a macromodel with two loops of hand-worked,
-       unequal margins, in both orders. On the schematic every margin is 56.4 degrees or more
-       over 60 margins. Not built: the comparison with a probe drawn in the schematic, and the
+       unequal margins, in both orders. On the schematic every margin is 57.2 degrees or more
+       over 60 margins, and 57.8 or more at the crossings. Not built: the comparison with a probe drawn in the schematic, and the
        labels of the control nets (the OTA layout). Pending row
        ``ffota:spec:cmfb_phase_margin`` until the extracted run.
    * - R5
@@ -114,8 +122,8 @@ Findings
      - The fault names spec:ugf, and the note records the ratio and the worst fu. Above
        526 MHz it stays in as a listed miss, and the design is not weakened.
      - ``gmc_width_quartered`` in ``signoff/ffota.toml`` writes M7P and M7N at a quarter of
-       their sized width after the closure loop. On the schematic it fails spec:ugf: 148.2 to
-       384.1 MHz over 15 points, 12 of them under 300 MHz, against 349 to 523 MHz unquartered.
+       their sized width after the closure loop. On the schematic it fails spec:ugf: 103 to
+       573 MHz over 15 points, 6 of them under 300 MHz, against 399 to 636 MHz unquartered.
        The extracted run waits for the ffota layout.
    * - R11
      - On an extracted netlist every gate sits on a piece of its control net (``NET__*``), so a
@@ -134,7 +142,7 @@ Findings
        and M3 at ss -40 C and ff 125 C.
      - ``cells/ffota.spice`` has M5, M5R, M3 and every other PMOS as pfet_01v8_lvt. ``signoff
        sim signoff/ffota.toml margins --schematic --at temp=-40,27,125`` gives every device at
-       least 109 mV past VDSAT at ss -40 C and 172 mV at ff 125 C, and 62 mV at worst over all 15
+       least 109 mV past VDSAT at ss -40 C and 172 mV at ff 125 C, and 61 mV at worst over all 15
        points (``doc/ffota.md``).
    * - R12
      - signoff/ffota.toml listed only ffota, so the OTA benches would simulate the ffbias
@@ -162,6 +170,17 @@ Findings
      - The dead state is set by ``.ic`` alone, and the bench prints a held net at t = 0.
      - Both start-up benches. The ffota bench prints x1p 1.8 V and OUTP 0 V at t = 0 at every
        point. The extracted runs of ffbias print nbias at t = 0.
+   * - R15
+     - signoff runs only a configuration's corners and puts a listed cell's netlist in place of
+       a deck's own copy, so a crossing run on a copy with Rc at its declared value would see the
+       flat Rc.
+     - serious
+     - A separate crossings configuration that includes the locked limits, adds the crossing
+       corners and points its ffota at a scaled copy, and a check of each run's netlists.
+     - ``signoff/ffota-crossings.toml`` and ``make crossings``: 8 points, op, loop and cmloop,
+       every row met (``doc/ffota.md``). ``python -m fescue_sizer.crossings check`` found the
+       scaled Rc in all 22 runs. ``tests/test_crossings.py`` holds a run on the flat Rc, a run on
+       the other temperature's copy and a length just past the step, each failing.
    * - R16
      - ``sim --seed 7`` draws other mismatch samples than the fixed draw that ``signoff run``
        judges.
@@ -169,7 +188,7 @@ Findings
      - sim runs the mismatch benches at tt alone, names the draw in summary.md and gives mean,
        sigma and worst sample of each mismatch figure.
      - ``tests/test_sim.py``; the three draws (signoff's own, seeds 7 and 11) in
-       ``doc/ffota.md``: offset sigma 1.71, 1.47 and 1.76 mV.
+       ``doc/ffota.md``: offset sigma 1.71, 1.47 and 1.76 mV on the schematic.
    * - R17
      - A dead operating point draws almost nothing and meets the supply-current maximum.
      - note
@@ -198,7 +217,7 @@ A second reading of the plan gave three more cases. Each is entered here as it s
        low, and a unity-feedback supply-ramp bench with ffbias, run also from that dead state.
      - Built. MSS senses the output common mode and, while it is low, MSUP and MSUN pull x1
        down (``doc/ffota.md``). ``benches/ffota/startup.sp`` starts one copy from the ramp and
-       one from the dead state. On the schematic both start at all 15 points, slowest 3.76 us.
+       one from the dead state. On the schematic both start at all 15 points, slowest 3.38 us.
        The fault ``startup_device_removed`` removes the device and fails
        ``spec:starts_from_dead_state``. The extracted row waits for the ffota layout.
    * - 2
@@ -216,8 +235,7 @@ A second reading of the plan gave three more cases. Each is entered here as it s
      - The CMFB margin differs between unity feedback, where Cc acts as a Miller capacitor, and
        inputs driven at vicm, where Cc shunts to ground.
      - cmloop measures each loop in both set-ups and prints every margin, so the worst is judged.
-     - Built. At tt 27 C CMFB1 has 61.3 degrees in unity feedback and 63.2 driven, CMFB2 94.3
-       and 89.2. The worst of the 60 margins is 56.5 degrees at ff 27 C, CMFB1 in unity feedback.
+     - Built. The worst of the 60 margins is 57.2 degrees at ff 27 C, CMFB1 in unity feedback.
 
 Other cases met while building ffbias
 -------------------------------------
@@ -253,6 +271,36 @@ Other cases met while building ffbias
      - Extracted 14.82 to 28.75 uA. Three schematic attempts with ``signoff sim`` gave at best
        15.05 to 28.03 uA with 6 of 30 points outside. Pending row ``ffbias:spec:current_spread``.
 
+Cases met while closing the OTA on the schematic
+------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 30 35
+
+   * - Case
+     - Fix
+     - Status
+   * - M7's gate-drain capacitance feeds the output back into gff, the high-impedance gate node,
+       and cuts the gain at 10 MHz by about 4 dB (27.3 dB at ss 125 C against the 28 dB row).
+     - CZP and CZN, MIM units cross-coupled from each output to the opposite gff, cancel 0.75 of
+       it. The closure loop sizes them from M7's simulated capacitance and predicts the gain at
+       10 MHz.
+     - Built. 30.82 dB at worst over the 15 points in ``signoff run``. Hand-edited copies at 0,
+       0.5, 0.75 and 1.0 of Cgd7 gave 25.8, 28.8, 30.6 and 32.5 dB (``doc/ffota.md``).
+   * - The closure loop counted M7's gate in CL_eff but not in the feedforward gain, so fu sat
+       13 % under its prediction.
+     - Gmc reaches the input through Cc / (Cc + Cgg7 + CZ), in fu, the zero condition and Rc.
+       Cc went to 2 pF, where the divider passes 0.87 rather than 0.72.
+     - Built. 486 MHz predicted at tt 27 C against 498 MHz on the loop bench.
+       ``tests/test_size.py`` checks the divider and the gain at 10 MHz against hand-worked
+       stand-in figures.
+   * - res_xhigh_po's voltage term overflows in a wild Newton step, and ngspice prints an error
+       that voids the run: 4 of 105 runs with the extracted ffbias.
+     - The sense resistors are res_high_po, and every bench but the start-up bench starts the
+       outputs, ocm, vbff and gff near their operating point.
+     - Built. No run printed the error in ``signoff run``, ``make crossings`` or the sim run.
+
 Faults
 ------
 
@@ -277,7 +325,7 @@ Faults
      - Caught on the schematic (``startup_device_removed`` in ``signoff/ffota.toml``).
    * - Gmc width quartered
      - spec:ugf (R9)
-     - Pending ``faults:gmc_width_quartered``.
+     - Caught on the schematic (``gmc_width_quartered`` in ``signoff/ffota.toml``).
    * - Rc opened in the layout
      - lvs (R8)
      - Pending ``faults:rc_opened``.

@@ -166,9 +166,9 @@ def test_write_then_check_passes(project, capsys):
 
 def test_check_of_no_runs_fails(project, capsys):
     (project / "runs").mkdir()
-    assert crossings.main(["check", "runs"]) == 1
+    assert crossings.main(["check", "runs"]) == 2
     assert "no run with a cells.spice under the folders given" in capsys.readouterr().err
-    assert crossings.main(["check", "nothing"]) == 1
+    assert crossings.main(["check", "nothing"]) == 2
     assert "nothing: no such run folder" in capsys.readouterr().err
 
 
@@ -183,6 +183,6 @@ def test_write_without_a_good_record_fails_and_writes_nothing(project, capsys, r
         path.unlink()
     else:
         path.write_text(record)
-    assert crossings.main(["write", "--temp", "125", "--out", "build/crossings/ffota-hot.spice"]) == 1
+    assert crossings.main(["write", "--temp", "125", "--out", "build/crossings/ffota-hot.spice"]) == 2
     assert error in capsys.readouterr().err
     assert not (project / "build" / "crossings").exists()

@@ -164,7 +164,7 @@ def main(argv=None):
         return 0
     except (FescueError, OSError) as error:
         print(message(error), file=sys.stderr)
-        return 1
+        return 2
 
 
 if __name__ == "__main__":

@@ -47,7 +47,7 @@ fescue-sizer lut --device all --corner all --jobs 2 # every table, two ngspice r
 fescue-sizer lookup --device nfet_01v8 --corner ss --l 0.5 --vgs 0.7   # gm/ID, gm/gds, Cgg, fT
 fescue-sizer hand spec/ffota.toml   # pole-zero sizing, also writes build/hand/ffota.json
 fescue-sizer hand --example         # the article's worked case, section 5
-fescue-sizer size ffota             # cells/ffota.spice and build/size/ffota.json, four closure passes
+fescue-sizer size ffota             # cells/ffota.spice and build/size/ffota.json, five closure passes
 fescue-sizer size ffbias            # cells/ffbias.spice
 fescue-sizer sim ffota --corners tt,ss,ff,sf,fs --mc 30 --seed 7   # every bench, build/sim/ffota/summary.md
 fescue-sizer layout ffbias          # writes layout/ffbias.tcl and build/gds/ffbias.gds
@@ -64,6 +64,13 @@ on the schematic, at every corner. `fescue-sizer sim NAME` hands every bench of 
 `signoff sim` on the schematic (`--extracted` for the extracted netlists), reads each run's
 figures, stops on a run that printed none, and writes build/sim/NAME/results.csv and summary.md.
 Neither is a sign-off.
+
+`make crossings` runs the OTA at the crossings of the specification's rules, outside CI: slow and
+cold, fast and hot, and the passives against the transistors, from `signoff/ffota-crossings.toml`.
+It writes a copy of ffota for -40, 27 and 125 C with Rc at the resistance that the kit declares
+there (`python -m fescue_sizer.crossings write`), runs op, loop and cmloop on each, and then
+checks that every run simulated the scaled Rc (`python -m fescue_sizer.crossings check`).
+`JOBS=7` gives it more cores than the default two.
 
 ## When a command stops
 

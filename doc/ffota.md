@@ -10,17 +10,17 @@ internal node is the dominant pole, Rc Cc = Ro1 Co1 cancels the feedforward pole
 zero, and the second zero wz2 = Gm1 Gm2 / (Gmc Co1) cancels the output pole (the article,
 sections 3 and 4.3).
 
-At this step the hand figures exist, with the input device read from the device tables
-(`doc/lut.md`), and `fescue-sizer size ffota` turns them into the transistor netlist
-`cells/ffota.spice`. The op, start-up, loop, noise, pz, cmloop and margins benches run on it.
-The mismatch benches and the layout come in later steps, and every OTA row stands on
-`signoff/pending`.
+`fescue-sizer size ffota` turns the hand figures into the transistor netlist
+`cells/ffota.spice`. At this step every row of the OTA holds on the schematic at the five corners
+and three temperatures with the margins set aside below for extraction, and the block has run at
+the crossings. The layout comes next, and every OTA row stands on `signoff/pending` until its
+extracted run.
 
 ## The schematic
 
 Each side has the main path M1, x1, M5 and the feedforward path Cc, gff, M7, as in the
-architecture. The p side is drawn below; the n side mirrors it, and Cc of each side comes from the
-opposite input.
+architecture. The p side is drawn below; the n side mirrors it. Cc of each side comes from the
+opposite input, and CZ of each side from the opposite output.
 
 ```
  VDD ─┬──────────┬────────────┬───────────────┬──────────────┐
@@ -31,6 +31,7 @@ opposite input.
      M0 (10 units)          M7P (gffp)
                               │
  INN ── CCP ── gffp ── RCP ── vbff
+ OUTN ── CZP ──┘
 ```
 
 | Net | What sets it |
@@ -43,6 +44,7 @@ opposite input.
 | cmfb1 | MD, one unit of M3, fed by the reference sides of the two CMFB1 sense pairs |
 | ocm | the mean of the outputs through RSP and RSN |
 | vbff | MDB, one unit of M7, fed by the VOCM side of the CMFB2 pair; Rc carries it to gff with no DC current |
+| gffp, gffn | Cc from the opposite input, CZ from the opposite output, Rc to vbff |
 
 - CMFB1 has two NMOS sense pairs, MSA1 and MSA2 on x1p, MSB1 and MSB2 on x1n, each against vref.
   When x1 rises the reference sides carry less, MD's gate rises and M3 gives less current, so x1
@@ -55,9 +57,11 @@ opposite input.
   until M7 sinks the same current at VOCM.
 - Every device is repeated as units of one finger width or more, with no `m=`. Each carries ad,
   as, pd and ps of its fingers, drawn as the table sweeps draw one finger (0.29 um of diffusion).
-  Cx and Cc are 10 by 10 um cap_mim_m3_1 units with one trimmed unit, and Rc and the sense
-  resistors are res_xhigh_po_0p69 segments of at most 40 um, sized from the combined model's
-  resistance (ngspice, two lengths, tt 27 C).
+  Cx and Cc are 10 by 10 um cap_mim_m3_1 units with one trimmed unit, and CZ is one square unit.
+  Rc is res_xhigh_po_0p69 and the sense resistors res_high_po_0p69, in segments of at most
+  40 um sized from the combined model's resistance (ngspice, two lengths, tt 27 C).
+- CZP and CZN neutralise M7's gate-drain capacitance, each 0.75 of it (see "The gain at 10 MHz"
+  below).
 
 ## Why the plan's devices changed
 
@@ -65,8 +69,8 @@ opposite input.
   one unit of current, and every finger must stay in the device tables' width bin of 7 um and
   more. At gm/ID 10 a 20 uA unit needs 1.3 um. Near weak inversion Gmc follows current rather
   than W, so the closure loop moves the branch current, not M7's gm/ID.
-- With M7 at gm/ID 20 the branch carries about 200 uA rather than 400 uA, and M5 at gm/ID 12
-  gives Gm2 of 2.4 mS (the spec's target) rather than 1.4 mS. The lower first-stage resistance
+- With M7 at gm/ID 20 the branch carries 332 uA a side at tt 27 C rather than 400 uA, and M5 at
+  the same current gives Gm2 of 3.4 mS rather than the plan's 1.4 mS. The lower first-stage resistance
   of the lvt pair at L = 0.5 um (about 30 kOhm, against the plan's 79 kOhm) is made up by Gm2 RL.
 - M5 is L = 1 um. At L = 0.5 um its low output resistance gave M5 44 % more current than its
   reference M5R at tt 27 C, because M5R's drain sits 0.3 V above M5's.
@@ -79,6 +83,20 @@ opposite input.
   over the 2 mV row; with twice the gate area it is 1.66 to 1.78 mV. The larger Gm1 also lifted
   the lowest DC gain from 49.3 to 50.7 dB and the noise at 1 MHz from 9.4 to 8.1 nV/rtHz, and
   its gate adds about 80 fF to CL_eff.
+- Cc is 2 pF, not 1 pF. Cc drives M7's gate through a divider with the gate's own capacitance,
+  and at 1 pF the divider passed 0.72 of the feedforward, so the branch had to carry 28 % more
+  current for fu. At 2 pF it passes 0.87. On the same spec otherwise, the closure loop gave Gmc
+  8.3 mS at 1 pF and 6.5 mS at 2 pF, and over the 15 points (`signoff sim signoff/ffota.toml
+  loop op --schematic --at temp=-40,27,125`) the worst supply current fell from 1.75 to 1.49 mA,
+  with the gain at 10 MHz 30.6 and 30.8 dB and the unity-gain frequency 400 and 399 MHz. The five
+  extra 10 um MIM units of each side cost about 1000 um2 in all.
+- The CMFB2 sense resistors are res_high_po, not res_xhigh_po. res_xhigh_po's voltage term
+  (`sqrt(1 + (bq2 |V| Efac)^2)`) turns the resistance negative past about 120 V across a 16 um
+  segment, and in a wild Newton step at the sense node ocm it overflowed. ngspice prints that as
+  an error, which voids a run. 31 of the 34 such errors over the trial runs below were in the
+  sense resistors. res_high_po is a plain resistor with a coefficient that ngspice applies, and
+  only the ratio of the two resistors matters for the common mode. Rc stays res_xhigh_po, as the
+  specification asks.
 
 ## Sizing and the closure loop
 
@@ -88,47 +106,57 @@ opposite input.
   18, the branch Gmc at M7's gm/ID, rounded to whole units.
 - Each device's W is its unit current over id/W at its gm/ID, L, VDS and VSB at tt 27 C. W is
   split into fingers near 10 um, and a finger outside the tables' bin stops the command.
-- The closure loop of the article's section 7.2, step 8, then runs four passes. Each writes the
+- The closure loop of the article's section 7.2, step 8, then runs five passes. Each writes the
   netlist, simulates the operating point at tt 27 C with ffbias, reads gm, gds and the
   capacitances of M1, M3, M5, M7 and the CMFB1 sense device, and works Ro1, RL, Co1 (M5's gate
   with its Miller part, the drains on x1 and the sense gate, plus Cx) and CL_eff (1 pF, the route,
-  the output drains, the opposite input's gate and Cc in series with M7's gate).
+  the output drains, the opposite input's gate, Cc in series with M7's gate, and CZ, whose far
+  end moves against the output by the divider).
+- Cc reaches M7's gate through the divider Cc / (Cc + Cgg7 + CZ). The loop counts it in Gmc, so
+  the feedforward transconductance from the input is Gmc times the divider in both fu and the
+  zero condition, and Rc puts Rc (Cc + Cgg7 + CZ) on Ro1 Co1.
 - Between passes the branch current moves Gmc onto 2 pi fu CL_eff over the worst-over-typical
-  ratio, Cx puts wz2 on wpL for that Gmc, and Rc keeps Rc Cc = Ro1 Co1. M5 and M7 units change
-  their current together, so each stays at its reference's current density.
+  ratio and the divider, by a secant through the last two passes. Gmc from fu grows with the
+  branch too, since M7's drain and gate load the output and its gate the divider, so the plain
+  ratio crept up on the answer and had not settled in four passes. Cx puts wz2 on wpL for that
+  Gmc, Rc keeps the first cancellation, and CZ follows M7's simulated gate-drain capacitance.
+  M5 and M7 units change their current together, so each stays at its reference's density.
 - When the last pass still moves fz2 or fpL by more than 2 %, or Gmc from the zero condition and
   Gmc from fu differ by more than 2 %, the command stops and writes no netlist.
+- The loop also predicts the gain at 10 MHz: A0 / |1 + j f / fpo| for the cancelled response,
+  over 1 + Gmc RL (Cgd7 - CZ) / (Cc + Cgg7 + CZ) for the gate-drain feedback that CZ leaves.
 - build/size/ffota.json holds every device's W, L, fingers, units, gm/ID and current with the
   tables' gm, gds and Cgg, the simulated figures of the probed devices, the predicted and
   simulated Ro1, Co1, RL, CL_eff and pole and zero table, and each pass.
 
 The last pass of `fescue-sizer size ffota` on the committed spec (the run behind the committed
-netlist, four passes, 45 s on one core):
+netlist, five passes, 40 s on one core):
 
 | Figure | Tables, at the nominal unit current | Simulated, tt 27 C |
 |---|---|---|
 | M1 gm, current | 1.80 mS, 100 uA | 1.90 mS, 106 uA |
-| M5 gm, current | 2.24 mS, 205 uA | 2.60 mS, 254 uA |
-| M7 gm, current | 4.09 mS, 205 uA | 4.98 mS, 254 uA |
-| Ro1, RL | 26.6 kOhm, 6.16 kOhm | 26.1 kOhm, 5.27 kOhm |
-| Co1 (Cx 7.01 pF), CL_eff | 8.41 pF, 1.62 pF | 8.48 pF, 1.63 pF |
-| A0 | 660 V/V | 678 V/V (56.6 dB) |
-| fpo, fz1 | 711 kHz, 718 kHz | 719 kHz, 718 kHz |
-| fpL, fz2 | 15.9 MHz, 18.6 MHz | 18.6 MHz, 18.6 MHz |
-| fu from Gmc and CL_eff | 400 MHz | 487 MHz |
+| M5 gm, current | 2.92 mS, 268 uA | 3.39 mS, 332 uA |
+| M7 gm, current | 5.33 mS, 268 uA | 6.50 mS, 332 uA |
+| M7 gate-drain, CZ | 51.8 fF, 38.8 fF | 51.8 fF, 38.8 fF |
+| Ro1, RL | 26.6 kOhm, 4.86 kOhm | 26.1 kOhm, 4.14 kOhm |
+| Co1 (Cx 6.80 pF), CL_eff | 8.59 pF, 1.84 pF | 8.69 pF, 1.84 pF |
+| Cc divider | 0.867 | 0.866 |
+| A0 | 679 V/V | 695 V/V (56.8 dB) |
+| fpo, fc, fz1 | 696, 701, 701 kHz | 702, 700, 700 kHz |
+| fpL, fz2 | 17.8 MHz, 21.0 MHz | 20.9 MHz, 20.9 MHz |
+| fu from Gmc, the divider and CL_eff | 400 MHz | 486 MHz |
+| Gain at 10 MHz | 32.3 dB | 32.5 dB |
 
-- The tables predict each device's gm at its current within a few percent (M7's gm/ID is 19.6
-  in simulation against 20). The mirrors carry 6 % to 24 % more than their nominal units: long
-  channels still leave VDS differences between each diode and its copies, and x1 settles a few
-  millivolts under vref. The loop absorbs this by moving the branch scale to 0.93.
-- The hand estimates in spec/ffota.toml now come from this run: the Co1 parasitic (1.47 pF
-  against the first cut's 0.6 pF) and the worst-over-typical Gmc (0.76 at ss 125 C, M7's gm at
-  its unit current over the device tables' corners and temperatures, against the first cut's
-  0.8). hand prints each with its source.
-- Before the input pair moved to gm/ID 18, a rough open-loop AC run at tt 27 C (differential
-  input, 1.3 pF on each output, not a bench of the project) gave 55.8 dB at DC, 29.1 dB at
-  10 MHz, 397 MHz unity gain and a phase of -90.5 degrees there, close to the loop bench's
-  55.8 dB, 29.0 dB, 429 MHz and 90.8 degrees in unity feedback on the same netlist.
+- The tables predict each device's gm at its current within a few percent. The mirrors carry
+  6 % to 24 % more than their nominal units: long channels still leave VDS differences between
+  each diode and its copies, and x1 settles a few millivolts under vref. The loop absorbs this
+  by moving the branch scale, now 1.22.
+- The loop bench at tt 27 C gives 56.8 dB, 498 MHz and 32.5 dB at 10 MHz in the sim run of the
+  tables below, against the loop's 56.8 dB, 486 MHz and 32.5 dB. Before the loop counted the
+  divider it predicted 487 MHz where the bench gave 423 MHz.
+- The hand estimates in spec/ffota.toml come from this run: the Co1 parasitic (1.89 pF) and the
+  worst-over-typical Gmc (0.76 at ss 125 C, M7's gm at its unit current over the device tables'
+  corners and temperatures). hand prints each with its source.
 
 ## Start-up
 
@@ -148,9 +176,10 @@ stayed there for 20 us at 10 of the 15 points before the start-up device was add
   CMFB loops take over.
 - Once ocm passes about VDD - |VT|, MSS turns off and MSK pulls dead to VSS. At VOCM = 0.9 V MSS
   still leaks 1.4 uA at ff 125 C, which MSK sinks in triode with dead at 3.4 mV, so MSUP and MSUN
-  stay off. The supply current at ff 125 C rose from 1.2154 to 1.2168 mA.
+  stay off. When the device was added, the supply current at ff 125 C rose from 1.2154 to
+  1.2168 mA.
 - The start-up devices load x1 with two 1/1 um drains and ocm with one gate, a few femtofarads
-  against Co1's 6.9 pF, so they move no small-signal row by a measurable amount. They are drawn
+  against Co1's 8.7 pF, so they move no small-signal row by a measurable amount. They are drawn
   to the spec's W and L rather than from the tables, and the margins bench skips them.
 
 `benches/ffota/startup.sp` runs two copies of ffbias and ffota in unity feedback in one
@@ -166,15 +195,20 @@ committed netlist, with the ffbias schematic:
 
 | Start | Slowest | Where | Every point |
 |---|---|---|---|
-| From the supply ramp | 3.76 us | fs -40 C | 15 of 15 start |
-| From the dead state | 3.18 us | ss -40 C | 15 of 15 start, x1p 1.8 V and OUTP 0 V at t = 0 |
+| From the supply ramp | 3.38 us | fs -40 C | 15 of 15 start |
+| From the dead state | 3.35 us | ss -40 C | 15 of 15 start, x1p 1.8 V and OUTP 0 V at t = 0 |
+
+At tt 27 C and ff 27 C the outputs are within 1 % before the ramp ends, and the bench prints 0.
 
 ## Operating point and margins
 
-`signoff sim signoff/ffota.toml op --schematic --at temp=-40,27,125` runs the op bench with ffbias
-at the five corners and three temperatures. The supply current into the OTA's VDD (the bias
-cell's own supply is apart) runs from 0.64 mA at ss -40 C to 1.26 mA at ff 125 C, against the
-3 mA row. IBIAS runs from 14.9 to 28.5 uA over the same points.
+The op bench runs with ffbias at the five corners and three temperatures. In the sim run above,
+with the ffbias schematic, the supply current into the OTA's VDD (the bias cell's own supply is
+apart) runs from 0.75 mA at ss -40 C to 1.49 mA at ff 125 C, against the 3 mA row, and IBIAS from
+14.9 to 28.5 uA. `signoff run signoff/ffota.toml`, with the extracted ffbias that gives the worst
+IBIAS (design review, R2 and R12), gives the same 1.49 mA at ff 125 C, where IBIAS is 28.6 uA.
+The branch grew from 254 to 332 uA a side at tt 27 C when the closure loop began to count the
+Cc divider, which moved the worst current from 1.26 mA.
 
 The op bench prints idd_ma only while IBIAS lies between 5 and 60 uA and the output common mode
 is within 0.2 V of VOCM (design review, R17). Otherwise it prints 999 and says why, so a dead
@@ -183,9 +217,9 @@ operating point cannot meet the maximum.
 The margins bench (`signoff sim signoff/ffota.toml margins --schematic --at temp=-40,27,125`,
 schematic only, no row) runs `fescue_sizer.benches.margins`. It reads every transistor of ffota
 from the netlist that signoff hands it, prints vds and vdsat of each from the operating point and
-reports the least |vds| - |vdsat| with its device. Every device keeps at least 62 mV, least at
-sf -40 C on the CMFB2 tail MT2, 109 mV at ss -40 C (MT2) and 172 mV at ff 125 C (M3P). The
-figures come from the sim run of the start-up table above.
+reports the least |vds| - |vdsat| with its device. Every device keeps at least 61 mV, least at
+sf -40 C on the CMFB2 tail MT2, 109 mV at ss -40 C (MT2) and 172 mV at ff 125 C (M3P), in the sim
+run of the start-up table above.
 
 ## Hand figures
 
@@ -195,8 +229,8 @@ works in this order.
 - CL_eff is the 1 pF load plus the output's own capacitance, the opposite input's Cgg at its
   worst corner, the Cc branch and the input route (design review, finding R1).
 - The opposite input's Cgg comes from the device tables. The nfet_01v8_lvt input device gets
-  its W from gm/ID = 15 at L = 0.5 um, tt 27 C and 100 uA (Gm1 / 15). Its Cgg is then read at
-  the same 100 uA at five corners and three temperatures, at VDS 0.7 V and VSB 0.45 V, and the
+  its W from its gm/ID of 18 at L = 0.5 um, tt 27 C and 100 uA (Gm1 / 18). Its Cgg is then read
+  at the same 100 uA at five corners and three temperatures, at VDS 0.7 V and VSB 0.45 V, and the
   largest is taken.
 - Gmc comes from fu at the worst corner, Gmc = 2 pi fu CL_eff, divided by the worst-over-typical
   ratio to give the typical Gmc.
@@ -211,38 +245,39 @@ The figures of spec/ffota.toml, from `fescue-sizer hand spec/ffota.toml` at this
 
 | Figure | Value |
 |---|---|
-| Gm1, Gm2 | 1.5 mS, 1.4 mS |
-| Gmc from fu, from the zero condition | 4.02 mS, 4.01 mS |
-| Ro1, Co1, Cx | 79 kOhm, 2.75 pF, 2.15 pF |
-| Input device, its largest Cgg | W 27.8 um, L 0.5 um, 83 fF at ff -40 C |
-| RL, CL_eff | 3.8 kOhm, 1.38 pF |
-| Rc, Cc | 217 kOhm, 1 pF |
+| Gm1, Gm2 | 1.8 mS, 2.4 mS |
+| Gmc from fu, from the zero condition | 4.46 mS, 4.45 mS |
+| Ro1, Co1, Cx | 32.4 kOhm, 6.36 pF, 4.47 pF |
+| Input device, its largest Cgg | W 54.2 um, L 0.5 um, 157 fF at ff -40 C |
+| RL, CL_eff | 4.5 kOhm, 1.46 pF |
+| Rc, Cc | 103 kOhm, 2 pF |
 | A0 | 630 V/V, 56.0 dB |
 
 | Pole or zero | Frequency |
 |---|---|
-| fpo | 733 kHz |
-| fpL | 30.3 MHz |
-| fc | 733 kHz |
-| fz1 | 733 kHz |
-| fz2 | 30.2 MHz |
-| fu (typical) | 462 MHz |
+| fpo | 772 kHz |
+| fpL | 24.3 MHz |
+| fc | 772 kHz |
+| fz1 | 772 kHz |
+| fz2 | 24.3 MHz |
+| fu (typical) | 487 MHz |
 
-- The supply current is 1.20 mA at the typical IBIAS and 1.72 mA at the worst, scaled by the
-  IBIAS ratio of 1.43 measured on ffbias (finding R2). The row allows 3 mA.
+- The supply current is 0.85 mA at the typical IBIAS and 1.21 mA at the worst, scaled by the
+  IBIAS ratio of 1.43 measured on ffbias (finding R2). The row allows 3 mA. hand works the
+  article's ideal Gmc, which has no gate; the closure loop counts the Cc divider and CZ and ends
+  at 6.5 mS, so the simulated current is 1.21 mA at tt 27 C and 1.49 mA at ff 125 C.
 - Rc is a res_xhigh_po, whose temperature coefficient ngspice does not apply (finding R3). hand
   reads the declared coefficient from the kit's model card (tc1 -2.47e-3 /K, tc2 2.7e-6 /K2,
-  tnom 25 C) through `fescue_sizer.lut.resistors`. With it, Rc Cc is 1.17 Ro1 Co1 at -40 C and 0.78 Ro1 Co1 at 125 C. The
-  article's section 6.5 finds 0.4 to 2.5 times Ro1 Co1 costs or gains a dB or two and a few
-  degrees, so we keep the nominal condition and carry the spread into the datasheet.
+  tnom 25 C) through `fescue_sizer.lut.resistors`. With it, Rc Cc is 1.17 Ro1 Co1 at -40 C and
+  0.78 Ro1 Co1 at 125 C. The article's section 6.5 finds 0.4 to 2.5 times Ro1 Co1 costs or gains
+  a dB or two and a few degrees. The crossing runs below measure what the spread costs here.
 
-The Co1 parasitic and the worst-over-typical Gmc are still hand estimates, each with its source
-in the spec file. The sizing step replaces them with the sized devices' table figures.
+The Co1 parasitic and the worst-over-typical Gmc are estimates that the sizing step reads back
+from the sized devices, each with its source in the spec file.
 
 The first cut of the plan took the input device at about 100/0.5 and its Cgg at 0.25 pF, which
-gave CL_eff 1.55 pF. The tables put gm/ID = 15 at 3.6 uA/um, so 100 uA needs 27.8 um, and its
-largest Cgg is 83 fF. CL_eff falls to 1.38 pF and the typical Gmc to 4.02 mS. Co1 does not
-depend on CL_eff, because Gmc and wpL scale against each other in the zero condition.
+gave CL_eff 1.55 pF. Co1 does not depend on CL_eff, because Gmc and wpL scale against each other
+in the zero condition.
 
 ## The article's case
 
@@ -283,53 +318,202 @@ specification's 1 pF.
   converge at ss -40 C, where the res_xhigh_po model's voltage term overflowed in a Newton step.
   An open-loop run at tt 27 C gave 7.31 and 25.93 nV/rtHz against 7.30 and 25.95 in unity
   feedback.
-- On the design before the input pair moved to gm/ID 18, ngspice's .pz gave plausible poles at
-  13 of the 15 points. At ff 125 C and sf 125 C its search ended at the iteration limit and left
-  poles between 1 and 30 kHz that no AC run shows. On the committed design every point gives
-  its lowest pole between 280 and 415 kHz, with no pole left below it. At every point its zero search leaves its decade seeds
-  behind, so the bench prints no zeros where ngspice gave up, and no point gives zeros now. The pz bench starts its operating point at VOCM with a nodeset, since no row
-  reads it and the start-up bench looks for the dead state.
+- ngspice's .pz stops at its iteration limit at some points and leaves poles between 1 and 7 kHz
+  that no AC run shows: at 5 of the 15 points of the sim run below (tt 125 C, ss -40 C, ff -40 C,
+  ff 125 C and fs 27 C). At the other 10 the lowest pole lies between 530 and 735 kHz. Its zero
+  search leaves its decade seeds behind at every point, so the bench prints no zeros. The
+  datasheet's pole table cannot take those 5 points from .pz as it stands.
 
 Each bench was first run on macromodels of ideal elements whose answer is worked by hand in the
 tests: a single-pole, a two-pole and a current-output amplifier for loop (the last fails when
 the current injection's sign is flipped), two input resistors of known 4kTR for noise, two poles
 and a zero for pz, and two common-mode loops of unequal margin, in both orders, for cmloop.
 
-`fescue-sizer sim ffota --corners tt,ss,ff,sf,fs --mc 30 --seed 7` (210 runs on the schematic
-with the ffbias schematic, 6 min 13 s on two cores) gives, from build/sim/ffota/summary.md:
+`fescue-sizer sim ffota --corners tt,ss,ff,sf,fs --mc 30 --seed 7 -j 4` on the committed netlist
+(225 runs on the schematic with the ffbias schematic, 2 min 50 s on four cores) gives, from
+build/sim/ffota/summary.md:
 
 | Row | Limit | Worst | Where | Best |
 |---|---|---|---|---|
-| DC gain | at least 50 dB | 50.7 dB | fs 125 C | 56.7 dB |
-| Gain at 10 MHz | at least 28 dB | 27.3 dB, missed | ss 125 C | 29.8 dB |
-| Unity-gain frequency | at least 300 MHz | 348 MHz | ss 125 C | 522 MHz |
-| Phase margin | at least 55 degrees | 90.7 degrees | sf 125 C | 91.5 degrees |
+| DC gain | at least 50 dB | 50.98 dB | fs 125 C | 56.86 dB |
+| Gain at 10 MHz | at least 28 dB | 30.81 dB | ss 125 C | 33.30 dB |
+| Unity-gain frequency | at least 300 MHz | 398 MHz | ss 125 C | 634 MHz |
+| Phase margin | at least 55 degrees | 89.1 degrees | sf 125 C | 89.8 degrees |
 | Noise at 1 MHz | at most 15 nV/rtHz | 8.1 nV/rtHz | ss 125 C | 4.9 nV/rtHz |
-| Noise at 10 kHz | at most 60 nV/rtHz | 20.7 nV/rtHz | sf 125 C | 14.3 nV/rtHz |
-| CMFB phase margin, each loop | at least 45 degrees | 56.5 degrees | ff 27 C, CMFB1 | |
-| Supply current | at most 3 mA | 1.26 mA | ff 125 C | 0.64 mA |
-| Start from the ramp or the dead state | at most 20 us | 3.76 us | fs -40 C, ramp | 0.06 us |
+| Noise at 10 kHz | at most 60 nV/rtHz | 20.6 nV/rtHz | sf 125 C | 14.3 nV/rtHz |
+| CMFB phase margin, each loop | at least 45 degrees | 57.2 degrees | ff 27 C, CMFB1 | |
+| Supply current | at most 3 mA | 1.49 mA | ff 125 C | 0.75 mA |
+| Start from the ramp or the dead state | at most 20 us | 3.38 us | fs -40 C, ramp | 0 us |
 | Offset sigma, 30 samples at tt, seed 7 | at most 2 mV | 1.47 mV | | |
-| CMRR at 1 MHz, every sample | at least 60 dB | 73.6 dB | | mean 82.4 dB |
-| PSRR at 1 MHz, every sample | at least 50 dB | 83.2 dB | | mean 93.3 dB |
+| CMRR at 1 MHz, every sample | at least 60 dB | 68.6 dB | | mean 82.1 dB |
+| PSRR at 1 MHz, every sample | at least 50 dB | 83.1 dB | | mean 93.7 dB |
 
 - The DC gain is least at fs 125 C, where x1 sits highest (1.43 V) and M3 keeps the least room.
-- The gain at 10 MHz is under 28 dB at 3 of the 15 points, worst at ss 125 C. It stays listed on
-  signoff/pending with its figure, for the closing of the schematic over corners.
-- The worst unity-gain frequency, 348 MHz at ss 125 C, leaves 16 % over the row.
+- The gain at 10 MHz and the unity-gain frequency are least at ss 125 C, where M7's gm at its
+  current is lowest.
+- The phase margin sits near 90 degrees at every point: with both cancellations in place the loop
+  falls at 20 dB a decade through fu.
 
-At tt 27 C the loop bench gives 56.6 dB, 28.8 dB at 10 MHz, 423 MHz and 91.0 degrees, against the
-closure loop's A0 of 678 V/V (56.6 dB) and fu = Gmc / (2 pi CL_eff) of 487 MHz.
+At tt 27 C the loop bench gives 56.8 dB, 32.5 dB at 10 MHz, 498 MHz and 89.3 degrees. The pz
+bench there finds poles at 608 kHz, 711 kHz, 3.7 MHz, 16.6 MHz, 20.3 MHz and near 29 MHz. fpo and
+the Rc pole (702 and 700 kHz in the closure loop) fall near the pair at 608 and 711 kHz, and fpL
+(20.9 MHz) near 20.3 MHz. No zero is printed, so the doublets cannot be paired from this bench,
+and the pole at 3.7 MHz is not explained yet.
 
-- The unity-gain frequency is 13 % under Gmc / CL_eff, because Cc drives M7's gate through a
-  divider with M7's own Cgg and the gate's other parasitics (1 pF against about 0.2 pF), which
-  leaves about 0.84 of the feedforward at gff. The closure loop counts that Cgg in CL_eff but not
-  in the feedforward gain.
-- The pz bench finds poles at 320 kHz, 725 kHz, 3.7 MHz, 16.6 MHz, 20.1 MHz and near 30 MHz at
-  tt 27 C. fpo (719 kHz in the closure loop) and the Rc Cc pole (718 kHz) fall together at
-  725 kHz. fpL is 18.6 MHz in the closure loop against 16.6 MHz here, 11 % lower. No zero is
-  printed, so the doublets cannot be paired from this bench, and the poles at 320 kHz and
-  3.7 MHz are not explained yet.
+## The gain at 10 MHz
+
+Before this step the gain at 10 MHz missed its row at 3 of the 15 points, 27.3 dB at worst at
+ss 125 C. With both cancellations the loop gain is A0 / (1 + s/wpo), so 10 MHz should see about
+fu / 10 MHz, some 33 dB at tt 27 C. An open-loop AC run of that netlist at tt 27 C (a scratch
+deck, not a bench of the project) gave 29.0 dB, while x1 carried exactly the Gm1 / (w Co1) that
+the main path asks. The loss was in the output stage.
+
+- gff is a high-impedance node: above the Rc Cc corner only Cc and the gate's capacitance hold
+  it. M7's gate-drain capacitance, about 40 fF then, feeds the output back into gff, and M7 turns
+  that into a current against the output. The output stage then sees RL / (1 + Gmc RL Cgd7 /
+  (Cc + Cgg7)), which cut the gain at 10 MHz by about 4 dB. This is the Miller effect of the
+  textbook chapter "Frequency response and bandwidth", section 6.2.1, acting on the output
+  rather than the input.
+- In the same scratch deck, ideal capacitors from each output to the opposite gff of 0, 20, 40
+  and 60 fF gave 29.0, 31.2, 34.0 and 37.6 dB at 10 MHz. At 40 fF the feedback is cancelled and
+  the gain is the 34 dB that the cancelled response asks.
+- The mend is neutralisation: CZP from OUTN to gffp and CZN from OUTP to gffn, MIM units sized
+  by the closure loop to 0.75 of M7's simulated gate-drain capacitance. For the differential
+  signal the opposite output moves against the own output, so CZ takes back the charge that
+  Cgd7 puts on gff. For the common mode both add, and the local feedback doubles, which damps
+  rather than drives the CMFB2 loop (57.2 degrees of CMFB margin at worst).
+- We stop at 0.75 because the MIM spreads from 0.85 to 1.17 of nominal over the cap corners while
+  Cgd7 moves by 4 %, so CZ stays under Cgd7 at every corner. Over-neutralising would not
+  oscillate before CZ - Cgd7 reached (Cc + Cgg7) / (Gmc RL), about 50 fF, but it peaks the gain.
+- On the 1 pF Cc design with the branch of the new closure loop, CZ at 0, 0.5, 0.75 and 1.0 of
+  Cgd7 (hand-edited copies, `signoff sim signoff/ffota.toml loop --schematic --at
+  temp=-40,27,125`) gave 25.8, 28.8, 30.6 and 32.5 dB at worst and 456, 416, 400 and 383 MHz. CZ
+  loads each output with about twice its value, hence the unity-gain frequency it costs.
+- The closure loop predicts 32.5 dB at tt 27 C from its own figures (above), and the loop bench
+  gives 32.5 dB.
+
+## Starting the operating point
+
+Direct Newton from all nodes at 0 V failed at 67 of 105 deck runs of the 15 points, and ngspice
+fell back to gmin stepping. With res_xhigh_po sense resistors that fallback sometimes passed
+through steps where the resistor's voltage term overflowed, and ngspice printed an error that
+voids the run: 4 of 105 runs with the extracted ffbias (loop at ff -40 C, noise, step and swing
+at ff 125 C), and 20 to 29 of 375 mismatch and loop runs when gmin stepping was forced first.
+
+- Every bench but the start-up bench starts the outputs and ocm at VOCM and vbff and both gff
+  nodes at 0.65 V with a `.nodeset`. With it, 0 of 360 runs printed an error over the 15 points and
+  30 samples, on the schematic and with the extracted ffbias, and 12 of 180 needed gmin stepping.
+- The start-up bench cannot start near the answer, since it looks for the dead state, and it
+  still printed the error once (its second copy at fs 125 C). The sense resistors moved to
+  res_high_po for that (see above). In `signoff run signoff/ffota.toml` afterwards no run printed
+  an error. signoff notes that the start-up bench's reference operating point at fs 27 C
+  converged only by ngspice's transient fallback; that run's reference outputs read 0.910 V and
+  1.06 mA, as the op bench does there.
+- A transient operating point for every bench (`optran`) was tried and dropped: after 20 us the
+  supply current at ff 125 C read 1.53 mA against 1.49 mA, as the extracted bias cell had not
+  settled, and the start-up bench's dead state was lost.
+
+## Margins for extraction
+
+We close each row on the schematic with room for what the layout adds. The margins are set
+before the closing, row by row.
+
+| Row | Limit | Held on the schematic | What extraction adds |
+|---|---|---|---|
+| DC gain | at least 50 dB | 50.5 dB | wire resistance in sources and drains, ohms against kilohms |
+| Gain at 10 MHz | at least 28 dB | 29 dB | routing on x1 (Co1 is 8.7 pF, so 100 fF moves 0.1 dB), on the outputs and gff, and gate-drain coupling between the routes of OUTP and gffp that CZ does not cancel |
+| Unity-gain frequency | at least 300 MHz | 330 MHz | 100 fF on each output is 5 % of CL_eff, and routing on gff lowers the Cc divider |
+| Phase margin | at least 55 degrees | 65 degrees | poles of the routing above fu |
+| Noise at 1 MHz | at most 15 nV/rtHz | 13.5 nV/rtHz | wire resistance at the input gates and sources |
+| Supply current | at most 3 mA | 2.7 mA | IR drop on the rails; IBIAS already comes from the extracted ffbias |
+| CMFB phase margin | at least 45 degrees | 50 degrees | routing on cmfb1, which reaches ten M3 gates, and on vbff |
+| Offset sigma | at most 2 mV | 1.8 mV | no mismatch; the margin covers the draw, whose three draws differ by 0.3 mV |
+| CMRR, PSRR at 1 MHz | at least 60 and 50 dB | 66 and 56 dB | asymmetric routing of the two sides |
+| Noise at 10 kHz | at most 60 nV/rtHz | 54 nV/rtHz | as at 1 MHz |
+| Start from the dead state | at most 20 us | 10 us | routing capacitance on the slow bias nets |
+| Area | at most 0.03 mm2 | | the layout step |
+
+## Every row on the schematic
+
+`signoff run signoff/ffota.toml` on the committed netlist, with the extracted ffbias and the
+ffota schematic (the run behind the pending rows; 150 runs, faults 3 of 3 caught):
+
+| Row | Limit | Worst | Where | Margin left | Extraction margin held |
+|---|---|---|---|---|---|
+| DC gain | at least 50 dB | 50.99 dB | fs 125 C | 0.99 dB | yes |
+| Gain at 10 MHz | at least 28 dB | 30.82 dB | ss 125 C | 2.82 dB | yes |
+| Unity-gain frequency | at least 300 MHz | 399 MHz | ss 125 C | 33 % | yes |
+| Phase margin | at least 55 degrees | 89.1 degrees | sf 125 C | 34.1 degrees | yes |
+| Noise at 1 MHz | at most 15 nV/rtHz | 8.07 nV/rtHz | ss 125 C | 46 % | yes |
+| Supply current | at most 3 mA | 1.49 mA | ff 125 C | 50 % | yes |
+| CMFB phase margin | at least 45 degrees | 57.2 degrees | ff 27 C, CMFB1 | 12.2 degrees | yes |
+| Offset sigma | at most 2 mV | 1.66 mV | tt, 30 samples | 0.34 mV | yes |
+| CMRR at 1 MHz | at least 60 dB | 67.4 dB | tt, sample 13 | 7.4 dB | yes |
+| PSRR at 1 MHz | at least 50 dB | 83.6 dB | tt, sample 1 | 33.6 dB | yes |
+| Noise at 10 kHz | at most 60 nV/rtHz | 20.6 nV/rtHz | sf 125 C | 66 % | yes |
+| Start from the dead state | at most 20 us | 3.35 us | ss -40 C | 83 % | yes |
+| Area | at most 0.03 mm2 | | | | the layout step |
+
+## The crossings
+
+The specification's rules ask for the shortest bench at the crossings that the ranges allow
+before the corners count as closed. signoff runs only a configuration's corners, and it puts a
+listed cell's netlist in place of a deck's own copy (design review, R15), so the crossings have
+their own configuration, `signoff/ffota-crossings.toml`. It includes the locked limits and adds
+four corners.
+
+| Corner | Devices | Resistors and capacitors | Temperatures run |
+|---|---|---|---|
+| ss_cold | ss | high | -40 C |
+| ff_hot | ff | low | 125 C |
+| ff_rc_high | ff | high | -40, 27 and 125 C |
+| ss_rc_low | ss | low | -40, 27 and 125 C |
+
+- Its ffota is `build/crossings/ffota-cold.spice`, `-room` or `-hot`, chosen by `-D
+  temperature=...`. `python -m fescue_sizer.crossings write` draws each copy from
+  cells/ffota.spice with every res_xhigh_po segment at the resistance that the kit declares at
+  that temperature against 27 C (1.1778 at -40 C, 0.7839 at 125 C), through the segment's
+  resistance line from the sizing record. That is Rc alone now, as the sense resistors are
+  res_high_po, whose coefficient ngspice applies.
+- `python -m fescue_sizer.crossings check` then reads every run's netlists, cells.spice and a
+  command bench's own copies, and fails unless each res_xhigh_po segment has the length that the
+  run's temperature calls for (R15). Its tests hold a run that simulated the flat resistor, one
+  that simulated the other temperature's copy, and a length just past the step, each failing.
+- `make crossings` writes the copies, runs op, loop and cmloop at the 8 points with the extracted
+  ffbias, and checks every run.
+
+`make crossings JOBS=7` on the committed netlist:
+
+| Point | DC gain | Gain at 10 MHz | Unity-gain frequency | Phase margin | Supply current | Least CMFB margin |
+|---|---|---|---|---|---|---|
+| ss_cold, -40 C | 55.97 dB | 31.49 dB | 456 MHz | 89.4 degrees | 0.75 mA | 68.6 degrees |
+| ff_rc_high, -40 C | 56.48 dB | 31.64 dB | 487 MHz | 89.6 degrees | 0.78 mA | 67.0 degrees |
+| ss_rc_low, -40 C | 55.75 dB | 33.66 dB | 604 MHz | 89.5 degrees | 1.04 mA | 62.1 degrees |
+| ff_rc_high, 27 C | 55.91 dB | 30.97 dB | 447 MHz | 89.6 degrees | 0.90 mA | 63.6 degrees |
+| ss_rc_low, 27 C | 55.82 dB | 33.20 dB | 575 MHz | 89.6 degrees | 1.22 mA | 59.6 degrees |
+| ff_hot, 125 C | 52.57 dB | 32.27 dB | 536 MHz | 89.9 degrees | 1.49 mA | 57.8 degrees |
+| ff_rc_high, 125 C | 52.77 dB | 30.39 dB | 409 MHz | 89.7 degrees | 1.09 mA | 63.8 degrees |
+| ss_rc_low, 125 C | 55.44 dB | 32.74 dB | 529 MHz | 89.5 degrees | 1.46 mA | 58.3 degrees |
+
+- Every row holds at every crossing, each with its extraction margin. No case needed mending,
+  so none is kept as a row of its own. The check found the scaled Rc in all 22 runs.
+- The least gain at 10 MHz, 30.39 dB, is at ff devices with res and cap high at 125 C: the high
+  cap corner raises Cx and Cc, and res high lowers IBIAS to 20.2 uA, so the branch carries less.
+
+What the Rc Cc spread costs. ss_cold and ff_hot are the specification's ss and ff corners at
+-40 and 125 C with Rc scaled, so `signoff run signoff/ffota.toml` gives the same points with the
+flat Rc that the signed-off rows see:
+
+| Point | Rc Cc over Ro1 Co1 | Gain at 10 MHz | Unity-gain frequency | Phase margin | Least CMFB margin |
+|---|---|---|---|---|---|
+| ss -40 C, flat | 1.00 | 31.43 dB | 456.5 MHz | 89.40 degrees | 68.6 degrees |
+| ss -40 C, declared | 1.18 | 31.49 dB | 456.4 MHz | 89.37 degrees | 68.6 degrees |
+| ff 125 C, flat | 1.00 | 32.41 dB | 536.1 MHz | 89.83 degrees | 57.8 degrees |
+| ff 125 C, declared | 0.78 | 32.27 dB | 536.1 MHz | 89.88 degrees | 57.8 degrees |
+
+The declared spread moves the gain at 10 MHz by +0.06 and -0.13 dB and the unity-gain frequency
+and phase margins by less than 0.1 %, inside the article's finding that 0.4 to 2.5 times Ro1 Co1
+moves a dB or two. The signed-off temperature rows see the flat Rc, and the datasheet will say so.
 
 ## Mismatch and step benches
 
@@ -345,8 +529,8 @@ The mismatch rows run at tt with 30 samples, in unity feedback with IBIAS from f
 - Both sources of the cmrr bench reach the inputs through the same loop, so the loop's (1 + T)
   cancels in the ratio and the figure is the open loop's CMRR. The same holds for the supply in
   the psrr bench.
-- The mismatch benches start their operating point with the outputs at VOCM. Without it one
-  sample of signoff's draw failed to converge, where res_xhigh_po's voltage term overflowed.
+- The mismatch benches start their operating point near the answer, as every bench but the
+  start-up bench does (see "Starting the operating point").
 - The step bench resolves its run to 50 ps. At 1 ns the overshoot of a known second-order loop
   read 10.4 % against 8.8 % worked in scipy.
 
@@ -354,16 +538,18 @@ Over the three draws of 30 samples on the schematic with the ffbias schematic:
 
 | Draw | Offset sigma | Least CMRR | Least PSRR |
 |---|---|---|---|
-| signoff's own, as `signoff run` judges it | 1.71 mV | 73.9 dB | 82.8 dB |
-| seed 7 | 1.47 mV | 73.6 dB | 83.2 dB |
-| seed 11 | 1.76 mV | 71.3 dB | 83.2 dB |
+| signoff's own, as `signoff run` judges it | 1.71 mV | 68.4 dB | 82.4 dB |
+| seed 7 | 1.47 mV | 68.6 dB | 83.1 dB |
+| seed 11 | 1.76 mV | 68.3 dB | 82.9 dB |
 
-`signoff run signoff/ffota.toml`, with the extracted ffbias, gives 1.66 mV, 75.9 dB and 83.7 dB
-over its own draw.
+`signoff run signoff/ffota.toml`, with the extracted ffbias, gives 1.66 mV, 67.4 dB and 83.6 dB
+over its own draw. The least CMRR fell from about 72 dB when Cc doubled and the branch grew; it
+keeps 7 dB over the row.
 
-The step at the 15 points of the sim run shows no overshoot. 1 % settling takes 9.8 to 13.7 ns
-and 0.1 % settling 24 to 77 ns, longest at fs 125 C, where the doublet near fpo leaves its slow
-tail. The steepest slope of the 100 mV step is 303 to 364 V/us.
+The step at the 15 points of the sim run shows no overshoot. 1 % settling takes 2.9 to 6.3 ns
+and 0.1 % settling 19 to 27 ns. Before CZ and the divider-aware closure loop the 0.1 % settling
+reached 77 ns at fs 125 C, where the doublet near fpo left its slow tail. The steepest slope of
+the 100 mV step is 352 to 421 V/us.
 
 Each bench was first run on macromodels with planted asymmetry: a gm mismatch of 0.1 % in both
 signs and of 1 % for cmrr, a supply transconductance of both signs for psrr, an input offset of
@@ -374,13 +560,13 @@ The datasheet's input capacitance and output swing come from two benches without
 `signoff sim signoff/ffota.toml swing pz --schematic --at temp=-40,27,125`:
 
 - The pz bench also runs AC at 1 MHz and prints cin_ff, the current that each input draws under
-  the open-loop differential drive. It reads 4.8 to 7.0 pF. The input pair's gate is only about
-  0.16 pF of it: open loop at 1 MHz the outputs swing about 40 times the input, and Cc carries
-  that through M7's gate-drain capacitance and M1's Miller part to the inputs. In unity
-  feedback the inputs see far less.
+  the open-loop differential drive. In the sim run it reads 1.5 to 6.0 pF. The input pair's gate
+  is only about 0.16 pF of it: open loop at 1 MHz the outputs swing about 40 times the input, and
+  Cc carries that through M7's gate-drain capacitance, less what CZ returns, and M1's Miller
+  part to the inputs. In unity feedback the inputs see far less.
 - The swing bench ramps the differential drive in unity feedback from 0 to 3.4 V over 40 us and
   prints swing_v, the differential output at which the output trails the drive by 1 %. It reads
-  1.67 V at fs 125 C to 1.79 V at sf -40 C, each output within about 60 mV of its rail. A dc
+  1.68 V at fs 125 C to 1.79 V at sf -40 C, each output within about 60 mV of its rail. A dc
   sweep of the same drive lost convergence at several points, where res_xhigh_po's voltage term
   overflowed, so the bench ramps in a transient.
 - Both were first run on known models: 200 and 500 fF at each input, and outputs limited to
@@ -390,6 +576,6 @@ The datasheet's input capacitance and output swing come from two benches without
 
 The fault `gmc_width_quartered` writes M7P and M7N at a quarter of their width after the closure
 loop. M5 still sets the branch current and CMFB2 moves vbff to carry it, so M7 runs at a higher
-gm/ID rather than a quarter of its gm. In `signoff run` the unity-gain frequency falls to 148.2 to
-384.1 MHz over the 15 points, 12 of them under 300 MHz, against 349 to 523 MHz unquartered, and
-the fault is caught on spec:ugf (design review, R9).
+gm/ID rather than a quarter of its gm, where CMFB2's range allows. In `signoff run` the
+unity-gain frequency falls to 103 to 573 MHz over the 15 points, 6 of them under 300 MHz,
+against 399 to 636 MHz unquartered, and the fault is caught on spec:ugf (design review, R9).
