@@ -179,6 +179,26 @@ def test_low_margin_fails_its_row():
     assert within(row_of("ffota.limits", "phase_margin"), hand_loop(1000, 100e3)["pm_deg"])
 
 
+# A pole in the right half plane: node a holds a negative conductance, and G1 is turned round so
+# that the loop gain stays A at DC. T = A / (1 - s/p) leads by atan(f/p), so the unwrapped margin
+# is 180 plus nearly 90 degrees.
+def right_half_plane(gain, pole_hz):
+    cells = amplifier(gain, pole_hz)
+    return (cells.replace(f"G1 VSS a INP INN {gain / 1e3:g}", f"G1 a VSS INP INN {gain / 1e3:g}")
+            .replace("R1 a VSS 1k", "Gr1 VSS a a VSS 1m"))
+
+
+@pytest.mark.parametrize("gain", [1000, 300])
+def test_margin_past_180_is_wrapped(bench, gain):
+    pole = 100e3
+    output = bench(LOOP, right_half_plane(gain, pole), vdd=VDD, vocm=VOCM, vicm=VOCM, cl=CL)
+    found = figures.read(output, ["ugf_mhz", "pm_deg"])
+    lead = math.degrees(math.atan(math.sqrt(gain ** 2 - 1)))
+    assert found["ugf_mhz"] == pytest.approx(pole * math.sqrt(gain ** 2 - 1) / 1e6, rel=0.02)
+    assert found["pm_deg"] == pytest.approx(180 + lead - 360, abs=1.0)
+    assert not within(row_of("ffota.limits", "phase_margin"), found["pm_deg"])
+
+
 def row_of(name, row_name):
     limits = tomllib.loads((ROOT / "signoff" / f"{name}.toml").read_text())
     return next(entry for entry in limits["spec"] if entry["name"] == row_name)
@@ -241,14 +261,15 @@ def test_poles_and_zero_of_a_known_amplifier(bench, tmp_path, monkeypatch):
 
 # MISMATCH BENCHES: MACROMODELS WITH PLANTED ASYMMETRY
 # G1 and G2 turn each input into a current at node a, with a planted difference between them;
-# G3 adds the supply's share and Vos a planted input offset, x sitting offset above INP. a holds 1 Mohm and 1.6 pF, a
-# single pole at 100 kHz under a DC gain of 1000.
-def planted(mismatch=0.0, supply=0.0, offset=0.0):
+# G3 and G4 add each supply's share against the true ground, and Vos a planted input offset, x
+# sitting offset above INP. a holds 1 Mohm and 1.6 pF, a single pole at 100 kHz under a DC gain of 1000.
+def planted(mismatch=0.0, vdd=0.0, vss=0.0, offset=0.0):
     return "\n".join([BIAS, ".subckt ffota VDD VSS INP INN OUTP OUTN VOCM IBIAS",
                       f"Vos x INP {offset:g}",
                       f"G1 VSS a x VSS {1e-3 * (1 + mismatch / 2):g}",
                       f"G2 a VSS INN VSS {1e-3 * (1 - mismatch / 2):g}",
-                      f"G3 VSS a VDD VSS {supply:g}",
+                      f"G3 VSS a VDD 0 {vdd:g}",
+                      f"G4 VSS a VSS 0 {vss:g}",
                       "R1 a VSS 1meg", "C1 a VSS 1.6p",
                       "Ep OUTP VOCM a VSS 0.5", "En OUTN VOCM a VSS -0.5",
                       "R3 VDD VSS 10k", "Rd IBIAS VSS 35k", *STARTED, ".ends ffota"])
@@ -265,11 +286,57 @@ def test_cmrr_of_a_planted_gm_mismatch(bench, mismatch):
     assert found["cmrr_1meg_db"] == pytest.approx(20 * math.log10(1 / abs(mismatch)), abs=0.1)
 
 
-@pytest.mark.parametrize("supply", [1e-6, -1e-6, 1e-5])
-def test_psrr_of_a_known_supply_gain(bench, supply):
-    found = figures.read(mismatch_run(bench, "benches/ffota/psrr.sp", planted(supply=supply)), ["psrr_1meg_db"])
-    # The differential gain over the supply's: G1 over G3
-    assert found["psrr_1meg_db"] == pytest.approx(20 * math.log10(1e-3 / abs(supply)), abs=0.1)
+# The output common mode follows the input common mode c by follow, as the OTA's does through Cc,
+# gff and M7, and c reaches the differential output by conversion beside the differential gain.
+# Injected inside a unity-feedback loop, only 1 / (1 - follow) of the common mode would reach the
+# pins, so follow = -3 reads 12 dB high there.
+def following(gain, conversion, follow):
+    common = "((v(INP) + v(INN)) / 2 - v(VOCM))"
+    return "\n".join([BIAS, ".subckt ffota VDD VSS INP INN OUTP OUTN VOCM IBIAS",
+                      f"Bd d VSS v='{gain:g} * (v(INP) - v(INN)) + {conversion:g} * {common}'",
+                      f"Bp sp VSS v='v(VOCM) + {follow:g} * {common} + v(d) / 2'",
+                      f"Bn sn VSS v='v(VOCM) + {follow:g} * {common} - v(d) / 2'",
+                      "Rp sp OUTP 1", "Rn sn OUTN 1", "Rip INP VSS 1g", "Rin INN VSS 1g",
+                      "R3 VDD VSS 10k", "Rd IBIAS VSS 35k", *STARTED, ".ends ffota"])
+
+
+CMRR = "benches/ffota/cmrr.sp"
+
+
+@pytest.mark.parametrize("conversion, follow", [(1.0, 0.0), (1.0, -3.0), (-1.0, -3.0), (0.1, 0.5)],
+                         ids=["held", "inverted", "inverted_other_sign", "following"])
+def test_cmrr_where_the_output_common_mode_follows_the_input(bench, conversion, follow):
+    gain = 1000
+    found = figures.read(mismatch_run(bench, CMRR, following(gain, conversion, follow)), ["cmrr_1meg_db"])
+    assert found["cmrr_1meg_db"] == pytest.approx(20 * math.log10(gain / abs(conversion)), abs=0.05)
+
+
+@pytest.mark.parametrize("conversion, passes", [(0.99, True), (1.01, False)])
+def test_cmrr_just_either_side_of_its_row(bench, conversion, passes):
+    found = figures.read(mismatch_run(bench, CMRR, following(1000, conversion, -3.0)), ["cmrr_1meg_db"])
+    assert within(row_of("ffota.limits", "cmrr_1meg"), found["cmrr_1meg_db"]) is passes
+
+
+PSRR = "benches/ffota/psrr.sp"
+
+
+@pytest.mark.parametrize("vdd, vss", [(1e-6, 1e-5), (1e-5, 1e-6), (-1e-6, 1e-12), (1e-12, -1e-6)],
+                         ids=["vss_worse", "vdd_worse", "vdd_only", "vss_only"])
+def test_psrr_of_known_supply_gains(bench, vdd, vss):
+    found = figures.read(mismatch_run(bench, PSRR, planted(vdd=vdd, vss=vss)),
+                         ["psrr_vdd_1meg_db", "psrr_vss_1meg_db", "psrr_1meg_db"])
+    # The differential gain over each supply's: G1 over G3 and over G4, and the row takes the worse
+    hand = {name: 20 * math.log10(1e-3 / abs(gain)) for name, gain in (("vdd", vdd), ("vss", vss))}
+    assert found["psrr_vdd_1meg_db"] == pytest.approx(hand["vdd"], abs=0.1)
+    assert found["psrr_vss_1meg_db"] == pytest.approx(hand["vss"], abs=0.1)
+    assert found["psrr_1meg_db"] == pytest.approx(min(hand.values()), abs=0.1)
+
+
+@pytest.mark.parametrize("gain, passes", [(3.1e-6, True), (3.2e-6, False)])
+def test_psrr_just_either_side_of_its_row(bench, gain, passes):
+    # 50 dB is a supply gain of 3.162e-6 against G1's 1 mS
+    found = figures.read(mismatch_run(bench, PSRR, planted(vss=gain)), ["psrr_1meg_db"])
+    assert within(row_of("ffota.limits", "psrr_1meg"), found["psrr_1meg_db"]) is passes
 
 
 @pytest.mark.parametrize("offset", [1e-3, -2e-3])

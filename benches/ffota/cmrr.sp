@@ -1,4 +1,4 @@
-ffota CMRR at 1 MHz in unity feedback
+ffota CMRR at 1 MHz open loop, the common mode taken at the pins
 Vdd vdd 0 {vdd}
 Vdda vdda 0 {vdd}
 Vss vss 0 0
@@ -8,15 +8,17 @@ Xdut vdda vss inp inn outp outn vocm ibias ffota
 Cp outp vss {cl}
 Cn outn vss {cl}
 
-* INJECTION IN BOTH FEEDBACK PATHS
-* Vd drives the paths in opposite phase and Vc in the same phase. Both reach the inputs through the
-* same loop, so the ratio of the two differential outputs is the open loop's CMRR.
-Vd d 0 dc 0 ac 1
-Vc c 0 dc 0 ac 0
-Edp inp mp d 0 0.5
-Ecp mp outn c 0 1
-Edn inn mn d 0 -0.5
-Ecn mn outp c 0 1
+* OPEN LOOP AT 1 MHZ, UNITY FEEDBACK AT DC
+* The inductors close the loop at DC, so the operating point is that of the other benches, and
+* at 1 MHz they are 6.3 TOhm. The capacitors block the drive at DC and pass it to the pins at
+* 1 MHz. Injected inside the loop instead, the common mode came back through Cc, gff and M7
+* and only a quarter of it reached the pins (design review, R24).
+Lp outn inp 1meg
+Ln outp inn 1meg
+Vp sp 0 dc 0 ac 0.5
+Vn sn 0 dc 0 ac 0.5 180
+Cip sp inp 1
+Cin sn inn 1
 
 * START NEAR THE ANSWER
 * From all nodes at 0 V Newton failed at most points, and its fallback passed through steps where
@@ -26,14 +28,17 @@ Ecn mn outp c 0 1
 .control
 set num_threads=1
 op
+
+* DIFFERENTIAL DRIVE
 ac lin 1 1meg 1meg
-let dm = v(outp) - v(outn)
-set differential = "$curplot"
-alter @Vd[acmag] = 0
-alter @Vc[acmag] = 1
+let differential = (v(outp) - v(outn)) / (v(inp) - v(inn))
+set first = "$curplot"
+
+* COMMON-MODE DRIVE
+alter @Vn[acphase] = 0
 ac lin 1 1meg 1meg
-let cm = v(outp) - v(outn)
-let cmrr_1meg_db = db({$differential}.dm / cm)
+let common = (v(outp) - v(outn)) / ((v(inp) + v(inn)) / 2)
+let cmrr_1meg_db = db({$first}.differential / common)
 echo "cmrr_1meg_db = $&cmrr_1meg_db"
 .endc
 .end

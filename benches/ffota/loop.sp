@@ -56,7 +56,11 @@ meas ac gain_10meg_db find t_db at=10meg
 meas ac ugf when t_db=0 fall=1
 meas ac phase_at_ugf find t_deg when t_db=0 fall=1
 let ugf_mhz = ugf / 1e6
-let pm_deg = 180 + phase_at_ugf
+* WRAPPED MARGIN
+* cph unwraps the phase, so an over-neutralised loop whose phase climbs past zero printed margins
+* past 180 degrees (design review, R27). The margin is taken into -180 to 180 degrees.
+let unwrapped = 180 + phase_at_ugf
+let pm_deg = unwrapped - 360 * floor((unwrapped + 180) / 360)
 echo "ugf_mhz = $&ugf_mhz"
 echo "pm_deg = $&pm_deg"
 .endc
