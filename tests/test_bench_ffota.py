@@ -4,7 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from fescue_sizer import figures
+from fescue_sizer import figures, pdk
+from fescue_sizer.lut import resistors
 
 ROOT = Path(__file__).resolve().parent.parent
 STARTUP = "benches/ffota/startup.sp"
@@ -224,6 +225,59 @@ def test_noise_of_two_known_resistors(bench, resistance):
     hand = math.sqrt(2 * 4 * BOLTZMANN * 300.15 * resistance) * 1e9
     assert found["vn_1meg_nv"] == pytest.approx(hand, rel=0.01)
     assert found["vn_10k_nv"] == pytest.approx(hand, rel=0.01)
+
+
+# Rc is noiseless here and vbff held at VSS, so only what the bench adds across Rc reaches the
+# output, which senses the inputs and the two ends of Rc alike.
+def sensing_rc(rc, library=None):
+    return "\n".join([*([f".lib {library} tt"] if library else []), BIAS,
+                      ".subckt ffota VDD VSS INP INN OUTP OUTN VOCM IBIAS", *rc, "Vhold vbff VSS 0",
+                      "Epins pins VSS INP INN 1", "Esense sense pins gffp gffn 1",
+                      "Ep OUTP VOCM sense VSS 50", "En OUTN VOCM VSS sense 50",
+                      "R3 VDD VSS 10k", "Rd IBIAS VSS 35k", *STARTED, ".ends ffota"])
+
+
+def noiseless_rc(resistance):
+    return [f"Rcp gffp vbff {resistance:g} noisy=0", f"Rcn gffn vbff {resistance:g} noisy=0"]
+
+
+def rc_hand(resistance):
+    # Each side of Rc adds 4kTR of its own at 27 C, and the two are uncorrelated
+    return math.sqrt(2 * 4 * BOLTZMANN * 300.15 * resistance) * 1e9
+
+
+@pytest.mark.parametrize("resistance", [10e3, 40e3])
+def test_noise_of_a_noiseless_rc(bench, resistance):
+    output = bench(NOISE, sensing_rc(noiseless_rc(resistance)), vdd=VDD, vocm=VOCM, vicm=VOCM, cl=CL)
+    found = figures.read(output, ["vn_1meg_nv", "vn_10k_nv"])
+    assert found["vn_1meg_nv"] == pytest.approx(rc_hand(resistance), rel=0.01)
+    assert found["vn_10k_nv"] == pytest.approx(rc_hand(resistance), rel=0.01)
+
+
+@pytest.mark.parametrize("resistance", [10e3, 40e3])
+def test_noise_without_rc_leaves_out_the_noiseless_rc(bench, resistance):
+    output = bench(NOISE, sensing_rc(noiseless_rc(resistance)), vdd=VDD, vocm=VOCM, vicm=VOCM, cl=CL)
+    found = figures.read(output, ["vn_1meg_without_rc_nv", "vn_10k_without_rc_nv"])
+    assert found["vn_1meg_without_rc_nv"] < 0.05 * rc_hand(resistance)
+    assert found["vn_10k_without_rc_nv"] < 0.05 * rc_hand(resistance)
+
+
+@pytest.mark.parametrize("width, length, count", [(0.69, 31.225, 1), (1.41, 33.31, 2)], ids=["one_0p69", "two_1p41"])
+def test_noise_of_kit_rc_segments(bench, width, length, count):
+    device = "sky130_fd_pr__res_xhigh_po"
+    model = f"{device}_{width:.2f}".replace(".", "p")
+    resistance = count * resistors.simulated(device, width, length, (27,), "tt", None, "sky130A")[27]
+    library = pdk.kit_root() / "libs.tech" / "combined" / "sky130.lib.spice"
+    segments = []
+    for side in ("p", "n"):
+        nets = [f"gff{side}"] + [f"rc{side}_{index}" for index in range(1, count)] + ["vbff"]
+        segments += [f"XRC{side.upper()}_{index} {nets[index]} {nets[index + 1]} VSS {model} l={length:g}"
+                     for index in range(count)]
+    output = bench(NOISE, sensing_rc(segments, library), vdd=VDD, vocm=VOCM, vicm=VOCM, cl=CL)
+    found = figures.read(output, ["vn_1meg_nv", "vn_10k_nv"])
+    # The heads count twice and the DC run reads the segment at 1 V, each well inside 5 %
+    assert found["vn_1meg_nv"] == pytest.approx(rc_hand(resistance), rel=0.05)
+    assert found["vn_10k_nv"] == pytest.approx(rc_hand(resistance), rel=0.05)
 
 
 # POLES AND ZEROS: TWO POLES AND ONE ZERO
