@@ -180,8 +180,10 @@ XCCN_9 gffn INP sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCCNT gffn INP sky130_fd_pr__cap_mim_m3_1 w=10 l=7.02
 XCZP gffp OUTN sky130_fd_pr__cap_mim_m3_1 w=4.255 l=4.255
 XCZN gffn OUTP sky130_fd_pr__cap_mim_m3_1 w=4.255 l=4.255
-XRCP gffp vbff VSS sky130_fd_pr__res_xhigh_po_0p69 l=31.225
-XRCN gffn vbff VSS sky130_fd_pr__res_xhigh_po_0p69 l=31.225
+XRCP_1 gffp rcp_1 VSS sky130_fd_pr__res_xhigh_po_1p41 l=33.31
+XRCP_2 rcp_1 vbff VSS sky130_fd_pr__res_xhigh_po_1p41 l=33.31
+XRCN_1 gffn rcn_1 VSS sky130_fd_pr__res_xhigh_po_1p41 l=33.31
+XRCN_2 rcn_1 vbff VSS sky130_fd_pr__res_xhigh_po_1p41 l=33.31
 XRSP_1 OUTP rsp_1 VSS sky130_fd_pr__res_high_po_0p69 l=34.27
 XRSP_2 rsp_1 rsp_2 VSS sky130_fd_pr__res_high_po_0p69 l=34.27
 XRSP_3 rsp_2 ocm VSS sky130_fd_pr__res_high_po_0p69 l=34.27

@@ -152,7 +152,8 @@ def project(tmp_path, monkeypatch):
     (tmp_path / "cells").mkdir()
     (tmp_path / "cells" / "ffota.spice").write_text(NETLIST)
     (tmp_path / "build" / "size").mkdir(parents=True)
-    record = {"resistor_lines": {crossings.DEVICE: {"intercept_ohm": LINE[0], "ohm_per_um": LINE[1]}}}
+    record = {"resistor_lines": [{"device": crossings.DEVICE, "w_um": 1.41, "intercept_ohm": LINE[0], "ohm_per_um": LINE[1]},
+                                 {"device": "sky130_fd_pr__res_high_po", "w_um": 0.69, "intercept_ohm": 0, "ohm_per_um": 1}]}
     (tmp_path / "build" / "size" / "ffota.json").write_text(json.dumps(record))
     return tmp_path
 
@@ -175,7 +176,11 @@ def test_check_of_no_runs_fails(project, capsys):
 @pytest.mark.parametrize("record, error", [
     (None, "no sizing record"),
     ("{", "no resistor line"),
-    (json.dumps({"resistor_lines": {crossings.DEVICE: {"intercept_ohm": 0, "ohm_per_um": -1}}}), "does not grow"),
+    (json.dumps({"resistor_lines": [{"device": crossings.DEVICE, "intercept_ohm": 0, "ohm_per_um": -1}]}), "does not grow"),
+    (json.dumps({"resistor_lines": [{"device": "sky130_fd_pr__res_high_po", "intercept_ohm": 0, "ohm_per_um": 1}]}),
+     "no resistor line"),
+    (json.dumps({"resistor_lines": [{"device": crossings.DEVICE, "intercept_ohm": 0, "ohm_per_um": 1}] * 2}),
+     "lines at 2 widths"),
 ])
 def test_write_without_a_good_record_fails_and_writes_nothing(project, capsys, record, error):
     path = project / "build" / "size" / "ffota.json"

@@ -1,6 +1,10 @@
+import math
 import shutil
+import subprocess
 
 import pytest
+
+from fescue_sizer import figures
 
 from fescue_sizer.errors import FescueError
 from fescue_sizer.lut import resistors
@@ -180,3 +184,112 @@ def test_card_without_tnom_reads_like_ngspice(tmp_path, monkeypatch):
             assert resistors.declared(HIGH).tnom == 27
     assert ratios["none"] == pytest.approx(ratios["27"], rel=1e-4)
     assert ratios["25"][2] / ratios["none"][2] - 1 > 0.01
+
+
+# MISMATCH
+def test_xhigh_po_body_mismatch_matches_the_kit():
+    # combined/continuous/models_resistors.spice, line 184: rbody = {rbody0*(1+sw_mm_sky130_fd_pr__res_xhigh_po
+    # *mismatch_factor*MC_MM_SWITCH*AGAUSS(0,1.0,1)/sqrt(w*l*mult))}, with 4.640e-02 at line 82 of
+    # models_global.spice; rbody0 is 2 kOhm a square over leff = l - 0.0592 and weff = w - 0.056.
+    spread = resistors.Spread(XHIGH)
+    assert spread.relative("rbody", w=0.69, l=31.225) == pytest.approx(0.0464 / math.sqrt(0.69 * 31.225), rel=1e-9)
+    assert spread.relative("rbody", w=1.41, l=33.3) == pytest.approx(0.0464 / math.sqrt(1.41 * 33.3), rel=1e-9)
+    assert spread.value("rbody", 0, w=0.69, l=31.225) == pytest.approx(2000 * 31.1658 / 0.634, rel=1e-9)
+
+
+def test_mim_mismatch_matches_the_kit():
+    # combined/continuous/models_capacitors.spice, line 106: carea grows each side by sw_cap_mim_dw, 0.15 um at
+    # tt, and draws sw_mm_cmim of 4.7e-3 over the root of that area
+    spread = resistors.Spread("sky130_fd_pr__cap_mim_m3_1")
+    assert spread.relative("carea", w=10, l=10) == pytest.approx(4.7e-3 / 10.15, rel=1e-9)
+    assert spread.relative("carea", w=4.255, l=4.255) == pytest.approx(4.7e-3 / 4.405, rel=1e-9)
+
+
+def test_spread_of_a_missing_parameter_or_device_fails():
+    with pytest.raises(FescueError, match="has no parameter rbodyx"):
+        resistors.Spread(XHIGH).value("rbodyx", 0, w=1, l=1)
+    with pytest.raises(FescueError, match="no subcircuit nokit_res"):
+        resistors.Spread("nokit_res")
+
+
+def test_garbled_mismatch_term_fails(tmp_path, monkeypatch):
+    text = kit_models()
+    good = "/sqrt(w*l*mult))}"
+    assert good in text
+    monkeypatch.setenv("PDK_ROOT", str(copied_kit(tmp_path, text.replace(good, "/sqrt(w*l*mult)}"))))
+    with pytest.raises(FescueError, match="models_resistors.spice"):
+        resistors.Spread(XHIGH).relative("rbody", w=0.69, l=31.225)
+
+
+# SEGMENTS OF SEVERAL SIZES
+def test_segments_of_several_widths_read_back_in_order():
+    text = "segment 2 = 3.1E+04\nsegment 1 = 7.35e+04\n"
+    assert resistors.segment_resistances(text, 2) == [73500.0, 31000.0]
+
+
+@pytest.mark.parametrize("text, message", [("segment 1 = 7e4\n", "no resistance for segment 2"),
+                                           ("segment 1 = 7e4\nsegment 2 = -5\n", "not a positive number for segment 2"),
+                                           ("segment 1 = 7e4\nsegment 2 = nan\n", "no resistance for segment 2")])
+def test_segments_missing_or_garbled_fail(text, message):
+    with pytest.raises(FescueError, match=message):
+        resistors.segment_resistances(text, 2)
+
+
+def test_segments_agree_with_the_single_segment_run():
+    both = resistors.segments(XHIGH, [(0.69, 10.0), (1.41, 33.3)])
+    assert both[(0.69, 10.0)] == pytest.approx(resistors.simulated(XHIGH, 0.69, 10.0, (27,))[27], rel=1e-6)
+    assert both[(1.41, 33.3)] == pytest.approx(resistors.simulated(XHIGH, 1.41, 33.3, (27,))[27], rel=1e-6)
+
+
+# NOISE OF A LONE SEGMENT
+# A 1 A probe at 1 kHz reads the segment's resistance, and the noise run the segment's own noise
+# at the probe, the only other element.
+NOISE_LENGTH_UM = 31.225
+BOLTZMANN = 1.380649e-23
+
+
+def segment_noise(tmp_path, device):
+    """The segment's noise density and 4kTR of its resistance, both in V/rtHz at 27 C."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    library = resistors.kit_root().joinpath(*COMBINED, "sky130.lib.spice")
+    (tmp_path / "segment.sp").write_text("\n".join([
+        f"* {device}_0p69 l={NOISE_LENGTH_UM:g} noise",
+        f".lib {library} tt",
+        "iprobe 0 top dc 0 ac 1",
+        f"xsegment top 0 0 {device}_0p69 l={NOISE_LENGTH_UM:g}",
+        ".control",
+        "set num_threads=1",
+        "ac lin 1 1k 1k",
+        "let resistance = real(v(top))",
+        'echo "resistance = $&resistance"',
+        "noise v(top) iprobe lin 1 1k 1k",
+        "let density = onoise_spectrum",
+        'echo "density = $&density"',
+        ".endc",
+        ".end",
+        "",
+    ]))
+    result = subprocess.run(["ngspice", "-b", "segment.sp"], cwd=tmp_path, capture_output=True, text=True,
+                            timeout=120)
+    log = result.stdout + result.stderr
+    if result.returncode != 0:
+        pytest.fail(f"ngspice stopped with exit code {result.returncode}:\n{log}")
+    try:
+        found = figures.read(log, ["resistance", "density"])
+    except FescueError as error:
+        pytest.fail(f"{error}:\n{log}")
+    return found["density"], math.sqrt(4 * BOLTZMANN * 300.15 * found["resistance"])
+
+
+# Only the comparison is expected to fail: raises keeps a run that cannot be made a failure
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="R26: ngspice gives res_xhigh_po no thermal noise; listed miss misses:res_xhigh_po_noise")
+def test_xhigh_po_noise_is_4ktr(tmp_path):
+    density, hand = segment_noise(tmp_path, XHIGH)
+    assert density == pytest.approx(hand, rel=0.05)
+
+
+def test_high_po_noise_is_4ktr(tmp_path):
+    density, hand = segment_noise(tmp_path, HIGH)
+    assert density == pytest.approx(hand, rel=0.05)

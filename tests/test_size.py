@@ -10,13 +10,16 @@ import pytest
 from fescue_sizer import cli, spec
 from fescue_sizer.benches import margins
 from fescue_sizer.errors import FescueError
+from fescue_sizer.lut import resistors
 from fescue_sizer.lut.table import Table
 from fescue_sizer.size import ffota
 
 ROOT = Path(__file__).resolve().parent.parent
 FIXTURE = ROOT / "tests" / "cases" / "nfet_01v8_lvt-tt.npz"
-LINE = ffota.Line(ffota.RESISTOR, 0.0, 3000.0)
-LINES = {ffota.RESISTOR: LINE, "sky130_fd_pr__res_high_po": ffota.Line("sky130_fd_pr__res_high_po", 0.0, 500.0)}
+LINE = ffota.Line(ffota.RESISTOR, 0.69, 0.0, 3000.0)
+SENSE_LINE = ffota.Line("sky130_fd_pr__res_high_po", 0.69, 0.0, 500.0)
+# The body of res_xhigh_po is 2 kOhm a square over the width less 0.056 um
+RC_LINES = {width: ffota.Line(ffota.RESISTOR, width, 0.0, 2000 / (width - 0.056)) for width in (0.69, 1.41, 2.85)}
 
 
 def table():
@@ -95,6 +98,11 @@ def hand_data():
 
 
 @pytest.fixture(scope="module")
+def passives():
+    return ffota.Passives(SENSE_LINE, RC_LINES, resistors.Spread(ffota.RESISTOR), resistors.Spread(ffota.MIM))
+
+
+@pytest.fixture(scope="module")
 def lookup():
     tables = ROOT / "build" / "lut"
     devices = {"nfet_01v8_lvt", "nfet_01v8", "pfet_01v8_lvt"}
@@ -103,9 +111,9 @@ def lookup():
     return ffota.tables_for(devices, tables)
 
 
-def test_closure_converges_to_the_known_answer(lookup):
+def test_closure_converges_to_the_known_answer(lookup, passives):
     reports = []
-    circuit_, points, history = ffota.close(table(), hand_data(), lookup, LINES, stand_in(lambda scale: 5.0e-3 * scale),
+    circuit_, points, history = ffota.close(table(), hand_data(), lookup, passives, stand_in(lambda scale: 5.0e-3 * scale),
                                             5, report=reports.append)
     last = history[-1].figures
     fu, derate = ffota.targets(table())
@@ -121,9 +129,9 @@ def test_closure_converges_to_the_known_answer(lookup):
     assert len(reports) == 5 and "pass 5" in reports[-1]
 
 
-def test_closure_reaches_the_branch_within_its_count(lookup):
+def test_closure_reaches_the_branch_within_its_count(lookup, passives):
     # The stand-in's CL_eff grows with the branch, so the plain ratio alone takes more passes
-    history = ffota.close(table(), hand_data(), lookup, LINES, stand_in(lambda scale: 5.0e-3 * scale), 4,
+    history = ffota.close(table(), hand_data(), lookup, passives, stand_in(lambda scale: 5.0e-3 * scale), 4,
                           report=lambda text: None)[2]
     assert history[-1].figures["gmc_s"] == pytest.approx(history[-1].gmc_from_fu, rel=0.005)
 
@@ -167,8 +175,8 @@ def test_square_mim_under_the_smallest_fails():
         ffota.mim_square("CZP", "gffp", "OUTN", 0.98 * smallest)
 
 
-def test_gain_at_10meg_is_the_cancelled_gain_over_the_gate_drain_feedback(lookup):
-    circuit_ = ffota.circuit(table(), hand_data(), lookup, LINES, cn=30e-15)
+def test_gain_at_10meg_is_the_cancelled_gain_over_the_gate_drain_feedback(lookup, passives):
+    circuit_ = ffota.circuit(table(), hand_data(), lookup, passives, cn=30e-15)
     points = stand_in(lambda scale: 5.0e-3 * scale)(circuit_)
     now = ffota.figures(circuit_, points, table())
     # Worked by hand from the stand-in: Ro1 = 1/(20 + 15 uS), RL = 1/(35 + 110 uS + 1/50 kOhm)
@@ -181,11 +189,11 @@ def test_gain_at_10meg_is_the_cancelled_gain_over_the_gate_drain_feedback(lookup
     assert now["cc_f"] == pytest.approx(cc, rel=0.005)
     assert now["gain_10meg_db"] == pytest.approx(20 * math.log10(known), abs=0.05)
     # Without CZ the whole gate-drain capacitance feeds back: the gain falls
-    bare = ffota.figures(ffota.circuit(table(), hand_data(), lookup, LINES, cn=ffota.mim_farad(2, 2)), points, table())
+    bare = ffota.figures(ffota.circuit(table(), hand_data(), lookup, passives, cn=ffota.mim_farad(2, 2)), points, table())
     assert bare["gain_10meg_db"] < now["gain_10meg_db"]
 
 
-def test_closure_that_never_settles_stops_after_the_count(lookup):
+def test_closure_that_never_settles_stops_after_the_count(lookup, passives):
     # Gmc that jumps with each pass: the branch never settles
     count = {"runs": 0}
 
@@ -194,7 +202,7 @@ def test_closure_that_never_settles_stops_after_the_count(lookup):
         return 5.0e-3 * scale * (1.6 if count["runs"] % 2 else 0.6)
 
     with pytest.raises(FescueError, match="not settled after 3 passes|differ by"):
-        ffota.close(table(), hand_data(), lookup, LINES, stand_in(restless), 3, report=lambda text: None)
+        ffota.close(table(), hand_data(), lookup, passives, stand_in(restless), 3, report=lambda text: None)
     assert count["runs"] == 3
 
 
@@ -335,10 +343,80 @@ def test_sense_resistor_is_a_poly_resistor_of_the_kit(device, fails):
         assert ffota.sense_resistor(data) == device
 
 
-def test_sense_resistors_take_their_own_device_and_line(lookup):
-    circuit_ = ffota.circuit(table(), hand_data(), lookup, LINES, cn=30e-15)
+def test_sense_resistors_take_their_own_device_and_line(lookup, passives):
+    circuit_ = ffota.circuit(table(), hand_data(), lookup, passives, cn=30e-15)
     found = {part.name: part for part in circuit_.resistors}
     assert found["RCP"].device == ffota.RESISTOR and found["RSP"].device == "sky130_fd_pr__res_high_po"
     # 50 kOhm on a line of 500 Ohm/um in segments of at most 40 um
     assert found["RSP"].segments == 3 and found["RSP"].l_um == pytest.approx(100 / 3, abs=0.005)
     assert all("sky130_fd_pr__res_high_po_0p69 " in line for line in found["RSP"].lines())
+
+
+# MATCHING OF THE TWO SIDES
+class BodyOnly:
+    """A stand-in for the kit: a body of 1 Ohm whose sigma is 4.64 % over the root of its drawn area."""
+
+    def value(self, name, sigma, w, l):
+        return 1.0 if name == "rbody" else 0.0
+
+    def relative(self, name, w, l):
+        return 0.0464 / math.sqrt(w * l) if name == "rbody" else 0.0
+
+
+def pair_sigma_at(width, ohm=98e3):
+    part = ffota.resistor("RCP", "gffp", "vbff", ohm, width, 40.0, RC_LINES[width])
+    return ffota.resistor_pair_sigma(part, BodyOnly()), part
+
+
+def test_pair_sigma_of_series_segments_is_the_kit_coefficient_over_the_total_area():
+    sigma, part = pair_sigma_at(1.41)
+    # Two segments of 1.41 um: sqrt 2 between the sides, over the root of both segments' area
+    assert part.segments == 2
+    assert sigma == pytest.approx(math.sqrt(2) * 0.0464 / math.sqrt(2 * 1.41 * part.l_um), rel=1e-9)
+
+
+@pytest.mark.parametrize("order", [sorted, lambda widths: sorted(widths, reverse=True)], ids=["rising", "falling"])
+def test_rc_takes_the_narrowest_width_that_holds_the_target(order):
+    lines = {width: RC_LINES[width] for width in order(RC_LINES)}
+    edge = pair_sigma_at(1.41)[0]
+    above = ffota.matched("RCP", "gffp", "vbff", 98e3, lines, 40.0, BodyOnly(), edge * 1.001)
+    below = ffota.matched("RCP", "gffp", "vbff", 98e3, lines, 40.0, BodyOnly(), edge * 0.999)
+    assert above.w_um == 1.41 and below.w_um == 2.85
+
+
+def test_rc_that_no_width_holds_fails():
+    tightest = pair_sigma_at(2.85)[0]
+    with pytest.raises(FescueError, match=r"RCP of 98 kOhm: no width .* holds the two sides within"):
+        ffota.matched("RCP", "gffp", "vbff", 98e3, RC_LINES, 40.0, BodyOnly(), 0.99 * tightest)
+
+
+def test_mim_pair_sigma_adds_each_unit_in_quadrature(passives):
+    parts = ffota.mim("CCP", "gffp", "INN", 2e-12, 10.0)
+    spread = passives.mim_spread
+    # sw_mm_cmim of 4.7e-3 over the root of the drawn area, each side grown by sw_cap_mim_dw of 0.15 um
+    unit = [(part.units, 2e-15 * (part.w_um + 0.15) * (part.l_um + 0.15),
+             4.7e-3 / math.sqrt((part.w_um + 0.15) * (part.l_um + 0.15))) for part in parts]
+    hand = math.sqrt(2 * sum(units * (farad * sigma) ** 2 for units, farad, sigma in unit)) / sum(
+        units * farad for units, farad, _ in unit)
+    assert ffota.mim_pair_sigma(parts, spread) == pytest.approx(hand, rel=1e-6)
+
+
+def test_circuit_draws_both_rc_at_the_chosen_width(lookup, passives):
+    circuit_ = ffota.circuit(table(), hand_data(), lookup, passives, cn=30e-15)
+    found = {part.name: part for part in circuit_.resistors}
+    assert found["RCP"].w_um == found["RCN"].w_um == 1.41
+    assert (found["RCP"].segments, found["RCP"].l_um) == (found["RCN"].segments, found["RCN"].l_um)
+    assert found["RCN"].plus == "gffn" and found["RCN"].minus == "vbff"
+    assert all("sky130_fd_pr__res_xhigh_po_1p41 " in line for line in found["RCN"].lines())
+
+
+@pytest.mark.parametrize("value, message", [(None, "is missing"), ("tight", "number"), (0, "above zero"),
+                                            (-0.5, "above zero"), (100, "under 100")])
+def test_rc_pair_sigma_key_missing_or_garbled_fails(value, message):
+    data = table()
+    if value is None:
+        del data["size"]["rc_pair_sigma_pct"]
+    else:
+        data["size"]["rc_pair_sigma_pct"] = value
+    with pytest.raises(FescueError, match=message):
+        ffota.rc_pair_sigma(data)

@@ -20,9 +20,11 @@ def line_of(record_path):
     if not path.is_file():
         raise FescueError(f"{path}: no sizing record; write it with 'fescue-sizer size ffota'")
     try:
-        line = json.loads(path.read_text())["resistor_lines"][DEVICE]
-        intercept, slope = float(line["intercept_ohm"]), float(line["ohm_per_um"])
-    except (ValueError, KeyError, TypeError, UnicodeDecodeError):
+        lines = [line for line in json.loads(path.read_text())["resistor_lines"] if line["device"] == DEVICE]
+        if len(lines) > 1:
+            raise FescueError(f"{path}: {DEVICE} lines at {len(lines)} widths, where the scaled copy takes one")
+        intercept, slope = float(lines[0]["intercept_ohm"]), float(lines[0]["ohm_per_um"])
+    except (ValueError, KeyError, IndexError, TypeError, UnicodeDecodeError):
         raise FescueError(f"{path}: no resistor line of {DEVICE} with intercept_ohm and ohm_per_um") from None
     if not (math.isfinite(intercept) and math.isfinite(slope) and slope > 0):
         raise FescueError(f"{path}: {DEVICE} line {intercept:g} Ohm + {slope:g} Ohm/um does not grow with length")

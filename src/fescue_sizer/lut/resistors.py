@@ -113,14 +113,20 @@ def nominal(mean, *spread):
     return mean
 
 
+def one_sigma(mean, deviation, sigmas=1.0):
+    """AGAUSS(mean, deviation, sigmas) one sigma above its mean: the deviation is given at that many sigmas."""
+    return mean + deviation / sigmas
+
+
 FUNCTIONS = {"abs": abs, "min": min, "max": max, "sqrt": math.sqrt, "exp": math.exp, "log": math.log,
              "gauss": nominal, "agauss": nominal}
 
 
 class Scope:
-    def __init__(self, definitions, outer=None):
+    def __init__(self, definitions, outer=None, functions=FUNCTIONS):
         self.definitions = definitions
         self.outer = outer
+        self.functions = functions
 
     def find(self, name):
         if name in self.definitions:
@@ -148,8 +154,8 @@ class Scope:
                                             self.evaluate(node.right, statement, chain))
         if isinstance(node, ast.UnaryOp) and type(node.op) in OPERATORS:
             return OPERATORS[type(node.op)](self.evaluate(node.operand, statement, chain))
-        if isinstance(node, ast.Call) and isinstance(node.func, ast.Name) and node.func.id.lower() in FUNCTIONS:
-            return FUNCTIONS[node.func.id.lower()](*(self.evaluate(argument, statement, chain)
+        if isinstance(node, ast.Call) and isinstance(node.func, ast.Name) and node.func.id.lower() in self.functions:
+            return self.functions[node.func.id.lower()](*(self.evaluate(argument, statement, chain)
                                                      for argument in node.args))
         if isinstance(node, ast.Name):
             name = node.id.lower()
@@ -309,14 +315,64 @@ def declared(device, kit="sky130A", corner="tt"):
     return Coefficients(device, model, tc1, tc2, tnom, card.path, card.line_of("tc1"), depends)
 
 
+# MISMATCH
+class Spread:
+    """Parameters of a kit subcircuit at drawn sizes, at their nominal values and with the
+    subcircuit's own mismatch draws one sigma up."""
+
+    def __init__(self, device, kit="sky130A", corner="tt"):
+        found = section(kit, corner)
+        block = found.subcircuit(device)
+        if block is None:
+            raise FescueError(f"kit {kit} has no subcircuit {device} in section '{corner}' of {found.library}")
+        self.device = device
+        self.statement = block[0]
+        self.outer = found.scope
+        self.local = definitions((statement for statement in block[1:-1]
+                                  if statement.words[0].lower() == ".param"), {})
+
+    def value(self, name, sigma, **sizes):
+        if name.lower() not in self.local:
+            raise FescueError(f"{self.statement.where()}: subcircuit {self.device} has no parameter {name}")
+        # The library leaves MC_MM_SWITCH at 0; a mismatch run sets it to 1
+        drawn = {key.lower(): (repr(float(size)), self.statement) for key, size in {"mult": 1, **sizes}.items()}
+        switch = {"mc_mm_switch": ("1" if sigma else "0", self.statement)}
+        scope = Scope({**self.local, **drawn, **switch}, self.outer,
+                      {**FUNCTIONS, "agauss": one_sigma} if sigma else FUNCTIONS)
+        return scope.value(name, self.statement)
+
+    def relative(self, name, **sizes):
+        """One sigma of the parameter over its nominal value."""
+        base = self.value(name, 0, **sizes)
+        if not (math.isfinite(base) and base > 0):
+            raise FescueError(f"{self.statement.where()}: {name} of {self.device} is {base!r}, not a positive value")
+        return self.value(name, 1, **sizes) / base - 1
+
+
 # NGSPICE RUN
+
+def variants(found, device):
+    """The kit's fixed-width subcircuits of a resistor device, by drawn width."""
+    offered = {}
+    for candidate in found.subcircuit_names():
+        match = re.fullmatch(rf"{re.escape(device)}_(\d+)p(\d+)", candidate, re.IGNORECASE)
+        if match:
+            offered[float(f"{match[1]}.{match[2]}")] = candidate
+    return dict(sorted(offered.items()))
+
+
+def widths(device, kit="sky130A", corner="tt"):
+    found = section(kit, corner)
+    offered = variants(found, device)
+    if not offered:
+        raise FescueError(f"section '{corner}' of {found.library} has no fixed-width subcircuit of {device}")
+    return list(offered)
+
 
 def variant(found, device, width_um):
     name = f"{device}_{width_um:.2f}".replace(".", "p")
     if found.subcircuit(name) is None:
-        widths = sorted(candidate[len(device) + 1:] for candidate in found.subcircuit_names()
-                        if re.fullmatch(rf"{re.escape(device)}_\d+p\d+", candidate, re.IGNORECASE))
-        offered = ", ".join(widths) if widths else "none"
+        offered = ", ".join(candidate[len(device) + 1:] for candidate in variants(found, device).values()) or "none"
         raise FescueError(f"section '{found.corner}' of {found.library} has no subcircuit {name} "
                           f"(widths of {device}: {offered})")
     return name
@@ -365,7 +421,7 @@ def resistances(text, temps):
     return {temperature: found[float(temperature)] for temperature in temps}
 
 
-def run(folder, text, spinit, temps):
+def run(folder, text, spinit, temps, read=None):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "resistor.sp").write_text(text)
     # The kit asks for its spinit as .spiceinit in the folder where ngspice runs.
@@ -382,7 +438,7 @@ def run(folder, text, spinit, temps):
         tail = "\n".join(log.strip().splitlines()[-5:])
         raise FescueError(f"{folder}: ngspice stopped with exit code {result.returncode}:\n{tail}")
     try:
-        return resistances(log, temps)
+        return (read or resistances)(log, temps)
     except FescueError as error:
         raise FescueError(f"{folder / 'resistor.log'}: {error}") from None
 
@@ -398,6 +454,46 @@ def simulated(device, width_um=WIDTH_UM, length_um=LENGTH_UM, temps=TEMPERATURES
         return run(Path(run_folder), text, spinit, temps)
     with tempfile.TemporaryDirectory(prefix="resistors-") as folder:
         return run(Path(folder), text, spinit, temps)
+
+
+# SEGMENTS OF SEVERAL SIZES
+def segments_deck(library, corner, names):
+    lines = [f"* resistor segments at {REFERENCE} C", f".lib {library} {corner}", f".temp {REFERENCE}"]
+    for index, (name, length_um) in enumerate(names, 1):
+        lines += [f"vsense{index} top{index} 0 1", f"xresistor{index} top{index} 0 0 {name} l={length_um:g}"]
+    lines += [".control", "set num_threads=1", "op"]
+    for index in range(1, len(names) + 1):
+        lines += [f"let resistance{index} = v(top{index})/abs(i(vsense{index}))",
+                  f'echo "segment {index} = $&resistance{index}"']
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
+def segment_resistances(text, count):
+    found = {}
+    for line in text.splitlines():
+        match = re.fullmatch(rf"\s*segment\s+(\d+)\s*=\s*({FLOAT})\s*", line)
+        if match:
+            found[int(match[1])] = float(match[2])
+    missing = [str(index) for index in range(1, count + 1) if index not in found]
+    if missing:
+        raise FescueError(f"ngspice printed no resistance for segment {', '.join(missing)}")
+    bad = [str(index) for index in range(1, count + 1) if not (math.isfinite(found[index]) and found[index] > 0)]
+    if bad:
+        raise FescueError(f"ngspice printed a resistance that is not a positive number for segment {', '.join(bad)}")
+    return [found[index] for index in range(1, count + 1)]
+
+
+def segments(device, pieces, corner="tt", kit="sky130A"):
+    """The resistance of a segment of each (width, length) at 27 C, all from one ngspice run."""
+    if shutil.which("ngspice") is None:
+        raise FescueError("ngspice is not on PATH")
+    found = section(kit, corner)
+    names = [(variant(found, device, width), length) for width, length in pieces]
+    text = segments_deck(found.library, corner, names)
+    spinit = found.library.parent / "spinit"
+    with tempfile.TemporaryDirectory(prefix="resistors-") as folder:
+        values = run(Path(folder), text, spinit, (), lambda log, _: segment_resistances(log, len(names)))
+    return dict(zip(pieces, values))
 
 
 # COMPARISON

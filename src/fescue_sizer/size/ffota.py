@@ -4,7 +4,7 @@ import os
 import shutil
 import subprocess
 import tempfile
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from .. import files, pdk, spec
@@ -16,6 +16,7 @@ MIM_F_PER_UM2 = 2e-15
 MIM_GROWTH_UM = 0.15
 MIM_SMALLEST_UM = 2.0
 RESISTOR = "sky130_fd_pr__res_xhigh_po"
+MIM = "sky130_fd_pr__cap_mim_m3_1"
 # Resistors that the sense network may use: xhigh_po, or high_po, whose model is a plain resistor
 SENSE_RESISTORS = (RESISTOR, "sky130_fd_pr__res_high_po")
 GRID_UM = 0.005
@@ -130,8 +131,9 @@ def mim_square(name, top, bottom, farad):
 # RESISTANCE OF A SEGMENT
 @dataclass(frozen=True)
 class Line:
-    """R = intercept + slope * l of one segment of a resistor device, from ngspice at tt 27 C."""
+    """R = intercept + slope * l of one segment of a resistor device and width, from ngspice at tt 27 C."""
     device: str
+    width_um: float
     intercept: float
     slope: float
 
@@ -139,14 +141,22 @@ class Line:
         return (ohm - self.intercept) / self.slope
 
 
-def resistor_line(device, width_um, kit="sky130A"):
+SHORT_UM, LONG_UM = 10.0, 40.0
+
+
+def resistor_lines(device, widths, kit="sky130A"):
+    """A line for each width, from one ngspice run of a short and a long segment of each."""
     from ..lut import resistors
-    short, long = 10.0, 40.0
-    values = [resistors.simulated(device, width_um, length, (27,), "tt", None, kit)[27] for length in (short, long)]
-    slope = (values[1] - values[0]) / (long - short)
-    if not slope > 0:
-        raise FescueError(f"{device} {width_um} um: ngspice gives no resistance that grows with length")
-    return Line(device, values[0] - slope * short, slope)
+    values = resistors.segments(device, [(width, length) for width in widths for length in (SHORT_UM, LONG_UM)],
+                                "tt", kit)
+    lines = {}
+    for width in widths:
+        short, long = values[(width, SHORT_UM)], values[(width, LONG_UM)]
+        slope = (long - short) / (LONG_UM - SHORT_UM)
+        if not slope > 0:
+            raise FescueError(f"{device} {width:g} um: ngspice gives no resistance that grows with length")
+        lines[width] = Line(device, width, short - slope * SHORT_UM, slope)
+    return lines
 
 
 def sense_resistor(table):
@@ -156,9 +166,22 @@ def sense_resistor(table):
     return device
 
 
-def resistor_lines(table, kit="sky130A"):
-    width = spec.positive(table, "size.resistor_w_um")
-    return {device: resistor_line(device, width, kit) for device in {RESISTOR, sense_resistor(table)}}
+@dataclass(frozen=True)
+class Passives:
+    """What the kit gives for the resistors and capacitors: lines of resistance, and their mismatch."""
+    sense: Line
+    rc: dict
+    rc_spread: object
+    mim_spread: object
+
+
+def kit_passives(table, kit="sky130A"):
+    from ..lut import resistors
+    device = sense_resistor(table)
+    width = spec.positive(table, "size.sense_w_um")
+    return Passives(resistor_lines(device, [width], kit)[width],
+                    resistor_lines(RESISTOR, resistors.widths(RESISTOR, kit), kit),
+                    resistors.Spread(RESISTOR, kit), resistors.Spread(MIM, kit))
 
 
 def resistor(name, plus, minus, ohm, width_um, longest_um, line):
@@ -172,6 +195,47 @@ def resistor(name, plus, minus, ohm, width_um, longest_um, line):
         raise FescueError(f"{name} of {ohm / 1e3:.3g} kOhm needs segments of {length:g} um, too short to draw")
     return Resistor(name, line.device, plus, minus, width_um, length, segments,
                     segments * (line.intercept + line.slope * length))
+
+
+# MATCHING OF THE TWO SIDES
+def resistor_pair_sigma(part, spread):
+    """Sigma of one side's resistance over the other's, from the kit's body and head mismatch."""
+    size = {"w": part.w_um, "l": part.l_um}
+    body, head = spread.value("rbody", 0, **size), spread.value("rhead", 0, **size)
+    # Both heads of a segment take the one draw of its rhead
+    segment = math.hypot(spread.relative("rbody", **size) * body, 2 * spread.relative("rhead", **size) * head)
+    return math.sqrt(2 * part.segments) * segment / (part.segments * (body + 2 * head))
+
+
+def mim_pair_sigma(parts, spread):
+    """Sigma of one side's capacitance over the other's, each unit drawing its own mismatch."""
+    total = variance = 0.0
+    for part in parts:
+        size = {"w": part.w_um, "l": part.l_um}
+        unit = spread.value("carea", 0, **size)
+        total += part.units * unit
+        variance += part.units * (spread.relative("carea", **size) * unit) ** 2
+    return math.sqrt(2 * variance) / total
+
+
+def rc_pair_sigma(table):
+    target = spec.positive(table, "size.rc_pair_sigma_pct") / 100
+    if target >= 1:
+        raise FescueError(f"spec key 'size.rc_pair_sigma_pct' must be under 100, not {target * 100:g}")
+    return target
+
+
+def matched(name, plus, minus, ohm, lines, longest_um, spread, target):
+    """The resistor at the narrowest width whose two sides match within the target sigma."""
+    tried = []
+    for width in sorted(lines):
+        part = resistor(name, plus, minus, ohm, width, longest_um, lines[width])
+        sigma = resistor_pair_sigma(part, spread)
+        if sigma <= target:
+            return part
+        tried.append(f"{sigma:.2%} at {width:g} um")
+    raise FescueError(f"{name} of {ohm / 1e3:.3g} kOhm: no width of {RESISTOR} holds the two sides within "
+                      f"{target:.2%} ({', '.join(tried) or 'no width'})")
 
 
 # ROLES AND TABLES
@@ -260,7 +324,7 @@ def currents(table, hand_data):
     }
 
 
-def circuit(table, hand_data, lookup, lines, kit="sky130A", branch_scale=1.0, cx=None, rc=None, cn=None):
+def circuit(table, hand_data, lookup, passives, kit="sky130A", branch_scale=1.0, cx=None, rc=None, cn=None):
     roles = {name: role(table, name) for name in spec.need(table, "size.roles", dict)}
     for needed in ("pair", "load", "gm2", "gmc", "ibias", "rail", "sink", "sense1", "sense2"):
         if needed not in roles:
@@ -345,14 +409,13 @@ def circuit(table, hand_data, lookup, lines, kit="sky130A", branch_scale=1.0, cx
     capacitors = [*mim("CXP", "x1p", "VDD", cx, side), *mim("CXN", "x1n", "VDD", cx, side),
                   *mim("CCP", "gffp", "INN", cc, side), *mim("CCN", "gffn", "INP", cc, side),
                   mim_square("CZP", "gffp", "OUTN", cn), mim_square("CZN", "gffn", "OUTP", cn)]
-    width = spec.positive(table, "size.resistor_w_um")
     longest = spec.positive(table, "size.resistor_segment_um")
     sense = spec.positive(table, "size.sense_kohm") * 1e3
-    rc_line, sense_line = lines[RESISTOR], lines[sense_resistor(table)]
-    resistors_ = [resistor("RCP", "gffp", "vbff", rc, width, longest, rc_line),
-                  resistor("RCN", "gffn", "vbff", rc, width, longest, rc_line),
-                  resistor("RSP", "OUTP", "ocm", sense, width, longest, sense_line),
-                  resistor("RSN", "OUTN", "ocm", sense, width, longest, sense_line)]
+    rcp = matched("RCP", "gffp", "vbff", rc, passives.rc, longest, passives.rc_spread, rc_pair_sigma(table))
+    line = passives.sense
+    resistors_ = [rcp, replace(rcp, name="RCN", plus="gffn"),
+                  resistor("RSP", "OUTP", "ocm", sense, line.width_um, longest, line),
+                  resistor("RSN", "OUTN", "ocm", sense, line.width_um, longest, line)]
     return Circuit(tuple(devices), tuple(capacitors), tuple(resistors_), spec.positive(table, "size.diffusion_um"))
 
 
@@ -554,14 +617,14 @@ def targets(table):
     return fu, derate
 
 
-def close(table, hand_data, lookup, lines, simulate, passes, kit="sky130A", report=print):
+def close(table, hand_data, lookup, passives, simulate, passes, kit="sky130A", report=print):
     """Sizes, simulates and resizes a fixed number of times; the last pass must have settled."""
     fu, derate = targets(table)
     fraction = neutralisation(table)
     branch_scale, cx, rc, cn = 1.0, None, None, None
     history = []
     for number in range(1, passes + 1):
-        circuit_ = circuit(table, hand_data, lookup, lines, kit, branch_scale, cx, rc, cn)
+        circuit_ = circuit(table, hand_data, lookup, passives, kit, branch_scale, cx, rc, cn)
         points = simulate(circuit_)
         now = figures(circuit_, points, table)
         wpl = 1 / (now["rl_ohm"] * now["cl_eff_f"])
@@ -639,6 +702,20 @@ def describe(step, before):
     return "\n".join(lines)
 
 
+def used_lines(circuit_, passives):
+    rc = next(part for part in circuit_.resistors if part.name == "RCP")
+    return [passives.rc[rc.w_um], passives.sense]
+
+
+def describe_matching(found):
+    rc = found["rc"]
+    widths = ", ".join(f"{sigma:.2f} % at {width} um" for width, sigma in rc["by_width_pct"].items())
+    return (f"Rc: {rc['segments']} segments of {rc['w_um']:g} by {rc['l_um']:g} um a side, {rc['pair_sigma_pct']:.2f} % "
+            f"between the sides against {found['target_pct']:g} % ({widths}); "
+            f"Cc {found['cc_pair_sigma_pct']:.3f} %, CZ {found['cz_pair_sigma_pct']:.3f} %, "
+            f"Cx {found['cx_pair_sigma_pct']:.3f} %")
+
+
 # THE COMMAND
 PASSES = 5
 SOURCE = "src/fescue_sizer/size/ffota.py from spec/ffota.toml and build/hand/ffota.json"
@@ -675,7 +752,26 @@ def worst_over_typical(device, lookup, folder):
     return min(readings, key=lambda reading: reading[0])
 
 
-def record(table, circuit_, points, history, lookup, folder, lines):
+def matching(table, circuit_, passives):
+    """Sigma between the two sides of each passive pair, and Rc's at every kit width."""
+    rc = next(part for part in circuit_.resistors if part.name == "RCP")
+    longest = spec.positive(table, "size.resistor_segment_um")
+    by_width = {f"{width:g}": 100 * resistor_pair_sigma(resistor("RCP", rc.plus, rc.minus, rc.ohm, width, longest, line),
+                                                        passives.rc_spread)
+                for width, line in sorted(passives.rc.items())}
+    capacitors = {name: 100 * mim_pair_sigma([part for part in circuit_.capacitors if part.name.rstrip("T") == name],
+                                             passives.mim_spread) for name in ("CCP", "CZP", "CXP")}
+    return {
+        "target_pct": 100 * rc_pair_sigma(table),
+        "rc": {"w_um": rc.w_um, "segments": rc.segments, "l_um": rc.l_um,
+               "pair_sigma_pct": 100 * resistor_pair_sigma(rc, passives.rc_spread), "by_width_pct": by_width},
+        "cc_pair_sigma_pct": capacitors["CCP"],
+        "cz_pair_sigma_pct": capacitors["CZP"],
+        "cx_pair_sigma_pct": capacitors["CXP"],
+    }
+
+
+def record(table, circuit_, points, history, lookup, folder, passives):
     devices = {}
     for device in circuit_.devices:
         if device.role == "startup":
@@ -703,8 +799,9 @@ def record(table, circuit_, points, history, lookup, folder, lines):
                                    "bottom": part.bottom, "pf": part.farad * 1e12} for part in circuit_.capacitors},
         "resistors": {part.name: {"device": part.device, "w_um": part.w_um, "l_um": part.l_um,
                                   "segments": part.segments, "kohm": part.ohm / 1e3} for part in circuit_.resistors},
-        "resistor_lines": {device: {"intercept_ohm": line.intercept, "ohm_per_um": line.slope}
-                           for device, line in lines.items()},
+        "resistor_lines": [{"device": line.device, "w_um": line.width_um, "intercept_ohm": line.intercept,
+                            "ohm_per_um": line.slope} for line in used_lines(circuit_, passives)],
+        "matching": matching(table, circuit_, passives),
         "predicted": figures(circuit_, predictions, table),
         "simulated": last.figures,
         "gmc_from_fu_ms": last.gmc_from_fu * 1e3,
@@ -727,10 +824,11 @@ def build(spec_path="spec/ffota.toml", hand_path="build/hand/ffota.json", tables
         sweep.check(device, "tt")
         devices.append(device)
     lookup = tables_for(devices, tables)
-    lines = resistor_lines(table, kit)
+    passives = kit_passives(table, kit)
     simulate = simulate or (lambda circuit_: ngspice(circuit_, kit))
-    circuit_, points, history = close(table, hand_data, lookup, lines, simulate, passes, kit, report)
-    data = record(table, circuit_, points, history, lookup, tables, lines)
+    circuit_, points, history = close(table, hand_data, lookup, passives, simulate, passes, kit, report)
+    data = record(table, circuit_, points, history, lookup, tables, passives)
+    report(describe_matching(data["matching"]))
     files.write_json(record_path, data)
     files.write_text(out, netlist(circuit_, SOURCE))
     return circuit_, data
