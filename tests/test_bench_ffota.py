@@ -262,7 +262,7 @@ def test_noise_without_rc_leaves_out_the_noiseless_rc(bench, resistance):
     assert found["vn_10k_without_rc_nv"] < 0.05 * rc_hand(resistance)
 
 
-@pytest.mark.parametrize("width, length, count", [(0.69, 31.225, 1), (1.41, 33.31, 2)], ids=["one_0p69", "two_1p41"])
+@pytest.mark.parametrize("width, length, count", [(0.69, 31.225, 1), (2.85, 34.23, 4)], ids=["one_0p69", "four_2p85"])
 def test_noise_of_kit_rc_segments(bench, width, length, count):
     device = "sky130_fd_pr__res_xhigh_po"
     model = f"{device}_{width:.2f}".replace(".", "p")

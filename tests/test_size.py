@@ -404,10 +404,10 @@ def test_mim_pair_sigma_adds_each_unit_in_quadrature(passives):
 def test_circuit_draws_both_rc_at_the_chosen_width(lookup, passives):
     circuit_ = ffota.circuit(table(), hand_data(), lookup, passives, cn=30e-15)
     found = {part.name: part for part in circuit_.resistors}
-    assert found["RCP"].w_um == found["RCN"].w_um == 1.41
+    assert found["RCP"].w_um == found["RCN"].w_um == 2.85
     assert (found["RCP"].segments, found["RCP"].l_um) == (found["RCN"].segments, found["RCN"].l_um)
     assert found["RCN"].plus == "gffn" and found["RCN"].minus == "vbff"
-    assert all("sky130_fd_pr__res_xhigh_po_1p41 " in line for line in found["RCN"].lines())
+    assert all("sky130_fd_pr__res_xhigh_po_2p85 " in line for line in found["RCN"].lines())
 
 
 @pytest.mark.parametrize("value, message", [(None, "is missing"), ("tight", "number"), (0, "above zero"),

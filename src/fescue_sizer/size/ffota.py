@@ -525,6 +525,9 @@ def deck(circuit_, library, bias_cell):
              "Vocm vocm 0 0.9",
              "Xbias vdd 0 ibias ffbias",
              "Xdut vdda 0 inp inn outp outn vocm ibias ffota",
+             # From all nodes at 0 V Newton found the dead state (outputs at VDD, M7 off) with Rc in
+             # four segments, so the outputs, ocm, vbff and gff start near the answer as in the benches
+             ".nodeset v(outp)=0.9 v(outn)=0.9 v(xdut.ocm)=0.9 v(xdut.vbff)=0.65 v(xdut.gffp)=0.65 v(xdut.gffn)=0.65",
              ".control",
              "set num_threads=1",
              "op",

@@ -6,9 +6,10 @@ beta-multiplier bias cell that feeds it. The tool takes `ffbias` from its spec f
 netlist and layout to `signoff`, writes the gm/ID device tables from ngspice sweeps, and gives the
 OTA's hand figures from the article's pole-zero conditions with the input device read from those
 tables. `size` turns the hand figures into the OTA's transistor netlist through the article's
-closure loop on the operating point. The OTA's op, start-up, loop, noise, pz, CMFB loop and
-margins benches run on the schematic, and its mismatch benches, its layout and the views come in
-later steps.
+closure loop on the operating point, and draws Rc at the kit width whose two sides match
+within the spec's sigma. The OTA's op, start-up, loop, noise, pz, CMFB loop, margins, CMRR, PSRR,
+offset, step and swing benches run on the schematic, and its layout and the views come in later
+steps.
 
 ## What it needs
 
