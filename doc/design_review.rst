@@ -31,7 +31,7 @@ Findings
        corners and three temperatures (157 fF at ff -40 C). Tables checked against fresh op, AC
        and noise runs in ``tests/test_lut.py``. The closure loop of ``fescue-sizer size ffota``
        works CL_eff from the simulated devices, 1.84 pF, and predicts 486 MHz at tt 27 C, where
-       the loop bench gives 498 MHz. On the schematic the loop bench holds 399 MHz at ss 125 C.
+       the loop bench gives 491 MHz. On the schematic the loop bench holds 394 MHz at ss 125 C.
        Pending row ``ffota:spec:ugf`` until the extracted run.
    * - R2
      - A constant-gm IBIAS rises about twice at ff, res low, 125 C, and every OTA current rises
@@ -44,7 +44,7 @@ Findings
        ``signoff run signoff/ffbias.toml`` gives the extracted figure. ``fescue-sizer hand``
        prints the OTA current at the typical and the worst IBIAS, 0.85 and 1.21 mA, for the
        article's ideal Gmc. ``signoff run signoff/ffota.toml``, with the extracted ffbias, gives
-       1.49 mA at ff 125 C on the OTA schematic, where IBIAS is 28.6 uA. Not built: the same row
+       1.48 mA at ff 125 C on the OTA schematic, where IBIAS is 28.6 uA. Not built: the same row
        on the extracted OTA.
    * - R3
      - ngspice applies no temperature coefficient to res_xhigh_po, so the temperature rows see a
@@ -286,13 +286,13 @@ Cases met while closing the OTA on the schematic
      - CZP and CZN, MIM units cross-coupled from each output to the opposite gff, cancel 0.75 of
        it. The closure loop sizes them from M7's simulated capacitance and predicts the gain at
        10 MHz.
-     - Built. 30.82 dB at worst over the 15 points in ``signoff run``. Hand-edited copies at 0,
+     - Built. 30.81 dB at worst over the 15 points in ``signoff run``. Hand-edited copies at 0,
        0.5, 0.75 and 1.0 of Cgd7 gave 25.8, 28.8, 30.6 and 32.5 dB (``doc/ffota.md``).
    * - The closure loop counted M7's gate in CL_eff but not in the feedforward gain, so fu sat
        13 % under its prediction.
      - Gmc reaches the input through Cc / (Cc + Cgg7 + CZ), in fu, the zero condition and Rc.
        Cc went to 2 pF, where the divider passes 0.87 rather than 0.72.
-     - Built. 486 MHz predicted at tt 27 C against 498 MHz on the loop bench.
+     - Built. 486 MHz predicted at tt 27 C against 491 MHz on the loop bench.
        ``tests/test_size.py`` checks the divider and the gain at 10 MHz against hand-worked
        stand-in figures.
    * - res_xhigh_po's voltage term overflows in a wild Newton step, and ngspice prints an error
@@ -300,6 +300,73 @@ Cases met while closing the OTA on the schematic
      - The sense resistors are res_high_po, and every bench but the start-up bench starts the
        outputs, ocm, vbff and gff near their operating point.
      - Built. No run printed the error in ``signoff run``, ``make crossings`` or the sim run.
+
+Cases from the review of the landed schematic
+---------------------------------------------
+
+A review of the OTA as closed on the schematic, with its benches and figures, found four more
+cases. Each is entered here as it stands now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R24
+     - The CMRR bench injected the common mode inside the unity-feedback loop. A second loop
+       through Cc, gff and M7 let only 0.23 to 0.28 of it reach the pins, so the bench read 11 to
+       13 dB high, and the open-loop CMRR missed 60 dB.
+     - serious
+     - ``benches/ffota/cmrr.sp`` runs open loop at 1 MHz: unity feedback at DC through 1 MH, the
+       inputs driven through 1 F, the common mode taken at the pins.
+     - ``tests/test_bench_ffota.py``: a stand-in whose output common mode follows its input by
+       0, -3 and 0.5 gives its hand-worked 60.0 dB within 0.05 dB (the old bench read 72.0 dB at
+       -3), conversions of both signs and 1 % either side of the row. On the 1a55fef netlist the
+       new bench gives 54.27 to 85.02 dB over signoff's draw, 4 samples under 60 dB. Pending row
+       ``ffota:spec:cmrr_1meg`` until the extracted run.
+   * - R25
+     - Rc's body mismatch converts common mode in each side's single-ended feedforward path at
+       1 MHz, just above the Rc Cc corner, and a 0p69 Rc (1.41 % between the sides) sets the
+       CMRR.
+     - serious
+     - ``size`` draws Rc at the narrowest res_xhigh_po width whose two sides match within
+       0.4 %, from the kit's own mismatch terms, and records Rc, Cc, CZ and Cx matching. Rc is
+       four 2p85 segments a side (0.33 %). The layout places Rc, Cc and CZ as common-centroid
+       pairs.
+     - ``tests/test_size.py`` (the width just either side of a target, in both orders, and no
+       width that holds) and ``tests/test_resistors.py`` (the kit's terms against a hand
+       reading). Least CMRR over signoff's draw, seed 7 and seed 11 on the schematic: 54.27,
+       57.66 and 56.48 dB before, 63.26, 64.09 and 61.00 dB with two 1p41 segments, 70.59,
+       70.05 and 69.49 dB now. 67.2 dB in ``signoff run`` with the extracted ffbias. The
+       common-centroid pairs wait for the OTA layout.
+   * - R26
+     - ngspice gives res_xhigh_po no thermal noise: a lone 0p69 segment of 31.225 um reads
+       1.75 nV/rtHz against 40.4 from 4kTR.
+     - moderate
+     - The noise bench puts a noiseless Norton pair across each side's Rc, a resistor and a VCCS
+       of minus its conductance, set to Rc as the bench measures it. It prints each figure with
+       and without.
+     - ``tests/test_bench_ffota.py``: a noiseless Rc of 10 and 40 kOhm and kit segments (one
+       0p69, four 2p85) held to 4kTR. ``tests/test_resistors.py`` keeps the lone segment as a
+       strict xfail, the listed miss ``misses:res_xhigh_po_noise``. In ``signoff run`` the
+       worst noise at 1 MHz rises from 8.07 to 8.46 nV/rtHz (ss 125 C) and at 10 kHz from
+       20.63 to 20.78 (sf 125 C).
+   * - R27
+     - The phase margin was 180 degrees plus the unwrapped phase at fu, so an over-neutralised
+       loop printed 444.9 degrees and passed the row.
+     - moderate
+     - The loop bench wraps the margin into -180 to 180 degrees.
+     - ``tests/test_bench_ffota.py``: a loop with a pole in the right half plane, unwrapped
+       margin 270 degrees, reads its hand-worked -90 degrees and fails the row, at two gains.
+
+Mended with these: PSRR was rung from VDD alone. ``benches/ffota/psrr.sp`` rings VDD and
+then the OTA's VSS pin through its own source, and the row takes the worse. Stand-ins with a
+known gain from each supply, unequal in both orders, give their hand-worked figures. In
+``signoff run`` the least PSRR is 83.9 dB from VDD and 77.0 dB from VSS.
 
 Faults
 ------

@@ -58,8 +58,10 @@ opposite input, and CZ of each side from the opposite output.
 - Every device is repeated as units of one finger width or more, with no `m=`. Each carries ad,
   as, pd and ps of its fingers, drawn as the table sweeps draw one finger (0.29 um of diffusion).
   Cx and Cc are 10 by 10 um cap_mim_m3_1 units with one trimmed unit, and CZ is one square unit.
-  Rc is res_xhigh_po_0p69 and the sense resistors res_high_po_0p69, in segments of at most
-  40 um sized from the combined model's resistance (ngspice, two lengths, tt 27 C).
+  Rc is four res_xhigh_po_2p85 segments a side, the narrowest width of the kit whose two sides
+  match within 0.4 % (see "Matching Rc"). The sense resistors are res_high_po_0p69. Both come in
+  segments of at most 40 um sized from the combined model's resistance (ngspice, a short and a
+  long segment of each width, tt 27 C).
 - CZP and CZN neutralise M7's gate-drain capacitance, each 0.75 of it (see "The gain at 10 MHz"
   below).
 
@@ -130,33 +132,100 @@ opposite input, and CZ of each side from the opposite output.
   simulated Ro1, Co1, RL, CL_eff and pole and zero table, and each pass.
 
 The last pass of `fescue-sizer size ffota` on the committed spec (the run behind the committed
-netlist, five passes, 40 s on one core):
+netlist, five passes, 35 s on one core):
 
 | Figure | Tables, at the nominal unit current | Simulated, tt 27 C |
 |---|---|---|
 | M1 gm, current | 1.80 mS, 100 uA | 1.90 mS, 106 uA |
-| M5 gm, current | 2.92 mS, 268 uA | 3.39 mS, 332 uA |
-| M7 gm, current | 5.33 mS, 268 uA | 6.50 mS, 332 uA |
-| M7 gate-drain, CZ | 51.8 fF, 38.8 fF | 51.8 fF, 38.8 fF |
-| Ro1, RL | 26.6 kOhm, 4.86 kOhm | 26.1 kOhm, 4.14 kOhm |
-| Co1 (Cx 6.80 pF), CL_eff | 8.59 pF, 1.84 pF | 8.69 pF, 1.84 pF |
-| Cc divider | 0.867 | 0.866 |
-| A0 | 679 V/V | 695 V/V (56.8 dB) |
-| fpo, fc, fz1 | 696, 701, 701 kHz | 702, 700, 700 kHz |
-| fpL, fz2 | 17.8 MHz, 21.0 MHz | 20.9 MHz, 20.9 MHz |
-| fu from Gmc, the divider and CL_eff | 400 MHz | 486 MHz |
+| M5 gm, current | 2.89 mS, 265 uA | 3.36 mS, 328 uA |
+| M7 gm, current | 5.28 mS, 265 uA | 6.46 mS, 330 uA |
+| M7 gate-drain, CZ | 51.3 fF, 38.5 fF | 51.3 fF, 38.5 fF |
+| Ro1, RL | 26.6 kOhm, 4.90 kOhm | 26.1 kOhm, 4.17 kOhm |
+| Co1 (Cx 6.80 pF), CL_eff | 8.58 pF, 1.83 pF | 8.67 pF, 1.84 pF |
+| Cc divider | 0.868 | 0.867 |
+| A0 | 679 V/V | 692 V/V (56.8 dB) |
+| fpo, fc, fz1 | 697, 704, 704 kHz | 704, 703, 703 kHz |
+| fpL, fz2 | 17.7 MHz, 21.0 MHz | 20.8 MHz, 20.9 MHz |
+| fu from Gmc, the divider and CL_eff | 398 MHz | 486 MHz |
 | Gain at 10 MHz | 32.3 dB | 32.5 dB |
 
 - The tables predict each device's gm at its current within a few percent. The mirrors carry
   6 % to 24 % more than their nominal units: long channels still leave VDS differences between
   each diode and its copies, and x1 settles a few millivolts under vref. The loop absorbs this
-  by moving the branch scale, now 1.22.
-- The loop bench at tt 27 C gives 56.8 dB, 498 MHz and 32.5 dB at 10 MHz in the sim run of the
+  by moving the branch scale, now 1.21.
+- The loop bench at tt 27 C gives 56.8 dB, 491 MHz and 32.5 dB at 10 MHz in the sim run of the
   tables below, against the loop's 56.8 dB, 486 MHz and 32.5 dB. Before the loop counted the
   divider it predicted 487 MHz where the bench gave 423 MHz.
-- The hand estimates in spec/ffota.toml come from this run: the Co1 parasitic (1.89 pF) and the
-  worst-over-typical Gmc (0.76 at ss 125 C, M7's gm at its unit current over the device tables'
-  corners and temperatures). hand prints each with its source.
+- The closure loop's operating point starts the outputs, ocm, vbff and gff near the answer, as the
+  benches do. From all nodes at 0 V, Newton found the dead state (outputs at VDD, M7 off) in the
+  second pass once Rc had four segments a side, and the loop stopped on its dead-state check.
+- The hand estimates in spec/ffota.toml come from the closure run before Rc was widened: the Co1
+  parasitic (1.89 pF, 1.87 pF in this run) and the worst-over-typical Gmc (0.76 at ss 125 C, M7's
+  gm at its unit current over the device tables' corners and temperatures, the same in this run).
+  hand prints each with its source. They only start the loop, which works Cx and the branch from
+  the simulated devices.
+
+## Matching Rc
+
+Cc, Rc and M7 form a single-ended path on each side, and 1 MHz lies just above the Rc Cc corner
+at 0.70 MHz, so a difference between the two sides' Rc turns input common mode into differential
+output (design review, R25). With Rc 1 % longer on one side the review found 66.9 dB of CMRR at
+tt 27 C, against 66.6 dB for Cc 1 % larger, 86.7 dB for M7P 1 % wider and 75.4 dB for 2 fF more
+from OUTP to gffp.
+
+`size` therefore draws Rc at the narrowest res_xhigh_po width of the kit whose two sides match
+within `size.rc_pair_sigma_pct` of spec/ffota.toml, 0.4 %. A 2.5-sigma draw at 0.4 % is the 1 %
+above, which keeps the 66 dB that the CMRR row holds on the schematic for extraction.
+
+- The kit's own terms give the sigma. `fescue_sizer.lut.resistors.Spread` reads the
+  subcircuit's parameters from the combined models and evaluates each once with AGAUSS at its
+  mean and once with every local draw one sigma up and MC_MM_SWITCH at 1. For res_xhigh_po the
+  body draws 4.64 % over the root of w l and the head 6.3 % over the root of w, and both heads of
+  a segment take one draw.
+- The segments of a side are drawn apart, so a side's sigma falls as the root of the segment
+  count, and the difference of two sides is the root of two above one side.
+- The MIM's carea draws 0.47 % over the root of its area, with each side grown by 0.15 um, and
+  each unit of an array draws alone.
+- build/size/ffota.json keeps it all under `matching`, and `size` prints it.
+
+From `fescue-sizer size ffota` (the run behind the committed netlist), at Rc = 98.2 kOhm:
+
+| Width | Segments a side | Length | Sigma between the sides |
+|---|---|---|---|
+| 0.35 um | 1 | 13.35 um | 3.03 % |
+| 0.69 um | 1 | 31.13 um | 1.41 % |
+| 1.41 um | 2 | 33.21 um | 0.68 % |
+| 2.85 um | 4 | 34.23 um | 0.33 %, drawn |
+| 5.73 um | 7 | 39.71 um | 0.16 % |
+
+The CMRR in the last column is what a 2.5-sigma draw of that pair alone would leave, scaled from
+R25's one-sided cases. For CZ it takes R25's 2 fF from OUTP to gffp as the measure of a
+difference between an output and gff.
+
+| Pair | Sigma between the sides | CMRR left by a 2.5-sigma draw alone |
+|---|---|---|
+| Rc, four 2p85 segments | 0.33 % | 68.5 dB |
+| Cc, nine units and a trimmed unit | 0.021 % | 92 dB |
+| CZ, one square unit of 38.5 fF | 0.15 %, 0.058 fF | 98 dB |
+| Cx, 33 units | 0.011 % | not run |
+
+The CMRR bench (see "Mismatch and step benches") ran over three draws at each Rc, on the
+schematic with the ffbias schematic (`signoff sim signoff/ffota.toml cmrr psrr --samples 30
+--schematic`, with `--seed 7` and `--seed 11` for the other two):
+
+| Rc a side | Sigma between the sides | Least CMRR, signoff's draw | Seed 7 | Seed 11 |
+|---|---|---|---|---|
+| one 0p69 segment of 31.225 um, the 1a55fef netlist | 1.41 % | 54.27 dB, 4 samples under 60 dB | 57.66 dB, 3 under | 56.48 dB, 5 under |
+| two 1p41 segments of 33.31 um, the 15194a7 netlist at a target of 0.75 % | 0.68 % | 63.26 dB | 64.09 dB | 61.00 dB |
+| four 2p85 segments of 34.23 um, committed | 0.33 % | 70.59 dB | 70.05 dB | 69.49 dB |
+
+- Two 1p41 segments a side, about four times the area, met the row but left 1 to 4 dB of the
+  6 dB that the schematic holds for extraction, so the target went to 0.4 %.
+- Each side's four segments are 390 um2 of body, 18 times the single 0p69 segment. The kit's
+  poly-to-substrate capacitance, 0.106 fF/um2, adds about 43 fF along each side of Rc, which the
+  schematic's model carries. Against the 1p41 netlist the worst unity-gain frequency fell from
+  398 to 394 MHz and the gain at 10 MHz moved by under 0.02 dB.
+- The layout places Rc, Cc and CZ of the two sides as common-centroid pairs.
 
 ## Start-up
 
@@ -301,14 +370,25 @@ specification's 1 pF.
 
 | Bench | Set-up | Figures |
 |---|---|---|
-| loop | unity feedback, a Tian probe in each feedback path driven in opposite phase, both CMFB loops closed | dc_gain_db at 100 Hz, gain_10meg_db, ugf_mhz, pm_deg |
-| noise | unity feedback, one noiseless source in both feedback paths in opposite phase | vn_1meg_nv, vn_10k_nv, referred to the differential input |
+| loop | unity feedback, a Tian probe in each feedback path driven in opposite phase, both CMFB loops closed | dc_gain_db at 100 Hz, gain_10meg_db, ugf_mhz, pm_deg wrapped into -180 to 180 degrees |
+| noise | unity feedback, one noiseless source in both feedback paths in opposite phase, and a Norton noise source across each side's Rc | vn_1meg_nv, vn_10k_nv, referred to the differential input, and the same without Rc's noise |
 | pz | open loop, the inputs driven in opposite phase about vicm | the poles below 10 GHz in Hz, no row |
 | cmloop | a command bench that cuts each CMFB control net at its driver, in unity feedback and driven at vicm | one pm_deg a loop and set-up |
 
 - The loop bench combines a voltage and a current injection after Middlebrook, T = (Tv Ti - 1) /
   (Tv + Ti + 2), multiplied out so that an ideal driver or load divides by nothing. Driving both
   paths in opposite phase excites the differential loop alone.
+- The loop bench wraps the phase margin into -180 to 180 degrees. cph unwraps the phase from
+  10 Hz, so a loop whose phase climbs past zero before fu printed margins past 180 degrees: with
+  150 fF of extra CZ the bench printed 444.9 degrees (design review, R27).
+- ngspice turns the body of res_xhigh_po into a behavioural source without thermal noise (design
+  review, R26). A lone 0p69 segment of 31.225 um gives 1.75 nV/rtHz at 1 kHz against 40.4 from
+  4kTR. The noise bench therefore puts a resistor and a VCCS of minus its conductance across each
+  side of Rc, from gff to vbff. Together they add 4kT/Rc of current noise at the run's
+  temperature and no conductance. After the operating point a probe current at 2 Hz, where Cc is
+  tens of GOhm, measures each Rc, and the pair is set to it. The segments' heads are plain
+  resistors that ngspice already makes noisy, so they count twice, about 0.2 % of Rc's noise
+  power.
 - cmloop finds the control net and all its pieces, moves every terminal of the devices whose drain
   or source sits on it (the driver) to a new node, and checks the counts of driver and load
   terminals against the schematic's (design review, R11). For cmfb1 the driver is MD and the
@@ -318,35 +398,41 @@ specification's 1 pF.
   converge at ss -40 C, where the res_xhigh_po model's voltage term overflowed in a Newton step.
   An open-loop run at tt 27 C gave 7.31 and 25.93 nV/rtHz against 7.30 and 25.95 in unity
   feedback.
-- ngspice's .pz stops at its iteration limit at some points and leaves poles between 1 and 7 kHz
-  that no AC run shows: at 5 of the 15 points of the sim run below (tt 125 C, ss -40 C, ff -40 C,
-  ff 125 C and fs 27 C). At the other 10 the lowest pole lies between 530 and 735 kHz. Its zero
-  search leaves its decade seeds behind at every point, so the bench prints no zeros. The
-  datasheet's pole table cannot take those 5 points from .pz as it stands.
+- ngspice's .pz stops at its iteration limit at some points and leaves poles near 1 kHz that no
+  AC run shows: at 2 of the 15 points of the sim run below (tt 27 C and fs 27 C), with 24 and 31
+  poles in the right half plane. At 3 more (tt -40 C, sf -40 C and sf 27 C) it prints 1 to 7
+  right-half-plane poles beside a lowest pole in place. At the other 10 the lowest pole lies
+  between 529 and 751 kHz. Which points fail moves from netlist to netlist: on the 1a55fef
+  netlist they were tt 125 C, ss -40 C, ff -40 C, ff 125 C and fs 27 C. Its zero search leaves
+  its decade seeds behind at every point, so the bench prints no zeros. The datasheet's pole table
+  cannot take the failing points from .pz as it stands.
 
 Each bench was first run on macromodels of ideal elements whose answer is worked by hand in the
 tests: a single-pole, a two-pole and a current-output amplifier for loop (the last fails when
-the current injection's sign is flipped), two input resistors of known 4kTR for noise, two poles
-and a zero for pz, and two common-mode loops of unequal margin, in both orders, for cmloop.
+the current injection's sign is flipped), and a pole in the right half plane whose unwrapped
+margin is 270 degrees and whose wrapped margin is -90. For noise, two input resistors of known
+4kTR, a noiseless Rc of 10 and 40 kOhm whose 4kTR only the bench's addition can carry, and kit
+res_xhigh_po segments (one 0p69, and four 2p85 in series), each within 5 % of 4kTR. Then two
+poles and a zero for pz, and two common-mode loops of unequal margin, in both orders, for cmloop.
 
-`fescue-sizer sim ffota --corners tt,ss,ff,sf,fs --mc 30 --seed 7 -j 4` on the committed netlist
-(225 runs on the schematic with the ffbias schematic, 2 min 50 s on four cores) gives, from
+`fescue-sizer sim ffota --corners tt,ss,ff,sf,fs --mc 30 --seed 7 -j 8` on the committed netlist
+(225 runs on the schematic with the ffbias schematic, 89 s on eight cores) gives, from
 build/sim/ffota/summary.md:
 
 | Row | Limit | Worst | Where | Best |
 |---|---|---|---|---|
 | DC gain | at least 50 dB | 50.98 dB | fs 125 C | 56.86 dB |
-| Gain at 10 MHz | at least 28 dB | 30.81 dB | ss 125 C | 33.30 dB |
-| Unity-gain frequency | at least 300 MHz | 398 MHz | ss 125 C | 634 MHz |
-| Phase margin | at least 55 degrees | 89.1 degrees | sf 125 C | 89.8 degrees |
-| Noise at 1 MHz | at most 15 nV/rtHz | 8.1 nV/rtHz | ss 125 C | 4.9 nV/rtHz |
-| Noise at 10 kHz | at most 60 nV/rtHz | 20.6 nV/rtHz | sf 125 C | 14.3 nV/rtHz |
+| Gain at 10 MHz | at least 28 dB | 30.79 dB | ss 125 C | 33.40 dB |
+| Unity-gain frequency | at least 300 MHz | 393 MHz | ss 125 C | 619 MHz |
+| Phase margin | at least 55 degrees | 89.3 degrees | sf 125 C | 90.0 degrees |
+| Noise at 1 MHz, with Rc's noise | at most 15 nV/rtHz | 8.47 nV/rtHz | ss 125 C | 5.25 nV/rtHz |
+| Noise at 10 kHz, with Rc's noise | at most 60 nV/rtHz | 20.8 nV/rtHz | sf 125 C | 14.4 nV/rtHz |
 | CMFB phase margin, each loop | at least 45 degrees | 57.2 degrees | ff 27 C, CMFB1 | |
-| Supply current | at most 3 mA | 1.49 mA | ff 125 C | 0.75 mA |
-| Start from the ramp or the dead state | at most 20 us | 3.38 us | fs -40 C, ramp | 0 us |
+| Supply current | at most 3 mA | 1.48 mA | ff 125 C | 0.75 mA |
+| Start from the ramp or the dead state | at most 20 us | 3.48 us | ss -40 C | 0.13 us |
 | Offset sigma, 30 samples at tt, seed 7 | at most 2 mV | 1.47 mV | | |
-| CMRR at 1 MHz, every sample | at least 60 dB | 68.6 dB | | mean 82.1 dB |
-| PSRR at 1 MHz, every sample | at least 50 dB | 83.1 dB | | mean 93.7 dB |
+| CMRR at 1 MHz, open loop, every sample | at least 60 dB | 70.1 dB | | mean 80.8 dB |
+| PSRR at 1 MHz, the worse supply, every sample | at least 50 dB | 79.1 dB | | mean 90.3 dB |
 
 - The DC gain is least at fs 125 C, where x1 sits highest (1.43 V) and M3 keeps the least room.
 - The gain at 10 MHz and the unity-gain frequency are least at ss 125 C, where M7's gm at its
@@ -354,11 +440,13 @@ build/sim/ffota/summary.md:
 - The phase margin sits near 90 degrees at every point: with both cancellations in place the loop
   falls at 20 dB a decade through fu.
 
-At tt 27 C the loop bench gives 56.8 dB, 32.5 dB at 10 MHz, 498 MHz and 89.3 degrees. The pz
-bench there finds poles at 608 kHz, 711 kHz, 3.7 MHz, 16.6 MHz, 20.3 MHz and near 29 MHz. fpo and
-the Rc pole (702 and 700 kHz in the closure loop) fall near the pair at 608 and 711 kHz, and fpL
-(20.9 MHz) near 20.3 MHz. No zero is printed, so the doublets cannot be paired from this bench,
-and the pole at 3.7 MHz is not explained yet.
+At tt 27 C the loop bench gives 56.8 dB, 32.5 dB at 10 MHz, 491 MHz and 89.5 degrees. The pz
+bench failed there in this run. On the 1a55fef netlist it found poles at tt 27 C of 608 kHz,
+711 kHz, 3.7 MHz, 16.6 MHz, 20.3 MHz and near 29 MHz. fpo and the Rc pole (702 and 700 kHz in
+the closure loop) fall near the pair at 608 and 711 kHz, and fpL (20.9 MHz) near 20.3 MHz. In
+this run at tt 125 C it finds 615 kHz, 784 kHz, 4.5 MHz, 15.7 MHz and near 30 MHz. No zero is
+printed, so the doublets cannot be paired from this bench, and the pole near 4 MHz is not
+explained yet.
 
 ## The gain at 10 MHz
 
@@ -436,23 +524,31 @@ before the closing, row by row.
 ## Every row on the schematic
 
 `signoff run signoff/ffota.toml` on the committed netlist, with the extracted ffbias and the
-ffota schematic (the run behind the pending rows; 150 runs, faults 3 of 3 caught):
+ffota schematic (the run behind the pending rows; 165 runs, faults 3 of 3 caught, 117 s on eight
+cores):
 
 | Row | Limit | Worst | Where | Margin left | Extraction margin held |
 |---|---|---|---|---|---|
-| DC gain | at least 50 dB | 50.99 dB | fs 125 C | 0.99 dB | yes |
-| Gain at 10 MHz | at least 28 dB | 30.82 dB | ss 125 C | 2.82 dB | yes |
-| Unity-gain frequency | at least 300 MHz | 399 MHz | ss 125 C | 33 % | yes |
-| Phase margin | at least 55 degrees | 89.1 degrees | sf 125 C | 34.1 degrees | yes |
-| Noise at 1 MHz | at most 15 nV/rtHz | 8.07 nV/rtHz | ss 125 C | 46 % | yes |
-| Supply current | at most 3 mA | 1.49 mA | ff 125 C | 50 % | yes |
+| DC gain | at least 50 dB | 50.98 dB | fs 125 C | 0.98 dB | yes |
+| Gain at 10 MHz | at least 28 dB | 30.81 dB | ss 125 C | 2.81 dB | yes |
+| Unity-gain frequency | at least 300 MHz | 394 MHz | ss 125 C | 31 % | yes |
+| Phase margin | at least 55 degrees | 89.3 degrees | sf 125 C | 34.3 degrees | yes |
+| Noise at 1 MHz, with Rc's noise | at most 15 nV/rtHz | 8.46 nV/rtHz | ss 125 C | 44 % | yes |
+| Supply current | at most 3 mA | 1.48 mA | ff 125 C | 51 % | yes |
 | CMFB phase margin | at least 45 degrees | 57.2 degrees | ff 27 C, CMFB1 | 12.2 degrees | yes |
 | Offset sigma | at most 2 mV | 1.66 mV | tt, 30 samples | 0.34 mV | yes |
-| CMRR at 1 MHz | at least 60 dB | 67.4 dB | tt, sample 13 | 7.4 dB | yes |
-| PSRR at 1 MHz | at least 50 dB | 83.6 dB | tt, sample 1 | 33.6 dB | yes |
-| Noise at 10 kHz | at most 60 nV/rtHz | 20.6 nV/rtHz | sf 125 C | 66 % | yes |
-| Start from the dead state | at most 20 us | 3.35 us | ss -40 C | 83 % | yes |
+| CMRR at 1 MHz, open loop | at least 60 dB | 67.2 dB | tt, sample 16 | 7.2 dB | yes |
+| PSRR at 1 MHz, the worse supply | at least 50 dB | 77.0 dB | tt, sample 16, from VSS | 27.0 dB | yes |
+| Noise at 10 kHz, with Rc's noise | at most 60 nV/rtHz | 20.8 nV/rtHz | sf 125 C | 65 % | yes |
+| Start from the dead state | at most 20 us | 3.24 us | ss -40 C | 84 % | yes |
 | Area | at most 0.03 mm2 | | | | the layout step |
+
+Rc's noise, which ngspice leaves out, costs little at the worst points of the same run:
+
+| Figure | Worst point | Without Rc's noise | With it |
+|---|---|---|---|
+| Noise at 1 MHz | ss 125 C | 8.07 nV/rtHz | 8.46 nV/rtHz |
+| Noise at 10 kHz | sf 125 C | 20.63 nV/rtHz | 20.78 nV/rtHz |
 
 ## The crossings
 
@@ -482,21 +578,22 @@ four corners.
 - `make crossings` writes the copies, runs op, loop and cmloop at the 8 points with the extracted
   ffbias, and checks every run.
 
-`make crossings JOBS=7` on the committed netlist:
+`make crossings JOBS=8` on the committed netlist (78 s on eight cores):
 
 | Point | DC gain | Gain at 10 MHz | Unity-gain frequency | Phase margin | Supply current | Least CMFB margin |
 |---|---|---|---|---|---|---|
-| ss_cold, -40 C | 55.97 dB | 31.49 dB | 456 MHz | 89.4 degrees | 0.75 mA | 68.6 degrees |
-| ff_rc_high, -40 C | 56.48 dB | 31.64 dB | 487 MHz | 89.6 degrees | 0.78 mA | 67.0 degrees |
-| ss_rc_low, -40 C | 55.75 dB | 33.66 dB | 604 MHz | 89.5 degrees | 1.04 mA | 62.1 degrees |
-| ff_rc_high, 27 C | 55.91 dB | 30.97 dB | 447 MHz | 89.6 degrees | 0.90 mA | 63.6 degrees |
-| ss_rc_low, 27 C | 55.82 dB | 33.20 dB | 575 MHz | 89.6 degrees | 1.22 mA | 59.6 degrees |
-| ff_hot, 125 C | 52.57 dB | 32.27 dB | 536 MHz | 89.9 degrees | 1.49 mA | 57.8 degrees |
-| ff_rc_high, 125 C | 52.77 dB | 30.39 dB | 409 MHz | 89.7 degrees | 1.09 mA | 63.8 degrees |
-| ss_rc_low, 125 C | 55.44 dB | 32.74 dB | 529 MHz | 89.5 degrees | 1.46 mA | 58.3 degrees |
+| ss_cold, -40 C | 55.96 dB | 31.48 dB | 450 MHz | 89.6 degrees | 0.75 mA | 68.6 degrees |
+| ff_rc_high, -40 C | 56.47 dB | 31.62 dB | 481 MHz | 89.8 degrees | 0.78 mA | 65.5 degrees |
+| ss_rc_low, -40 C | 55.75 dB | 33.68 dB | 596 MHz | 89.7 degrees | 1.03 mA | 62.1 degrees |
+| ff_rc_high, 27 C | 55.91 dB | 30.96 dB | 441 MHz | 89.8 degrees | 0.90 mA | 63.5 degrees |
+| ss_rc_low, 27 C | 55.81 dB | 33.22 dB | 568 MHz | 89.7 degrees | 1.21 mA | 59.6 degrees |
+| ff_hot, 125 C | 52.56 dB | 32.30 dB | 529 MHz | 90.0 degrees | 1.48 mA | 57.8 degrees |
+| ff_rc_high, 125 C | 52.77 dB | 30.39 dB | 404 MHz | 89.8 degrees | 1.08 mA | 63.8 degrees |
+| ss_rc_low, 125 C | 55.43 dB | 32.76 dB | 522 MHz | 89.6 degrees | 1.45 mA | 58.3 degrees |
 
 - Every row holds at every crossing, each with its extraction margin. No case needed mending,
-  so none is kept as a row of its own. The check found the scaled Rc in all 22 runs.
+  so none is kept as a row of its own. The check found all eight scaled Rc segments in all 24
+  runs.
 - The least gain at 10 MHz, 30.39 dB, is at ff devices with res and cap high at 125 C: the high
   cap corner raises Cx and Cc, and res high lowers IBIAS to 20.2 uA, so the branch carries less.
 
@@ -506,10 +603,10 @@ flat Rc that the signed-off rows see:
 
 | Point | Rc Cc over Ro1 Co1 | Gain at 10 MHz | Unity-gain frequency | Phase margin | Least CMFB margin |
 |---|---|---|---|---|---|
-| ss -40 C, flat | 1.00 | 31.43 dB | 456.5 MHz | 89.40 degrees | 68.6 degrees |
-| ss -40 C, declared | 1.18 | 31.49 dB | 456.4 MHz | 89.37 degrees | 68.6 degrees |
-| ff 125 C, flat | 1.00 | 32.41 dB | 536.1 MHz | 89.83 degrees | 57.8 degrees |
-| ff 125 C, declared | 0.78 | 32.27 dB | 536.1 MHz | 89.88 degrees | 57.8 degrees |
+| ss -40 C, flat | 1.00 | 31.42 dB | 450.3 MHz | 89.60 degrees | 68.6 degrees |
+| ss -40 C, declared | 1.18 | 31.48 dB | 450.2 MHz | 89.58 degrees | 68.6 degrees |
+| ff 125 C, flat | 1.00 | 32.43 dB | 529.0 MHz | 89.98 degrees | 57.8 degrees |
+| ff 125 C, declared | 0.78 | 32.30 dB | 529.3 MHz | 89.98 degrees | 57.8 degrees |
 
 The declared spread moves the gain at 10 MHz by +0.06 and -0.13 dB and the unity-gain frequency
 and phase margins by less than 0.1 %, inside the article's finding that 0.4 to 2.5 times Ro1 Co1
@@ -517,44 +614,66 @@ moves a dB or two. The signed-off temperature rows see the flat Rc, and the data
 
 ## Mismatch and step benches
 
-The mismatch rows run at tt with 30 samples, in unity feedback with IBIAS from ffbias.
+The mismatch rows run at tt with 30 samples, with IBIAS from ffbias.
 
 | Bench | Set-up | Figure |
 |---|---|---|
-| cmrr | a differential and a common-mode source in both feedback paths, one AC run each | cmrr_1meg_db, the differential output of the first over that of the second |
-| psrr | a differential source in both feedback paths, and the one supply of both cells | psrr_1meg_db |
+| cmrr | open loop at 1 MHz: unity feedback at DC through 1 MH from each output to the opposite input, each input driven through 1 F, first in opposite phase and then in phase | cmrr_1meg_db, the differential gain over the gain from the input common mode at the pins to the differential output |
+| psrr | unity feedback, a differential source in both feedback paths; then the one VDD of both cells, then the OTA's VSS pin through its own source with the bias cell, inputs, VOCM and loads on the true ground | psrr_vdd_1meg_db, psrr_vss_1meg_db, and psrr_1meg_db, the worse of the two, which the row judges |
 | offset | the operating point | vos_mv, the differential output, within 0.2 % of the input offset at 50 dB of gain |
 | step | a 100 mV differential step in both feedback paths at 100 ns, held for 2 us | overshoot_pct, settle1_ns, settle01_ns, slew_v_us, no row |
 
-- Both sources of the cmrr bench reach the inputs through the same loop, so the loop's (1 + T)
-  cancels in the ratio and the figure is the open loop's CMRR. The same holds for the supply in
-  the psrr bench.
+- The cmrr bench once injected the common mode in both feedback paths of the OTA in unity
+  feedback and divided the differential output by the injection. A second loop runs from the
+  input common mode through Cc, gff and M7 and back through the feedback, with 8 to 12 dB of
+  gain at 1 MHz, so only 0.23 to 0.28 of the injection reached the pins and the bench read 11 to
+  13 dB high (design review, R24). Now the common mode is driven at the pins and read there. On
+  the 1a55fef netlist over signoff's draw the open-loop bench gives 54.27 to 85.02 dB, the
+  review's open-loop figures, where the old bench printed 66.9 to 99.3 dB.
+- The psrr bench keeps unity feedback. The injection and the ripple reach the differential output
+  through the same differential loop, so its (1 + T) cancels in the ratio. A common mode that
+  the ripple raises returns to the inputs and reaches the differential output only through the
+  CMRR, 60 dB or more down.
 - The mismatch benches start their operating point near the answer, as every bench but the
   start-up bench does (see "Starting the operating point").
 - The step bench resolves its run to 50 ps. At 1 ns the overshoot of a known second-order loop
   read 10.4 % against 8.8 % worked in scipy.
 
-Over the three draws of 30 samples on the schematic with the ffbias schematic:
+Over the three draws of 30 samples on the schematic with the ffbias schematic, from `signoff sim
+signoff/ffota.toml cmrr psrr offset --samples 30 --schematic` (with `--seed 7` and `--seed 11`)
+on the committed netlist, and the same without offset on the 1a55fef netlist with today's
+benches, before Rc was widened:
 
-| Draw | Offset sigma | Least CMRR | Least PSRR |
-|---|---|---|---|
-| signoff's own, as `signoff run` judges it | 1.71 mV | 68.4 dB | 82.4 dB |
-| seed 7 | 1.47 mV | 68.6 dB | 83.1 dB |
-| seed 11 | 1.76 mV | 68.3 dB | 82.9 dB |
+| Draw | Offset sigma | Least CMRR, before | Least CMRR | Least PSRR from VDD, before | from VDD | Least PSRR from VSS, before | from VSS |
+|---|---|---|---|---|---|---|---|
+| signoff's own, as `signoff run` judges it | 1.71 mV | 54.27 dB | 70.59 dB | 83.34 dB | 83.13 dB | 66.70 dB | 79.78 dB |
+| seed 7 | 1.47 mV | 57.66 dB | 70.05 dB | 83.13 dB | 83.41 dB | 69.03 dB | 79.15 dB |
+| seed 11 | 1.76 mV | 56.48 dB | 69.49 dB | 82.89 dB | 83.26 dB | 68.42 dB | 81.62 dB |
 
-`signoff run signoff/ffota.toml`, with the extracted ffbias, gives 1.66 mV, 67.4 dB and 83.6 dB
-over its own draw. The least CMRR fell from about 72 dB when Cc doubled and the branch grew; it
-keeps 7 dB over the row.
+- `signoff run signoff/ffota.toml`, with the extracted ffbias, gives 1.66 mV, 67.22 dB and
+  77.01 dB over its own draw, the last from VSS (83.89 dB least from VDD).
+- The PSRR from VSS is the worse side, and it rose by 11 to 13 dB when Rc was widened while the
+  PSRR from VDD stayed put. So the two sides' Rc mismatch converts VSS ripple too, most likely
+  ripple that M7's gate-source capacitance carries onto each gff. We read this from the three
+  draws and ran no one-sided case for it.
 
 The step at the 15 points of the sim run shows no overshoot. 1 % settling takes 2.9 to 6.3 ns
 and 0.1 % settling 19 to 27 ns. Before CZ and the divider-aware closure loop the 0.1 % settling
 reached 77 ns at fs 125 C, where the doublet near fpo left its slow tail. The steepest slope of
 the 100 mV step is 352 to 421 V/us.
 
-Each bench was first run on macromodels with planted asymmetry: a gm mismatch of 0.1 % in both
-signs and of 1 % for cmrr, a supply transconductance of both signs for psrr, an input offset of
-+1 and -2 mV for offset, and a first-order and a second-order loop for step, whose settling and
-overshoot a scipy step response of the same transfer function gives.
+Each bench was first run on macromodels with known answers:
+- For cmrr, a gm mismatch of 0.1 % in both signs and of 1 %, and a stand-in whose output common
+  mode follows its input common mode (by 0, -3 and 0.5) beside a known conversion, with both signs
+  of it. With a follow of -3, as the OTA's, the old in-loop bench read 72.0 dB where the answer is
+  60.0 dB, and the open-loop bench reads 60.0 dB. A conversion 1 % either side of 60 dB passes and
+  fails the row.
+- For psrr, a transconductance from VDD and another from VSS to the first node, each against the
+  true ground, unequal in both orders and of both signs, with the row taking the worse, and a VSS
+  gain just either side of 50 dB.
+- For offset, an input offset of +1 and -2 mV.
+- For step, a first-order and a second-order loop, whose settling and overshoot a scipy step
+  response of the same transfer function gives.
 
 The datasheet's input capacitance and output swing come from two benches without a row, in
 `signoff sim signoff/ffota.toml swing pz --schematic --at temp=-40,27,125`:
@@ -577,5 +696,5 @@ The datasheet's input capacitance and output swing come from two benches without
 The fault `gmc_width_quartered` writes M7P and M7N at a quarter of their width after the closure
 loop. M5 still sets the branch current and CMFB2 moves vbff to carry it, so M7 runs at a higher
 gm/ID rather than a quarter of its gm, where CMFB2's range allows. In `signoff run` the
-unity-gain frequency falls to 103 to 573 MHz over the 15 points, 6 of them under 300 MHz,
-against 399 to 636 MHz unquartered, and the fault is caught on spec:ugf (design review, R9).
+unity-gain frequency falls to 98.9 to 562 MHz over the 15 points, 7 of them under 300 MHz,
+against 394 to 628 MHz unquartered, and the fault is caught on spec:ugf (design review, R9).
