@@ -390,6 +390,15 @@ def test_rc_that_no_width_holds_fails():
         ffota.matched("RCP", "gffp", "vbff", 98e3, RC_LINES, 40.0, BodyOnly(), 0.99 * tightest)
 
 
+def test_rc_width_too_short_to_draw_is_named_in_the_refusal():
+    # 3 kOhm is 30 um on the 0.35 line but 0.95 um on the 0.69 line, under twice its width
+    lines = {0.35: ffota.Line(ffota.RESISTOR, 0.35, 0.0, 100.0), 0.69: RC_LINES[0.69]}
+    part = ffota.matched("RCP", "gffp", "vbff", 3e3, lines, 40.0, BodyOnly(), 1.0)
+    assert part.w_um == 0.35
+    with pytest.raises(FescueError, match="too short to draw at 0.69 um"):
+        ffota.matched("RCP", "gffp", "vbff", 3e3, lines, 40.0, BodyOnly(), 1e-6)
+
+
 def test_mim_pair_sigma_adds_each_unit_in_quadrature(passives):
     parts = ffota.mim("CCP", "gffp", "INN", 2e-12, 10.0)
     spread = passives.mim_spread

@@ -229,7 +229,11 @@ def matched(name, plus, minus, ohm, lines, longest_um, spread, target):
     """The resistor at the narrowest width whose two sides match within the target sigma."""
     tried = []
     for width in sorted(lines):
-        part = resistor(name, plus, minus, ohm, width, longest_um, lines[width])
+        try:
+            part = resistor(name, plus, minus, ohm, width, longest_um, lines[width])
+        except FescueError:
+            tried.append(f"too short to draw at {width:g} um")
+            continue
         sigma = resistor_pair_sigma(part, spread)
         if sigma <= target:
             return part
@@ -712,7 +716,8 @@ def used_lines(circuit_, passives):
 
 def describe_matching(found):
     rc = found["rc"]
-    widths = ", ".join(f"{sigma:.2f} % at {width} um" for width, sigma in rc["by_width_pct"].items())
+    widths = ", ".join(f"{sigma:.2f} % at {width} um" if sigma is not None else f"too short at {width} um"
+                       for width, sigma in rc["by_width_pct"].items())
     return (f"Rc: {rc['segments']} segments of {rc['w_um']:g} by {rc['l_um']:g} um a side, {rc['pair_sigma_pct']:.2f} % "
             f"between the sides against {found['target_pct']:g} % ({widths}); "
             f"Cc {found['cc_pair_sigma_pct']:.3f} %, CZ {found['cz_pair_sigma_pct']:.3f} %, "
@@ -759,10 +764,15 @@ def matching(table, circuit_, passives):
     """Sigma between the two sides of each passive pair, and Rc's at every kit width."""
     rc = next(part for part in circuit_.resistors if part.name == "RCP")
     longest = spec.positive(table, "size.resistor_segment_um")
-    by_width = {f"{width:g}": 100 * resistor_pair_sigma(resistor("RCP", rc.plus, rc.minus, rc.ohm, width, longest, line),
-                                                        passives.rc_spread)
-                for width, line in sorted(passives.rc.items())}
-    capacitors = {name: 100 * mim_pair_sigma([part for part in circuit_.capacitors if part.name.rstrip("T") == name],
+    by_width = {}
+    for width, line in sorted(passives.rc.items()):
+        try:
+            part = resistor("RCP", rc.plus, rc.minus, rc.ohm, width, longest, line)
+        except FescueError:
+            by_width[f"{width:g}"] = None
+            continue
+        by_width[f"{width:g}"] = 100 * resistor_pair_sigma(part, passives.rc_spread)
+    capacitors = {name: 100 * mim_pair_sigma([part for part in circuit_.capacitors if part.name in (name, f"{name}T")],
                                              passives.mim_spread) for name in ("CCP", "CZP", "CXP")}
     return {
         "target_pct": 100 * rc_pair_sigma(table),
