@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -126,7 +127,7 @@ C0 cmfb1 VSS 1.5f
 def test_every_piece_of_a_split_net_is_found(net, expected):
     schematic = cmloop.counts(SCHEMATIC, "ffota", net)
     assert schematic == expected
-    text = cmloop.probed(EXTRACTED, "ffota", net, schematic)
+    text = cmloop.probed(EXTRACTED, "ffota", net, SCHEMATIC)
     drive = f"{net}_drive"
     # The driver's terminals moved to the new node, which is now a port with the piece it left
     assert text.count(f" {drive}") == expected[0] + 1
@@ -139,13 +140,141 @@ def test_every_piece_of_a_split_net_is_found(net, expected):
 def test_a_gate_off_the_net_fails():
     missing = EXTRACTED.replace("X3 x1p cmfb1__label1xt4", "X3 x1p other")
     with pytest.raises(FescueError, match="the schematic has 3 and 3"):
-        cmloop.probed(missing, "ffota", "cmfb1", cmloop.counts(SCHEMATIC, "ffota", "cmfb1"))
+        cmloop.probed(missing, "ffota", "cmfb1", SCHEMATIC)
 
 
 def test_a_driver_off_the_net_fails():
     missing = EXTRACTED.replace("X1 cmfb1__label1xt2 vref", "X1 elsewhere vref")
     with pytest.raises(FescueError, match="2 driver and 3 load terminals found"):
-        cmloop.probed(missing, "ffota", "cmfb1", cmloop.counts(SCHEMATIC, "ffota", "cmfb1"))
+        cmloop.probed(missing, "ffota", "cmfb1", SCHEMATIC)
+
+
+# A NETLIST SPLIT FINGER BY FINGER (design review, R19)
+FFOTA = (ROOT / "cells" / "ffota.spice").read_text()
+LABELS = {"cmfb1": 1, "vbff": 2}
+
+
+def extracted(schematic):
+    """The schematic in the form signoff extracts it: one device per finger under numbered names, a
+    shorted dummy, and every second terminal on cmfb1 and vbff on a piece that a wire joins to the net."""
+    pieces = dict.fromkeys(LABELS, 0)
+    devices, wires = [], []
+
+    def piece(node):
+        if node not in LABELS:
+            return node
+        pieces[node] += 1
+        if pieces[node] % 2:
+            return node
+        name = f"{node}__label{LABELS[node]}xt{pieces[node] // 2}"
+        wires.append(f"Rw{len(wires)} {node} {name} 2.5")
+        return name
+
+    lines = cmloop.joined(schematic)
+    for line in lines[1:-1]:
+        words = line.split()
+        placed = [word for word in words if "=" not in word]
+        parameters = dict(word.split("=") for word in words if "=" in word)
+        nodes, model = placed[1:-1], placed[-1]
+        if cmloop.FET.fullmatch(model):
+            count = int(parameters["nf"])
+            width = float(parameters["w"]) / count
+            for _ in range(count):
+                devices.append(f"{' '.join(piece(node) for node in nodes)} {model} ad={0.29 * width:.4g} "
+                               f"pd={2 * (width + 0.29):.4g} as={0.29 * width:.4g} ps={2 * (width + 0.29):.4g} "
+                               f"w={width:.4g} l={parameters['l']}")
+        else:
+            devices.append(" ".join([piece(node) for node in nodes] + [model] + words[len(placed):]))
+    devices.append("VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt ad=0 pd=0 as=0 ps=0 w=4 l=1")
+    return "\n".join(["* ffota, extracted by Magic", lines[0],
+                      *(f"X{index} {device}" for index, device in enumerate(devices)),
+                      *wires, "C0 cmfb1 VSS 1.5f", "C1 vbff VSS 0.8f", lines[-1], ""])
+
+
+SPLIT = extracted(FFOTA)
+
+
+def first_m3_finger(text):
+    return next(line for line in text.splitlines()
+                if line.split()[1] == "x1p" and cmloop.on("cmfb1", line.split()[2]))
+
+
+def test_the_schematic_counts_each_finger():
+    fingered = re.sub(r"(XMD .*)", r"\1 nf=2", SCHEMATIC)
+    fingered = re.sub(r"(XM3P_1 .*)", r"\1 nf=3", fingered)
+    assert cmloop.counts(fingered, "ffota", "cmfb1") == (3, 3)
+    assert cmloop.counts(fingered, "ffota", "cmfb1", by_finger=True) == (5, 5)
+
+
+@pytest.mark.parametrize("net", ["cmfb1", "vbff"])
+def test_a_netlist_split_finger_by_finger_passes(net):
+    fingers = cmloop.counts(FFOTA, "ffota", net, by_finger=True)
+    assert fingers != cmloop.counts(FFOTA, "ffota", net)
+    assert cmloop.counts(SPLIT, "ffota", net) == fingers
+    assert f"{net}__label{LABELS[net]}xt1" in SPLIT
+    text = cmloop.probed(SPLIT, "ffota", net, FFOTA)
+    assert text.count(f" {net}_drive") == fingers[0] + 1
+
+
+@pytest.mark.parametrize("net", ["cmfb1", "vbff"])
+def test_the_unsplit_schematic_still_passes(net):
+    units = cmloop.counts(FFOTA, "ffota", net)
+    text = cmloop.probed(FFOTA, "ffota", net, FFOTA)
+    assert text.count(f" {net}_drive") == units[0] + 1
+
+
+@pytest.mark.parametrize("change, step", [("removed", -1), ("added", 1)])
+def test_a_split_netlist_with_one_load_finger_more_or_less_fails(change, step):
+    finger = first_m3_finger(SPLIT)
+    if step < 0:
+        text = SPLIT.replace(finger + "\n", "")
+    else:
+        text = SPLIT.replace(finger, f"{finger}\nX999{finger[finger.index(' '):]}")
+    drivers, loads = cmloop.counts(FFOTA, "ffota", "cmfb1", by_finger=True)
+    words = (f"{drivers} driver and {loads + step} load terminals found, the schematic has {drivers} and "
+             f"{loads} counted finger by finger")
+    with pytest.raises(FescueError, match=re.escape(words)):
+        cmloop.probed(text, "ffota", "cmfb1", FFOTA)
+
+
+def test_units_drawn_with_one_finger_each_fail():
+    # Their count equals the schematic's units, so a check that took whichever count matched would pass.
+    text = re.sub(r" nf=\d+", "", FFOTA)
+    assert cmloop.counts(text, "ffota", "cmfb1") == cmloop.counts(FFOTA, "ffota", "cmfb1")
+    with pytest.raises(FescueError, match="counted finger by finger"):
+        cmloop.probed(text, "ffota", "cmfb1", FFOTA)
+
+
+def test_a_split_netlist_with_one_device_of_two_fingers_is_counted_by_units_and_fails():
+    finger = first_m3_finger(SPLIT)
+    text = SPLIT.replace(finger, finger + " nf=2")
+    units = cmloop.counts(FFOTA, "ffota", "cmfb1")
+    with pytest.raises(FescueError, match=f"the schematic has {units[0]} and {units[1]} counted device by device"):
+        cmloop.probed(text, "ffota", "cmfb1", FFOTA)
+
+
+@pytest.mark.parametrize("value", ["0", "1.5", "two", "", "inf", "2 nf=2"])
+@pytest.mark.parametrize("where", ["netlist", "schematic"])
+def test_a_garbled_nf_fails(value, where):
+    text, schematic = SPLIT, FFOTA
+    if where == "netlist":
+        finger = first_m3_finger(SPLIT)
+        text = SPLIT.replace(finger, f"{finger} nf={value}")
+    else:
+        schematic = re.sub(r"(XMD .*) nf=2 ", rf"\1 nf={value} ", FFOTA)
+        assert schematic != FFOTA
+    with pytest.raises(FescueError, match="not one whole number of fingers"):
+        cmloop.probed(text, "ffota", "cmfb1", schematic)
+
+
+@pytest.mark.parametrize("node, fails", [("cmfb1__label1xt2", True), ("x1p", False)])
+def test_only_an_instance_off_the_control_net_is_passed_over(node, fails):
+    text = SPLIT.replace(".ends ffota", f"Xpair {node} VDD pair\n.ends ffota") + ".subckt pair A B\nR1 A B 1k\n.ends\n"
+    if fails:
+        with pytest.raises(FescueError, match="counts the devices of a flat cell only"):
+            cmloop.probed(text, "ffota", "cmfb1", FFOTA)
+    else:
+        cmloop.probed(text, "ffota", "cmfb1", FFOTA)
 
 
 @pytest.mark.parametrize("text, words", [

@@ -12,15 +12,17 @@ from . import signoff_files
 LOOPS = ("cmfb1", "vbff")
 FET = re.compile(r"sky130_fd_pr__[np]fet\w*$", re.I)
 RESISTOR = re.compile(r"sky130_fd_pr__res\w*$", re.I)
+KIT = re.compile(r"sky130_fd_pr__\w+$", re.I)
+FINGERS = re.compile(r"(?<!\S)nf=(\S*)", re.I)
 DRIVE = "{net}_drive"
 
 
 # THE CELL'S LINES
 def joined(text):
-    """Netlist lines with '+' continuations joined and comments dropped."""
+    """Netlist lines with '+' continuations joined, comments dropped and no spaces around '='."""
     lines = []
     for line in text.splitlines():
-        stripped = line.strip()
+        stripped = re.sub(r"\s*=\s*", "=", line.strip())
         if not stripped or stripped.startswith("*"):
             continue
         if stripped.startswith("+") and lines:
@@ -43,9 +45,27 @@ def cell_lines(text, cell):
     return lines, start, end
 
 
+def transistor(words):
+    return words[0].upper().startswith("X") and len(words) >= 6 and FET.fullmatch(words[5])
+
+
 def on(net, node):
     """The net itself, or one of the pieces that an rc extraction cuts it into."""
     return node == net or node.startswith(net + "__")
+
+
+def fingers(line):
+    """The nf of a device line, 1 where it gives none."""
+    values = FINGERS.findall(line)
+    if not values:
+        return 1
+    try:
+        value = float(values[0])
+    except ValueError:
+        value = math.nan
+    if len(values) > 1 or not value.is_integer() or value < 1:
+        raise FescueError(f"{line.split()[0]} gives nf={' nf='.join(values)}, not one whole number of fingers")
+    return int(value)
 
 
 # TERMINALS ON THE CONTROL NET
@@ -63,7 +83,12 @@ def terminals(lines, start, end, net):
     for index in range(start + 1, end):
         words = lines[index].split()
         name = words[0].upper()
-        if name.startswith("X") and len(words) >= 6 and FET.fullmatch(words[5]):
+        placed = [word for word in words if "=" not in word]
+        if name.startswith("X") and len(placed) >= 2 and not KIT.fullmatch(placed[-1]):
+            if any(on(net, node) for node in placed[1:-1]):
+                raise FescueError(f"net {net} reaches {words[0]}, an instance of {placed[-1]}, and cmloop counts "
+                                  f"the devices of a flat cell only")
+        elif transistor(words):
             nodes = words[1:5]
             driver = on(net, nodes[0]) or on(net, nodes[2])
             for position, node in enumerate(nodes, start=1):
@@ -83,22 +108,47 @@ def terminals(lines, start, end, net):
     return found
 
 
-def counts(text, cell, net):
+def counts(text, cell, net, by_finger=False):
     lines, start, end = cell_lines(text, cell)
     found = terminals(lines, start, end, net)
-    return (sum(terminal.role == "driver" for terminal in found), sum(terminal.role == "load" for terminal in found))
+
+    def weight(terminal):
+        return fingers(lines[terminal.line]) if by_finger else 1
+
+    return (sum(weight(terminal) for terminal in found if terminal.role == "driver"),
+            sum(weight(terminal) for terminal in found if terminal.role == "load"))
 
 
-def probed(text, cell, net, expected):
+# THE NETLIST'S FORM
+# Magic extracts one device per finger and signoff keeps them apart, while the schematic has one line
+# per unit with its nf. A netlist in which no transistor carries more than one finger is taken as
+# split, and the schematic is counted finger by finger for it. Taking whichever count matches would
+# pass a split netlist that lost its extra fingers.
+def split(lines, start, end):
+    return all(fingers(lines[index]) == 1 for index in range(start + 1, end) if transistor(lines[index].split()))
+
+
+def wanted(text, schematic, cell, net):
+    """The schematic's driver and load terminals counted in the netlist's form, and whether that form
+    is one device per finger."""
+    by_finger = split(*cell_lines(text, cell))
+    return counts(schematic, cell, net, by_finger), by_finger
+
+
+def probed(text, cell, net, schematic):
     """The netlist with the driver's terminals moved to a new node, which becomes a port of the cell with
     the piece the first driver terminal sat on; the probe goes between the two at the top level."""
+    expected, by_finger = wanted(text, schematic, cell, net)
     lines, start, end = cell_lines(text, cell)
     found = terminals(lines, start, end, net)
     drivers = [terminal for terminal in found if terminal.role == "driver"]
     got = (len(drivers), sum(terminal.role == "load" for terminal in found))
     if got != expected:
+        form = ("finger by finger, as the netlist's devices are split" if by_finger
+                else "device by device, as the netlist's devices carry their nf")
         raise FescueError(f"net {net}: {got[0]} driver and {got[1]} load terminals found, the schematic has "
-                          f"{expected[0]} and {expected[1]}; the loop would not be cut where it should")
+                          f"{expected[0]} and {expected[1]} counted {form}. The loop would not be cut where it "
+                          f"should.")
     if not drivers:
         raise FescueError(f"net {net}: no driver found")
     anchor = lines[drivers[0].line].split()[drivers[0].position]
@@ -212,10 +262,11 @@ def main(argv):
         schematic = Path(arguments.schematic).read_text()
         text = Path(netlist).read_text()
         for net in LOOPS:
-            expected = counts(schematic, arguments.cell, net)
+            expected, by_finger = wanted(text, schematic, arguments.cell, net)
             path = folder / f"probed_{net}.spice"
-            path.write_text(probed(text, arguments.cell, net, expected))
-            print(f"cmloop {net}: {expected[0]} driver and {expected[1]} load terminals moved and kept, as in the schematic")
+            path.write_text(probed(text, arguments.cell, net, schematic))
+            print(f"cmloop {net}: {expected[0]} driver and {expected[1]} load terminals moved and kept, as in the "
+                  f"schematic counted {'finger by finger' if by_finger else 'device by device'}")
             for setup in SETUPS:
                 found = run(folder, f"{net}_{setup}", deck(header, path, setup))
                 if "margin_deg" in found and "unity_hz" in found:
