@@ -1,0 +1,328 @@
+import os
+
+import klayout.db as db
+import pytest
+
+from fescue_sizer import cli
+from fescue_sizer.errors import FescueError
+from fescue_sizer.layout import guardring
+from fescue_sizer.layout.guardring import CONTACT_GAP, DIFF, LI1, LICON, MCON, MET1, NSDM, POLY, PSDM, TAP
+
+DBU = 0.001
+BAND = 0.6
+WIRE = 0.33
+CONTACT = 0.17
+PITCH = {LICON: 0.34, MCON: 0.36}
+
+
+def units(um):
+    return round(um / DBU)
+
+
+class Drawing:
+    """A top cell drawn the way Magic writes one: named device instances and tap rings."""
+
+    def __init__(self, top="ffota"):
+        self.layout = db.Layout()
+        self.layout.dbu = DBU
+        self.top = self.layout.create_cell(top)
+        self.nfet = self.layout.create_cell("sky130_fd_pr__nfet_01v8_example")
+        self.rect(DIFF, 0.0, 0.0, 1.0, 2.0, self.nfet)
+        self.rect(POLY, 0.425, -0.13, 0.575, 2.13, self.nfet)
+        self.rect(NSDM, -0.125, -0.125, 1.125, 2.125, self.nfet)
+
+    def rect(self, layer, x1, y1, x2, y2, cell=None):
+        box = db.Box(units(x1), units(y1), units(x2), units(y2))
+        (cell or self.top).shapes(self.layout.layer(*layer)).insert(box)
+
+    def device(self, name, x, y):
+        properties = self.layout.properties_id([[guardring.NAME_PROPERTY, name]])
+        self.top.insert(db.CellInstArray(self.nfet.cell_index(), db.Trans(units(x), units(y))), properties)
+
+    def ring(self, x1, y1, x2, y2, missing=(), gap=None, cut=None, open_wire=None, label="VSS"):
+        """missing: (layer, side, index) contacts left out; gap: (layer, side, um) one gap of that width;
+        cut: a side whose tap is cut in two; open_wire: a layer cut on the top side."""
+        inner = (x1 + BAND, y1 + BAND, x2 - BAND, y2 - BAND)
+        middle = BAND / 2
+        bands = {
+            "bottom": (x1, y1, x2, inner[1]),
+            "top": (x1, inner[3], x2, y2),
+            "left": (x1, inner[1], inner[0], inner[3]),
+            "right": (inner[2], inner[1], x2, inner[3]),
+        }
+        for side, band in bands.items():
+            if side == cut:
+                centre = (band[0] + band[2]) / 2 if side in ("bottom", "top") else (band[1] + band[3]) / 2
+                if side in ("bottom", "top"):
+                    self.rect(TAP, band[0], band[1], centre - 0.25, band[3])
+                    self.rect(TAP, centre + 0.25, band[1], band[2], band[3])
+                else:
+                    self.rect(TAP, band[0], band[1], band[2], centre - 0.25)
+                    self.rect(TAP, band[0], centre + 0.25, band[2], band[3])
+            else:
+                self.rect(TAP, *band)
+            self.rect(PSDM, band[0] - 0.125, band[1] - 0.125, band[2] + 0.125, band[3] + 0.125)
+        # Metal bands run round the whole ring along the centre line
+        for layer in (LI1, MET1):
+            half = WIRE / 2
+            pieces = [(x1 + middle - half, y - half, x2 - middle + half, y + half) for y in (y1 + middle, y2 - middle)]
+            pieces += [(x - half, y1 + middle, x + half, y2 - middle) for x in (x1 + middle, x2 - middle)]
+            if layer == open_wire:
+                top = pieces[1]
+                centre = (top[0] + top[2]) / 2
+                pieces[1:2] = [(top[0], top[1], centre - 0.15, top[3]), (centre + 0.15, top[1], top[2], top[3])]
+            for piece in pieces:
+                self.rect(layer, *piece)
+        # Contacts stop short of the corners
+        for layer in (LICON, MCON):
+            for side in bands:
+                horizontal = side in ("bottom", "top")
+                start, end = (inner[0] + 0.2, inner[2] - 0.2) if horizontal else (inner[1] + 0.2, inner[3] - 0.2)
+                across = {"bottom": y1 + middle, "top": y2 - middle, "left": x1 + middle, "right": x2 - middle}[side]
+                for index, along in enumerate(self.positions(start, end, PITCH[layer], gap, layer, side)):
+                    if (layer, side, index) in missing:
+                        continue
+                    if horizontal:
+                        self.rect(layer, along, across - CONTACT / 2, along + CONTACT, across + CONTACT / 2)
+                    else:
+                        self.rect(layer, across - CONTACT / 2, along, across + CONTACT / 2, along + CONTACT)
+        if label:
+            self.layout_text(label, (x1 + x2) / 2, y1 + middle)
+
+    @staticmethod
+    def positions(start, end, pitch, gap, layer, side):
+        count = int((end - start - CONTACT) / pitch + 1e-9) + 1
+        found = [start + pitch * index for index in range(count)]
+        if gap and gap[:2] == (layer, side):
+            half = count // 2
+            shifted = found[half - 1] + CONTACT + gap[2]
+            found = found[:half] + [shifted + pitch * index for index in range(count)]
+            found = [along for along in found if along + CONTACT <= end + 1e-9]
+        return found
+
+    def layout_text(self, name, x, y):
+        self.top.shapes(self.layout.layer(68, 5)).insert(db.Text(name, db.Trans(units(x), units(y))))
+
+    def write(self, path):
+        self.layout.write(str(path))
+        return path
+
+
+def one_device(tmp_path, **ring):
+    drawing = Drawing()
+    drawing.ring(0.0, 0.0, 10.0, 8.0, **ring)
+    drawing.device("M1P_1", 4.0, 3.0)
+    return drawing.write(tmp_path / "ring.gds")
+
+
+def check(path):
+    return guardring.check(path, patterns=("M1P_*",))
+
+
+def two_groups(tmp_path, rings=("input", "gmc")):
+    drawing = Drawing()
+    if "input" in rings:
+        drawing.ring(0.0, 0.0, 10.0, 8.0)
+    if "gmc" in rings:
+        drawing.ring(20.0, 0.0, 30.0, 8.0)
+    drawing.device("M1P_1", 2.0, 3.0)
+    drawing.device("M1N_1", 6.0, 3.0)
+    drawing.device("M7P_1", 22.0, 3.0)
+    drawing.device("M7N_1", 26.0, 3.0)
+    drawing.device("DM1_2", 40.0, 3.0)
+    return drawing.write(tmp_path / "ffota.gds")
+
+
+# GOOD RINGS
+def test_good_ring_passes(tmp_path):
+    report = check(one_device(tmp_path))
+    assert report.passed, report.lines()
+    [ring] = report.rings
+    assert ring.kind == "P+"
+    assert ring.nets == ["VSS"]
+    assert ring.devices == ["M1P_1"]
+    assert ring.box == pytest.approx((0.0, 0.0, 10.0, 8.0))
+    assert report.lines()[-1] == "guard rings: PASS"
+
+
+def test_two_groups_in_their_rings_pass(tmp_path):
+    report = guardring.check(two_groups(tmp_path))
+    assert report.passed, report.lines()
+    assert [ring.devices for ring in report.rings] == [["M1N_1", "M1P_1"], ["M7N_1", "M7P_1"]]
+
+
+def test_ring_kind_n_plus_and_no_label(tmp_path):
+    drawing = Drawing()
+    drawing.ring(0.0, 0.0, 10.0, 8.0, label=None)
+    drawing.layout.clear_layer(drawing.layout.layer(*PSDM))
+    drawing.rect(NSDM, -0.2, -0.2, 10.2, 8.2)
+    drawing.device("M1P_1", 4.0, 3.0)
+    report = check(drawing.write(tmp_path / "ring.gds"))
+    assert report.passed
+    assert report.rings[0].kind == "N+"
+    assert "no net label" in report.rings[0].line()
+
+
+def test_rings_round_an_empty_space_pass(tmp_path):
+    drawing = Drawing()
+    for column in range(3):
+        for row in range(3):
+            if (column, row) != (1, 1):
+                drawing.ring(11.0 * column, 9.0 * row, 11.0 * column + 10.0, 9.0 * row + 8.0)
+    drawing.device("M1P_1", 4.0, 3.0)
+    report = check(drawing.write(tmp_path / "rings.gds"))
+    assert report.passed, report.lines()
+    assert len(report.rings) == 8
+
+
+# GAPS IN A RING
+def test_missing_contact_in_a_side_fails(tmp_path):
+    report = check(one_device(tmp_path, missing={(LICON, "bottom", 12)}))
+    assert not report.passed
+    [ring] = report.rings
+    [fault] = ring.faults
+    assert fault.startswith("licon gap 0.510 um on the bottom side")
+    assert report.misses[0].device == "M1P_1"
+    assert "1 ring with a gap" in report.verdict()
+
+
+def test_missing_mcon_fails(tmp_path):
+    report = check(one_device(tmp_path, missing={(MCON, "left", 10)}))
+    assert not report.passed
+    assert report.rings[0].faults[0].startswith("mcon gap 0.550 um on the left side")
+
+
+def test_side_without_contacts_fails(tmp_path):
+    missing = {(LICON, "right", index) for index in range(40)}
+    report = check(one_device(tmp_path, missing=missing))
+    assert report.rings[0].faults == ["no licon on the right side"]
+    assert not report.passed
+
+
+def test_gap_just_past_the_limit_fails(tmp_path):
+    report = check(one_device(tmp_path, gap=(LICON, "top", CONTACT_GAP + 0.01)))
+    assert not report.passed
+    assert report.rings[0].faults[0].startswith(f"licon gap {CONTACT_GAP + 0.01:.3f} um on the top side")
+
+
+def test_gap_just_inside_the_limit_passes(tmp_path):
+    report = check(one_device(tmp_path, gap=(LICON, "top", CONTACT_GAP - 0.01)))
+    assert report.passed, report.lines()
+
+
+@pytest.mark.parametrize("intervals", [[(0, 17), (68, 85), (119, 136)], [(0, 17), (51, 68), (119, 136)]])
+def test_widest_gap_in_either_order(intervals):
+    assert guardring.widest_gap(intervals)[0] == 51
+
+
+@pytest.mark.parametrize("side", ["bottom", "left"])
+def test_tap_cut_open_fails(tmp_path, side):
+    report = check(one_device(tmp_path, cut=side))
+    assert not report.passed
+    [ring] = report.rings
+    assert ring.faults[0].startswith("tap open at")
+    assert ring.devices == ["M1P_1"]
+    assert report.misses[0].device == "M1P_1"
+
+
+@pytest.mark.parametrize("layer, name", [(LI1, "li1"), (MET1, "met1")])
+def test_open_wire_fails(tmp_path, layer, name):
+    report = check(one_device(tmp_path, open_wire=layer))
+    assert not report.passed
+    assert report.rings[0].faults == [f"{name} open"]
+
+
+# DEVICES OUTSIDE
+def test_device_outside_the_ring_fails_and_is_named(tmp_path):
+    drawing = Drawing()
+    drawing.ring(0.0, 0.0, 10.0, 8.0)
+    drawing.device("M1P_1", 4.0, 3.0)
+    drawing.device("M1P_2", 14.0, 3.0)
+    report = check(drawing.write(tmp_path / "ring.gds"))
+    assert not report.passed
+    assert [miss.device for miss in report.misses] == ["M1P_2"]
+    assert "M1P_2 outside every good ring" in report.verdict()
+    assert "M1P_2 (M1P_*): 1 of 1 gates in no good guard ring" in report.lines()
+
+
+@pytest.mark.parametrize("kept, outside", [("gmc", ["M1N_1", "M1P_1"]), ("input", ["M7N_1", "M7P_1"])])
+def test_missing_ring_names_its_group(tmp_path, kept, outside):
+    report = guardring.check(two_groups(tmp_path, rings=(kept,)))
+    assert not report.passed
+    assert len(report.rings) == 1
+    assert [miss.device for miss in report.misses] == outside
+
+
+def test_pattern_without_instance_fails(tmp_path):
+    report = guardring.check(one_device(tmp_path), patterns=("M1P_*", "M9X_*"))
+    assert not report.passed
+    assert report.unmatched == ["M9X_*"]
+    assert "no instance named M9X_*" in report.verdict()
+
+
+# BAD INPUT
+def test_no_gds(tmp_path):
+    with pytest.raises(FescueError, match="no such GDS file"):
+        check(tmp_path / "none.gds")
+
+
+@pytest.mark.parametrize("content", [os.urandom(4096), b""], ids=["random", "empty"])
+def test_garbled_gds(tmp_path, content):
+    path = tmp_path / "garbled.gds"
+    path.write_bytes(content)
+    with pytest.raises(FescueError, match="klayout can't read it"):
+        check(path)
+
+
+def test_truncated_gds(tmp_path):
+    path = one_device(tmp_path)
+    path.write_bytes(path.read_bytes()[:300])
+    with pytest.raises(FescueError, match="klayout can't read it"):
+        check(path)
+
+
+def test_several_top_cells(tmp_path):
+    drawing = Drawing()
+    drawing.ring(0.0, 0.0, 10.0, 8.0)
+    drawing.device("M1P_1", 4.0, 3.0)
+    drawing.layout.create_cell("other")
+    with pytest.raises(FescueError, match="2 top cells"):
+        check(drawing.write(tmp_path / "ring.gds"))
+
+
+def test_no_top_cell(tmp_path):
+    layout = db.Layout()
+    path = tmp_path / "none.gds"
+    layout.write(str(path))
+    with pytest.raises(FescueError, match="0 top cells"):
+        check(path)
+
+
+# COMMANDS
+def test_module_exit_codes(tmp_path, capsys):
+    good = one_device(tmp_path)
+    assert guardring.main([str(good), "--pattern", "M1P_*"]) == 0
+    assert capsys.readouterr().out.splitlines()[-1] == "guard rings: PASS"
+    assert guardring.main([str(good)]) == 1
+    assert capsys.readouterr().out.splitlines()[-1].startswith("guard rings: FAIL (no instance named M1N_*")
+    assert guardring.main([str(tmp_path / "none.gds")]) == 2
+    error = capsys.readouterr().err
+    assert error.startswith("fescue-sizer: error: ") and len(error.splitlines()) == 1
+
+
+def test_command_reads_the_built_gds(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    assert cli.main(["guardring", "ffota"]) == 2
+    assert "build/gds/ffota.gds: no such GDS file" in capsys.readouterr().err
+    (tmp_path / "build/gds").mkdir(parents=True)
+    two_groups(tmp_path / "build/gds")
+    assert cli.main(["guardring", "ffota"]) == 0
+    assert capsys.readouterr().out.splitlines()[-1] == "guard rings: PASS"
+    other = two_groups(tmp_path, rings=("input",))
+    assert cli.main(["guardring", "ffota", "--gds", str(other)]) == 1
+    assert "M7P_1 outside every good ring" in capsys.readouterr().out
+
+
+def test_command_unknown_cell(capsys):
+    assert cli.main(["guardring", "nocell"]) == 2
+    assert "nocell" in capsys.readouterr().err
