@@ -97,6 +97,14 @@ def sim_command(arguments):
     return 0
 
 
+def guardring_command(arguments):
+    from .layout import guardring
+    if arguments.cell not in guardring.GUARDED:
+        raise FescueError(f"unknown cell '{arguments.cell}': guardring checks {', '.join(guardring.GUARDED)}")
+    gds = arguments.gds or f"build/gds/{arguments.cell}.gds"
+    return guardring.run(gds, guardring.GUARDED[arguments.cell])
+
+
 def signoff_command(arguments):
     from . import signoff
     return signoff.run(arguments.cell, kit=arguments.kit)
@@ -167,6 +175,11 @@ def parser():
     layout.add_argument("cell")
     layout.add_argument("--kit", default="sky130A")
     layout.set_defaults(run=layout_command)
+
+    guardring = commands.add_parser("guardring", help="the tap guard rings of a cell's GDS round its guarded devices")
+    guardring.add_argument("cell")
+    guardring.add_argument("--gds", help="the GDS to read, default build/gds/CELL.gds")
+    guardring.set_defaults(run=guardring_command)
 
     signoff = commands.add_parser("signoff", help="build the GDS, then run 'signoff run signoff/CELL.toml'")
     signoff.add_argument("cell")

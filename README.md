@@ -52,6 +52,7 @@ fescue-sizer size ffota             # cells/ffota.spice and build/size/ffota.jso
 fescue-sizer size ffbias            # cells/ffbias.spice
 fescue-sizer sim ffota --corners tt,ss,ff,sf,fs --mc 30 --seed 7   # every bench, build/sim/ffota/summary.md
 fescue-sizer layout ffbias          # writes layout/ffbias.tcl and build/gds/ffbias.gds
+fescue-sizer guardring ffota        # the tap rings of build/gds/ffota.gds round the input pair and M7 (--gds PATH)
 fescue-sizer signoff NAME           # builds the GDS, then runs signoff run signoff/NAME.toml
 ```
 
