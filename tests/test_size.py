@@ -9,6 +9,7 @@ import pytest
 
 from fescue_sizer import cli, spec
 from fescue_sizer.benches import margins
+from fescue_sizer.cells.ffota import Mos, mim_farad
 from fescue_sizer.errors import FescueError
 from fescue_sizer.lut import resistors
 from fescue_sizer.lut.table import Table
@@ -49,7 +50,7 @@ def test_width_outside_the_tables_bin_fails():
         ffota.sized("M1", kind, "d", "g", "s", "b", 2e-6, 1, 10.0, lookup, 10.0, "sky130A")
 
 
-@pytest.mark.parametrize("farad, units, trimmed", [(1e-12, 4, True), (4 * ffota.mim_farad(10, 10), 4, False)])
+@pytest.mark.parametrize("farad, units, trimmed", [(1e-12, 4, True), (4 * mim_farad(10, 10), 4, False)])
 def test_mim_units_and_trim_add_up(farad, units, trimmed):
     parts = ffota.mim("CX", "a", "b", farad, 10.0)
     assert parts[0].units == units
@@ -65,8 +66,8 @@ def test_resistor_segments_stay_under_the_longest():
 
 
 def test_repeated_units_carry_no_multiplier():
-    device = ffota.Mos("M5P", "pfet_01v8_lvt", "OUTP", "x1p", "VDD", "VDD", 1.0, 10.0, 2, 3, "gm2",
-                       20e-6, 12.0, 0.9, 0.0)
+    device = Mos("M5P", "pfet_01v8_lvt", "OUTP", "x1p", "VDD", "VDD", 1.0, 10.0, 2, 3, "gm2",
+                 20e-6, 12.0, 0.9, 0.0)
     lines = device.lines(0.29)
     assert [line.split()[0] for line in lines] == ["XM5P_1", "XM5P_2", "XM5P_3"]
     assert all(" m=" not in line and " mult=" not in line for line in lines)
@@ -168,7 +169,7 @@ def test_neutralisation_stays_within_m7_gate_drain(fraction, fails):
 
 
 def test_square_mim_under_the_smallest_fails():
-    smallest = ffota.mim_farad(ffota.MIM_SMALLEST_UM, ffota.MIM_SMALLEST_UM)
+    smallest = mim_farad(ffota.MIM_SMALLEST_UM, ffota.MIM_SMALLEST_UM)
     part = ffota.mim_square("CZP", "gffp", "OUTN", smallest)
     assert part.w_um == part.l_um == ffota.MIM_SMALLEST_UM and part.farad == pytest.approx(smallest)
     with pytest.raises(FescueError, match="CZP of .* fF is under the smallest MIM unit"):
@@ -189,7 +190,7 @@ def test_gain_at_10meg_is_the_cancelled_gain_over_the_gate_drain_feedback(lookup
     assert now["cc_f"] == pytest.approx(cc, rel=0.005)
     assert now["gain_10meg_db"] == pytest.approx(20 * math.log10(known), abs=0.05)
     # Without CZ the whole gate-drain capacitance feeds back: the gain falls
-    bare = ffota.figures(ffota.circuit(table(), hand_data(), lookup, passives, cn=ffota.mim_farad(2, 2)), points, table())
+    bare = ffota.figures(ffota.circuit(table(), hand_data(), lookup, passives, cn=mim_farad(2, 2)), points, table())
     assert bare["gain_10meg_db"] < now["gain_10meg_db"]
 
 

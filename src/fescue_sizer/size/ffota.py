@@ -8,12 +8,10 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 from .. import files, pdk, spec
+from ..cells.ffota import (MIM_F_PER_UM2, MIM_GROWTH_UM, Circuit, Mim, Mos, Resistor, instance_names, mim_farad,
+                           netlist, to_record)
 from ..errors import FescueError
 
-PORTS = ("VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "VOCM", "IBIAS")
-# cap_mim_m3_1 in the kit's combined models: sw_cap_mim_ca per um2 over each side grown by sw_cap_mim_dw
-MIM_F_PER_UM2 = 2e-15
-MIM_GROWTH_UM = 0.15
 MIM_SMALLEST_UM = 2.0
 RESISTOR = "sky130_fd_pr__res_xhigh_po"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
@@ -26,82 +24,7 @@ def snap(um):
     return round(um / GRID_UM) * GRID_UM
 
 
-# PARTS
-@dataclass(frozen=True)
-class Mos:
-    name: str
-    device: str
-    drain: str
-    gate: str
-    source: str
-    body: str
-    l_um: float
-    finger_um: float
-    fingers: int
-    units: int
-    role: str
-    unit_a: float
-    gm_over_id: float
-    vds_v: float
-    vsb_v: float
-
-    @property
-    def w_um(self):
-        return self.finger_um * self.fingers
-
-    def lines(self, diffusion):
-        area = self.fingers * self.finger_um * diffusion
-        perimeter = self.fingers * 2 * (self.finger_um + diffusion)
-        values = (f"w={self.w_um:.4g} l={self.l_um:g} nf={self.fingers} ad={area:.4g} as={area:.4g} "
-                  f"pd={perimeter:.4g} ps={perimeter:.4g}")
-        return [f"X{name} {self.drain} {self.gate} {self.source} {self.body} sky130_fd_pr__{self.device} {values}"
-                for name in instance_names(self.name, self.units)]
-
-
-@dataclass(frozen=True)
-class Mim:
-    name: str
-    top: str
-    bottom: str
-    w_um: float
-    l_um: float
-    units: int
-
-    @property
-    def farad(self):
-        return self.units * mim_farad(self.w_um, self.l_um)
-
-    def lines(self):
-        return [f"X{name} {self.top} {self.bottom} sky130_fd_pr__cap_mim_m3_1 w={self.w_um:g} l={self.l_um:g}"
-                for name in instance_names(self.name, self.units)]
-
-
-@dataclass(frozen=True)
-class Resistor:
-    name: str
-    device: str
-    plus: str
-    minus: str
-    w_um: float
-    l_um: float
-    segments: int
-    ohm: float
-
-    def lines(self):
-        nets = [self.plus] + [f"{self.name.lower()}_{index}" for index in range(1, self.segments)] + [self.minus]
-        model = f"{self.device}_{self.w_um:.2f}".replace(".", "p")
-        return [f"X{name} {nets[index]} {nets[index + 1]} VSS {model} l={self.l_um:g}"
-                for index, name in enumerate(instance_names(self.name, self.segments))]
-
-
-def instance_names(name, count):
-    return [name] if count == 1 else [f"{name}_{index}" for index in range(1, count + 1)]
-
-
-def mim_farad(w_um, l_um):
-    return MIM_F_PER_UM2 * (w_um + MIM_GROWTH_UM) * (l_um + MIM_GROWTH_UM)
-
-
+# CAPACITORS
 def mim(name, top, bottom, farad, side):
     """Full square units of the given side, and one trimmed unit for the rest."""
     if farad <= 0:
@@ -298,18 +221,6 @@ def drawn(table, name, key, drain, gate, source, body):
                "startup", 0.0, 0.0, 0.0, 0.0)
 
 
-# THE CIRCUIT
-@dataclass(frozen=True)
-class Circuit:
-    devices: tuple
-    capacitors: tuple
-    resistors: tuple
-    diffusion_um: float
-
-    def device(self, name):
-        return next(part for part in self.devices if part.name == name)
-
-
 def currents(table, hand_data):
     unit = spec.positive(table, "size.unit_ua") * 1e-6
     design = hand_data["design"]
@@ -429,20 +340,6 @@ def neutralisation(table):
         raise FescueError(f"spec key 'size.neutralisation' must be at most 1, not {fraction:g}: "
                           "more than M7's gate-drain capacitance turns its local feedback positive")
     return fraction
-
-
-# NETLIST
-def netlist(circuit_, source):
-    lines = [f"* ffota: written by fescue-sizer ({source}). Edit the generator or the spec, not this file.",
-             f".subckt ffota {' '.join(PORTS)}"]
-    for device in circuit_.devices:
-        lines += device.lines(circuit_.diffusion_um)
-    for capacitor in circuit_.capacitors:
-        lines += capacitor.lines()
-    for resistor_ in circuit_.resistors:
-        lines += resistor_.lines()
-    lines += [".ends ffota", ""]
-    return "\n".join(lines)
 
 
 # SMALL-SIGNAL FIGURES
@@ -785,33 +682,23 @@ def matching(table, circuit_, passives):
 
 
 def record(table, circuit_, points, history, lookup, folder, passives):
-    devices = {}
+    parts = to_record(circuit_)
     for device in circuit_.devices:
         if device.role == "startup":
-            devices[device.name] = {"device": device.device, "drain": device.drain, "gate": device.gate,
-                                    "source": device.source, "w_um": device.w_um, "l_um": device.l_um,
-                                    "fingers": device.fingers, "units": device.units, "role": "startup"}
             continue
         point = predicted(device, lookup)
-        entry = {"device": device.device, "drain": device.drain, "gate": device.gate, "source": device.source,
-                 "w_um": device.w_um, "l_um": device.l_um, "finger_um": device.finger_um, "fingers": device.fingers,
-                 "units": device.units, "gm_over_id": device.gm_over_id, "id_ua": device.unit_a * device.units * 1e6,
-                 "predicted": {"gm_ms": point.gm * 1e3, "gds_us": point.gds * 1e6, "cgg_ff": point.cgg * 1e15}}
+        entry = parts["devices"][device.name]
+        entry["predicted"] = {"gm_ms": point.gm * 1e3, "gds_us": point.gds * 1e6, "cgg_ff": point.cgg * 1e15}
         if device.name in points:
             done = points[device.name]
             entry["simulated"] = {"id_ua": done.id_a * 1e6, "gm_ms": done.gm * 1e3, "gds_us": done.gds * 1e6,
                                   "cgg_ff": done.cgg * 1e15}
-        devices[device.name] = entry
     predictions = {device.name: predicted(device, lookup) for device in circuit_.devices if device.role != "startup"}
     ratio, where = worst_over_typical(circuit_.device("M7P"), lookup, folder)
     last = history[-1]
     return {
         "generator": SOURCE,
-        "devices": devices,
-        "capacitors": {part.name: {"w_um": part.w_um, "l_um": part.l_um, "units": part.units, "top": part.top,
-                                   "bottom": part.bottom, "pf": part.farad * 1e12} for part in circuit_.capacitors},
-        "resistors": {part.name: {"device": part.device, "w_um": part.w_um, "l_um": part.l_um,
-                                  "segments": part.segments, "kohm": part.ohm / 1e3} for part in circuit_.resistors},
+        **parts,
         "resistor_lines": [{"device": line.device, "w_um": line.width_um, "intercept_ohm": line.intercept,
                             "ohm_per_um": line.slope} for line in used_lines(circuit_, passives)],
         "matching": matching(table, circuit_, passives),
