@@ -1,5 +1,6 @@
 import re
 import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -207,3 +208,89 @@ def test_failed_magic_run_leaves_no_outputs(tmp_path, monkeypatch):
         layout.build("spec/ffbias.toml", "layout/ffbias.tcl", "build/gds/ffbias.gds")
     assert not (tmp_path / "layout" / "ffbias.tcl").exists()
     assert not (tmp_path / "build" / "gds").exists()
+
+
+# GENERATOR REFUSALS
+# Each text is what the kit's generator printed on stderr when asked for the value named.
+REFUSALS = [
+    "Resistor length must be >= 0.50 um",
+    "Mos length must be >= 0.15 um",
+    "Mos length must be >= 0.35 um",
+    "Value is not numeric!",
+    "NF must be an integer!",
+]
+GOOD_OUTPUT = """Loading sky130A Device Generator Menu ...
+Creating new cell
+Diagnostic: Device bounding box e -0.789999982342124 -2.629999941214919 0.789999982342124 2.939999934285879 (um)
+   Generating output for cell sky130_fd_pr__nfet_01v8_L6UEWA
+Warning:  snap setting is also changing units.  This usage is deprecated
+Cell ffbias couldn't be read
+No such file or directory
+"""
+
+
+@pytest.mark.parametrize("refusal", REFUSALS)
+def test_generator_refusal_is_a_complaint(refusal):
+    lines = (GOOD_OUTPUT + refusal + "\n").splitlines()
+    assert magic.complaint(lines) == refusal
+
+
+def test_error_line_is_a_complaint():
+    error = 'Error parsing "/tmp/x/ffbias.tcl": the generator drew no R1'
+    assert magic.complaint((GOOD_OUTPUT + error).splitlines()) == error
+
+
+def test_good_output_has_no_complaint():
+    assert magic.complaint(GOOD_OUTPUT.splitlines()) is None
+
+
+def test_first_complaint_is_named_in_either_order():
+    error = 'Error parsing "/tmp/x/ffbias.tcl": the generator drew no R1'
+    assert magic.complaint([REFUSALS[0], error]) == REFUSALS[0]
+    assert magic.complaint([error, REFUSALS[0]]) == error
+
+
+def test_good_layout_run_has_no_complaint(tmp_path, monkeypatch):
+    if shutil.which("magic") is None:
+        pytest.fail("magic is not on PATH")
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "spec").mkdir()
+    shutil.copy(SPEC, tmp_path / "spec" / "ffbias.toml")
+    layout.build("spec/ffbias.toml", "layout/ffbias.tcl", "build/gds/ffbias.gds")
+    lines = (tmp_path / "build" / "layout" / "ffbias" / "magic.out").read_text().splitlines()
+    assert len(lines) > 100
+    assert magic.complaint(lines) is None
+    assert not [line for line in lines if magic.REFUSAL.search(line)]
+
+
+def test_refusal_after_stdout_without_newline_stops_run(tmp_path, monkeypatch):
+    def finished(command, **options):
+        return subprocess.CompletedProcess(command, 0, stdout="Generating output for cell devices",
+                                           stderr="Mos length must be >= 0.15 um\n")
+
+    monkeypatch.setattr(magic.subprocess, "run", finished)
+    (tmp_path / "devices.tcl").write_text("quit -noprompt\n")
+    with pytest.raises(FescueError, match='"Mos length must be >= 0.15 um"'):
+        magic.run(tmp_path / "devices.tcl", tmp_path)
+
+
+def test_short_resistor_stops_build_and_keeps_outputs(tmp_path, monkeypatch):
+    if shutil.which("magic") is None:
+        pytest.fail("magic is not on PATH")
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "spec").mkdir()
+    text = SPEC.read_text()
+    assert "l_um = 19.5" in text
+    (tmp_path / "spec" / "ffbias.toml").write_text(text.replace("l_um = 19.5", "l_um = 0.4"))
+    tcl, gds = tmp_path / "layout" / "ffbias.tcl", tmp_path / "build" / "gds" / "ffbias.gds"
+    tcl.parent.mkdir(parents=True)
+    gds.parent.mkdir(parents=True)
+    tcl.write_bytes(b"# earlier layout\n")
+    gds.write_bytes(bytes(range(256)))
+    with pytest.raises(FescueError) as error:
+        layout.build("spec/ffbias.toml", tcl, gds)
+    message = str(error.value)
+    assert "\n" not in message
+    assert '"Resistor length must be >= 0.50 um"' in message
+    assert tcl.read_bytes() == b"# earlier layout\n"
+    assert gds.read_bytes() == bytes(range(256))

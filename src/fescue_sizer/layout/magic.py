@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 from dataclasses import dataclass
 
@@ -6,6 +7,9 @@ from .. import pdk
 from ..errors import FescueError
 
 GRID = 200
+# A kit generator's refusal stops the run as an error does. The generator prints it without "Error",
+# as "Mos length must be >= 0.35 um" or "Value is not numeric!", draws the value clamped and Magic exits 0.
+REFUSAL = re.compile(r"[A-Za-z][\w -]*? (?:must be|can't be|is not numeric)\b")
 
 
 def units(um):
@@ -102,6 +106,15 @@ class Script:
         return "\n".join(self.lines)
 
 
+def complaint(lines):
+    """The first line in which Magic or a kit generator turns down what the script asked."""
+    for line in lines:
+        text = line.strip()
+        if text.startswith("Error") or "invalid command name" in text or REFUSAL.match(text):
+            return text
+    return None
+
+
 def run(tcl_path, folder, kit="sky130A", timeout=600):
     rc = pdk.magic_rc(kit)
     environment = dict(os.environ, PDK_ROOT=str(pdk.kit_root(kit).parent))
@@ -115,11 +128,13 @@ def run(tcl_path, folder, kit="sky130A", timeout=600):
     except subprocess.TimeoutExpired:
         raise FescueError(f"magic did not finish {tcl_path} within {timeout} s") from None
     output = result.stdout + result.stderr
-    (folder / "magic.out").write_text(output)
-    # Magic reports a failed Tcl line but still exits 0, so its output is read.
-    for line in output.splitlines():
-        if line.startswith("Error") or "invalid command name" in line:
-            raise FescueError(f"magic stopped on {tcl_path}: {line.strip()} (see {folder / 'magic.out'})")
+    log = folder / "magic.out"
+    log.write_text(output)
+    # Magic reports a failed Tcl line but still exits 0, so its output is read. Each stream is split on
+    # its own, since stdout may end without a newline and hide the first line of stderr.
+    found = complaint(result.stdout.splitlines() + result.stderr.splitlines())
+    if found is not None:
+        raise FescueError(f'magic stopped on {tcl_path}: "{found}" (see {log})')
     if result.returncode != 0:
-        raise FescueError(f"magic exited {result.returncode} on {tcl_path} (see {folder / 'magic.out'})")
+        raise FescueError(f"magic exited {result.returncode} on {tcl_path} (see {log})")
     return output
