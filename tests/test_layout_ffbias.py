@@ -7,7 +7,7 @@ import pytest
 
 from fescue_sizer import layout, spec
 from fescue_sizer.errors import FescueError
-from fescue_sizer.layout import ffbias, magic
+from fescue_sizer.layout import ffbias, magic, rules
 from fescue_sizer.layout.magic import Rect, Script
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -100,15 +100,38 @@ def test_mos_model_matches_generator(drawn, model, w, l, side):
         assert extent(touching)[2] == pytest.approx(stripe.x2, abs=1e-6)
 
 
+@pytest.mark.parametrize("model,w,l,side", CASES)
+def test_gate_pad_metal_matches_generator(drawn, model, w, l, side):
+    layers = find(drawn, model, w, l, side)
+    device = ffbias.Mos("D", model, w, l, "a", "b", "c", x=0.0, gate_side=side)
+    device.top = 0.0
+    device.top = -device.origin_y()
+    pad = device.pad()
+    metal = [r for r in layers["metal1"] if r.y1 >= pad.y1 - 1e-6 and r.y2 <= pad.y2 + 1e-6]
+    assert metal, "no metal1 on the gate pad"
+    assert extent(metal) == pytest.approx((pad.x1, pad.y1, pad.x2, pad.y2), abs=1e-6)
+
+
+def test_resistor_width_matches_generator(drawn):
+    layers = [layers for name, (parameters, layers) in drawn.items() if name.startswith("sky130_fd_pr__res_high_po_0p69")]
+    assert len(layers) == 1
+    head = [r for r in layers[0]["metal1"] if r.y1 > 0]
+    assert extent(head)[0] == pytest.approx(-rules.RESISTOR_PAD_HALF_WIDTH, abs=1e-6)
+    assert extent(head)[2] == pytest.approx(rules.RESISTOR_PAD_HALF_WIDTH, abs=1e-6)
+    body = layers[0]["xpolycontact"] + layers[0]["ppolyres"]
+    assert extent(body)[0] == pytest.approx(-rules.RESISTOR_HALF_WIDTH, abs=1e-6)
+    assert extent(body)[2] == pytest.approx(rules.RESISTOR_HALF_WIDTH, abs=1e-6)
+
+
 def test_resistor_head_matches_generator(drawn):
     layers = [layers for name, (parameters, layers) in drawn.items() if name.startswith("sky130_fd_pr__res_high_po_0p69")]
     assert len(layers) == 1
     metal = layers[0]["metal1"]
     top = [r for r in metal if r.y1 > 0]
-    assert extent(top)[1] == pytest.approx(19.5 / 2 + ffbias.RESISTOR_HEAD[0], abs=1e-6)
-    assert extent(top)[3] == pytest.approx(19.5 / 2 + ffbias.RESISTOR_HEAD[1], abs=1e-6)
+    assert extent(top)[1] == pytest.approx(19.5 / 2 + rules.RESISTOR_HEAD[0], abs=1e-6)
+    assert extent(top)[3] == pytest.approx(19.5 / 2 + rules.RESISTOR_HEAD[1], abs=1e-6)
     heads = layers[0]["xpolycontact"]
-    assert extent(heads)[3] == pytest.approx(19.5 / 2 + ffbias.RESISTOR_HEAD[2], abs=1e-6)
+    assert extent(heads)[3] == pytest.approx(19.5 / 2 + rules.RESISTOR_HEAD[2], abs=1e-6)
 
 
 # PLAN

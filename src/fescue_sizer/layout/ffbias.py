@@ -2,25 +2,11 @@ from dataclasses import dataclass, field
 
 from ..cells import ffbias as schematic
 from ..errors import FescueError
+from . import rules
 from .magic import Rect, Script, snap
 
-# The kit's generator draws a one-finger MOS with its gate contact above or below the
-# channel and shifts the diffusion away from it. Measured on its output for sky130A
-# (tests/test_layout_ffbias.py draws each device again and compares).
-SHIFT = {"n": 0.155, "p": 0.18}
-PAD = {"n": (0.16, 0.39), "p": (0.205, 0.435)}
-STRIPE = (0.03, 0.26)
-DIFFUSION_END = 0.29
-# res_high_po_0p69: metal pad from l/2 - 0.055 to l/2 + 2.05, poly head to l/2 + 2.08
-RESISTOR_HEAD = (-0.055, 2.05, 2.08)
-
-TRACK_HEIGHT = 0.4
-TRACK_PITCH = 0.7
-FIRST_TRACK = 0.55
-BAND = 0.6
-CLEARANCE = 0.8
-RISER_WIDTH = 0.4
-RISER_PITCH = 1.0
+TRACK_PITCH = rules.TRACK + rules.TRACK_SPACE
+RISER_PITCH = rules.RISER + rules.RISER_SPACE
 
 
 def kind_of(model):
@@ -50,32 +36,32 @@ class Mos:
 
     @property
     def half_width(self):
-        return self.l / 2 + DIFFUSION_END
+        return self.l / 2 + rules.DIFFUSION_END
 
     @property
     def bottom(self):
         return self.top - self.w
 
     def origin_y(self):
-        shift = SHIFT[self.kind]
+        shift = rules.SHIFT[self.kind]
         if self.gate_side == "top":
             return self.top - (self.w / 2 - shift)
         return self.top - (self.w / 2 + shift)
 
     def pad(self):
-        near, far = PAD[self.kind]
-        left, right = self.x - self.l / 2 + 0.02, self.x + self.l / 2 - 0.02
+        near, far = rules.PAD[self.kind]
+        left, right = self.x - self.l / 2 + rules.PAD_INSET, self.x + self.l / 2 - rules.PAD_INSET
         if self.gate_side == "top":
             return Rect(left, self.top + near, right, self.top + far)
         return Rect(left, self.bottom - far, right, self.bottom - near)
 
     def stripe_x(self, terminal):
-        offset = self.l / 2 + (STRIPE[0] + STRIPE[1]) / 2
+        offset = self.l / 2 + (rules.STRIPE[0] + rules.STRIPE[1]) / 2
         return self.x - offset if terminal == "source" else self.x + offset
 
     def stripe(self, terminal, low=None, high=None):
         centre = self.stripe_x(terminal)
-        half = (STRIPE[1] - STRIPE[0]) / 2
+        half = (rules.STRIPE[1] - rules.STRIPE[0]) / 2
         return Rect(centre - half, self.bottom if low is None else low,
                     centre + half, self.top if high is None else high)
 
@@ -99,10 +85,10 @@ class Row:
     def track_y(self, net):
         if net not in self.nets:
             raise FescueError(f"row {self.name} has no track for net {net}")
-        return self.top - FIRST_TRACK - TRACK_PITCH * self.nets.index(net)
+        return self.top - rules.FIRST_TRACK_DEPTH - TRACK_PITCH * self.nets.index(net)
 
     def lowest(self):
-        return self.top - FIRST_TRACK - TRACK_PITCH * (len(self.nets) - 1) - TRACK_HEIGHT / 2
+        return self.top - rules.FIRST_TRACK_DEPTH - TRACK_PITCH * (len(self.nets) - 1) - rules.TRACK / 2
 
     def pad_y(self):
         pads = [device.pad() for device in self.devices if device.gate_side == "top"]
@@ -152,42 +138,45 @@ def plan(table):
 def build_script(table, generator):
     nmos, startup, pmos, resistor = plan(table)
     script = Script("ffbias", generator)
-    inner = BAND + CLEARANCE
+    inner = rules.RING_BAND + rules.RING_CLEARANCE
 
     # PLACEMENT IN X
     pair_count = len(nmos.devices) - 2
-    place_row(nmos.devices[:pair_count], inner, 0.62)
+    place_row(nmos.devices[:pair_count], inner, rules.DEVICE_GAP)
     place_row(nmos.devices[pair_count:], nmos.devices[pair_count - 1].x
-              + nmos.devices[pair_count - 1].half_width + 1.0, 1.0)
-    right = max(device.x + device.half_width for device in nmos.devices) + CLEARANCE + BAND
-    place_row(startup.devices, inner, 1.0)
-    pitch = max(device.half_width for device in pmos.devices) * 2 + 0.62
-    span = pitch * len(pmos.devices) - 0.62
-    place_row(pmos.devices, round((right - span) / 2, 2), 0.62)
+              + nmos.devices[pair_count - 1].half_width + rules.UNLIKE_GAP, rules.UNLIKE_GAP)
+    right = (max(device.x + device.half_width for device in nmos.devices)
+             + rules.RING_CLEARANCE + rules.RING_BAND)
+    place_row(startup.devices, inner, rules.UNLIKE_GAP)
+    pitch = max(device.half_width for device in pmos.devices) * 2 + rules.DEVICE_GAP
+    span = pitch * len(pmos.devices) - rules.DEVICE_GAP
+    place_row(pmos.devices, round((right - span) / 2, 2), rules.DEVICE_GAP)
     right = max(right, max(device.x + device.half_width for row in (startup, pmos)
-                           for device in row.devices) + CLEARANCE + BAND)
+                           for device in row.devices) + rules.RING_CLEARANCE + rules.RING_BAND)
     right = round(right, 2)
 
     # PLACEMENT IN Y
-    resistor_half_length = resistor.l / 2 + RESISTOR_HEAD[2]
-    resistor_x = round(inner + 0.3 + resistor_half_length, 2)
-    resistor_y = BAND + 1.0 + 0.345
+    resistor_half_length = resistor.l / 2 + rules.RESISTOR_HEAD[2]
+    resistor_x = round(inner + rules.RESISTOR_HEAD_MARGIN + resistor_half_length, 2)
+    resistor_y = rules.RING_BAND + rules.RESISTOR_CLEARANCE + rules.RESISTOR_HALF_WIDTH
     pair_unit = nmos.devices[1]
-    nmos.top = round(resistor_y + 0.345 + 1.2 + PAD["n"][1] + pair_unit.w, 2)
+    nmos.top = round(resistor_y + rules.RESISTOR_HALF_WIDTH + rules.RESISTOR_TO_GATE + rules.PAD["n"][1]
+                     + pair_unit.w, 2)
     for device in nmos.devices:
         device.top = nmos.top
-    ptap_top = nmos.top + PAD["n"][1] + CLEARANCE + BAND
-    nwell_bottom = ptap_top + 1.0
-    ntap_bottom = nwell_bottom + 0.4
-    startup.top = round(ntap_bottom + BAND + 0.4 + TRACK_HEIGHT / 2 + FIRST_TRACK + TRACK_PITCH, 2)
+    ptap_top = nmos.top + rules.PAD["n"][1] + rules.RING_CLEARANCE + rules.RING_BAND
+    nwell_bottom = ptap_top + rules.P_RING_TO_NWELL
+    ntap_bottom = nwell_bottom + rules.NWELL_OVER_RING
+    startup.top = round(ntap_bottom + rules.RING_BAND + rules.RING_TO_TRACK + rules.TRACK / 2
+                        + rules.FIRST_TRACK_DEPTH + TRACK_PITCH, 2)
     for device in startup.devices:
         device.top = startup.top
     mirror_unit = pmos.devices[1]
-    pmos_bottom = startup.top + PAD["p"][1] + 1.0 + PAD["p"][1]
+    pmos_bottom = startup.top + rules.PAD["p"][1] + rules.ROW_PAD_GAP + rules.PAD["p"][1]
     pmos.top = round(pmos_bottom + mirror_unit.w, 2)
     for device in pmos.devices:
         device.top = pmos.top
-    ntap_top = pmos.top + PAD["p"][1] + CLEARANCE + BAND
+    ntap_top = pmos.top + rules.PAD["p"][1] + rules.RING_CLEARANCE + rules.RING_BAND
 
     rows = [nmos, startup, pmos]
     for row in rows:
@@ -197,8 +186,9 @@ def build_script(table, generator):
                 raise FescueError(f"dummy {device.name} is too narrow for the row's tracks")
 
     risers = ["rtop", "kick", "pbias", "nbias"]
-    riser_x = {net: right + 1.0 + RISER_PITCH * index for index, net in enumerate(risers)}
-    port_x = riser_x[risers[-1]] + 1.2
+    first_riser = right + rules.RING_CLEARANCE + rules.RISER / 2
+    riser_x = {net: first_riser + RISER_PITCH * index for index, net in enumerate(risers)}
+    port_x = riser_x[risers[-1]] + rules.PORT_PAST_RISER
     riser_span = {net: [] for net in risers}
 
     # DEVICES
@@ -214,11 +204,14 @@ def build_script(table, generator):
     ptap = Rect(0.0, 0.0, right, round(ptap_top, 3))
     ntap = Rect(0.0, round(ntap_bottom, 3), right, round(ntap_top, 3))
     ring(script, ptap, "psubdiff", "psubdiffcont")
-    script.paint("nwell", Rect(ntap.x1 - 0.4, ntap.y1 - 0.4, ntap.x2 + 0.4, ntap.y2 + 0.4))
+    grow = rules.NWELL_OVER_RING
+    script.paint("nwell", Rect(ntap.x1 - grow, ntap.y1 - grow, ntap.x2 + grow, ntap.y2 + grow))
     ring(script, ntap, "nsubdiff", "nsubdiffcont")
-    side = {"VSS": (ptap.x1 + BAND / 2, ptap.x2 - BAND / 2), "VDD": (ntap.x1 + BAND / 2, ntap.x2 - BAND / 2)}
+    middle = rules.RING_BAND / 2
+    side = {"VSS": (ptap.x1 + middle, ptap.x2 - middle), "VDD": (ntap.x1 + middle, ntap.x2 - middle)}
 
     # ROWS
+    via_half = rules.VIA1_MET1[1] / 2
     for row in rows:
         script.section(f"{row.name} row")
         tracks = {(net, "low"): [] for net in row.nets}
@@ -236,9 +229,9 @@ def build_script(table, generator):
             for terminal in ("source", "drain"):
                 net = getattr(device, terminal)
                 y = row.track_y(net)
-                if y + 0.13 > device.top + 1e-9:
+                if y + via_half > device.top + 1e-9:
                     raise FescueError(f"{device.name} {terminal} cannot reach the {net} track")
-                low = min(device.bottom, y - 0.13)
+                low = min(device.bottom, y - via_half)
                 high = device.top
                 if terminal == "drain" and net == device.gate == row.strip:
                     high = device.pad().y2
@@ -271,24 +264,26 @@ def build_script(table, generator):
                 riser_span[net].append(y)
             if net == "IBIAS":
                 ends.append(port_x)
-            script.paint("metal2", Rect(min(ends) - 0.25, y - TRACK_HEIGHT / 2,
-                                        max(ends) + 0.25, y + TRACK_HEIGHT / 2))
+            script.paint("metal2", Rect(min(ends) - rules.TRACK_END, y - rules.TRACK / 2,
+                                        max(ends) + rules.TRACK_END, y + rules.TRACK / 2))
             if net == "IBIAS":
-                script.label("IBIAS", "metal2", Rect(port_x - 0.25, y - TRACK_HEIGHT / 2,
-                                                     port_x + 0.25, y + TRACK_HEIGHT / 2), port=3)
+                script.label("IBIAS", "metal2", Rect(port_x - rules.TRACK_END, y - rules.TRACK / 2,
+                                                     port_x + rules.TRACK_END, y + rules.TRACK / 2), port=3)
 
     # RESISTOR
     script.section("resistor")
-    pad_inner = resistor.l / 2 + RESISTOR_HEAD[0]
-    pad_outer = resistor.l / 2 + RESISTOR_HEAD[1]
-    minus_pad = Rect(resistor_x - pad_outer, resistor_y - 0.295, resistor_x - pad_inner, resistor_y + 0.295)
+    pad_inner = resistor.l / 2 + rules.RESISTOR_HEAD[0]
+    pad_outer = resistor.l / 2 + rules.RESISTOR_HEAD[1]
+    pad_half = rules.RESISTOR_PAD_HALF_WIDTH
+    minus_pad = Rect(resistor_x - pad_outer, resistor_y - pad_half, resistor_x - pad_inner, resistor_y + pad_half)
     plus_x = snap(resistor_x + (pad_inner + pad_outer) / 2)
     if resistor.minus != "VSS" or resistor.plus not in riser_x:
         raise FescueError("the resistor layout expects R1 between a riser net and VSS")
-    script.paint("metal1", Rect(side["VSS"][0], minus_pad.y1, minus_pad.x1 + 0.5, minus_pad.y2))
+    script.paint("metal1", Rect(side["VSS"][0], minus_pad.y1,
+                                minus_pad.x1 + rules.RESISTOR_PAD_OVERLAP, minus_pad.y2))
     script.via1(plus_x, resistor_y)
-    script.paint("metal2", Rect(plus_x - 0.25, resistor_y - TRACK_HEIGHT / 2,
-                                riser_x[resistor.plus] + 0.25, resistor_y + TRACK_HEIGHT / 2))
+    script.paint("metal2", Rect(plus_x - rules.TRACK_END, resistor_y - rules.TRACK / 2,
+                                riser_x[resistor.plus] + rules.TRACK_END, resistor_y + rules.TRACK / 2))
     script.via2(riser_x[resistor.plus], resistor_y)
     riser_span[resistor.plus].append(resistor_y)
 
@@ -298,20 +293,26 @@ def build_script(table, generator):
         ys = riser_span[net]
         if len(ys) < 2:
             raise FescueError(f"riser {net} joins fewer than two tracks")
-        rect = Rect(riser_x[net] - RISER_WIDTH / 2, min(ys) - 0.3, riser_x[net] + RISER_WIDTH / 2, max(ys) + 0.3)
+        rect = Rect(riser_x[net] - rules.RISER / 2, min(ys) - rules.RISER_END,
+                    riser_x[net] + rules.RISER / 2, max(ys) + rules.RISER_END)
         script.paint("metal3", rect)
         script.label(net, "metal3", rect)
 
     # PORTS
     script.section("ports")
-    script.label("VDD", "metal1", Rect(ntap.x1 + 2.0, ntap.y2 - BAND / 2 - 0.1, ntap.x1 + 3.0, ntap.y2 - BAND / 2 + 0.1), port=1)
-    script.label("VSS", "metal1", Rect(ptap.x1 + 2.0, BAND / 2 - 0.1, ptap.x1 + 3.0, BAND / 2 + 0.1), port=2)
+    length, height = rules.SUPPLY_LABEL
+    start = rules.SUPPLY_LABEL_INSET
+    script.label("VDD", "metal1", Rect(ntap.x1 + start, ntap.y2 - middle - height / 2,
+                                       ntap.x1 + start + length, ntap.y2 - middle + height / 2), port=1)
+    script.label("VSS", "metal1", Rect(ptap.x1 + start, middle - height / 2,
+                                       ptap.x1 + start + length, middle + height / 2), port=2)
     return script
 
 
 def ring(script, outer, diffusion, contact):
-    inner = Rect(outer.x1 + BAND, outer.y1 + BAND, outer.x2 - BAND, outer.y2 - BAND)
-    middle = BAND / 2
+    band = rules.RING_BAND
+    inner = Rect(outer.x1 + band, outer.y1 + band, outer.x2 - band, outer.y2 - band)
+    middle = band / 2
     sides = [
         Rect(outer.x1, outer.y1, outer.x2, inner.y1),
         Rect(outer.x1, inner.y2, outer.x2, outer.y2),
@@ -321,13 +322,15 @@ def ring(script, outer, diffusion, contact):
     for rect in sides:
         script.paint(diffusion, rect)
     # Metal bands run round the whole ring; contact strips stop short of the corners.
-    for layer, width in (("locali", 0.33), ("metal1", 0.33)):
+    width = rules.RING_METAL
+    for layer in ("locali", "metal1"):
         for y in (outer.y1 + middle, outer.y2 - middle):
             script.paint(layer, Rect(outer.x1 + middle - width / 2, y - width / 2, outer.x2 - middle + width / 2, y + width / 2))
         for x in (outer.x1 + middle, outer.x2 - middle):
             script.paint(layer, Rect(x - width / 2, outer.y1 + middle, x + width / 2, outer.y2 - middle))
+    half, inset = rules.RING_CONTACT / 2, rules.RING_CONTACT_INSET
     for layer in (contact, "viali"):
         for y in (outer.y1 + middle, outer.y2 - middle):
-            script.paint(layer, Rect(inner.x1 + 0.2, y - 0.085, inner.x2 - 0.2, y + 0.085))
+            script.paint(layer, Rect(inner.x1 + inset, y - half, inner.x2 - inset, y + half))
         for x in (outer.x1 + middle, outer.x2 - middle):
-            script.paint(layer, Rect(x - 0.085, inner.y1 + 0.2, x + 0.085, inner.y2 - 0.2))
+            script.paint(layer, Rect(x - half, inner.y1 + inset, x + half, inner.y2 - inset))

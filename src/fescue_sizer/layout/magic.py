@@ -5,6 +5,7 @@ from dataclasses import dataclass
 
 from .. import pdk
 from ..errors import FescueError
+from . import rules
 
 GRID = 200
 # A kit generator's refusal stops the run as an error does. The generator prints it without "Error",
@@ -78,14 +79,14 @@ class Script:
         self.lines.append(f"{rect.box()}; paint {layer}")
 
     def via1(self, x, y):
-        self.paint("metal1", Rect.around(x, y, 0.36, 0.26))
-        self.paint("metal2", Rect.around(x, y, 0.26, 0.36))
-        self.paint("via1", Rect.around(x, y, 0.26, 0.26))
+        self.paint("metal1", Rect.around(x, y, *rules.VIA1_MET1))
+        self.paint("metal2", Rect.around(x, y, *rules.VIA1_MET2))
+        self.paint("via1", Rect.around(x, y, rules.VIA1, rules.VIA1))
 
     def via2(self, x, y):
-        self.paint("metal2", Rect.around(x, y, 0.28, 0.38))
-        self.paint("metal3", Rect.around(x, y, 0.38, 0.33))
-        self.paint("via2", Rect.around(x, y, 0.28, 0.28))
+        self.paint("metal2", Rect.around(x, y, *rules.VIA2_MET2))
+        self.paint("metal3", Rect.around(x, y, *rules.VIA2_MET3))
+        self.paint("via2", Rect.around(x, y, rules.VIA2, rules.VIA2))
 
     def label(self, text, layer, rect, port=None):
         self.lines.append(f"{rect.box()}; label {text} c {layer}")
