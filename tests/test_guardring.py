@@ -1,4 +1,4 @@
-import os
+import random
 
 import klayout.db as db
 import pytest
@@ -6,25 +6,28 @@ import pytest
 from fescue_sizer import cli
 from fescue_sizer.errors import FescueError
 from fescue_sizer.layout import guardring
-from fescue_sizer.layout.guardring import CONTACT_GAP, DIFF, LI1, LICON, MCON, MET1, NSDM, POLY, PSDM, TAP
+from fescue_sizer.layout.guardring import (BAND_REACH, CONTACT_GAP, DIFF, LI1, LICON, MCON, MET1, NSDM, OPEN_REACH,
+                                           POLY, PSDM, TAP)
+from fescue_sizer.layout.magic import snap
 
-DBU = 0.001
+UNIT = 0.001
 BAND = 0.6
 WIRE = 0.33
 CONTACT = 0.17
 PITCH = {LICON: 0.34, MCON: 0.36}
+INSET = 0.2
 
 
 def units(um):
-    return round(um / DBU)
+    return round(um / UNIT)
 
 
 class Drawing:
-    """A top cell drawn the way Magic writes one: named device instances and tap rings."""
+    """A top cell drawn the way Magic writes one."""
 
     def __init__(self, top="ffota"):
         self.layout = db.Layout()
-        self.layout.dbu = DBU
+        self.layout.dbu = UNIT
         self.top = self.layout.create_cell(top)
         self.nfet = self.layout.create_cell("sky130_fd_pr__nfet_01v8_example")
         self.rect(DIFF, 0.0, 0.0, 1.0, 2.0, self.nfet)
@@ -39,30 +42,30 @@ class Drawing:
         properties = self.layout.properties_id([[guardring.NAME_PROPERTY, name]])
         self.top.insert(db.CellInstArray(self.nfet.cell_index(), db.Trans(units(x), units(y))), properties)
 
-    def ring(self, x1, y1, x2, y2, missing=(), gap=None, cut=None, open_wire=None, label="VSS"):
-        """missing: (layer, side, index) contacts left out; gap: (layer, side, um) one gap of that width;
-        cut: a side whose tap is cut in two; open_wire: a layer cut on the top side."""
-        inner = (x1 + BAND, y1 + BAND, x2 - BAND, y2 - BAND)
-        middle = BAND / 2
+    def ring(self, x1, y1, x2, y2, missing=(), gap=None, cut=None, cut_width=0.5, open_wire=None, label="VSS",
+             band=BAND, implant=PSDM):
+        inner = (x1 + band, y1 + band, x2 - band, y2 - band)
+        middle = band / 2
         bands = {
             "bottom": (x1, y1, x2, inner[1]),
             "top": (x1, inner[3], x2, y2),
             "left": (x1, inner[1], inner[0], inner[3]),
             "right": (inner[2], inner[1], x2, inner[3]),
         }
-        for side, band in bands.items():
-            if side == cut:
-                centre = (band[0] + band[2]) / 2 if side in ("bottom", "top") else (band[1] + band[3]) / 2
-                if side in ("bottom", "top"):
-                    self.rect(TAP, band[0], band[1], centre - 0.25, band[3])
-                    self.rect(TAP, centre + 0.25, band[1], band[2], band[3])
-                else:
-                    self.rect(TAP, band[0], band[1], band[2], centre - 0.25)
-                    self.rect(TAP, band[0], centre + 0.25, band[2], band[3])
+        for side, (left, bottom, right, top) in bands.items():
+            if side == cut and side in ("bottom", "top"):
+                centre = (left + right) / 2
+                self.rect(TAP, left, bottom, centre - cut_width / 2, top)
+                self.rect(TAP, centre + cut_width / 2, bottom, right, top)
+            elif side == cut:
+                centre = (bottom + top) / 2
+                self.rect(TAP, left, bottom, right, centre - cut_width / 2)
+                self.rect(TAP, left, centre + cut_width / 2, right, top)
             else:
-                self.rect(TAP, *band)
-            self.rect(PSDM, band[0] - 0.125, band[1] - 0.125, band[2] + 0.125, band[3] + 0.125)
-        # Metal bands run round the whole ring along the centre line
+                self.rect(TAP, left, bottom, right, top)
+            if implant:
+                self.rect(implant, left - 0.125, bottom - 0.125, right + 0.125, top + 0.125)
+        # Metal loops along the centre line
         for layer in (LI1, MET1):
             half = WIRE / 2
             pieces = [(x1 + middle - half, y - half, x2 - middle + half, y + half) for y in (y1 + middle, y2 - middle)]
@@ -73,34 +76,35 @@ class Drawing:
                 pieces[1:2] = [(top[0], top[1], centre - 0.15, top[3]), (centre + 0.15, top[1], top[2], top[3])]
             for piece in pieces:
                 self.rect(layer, *piece)
-        # Contacts stop short of the corners
+        # Contact squares, short of the corners
         for layer in (LICON, MCON):
             for side in bands:
                 horizontal = side in ("bottom", "top")
-                start, end = (inner[0] + 0.2, inner[2] - 0.2) if horizontal else (inner[1] + 0.2, inner[3] - 0.2)
+                start, end = (inner[0], inner[2]) if horizontal else (inner[1], inner[3])
                 across = {"bottom": y1 + middle, "top": y2 - middle, "left": x1 + middle, "right": x2 - middle}[side]
-                for index, along in enumerate(self.positions(start, end, PITCH[layer], gap, layer, side)):
-                    if (layer, side, index) in missing:
+                widening = gap[2] - (PITCH[layer] - CONTACT) if gap and gap[:2] == (layer, side) else 0.0
+                squares = self.squares(start + INSET, end - INSET, PITCH[layer], widening)
+                left_out = {index % len(squares) for missing_layer, missing_side, index in missing
+                            if (missing_layer, missing_side) == (layer, side)}
+                for index, along in enumerate(squares):
+                    if index in left_out:
                         continue
                     if horizontal:
                         self.rect(layer, along, across - CONTACT / 2, along + CONTACT, across + CONTACT / 2)
                     else:
                         self.rect(layer, across - CONTACT / 2, along, across + CONTACT / 2, along + CONTACT)
         if label:
-            self.layout_text(label, (x1 + x2) / 2, y1 + middle)
+            self.label(label, (x1 + x2) / 2, y1 + middle)
 
     @staticmethod
-    def positions(start, end, pitch, gap, layer, side):
-        count = int((end - start - CONTACT) / pitch + 1e-9) + 1
-        found = [start + pitch * index for index in range(count)]
-        if gap and gap[:2] == (layer, side):
-            half = count // 2
-            shifted = found[half - 1] + CONTACT + gap[2]
-            found = found[:half] + [shifted + pitch * index for index in range(count)]
-            found = [along for along in found if along + CONTACT <= end + 1e-9]
-        return found
+    def squares(start, end, pitch, widening):
+        # Magic centres the squares in their strip on the 5 nm grid
+        count = int((end - start - CONTACT - widening) / pitch + 1e-9) + 1
+        span = (count - 1) * pitch + CONTACT + widening
+        first = snap((start + end - span) / 2)
+        return [first + pitch * index + widening * (index >= count // 2) for index in range(count)]
 
-    def layout_text(self, name, x, y):
+    def label(self, name, x, y):
         self.top.shapes(self.layout.layer(68, 5)).insert(db.Text(name, db.Trans(units(x), units(y))))
 
     def write(self, path):
@@ -152,12 +156,7 @@ def test_two_groups_in_their_rings_pass(tmp_path):
 
 
 def test_ring_kind_n_plus_and_no_label(tmp_path):
-    drawing = Drawing()
-    drawing.ring(0.0, 0.0, 10.0, 8.0, label=None)
-    drawing.layout.clear_layer(drawing.layout.layer(*PSDM))
-    drawing.rect(NSDM, -0.2, -0.2, 10.2, 8.2)
-    drawing.device("M1P_1", 4.0, 3.0)
-    report = check(drawing.write(tmp_path / "ring.gds"))
+    report = check(one_device(tmp_path, implant=NSDM, label=None))
     assert report.passed
     assert report.rings[0].kind == "N+"
     assert "no net label" in report.rings[0].line()
@@ -225,6 +224,29 @@ def test_tap_cut_open_fails(tmp_path, side):
     assert report.misses[0].device == "M1P_1"
 
 
+@pytest.mark.parametrize("width", [2 * OPEN_REACH - 0.01, 2 * OPEN_REACH + 0.01])
+def test_tap_cut_at_the_open_reach_fails(tmp_path, width):
+    report = check(one_device(tmp_path, cut="bottom", cut_width=width))
+    assert not report.passed
+    assert report.misses[0].device == "M1P_1"
+    if width < 2 * OPEN_REACH:
+        [ring] = report.rings
+        assert ring.faults[0].startswith("tap open at")
+    else:
+        assert report.rings == []
+
+
+@pytest.mark.parametrize("band, passes", [(2 * BAND_REACH - 0.2, True), (2 * BAND_REACH + 0.2, False)])
+def test_band_at_the_reach(tmp_path, band, passes):
+    drawing = Drawing()
+    drawing.ring(0.0, 0.0, 20.0, 18.0, band=band)
+    drawing.device("M1P_1", 9.0, 8.0)
+    report = check(drawing.write(tmp_path / "ring.gds"))
+    assert report.passed == passes, report.lines()
+    if not passes:
+        assert "no licon on the bottom side" in report.rings[0].faults
+
+
 @pytest.mark.parametrize("layer, name", [(LI1, "li1"), (MET1, "met1")])
 def test_open_wire_fails(tmp_path, layer, name):
     report = check(one_device(tmp_path, open_wire=layer))
@@ -243,6 +265,21 @@ def test_device_outside_the_ring_fails_and_is_named(tmp_path):
     assert [miss.device for miss in report.misses] == ["M1P_2"]
     assert "M1P_2 outside every good ring" in report.verdict()
     assert "M1P_2 (M1P_*): 1 of 1 gates in no good guard ring" in report.lines()
+
+
+@pytest.mark.parametrize("broken", ["inner", "outer"])
+def test_device_in_nested_rings_needs_one_good(tmp_path, broken):
+    drawing = Drawing()
+    gap = {"missing": {(LICON, "bottom", 12)}}
+    drawing.ring(0.0, 0.0, 20.0, 16.0, **(gap if broken == "outer" else {}))
+    drawing.ring(4.0, 4.0, 16.0, 12.0, **(gap if broken == "inner" else {}))
+    drawing.device("M1P_1", 8.0, 6.0)
+    report = check(drawing.write(tmp_path / "rings.gds"))
+    assert not report.passed
+    assert report.misses == []
+    assert [ring.good for ring in report.rings] == [broken == "inner", broken == "outer"]
+    assert [ring.devices for ring in report.rings] == [["M1P_1"], ["M1P_1"]]
+    assert "1 ring with a gap" in report.verdict()
 
 
 @pytest.mark.parametrize("kept, outside", [("gmc", ["M1N_1", "M1P_1"]), ("input", ["M7N_1", "M7P_1"])])
@@ -266,7 +303,7 @@ def test_no_gds(tmp_path):
         check(tmp_path / "none.gds")
 
 
-@pytest.mark.parametrize("content", [os.urandom(4096), b""], ids=["random", "empty"])
+@pytest.mark.parametrize("content", [random.Random(7).randbytes(4096), b""], ids=["random", "empty"])
 def test_garbled_gds(tmp_path, content):
     path = tmp_path / "garbled.gds"
     path.write_bytes(content)

@@ -146,8 +146,8 @@ def gates_of(layout, instance):
     indexes = [layout.find_layer(db.LayerInfo(*layer)) for layer in (POLY, DIFF)]
     if None in indexes:
         return []
-    poly, diff = (db.Region(instance.cell.begin_shapes_rec(index)) for index in indexes)
-    channel = poly & diff
+    poly, diffusion = (db.Region(instance.cell.begin_shapes_rec(index)) for index in indexes)
+    channel = poly & diffusion
     gates = []
     for transformation in instance.cell_inst.each_cplx_trans():
         gates += [db.Region(polygon) for polygon in channel.transformed(transformation).each()]
@@ -155,7 +155,7 @@ def gates_of(layout, instance):
 
 
 def devices(layout, top, patterns):
-    """Guarded instances of the top cell: name to (pattern, gate regions), and the patterns that found none."""
+    """Each guarded instance's pattern and gates by name, and the patterns that found none."""
     found = {}
     for instance in top.each_inst():
         name = instance.property(NAME_PROPERTY)
@@ -177,7 +177,7 @@ def hole_of(polygon, index):
 
 
 def side_pieces(tap, hole_box, reach):
-    """The tap along each side of a hole's box, out to reach: side name to region."""
+    """The tap along each side of a hole's box, out to reach."""
     left, bottom, right, top = hole_box.left, hole_box.bottom, hole_box.right, hole_box.top
     windows = {
         "bottom": (db.Box(left, bottom - reach, right, bottom), db.Box(left, bottom - 1, right, bottom)),
@@ -208,7 +208,7 @@ def widest_gap(intervals):
     return gap, where
 
 
-def contact_faults(piece, side, name, contacts, dbu):
+def contact_faults(piece, side, name, contacts, unit):
     found = contacts.overlapping(piece)
     if found.is_empty():
         return [f"no {name} on the {side} side"]
@@ -216,15 +216,15 @@ def contact_faults(piece, side, name, contacts, dbu):
     intervals = [(box.left, box.right) if horizontal else (box.bottom, box.top)
                  for box in (polygon.bbox() for polygon in found.each())]
     gap, where = widest_gap(intervals)
-    if gap * dbu > CONTACT_GAP + 1e-9:
+    if gap * unit > CONTACT_GAP + 1e-9:
         axis = "x" if horizontal else "y"
-        return [f"{name} gap {gap * dbu:.3f} um on the {side} side at {axis} {where[0] * dbu:.3f} to "
-                f"{where[1] * dbu:.3f} um"]
+        return [f"{name} gap {gap * unit:.3f} um on the {side} side at {axis} {where[0] * unit:.3f} to "
+                f"{where[1] * unit:.3f} um"]
     return []
 
 
-def describe(box, band, layers, labels, dbu):
-    x1, y1, x2, y2 = (value * dbu for value in (box.left, box.bottom, box.right, box.top))
+def describe(box, band, layers, labels, unit):
+    x1, y1, x2, y2 = (value * unit for value in (box.left, box.bottom, box.right, box.top))
     if (band - layers[PSDM]).is_empty():
         kind = "P+"
     elif (band - layers[NSDM]).is_empty():
@@ -238,21 +238,21 @@ def describe(box, band, layers, labels, dbu):
     return Ring((x1, y1, x2, y2), kind, sorted(nets, key=natural))
 
 
-def rings_of(layers, labels, dbu):
-    """Every tap loop with a hole, checked, as (ring, hole region); then the open ones."""
-    reach = round(BAND_REACH / dbu)
+def closed_rings(layers, labels, unit):
+    reach = round(BAND_REACH / unit)
     found = []
     tap = layers[TAP]
     for polygon in tap.each():
         outline = db.Region(polygon)
         for index in range(polygon.holes()):
             hole = hole_of(polygon, index)
-            pieces = side_pieces(outline, hole.bbox(), reach)
-            box = hole.bbox()
+            hole_box = hole.bbox()
+            pieces = side_pieces(outline, hole_box, reach)
+            box = hole_box
             for piece in pieces.values():
                 box += piece.bbox()
             band = outline & db.Region(box)
-            ring = describe(box, band, layers, labels, dbu)
+            ring = describe(box, band, layers, labels, unit)
             hole_region = db.Region(hole)
             for layer, name in ((LI1, "li1"), (MET1, "met1")):
                 if not encircled(layers[layer], band, hole_region):
@@ -262,15 +262,14 @@ def rings_of(layers, labels, dbu):
                     ring.faults.append(f"no tap along the {side} side")
                     continue
                 for layer, name in ((LICON, "licon"), (MCON, "mcon")):
-                    ring.faults += contact_faults(pieces[side], side, name, layers[layer], dbu)
+                    ring.faults += contact_faults(pieces[side], side, name, layers[layer], unit)
             found.append((ring, hole_region))
-    found += open_rings(tap, layers, labels, dbu)
     return found
 
 
-def open_rings(tap, layers, labels, dbu):
+def open_rings(tap, layers, labels, unit):
     """Tap loops that a cut of up to twice OPEN_REACH leaves without a hole."""
-    reach = round(OPEN_REACH / dbu)
+    reach = round(OPEN_REACH / unit)
     found = []
     # Each tap polygon is closed on its own, so that the space between neighbouring rings never reads as a ring
     for polygon in tap.each():
@@ -282,30 +281,36 @@ def open_rings(tap, layers, labels, dbu):
                 if not (hole & holes).is_empty():
                     continue
                 box = closed.bbox()
-                ring = describe(box, outline, layers, labels, dbu)
-                for cut in (db.Region(closed) - outline).interacting(hole.sized(1)).each():
-                    bounds = cut.bbox()
-                    ring.faults.append(f"tap open at ({bounds.left * dbu:.3f}, {bounds.bottom * dbu:.3f})-"
-                                       f"({bounds.right * dbu:.3f}, {bounds.top * dbu:.3f}) um")
-                if not ring.faults:
+                ring = describe(box, outline, layers, labels, unit)
+                cuts = [cut.bbox() for cut in (db.Region(closed) - outline).interacting(hole.sized(1)).each()]
+                for cut in cuts:
+                    ring.faults.append(f"tap open at ({cut.left * unit:.3f}, {cut.bottom * unit:.3f})-"
+                                       f"({cut.right * unit:.3f}, {cut.top * unit:.3f}) um")
+                if not cuts:
                     ring.faults.append("tap open")
                 found.append((ring, hole))
     return found
 
 
 # THE CHECK
+def rings(layout, top):
+    """Each tap ring of the top cell with its hole, from the bottom up."""
+    unit = layout.dbu
+    layers = {layer: flat(layout, top, layer) for layer in (TAP, LICON, LI1, MCON, MET1, PSDM, NSDM)}
+    labels = {layer: texts(layout, top, names) for layer, names in LABELS.items()}
+    found = closed_rings(layers, labels, unit) + open_rings(layers[TAP], layers, labels, unit)
+    found.sort(key=lambda item: (item[0].box[1], item[0].box[0]))
+    return found
+
+
 def check(gds_path, patterns=GUARDED["ffota"]):
     """Finds every tap ring of the GDS and the guarded devices outside every good one."""
     patterns = tuple(patterns)
     if not patterns:
         raise FescueError("no device name pattern to guard")
     layout, top = read(gds_path)
-    dbu = layout.dbu
-    layers = {layer: flat(layout, top, layer) for layer in (TAP, LICON, LI1, MCON, MET1, PSDM, NSDM)}
-    labels = {layer: texts(layout, top, names) for layer, names in LABELS.items()}
     guarded, unmatched = devices(layout, top, patterns)
-    found = rings_of(layers, labels, dbu)
-    found.sort(key=lambda item: (item[0].box[1], item[0].box[0]))
+    found = rings(layout, top)
 
     misses = []
     for name in sorted(guarded, key=natural):
