@@ -1,14 +1,15 @@
 import random
+import shutil
 
 import klayout.db as db
 import pytest
 
 from fescue_sizer import cli
 from fescue_sizer.errors import FescueError
-from fescue_sizer.layout import guardring
-from fescue_sizer.layout.guardring import (BAND_REACH, CONTACT_GAP, DIFF, LI1, LICON, MCON, MET1, NSDM, OPEN_REACH,
-                                           POLY, PSDM, TAP)
-from fescue_sizer.layout.magic import snap
+from fescue_sizer.layout import guardring, magic
+from fescue_sizer.layout.guardring import (BAND_REACH, CONTACT_GAP, DIFF, END_GAP, LI1, LICON, MCON, MET1, NSDM,
+                                           OPEN_REACH, POLY, PSDM, TAP)
+from fescue_sizer.layout.magic import Rect, Script, snap
 
 UNIT = 0.001
 BAND = 0.6
@@ -198,6 +199,38 @@ def test_side_without_contacts_fails(tmp_path):
     assert not report.passed
 
 
+@pytest.mark.parametrize("layer, side, index", [(LICON, "bottom", 0), (LICON, "bottom", -1), (MCON, "left", 0),
+                                                (MCON, "left", -1)])
+def test_missing_end_contact_fails(tmp_path, layer, side, index):
+    report = check(one_device(tmp_path, missing={(layer, side, index)}))
+    assert not report.passed
+    [fault] = report.rings[0].faults
+    name, _, width, _, _, _, found_side = fault.split()[:7]
+    assert (name, found_side) == ("licon" if layer == LICON else "mcon", side)
+    assert float(width) >= INSET + PITCH[layer]
+
+
+@pytest.mark.parametrize("width, fails", [(END_GAP - 0.01, False), (END_GAP + 0.01, True)])
+@pytest.mark.parametrize("at", ["start", "end"])
+def test_end_gap_at_the_limit(width, fails, at):
+    count = 10
+    length = width + (count - 1) * PITCH[LICON] + CONTACT + INSET
+    starts = [width + PITCH[LICON] * index for index in range(count)]
+    if at == "end":
+        starts = [length - start - CONTACT for start in starts]
+    middle = -BAND / 2
+    contacts = db.Region()
+    for start in starts:
+        contacts.insert(db.Box(units(start), units(middle - CONTACT / 2), units(start + CONTACT), units(middle + CONTACT / 2)))
+    piece = db.Region(db.Box(0, units(-BAND), units(length), 0))
+    hole_box = db.Box(0, 0, units(length), units(4.0))
+    faults = guardring.contact_faults(piece, "bottom", "licon", contacts, hole_box, UNIT)
+    assert bool(faults) == fails, faults
+    if fails:
+        [fault] = faults
+        assert fault.startswith(f"licon gap {width:.3f} um on the bottom side")
+
+
 def test_gap_just_past_the_limit_fails(tmp_path):
     report = check(one_device(tmp_path, gap=(LICON, "top", CONTACT_GAP + 0.01)))
     assert not report.passed
@@ -252,6 +285,55 @@ def test_open_wire_fails(tmp_path, layer, name):
     report = check(one_device(tmp_path, open_wire=layer))
     assert not report.passed
     assert report.rings[0].faults == [f"{name} open"]
+
+
+# RINGS DRAWN BY MAGIC
+def paint_ring(script, x1, y1, x2, y2, shortened=0.0):
+    inner = Rect(x1 + BAND, y1 + BAND, x2 - BAND, y2 - BAND)
+    middle = BAND / 2
+    for rect in (Rect(x1, y1, x2, inner.y1), Rect(x1, inner.y2, x2, y2), Rect(x1, inner.y1, inner.x1, inner.y2),
+                 Rect(inner.x2, inner.y1, x2, inner.y2)):
+        script.paint("psubdiff", rect)
+    for layer in ("locali", "metal1"):
+        for y in (y1 + middle, y2 - middle):
+            script.paint(layer, Rect(x1 + middle - WIRE / 2, y - WIRE / 2, x2 - middle + WIRE / 2, y + WIRE / 2))
+        for x in (x1 + middle, x2 - middle):
+            script.paint(layer, Rect(x - WIRE / 2, y1 + middle, x + WIRE / 2, y2 - middle))
+    for layer in ("psubdiffcont", "viali"):
+        for y in (y1 + middle, y2 - middle):
+            start = inner.x1 + INSET + (shortened if (layer, y) == ("psubdiffcont", y1 + middle) else 0.0)
+            script.paint(layer, Rect(start, y - CONTACT / 2, inner.x2 - INSET, y + CONTACT / 2))
+        for x in (x1 + middle, x2 - middle):
+            script.paint(layer, Rect(x - CONTACT / 2, inner.y1 + INSET, x + CONTACT / 2, inner.y2 - INSET))
+
+
+@pytest.fixture(scope="module")
+def magic_rings(tmp_path_factory):
+    if shutil.which("magic") is None:
+        pytest.fail("magic is not on PATH")
+    folder = tmp_path_factory.mktemp("rings")
+    script = Script("rings", "tests/test_guardring.py")
+    # Lengths 45 nm apart over a pitch, so that the squares take every offset in their strips
+    for index in range(8):
+        paint_ring(script, 6.0 * index, 0.0, 6.0 * index + 4.0 + 0.045 * index, 4.0 + 0.045 * (7 - index))
+    paint_ring(script, 0.0, 6.0, 4.0, 10.0, shortened=PITCH[LICON])
+    (folder / "rings.tcl").write_text(script.finish("rings.gds"))
+    magic.run(folder / "rings.tcl", folder)
+    return [ring for ring, _ in guardring.rings(*guardring.read(folder / "rings.gds"))]
+
+
+def test_rings_drawn_by_magic_pass(magic_rings):
+    assert len(magic_rings) == 9
+    for ring in magic_rings[:8]:
+        assert ring.good, ring.line()
+        assert ring.kind == "P+"
+
+
+def test_ring_drawn_by_magic_without_its_first_licon_fails(magic_rings):
+    [fault] = magic_rings[8].faults
+    assert fault.startswith("licon gap ")
+    assert float(fault.split()[2]) >= INSET + PITCH[LICON]
+    assert "um on the bottom side at x 0.600 to" in fault
 
 
 # DEVICES OUTSIDE

@@ -29,6 +29,10 @@ GUARDED = {"ffota": ("M1P_*", "M1N_*", "M7P_*", "M7N_*")}
 # apart (squares-grid in the kit's tech file). One missing licon opens 0.51 um and one missing
 # mcon 0.55 um, so the limit sits between the widest regular gap and a missing contact.
 CONTACT_GAP = 0.40
+# The contact strips stop 0.2 um short of the hole's corners and Magic centres the squares in each
+# strip, so the first square sits at most 0.38 um from the corner. A missing end square puts it
+# 0.54 um or more away.
+END_GAP = 0.46
 # A ring's band is looked for this far out from the edge of its hole.
 BAND_REACH = 3.0
 # A tap loop cut by up to twice this is reported as an open ring. A wider cut leaves no ring,
@@ -208,19 +212,28 @@ def widest_gap(intervals):
     return gap, where
 
 
-def contact_faults(piece, side, name, contacts, unit):
+def contact_faults(piece, side, name, contacts, hole_box, unit):
     found = contacts.overlapping(piece)
     if found.is_empty():
         return [f"no {name} on the {side} side"]
     horizontal = side in ("bottom", "top")
     intervals = [(box.left, box.right) if horizontal else (box.bottom, box.top)
                  for box in (polygon.bbox() for polygon in found.each())]
-    gap, where = widest_gap(intervals)
-    if gap * unit > CONTACT_GAP + 1e-9:
-        axis = "x" if horizontal else "y"
-        return [f"{name} gap {gap * unit:.3f} um on the {side} side at {axis} {where[0] * unit:.3f} to "
-                f"{where[1] * unit:.3f} um"]
-    return []
+    start, end = (hole_box.left, hole_box.right) if horizontal else (hole_box.bottom, hole_box.top)
+    first = min(low for low, _ in intervals)
+    last = max(high for _, high in intervals)
+    gaps = [(first - start, (start, first), END_GAP)]
+    widest, where = widest_gap(intervals)
+    if where:
+        gaps.append((widest, where, CONTACT_GAP))
+    gaps.append((end - last, (last, end), END_GAP))
+    axis = "x" if horizontal else "y"
+    faults = []
+    for gap, (low, high), limit in gaps:
+        if gap * unit > limit + 1e-9:
+            faults.append(f"{name} gap {gap * unit:.3f} um on the {side} side at {axis} {low * unit:.3f} to "
+                          f"{high * unit:.3f} um")
+    return faults
 
 
 def describe(box, band, layers, labels, unit):
@@ -262,7 +275,7 @@ def closed_rings(layers, labels, unit):
                     ring.faults.append(f"no tap along the {side} side")
                     continue
                 for layer, name in ((LICON, "licon"), (MCON, "mcon")):
-                    ring.faults += contact_faults(pieces[side], side, name, layers[layer], unit)
+                    ring.faults += contact_faults(pieces[side], side, name, layers[layer], hole_box, unit)
             found.append((ring, hole_region))
     return found
 
