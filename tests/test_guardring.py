@@ -183,7 +183,7 @@ def test_missing_contact_in_a_side_fails(tmp_path):
     [fault] = ring.faults
     assert fault.startswith("licon gap 0.510 um on the bottom side")
     assert report.misses[0].device == "M1P_1"
-    assert "1 ring with a gap" in report.verdict()
+    assert "1 broken ring" in report.verdict()
 
 
 def test_missing_mcon_fails(tmp_path):
@@ -287,6 +287,21 @@ def test_open_wire_fails(tmp_path, layer, name):
     assert report.rings[0].faults == [f"{name} open"]
 
 
+@pytest.mark.parametrize("implants", [(), (PSDM, NSDM)], ids=["none", "mixed"])
+def test_tap_without_one_implant_fails(tmp_path, implants):
+    drawing = Drawing()
+    drawing.ring(0.0, 0.0, 10.0, 8.0, implant=None)
+    for index, implant in enumerate(implants):
+        drawing.rect(implant, -0.2, -0.2 + 4.1 * index, 10.2, 4.1 * index + 4.1)
+    drawing.device("M1P_1", 4.0, 3.0)
+    report = check(drawing.write(tmp_path / "ring.gds"))
+    assert not report.passed
+    [ring] = report.rings
+    assert ring.kind == "no implant"
+    assert ring.faults == ["neither psdm nor nsdm covers the whole tap"]
+    assert report.misses[0].device == "M1P_1"
+
+
 # RINGS DRAWN BY MAGIC
 def paint_ring(script, x1, y1, x2, y2, shortened=0.0):
     inner = Rect(x1 + BAND, y1 + BAND, x2 - BAND, y2 - BAND)
@@ -361,7 +376,7 @@ def test_device_in_nested_rings_needs_one_good(tmp_path, broken):
     assert report.misses == []
     assert [ring.good for ring in report.rings] == [broken == "inner", broken == "outer"]
     assert [ring.devices for ring in report.rings] == [["M1P_1"], ["M1P_1"]]
-    assert "1 ring with a gap" in report.verdict()
+    assert "1 broken ring" in report.verdict()
 
 
 @pytest.mark.parametrize("kept, outside", [("gmc", ["M1N_1", "M1P_1"]), ("input", ["M7N_1", "M7P_1"])])

@@ -91,7 +91,7 @@ class Report:
         reasons = [f"no instance named {pattern}" for pattern in self.unmatched]
         broken = sum(not ring.good for ring in self.rings)
         if broken:
-            reasons.append(f"{broken} ring{'s' * (broken > 1)} with a gap")
+            reasons.append(f"{broken} broken ring{'s' * (broken > 1)}")
         outside = [miss.device for miss in self.misses if miss.gates]
         if outside:
             reasons.append(f"{', '.join(outside)} outside every good ring")
@@ -243,12 +243,15 @@ def describe(box, band, layers, labels, unit):
     elif (band - layers[NSDM]).is_empty():
         kind = "N+"
     else:
-        kind = "no implant over the whole tap"
+        kind = "no implant"
     nets = set()
     for layer in (MET1, LI1):
         wires = layers[layer].interacting(band)
         nets.update(text.string for text in labels[layer].interacting(wires).each())
-    return Ring((x1, y1, x2, y2), kind, sorted(nets, key=natural))
+    ring = Ring((x1, y1, x2, y2), kind, sorted(nets, key=natural))
+    if kind == "no implant":
+        ring.faults.append("neither psdm nor nsdm covers the whole tap")
+    return ring
 
 
 def closed_rings(layers, labels, unit):
