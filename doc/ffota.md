@@ -394,6 +394,17 @@ specification's 1 pF.
   terminals against the schematic's (design review, R11). For cmfb1 the driver is MD and the
   reference sides of the sense pairs, the loads the ten M3 gates. For vbff the driver is MDB and
   MQB, the loads the two Rc ends.
+- The schematic gives each unit one line with its nf, while the extracted netlist has one device
+  per finger. cmloop therefore counts the schematic in the netlist's form (design review, R19).
+  When no transistor in the netlist's cell carries nf above 1, each schematic terminal counts once
+  for each finger of its device. When one does, each schematic terminal counts once. Each line of
+  the netlist counts once in both forms. Neither count reads m=, so a line with m=2 counts as one
+  device, and the schematic writes each unit as a line of its own. On the schematic cmfb1 has 4
+  driver and 10 load terminals device by device and 6 and 20 finger by finger. vbff has 3 and 2
+  against 12 and 2.
+- We take the form from the netlist rather than accept whichever count matches, since that would
+  pass a split netlist that had lost fingers. A subcircuit instance on a control net stops
+  cmloop, which counts the devices of a flat cell only.
 - The noise bench runs in unity feedback because the open-loop operating point failed to
   converge at ss -40 C, where the res_xhigh_po model's voltage term overflowed in a Newton step.
   An open-loop run at tt 27 C gave 7.31 and 25.93 nV/rtHz against 7.30 and 25.95 in unity
