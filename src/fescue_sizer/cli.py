@@ -10,10 +10,11 @@ from .errors import FescueError, Stopped, message
 
 def layout_command(arguments):
     # CHECKS BEFORE ANY WRITE
-    spec.check_cell(arguments.cell)
+    from . import layout
+    if arguments.cell not in layout.GENERATORS:
+        raise FescueError(f"unknown cell '{arguments.cell}': this step draws {', '.join(layout.GENERATORS)}")
     pdk.magic_rc(arguments.kit)
     spec.load(f"spec/{arguments.cell}.toml")
-    from . import layout
     gds = layout.build(spec_path=f"spec/{arguments.cell}.toml",
                        tcl_path=f"layout/{arguments.cell}.tcl",
                        gds_path=f"build/gds/{arguments.cell}.gds",

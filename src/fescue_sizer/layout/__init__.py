@@ -3,9 +3,9 @@ from pathlib import Path
 
 from .. import files, pdk, spec
 from ..errors import FescueError
-from . import ffbias, magic
+from . import ffbias, ffota, magic
 
-GENERATORS = {"ffbias": ffbias}
+GENERATORS = {"ffbias": ffbias, "ffota": ffota}
 
 
 def script(table, spec_path):

@@ -42,12 +42,13 @@ RING_CONTACT = 0.17        # licon and mcon strips, split by Magic into squares 
 RING_CONTACT_INSET = 0.2   # contact strips stop short of the corners
 RING_CLEARANCE = 0.8       # ring to any diffusion or track: diff/tap.9 and nsd/psd spacing across the ring
 NWELL_OVER_RING = 0.4      # nwell past an N+ ring: nwell.5 0.18 with margin for LU.3
-GROUP_SPACE = 2.0          # ring to ring: nwell.2a 1.27 between wells, with room to spare
+GROUP_SPACE = 2.5          # ring to ring: nwell.2a 1.27 between the wells grown past two N+ rings
 P_RING_TO_NWELL = 1.0      # P+ ring to the nwell over the next N+ ring: diff/tap.11 0.13 with margin
 
 # MIM ARRAYS
 MIM_BAR = 0.6              # met4 bar that joins the columns' top plates, met4.1 0.3
 MIM_BAR_SPACE = 0.4        # met4.2 0.3 from the generator's bottom-plate strips
+CAPM_TO_METAL3 = 1.5       # capm.11 1.34 from a capm to met3 of another net
 MIM_SPACE = 2.0            # array to array: capm.2b 1.2 between arrays, met3 and met4 plates apart
 BAND_SPACE = 3.0           # MIM band above the last transistor group
 
@@ -76,3 +77,14 @@ DIFFUSION_END = 0.29       # diffusion past the gate edge
 RESISTOR_HEAD = (-0.055, 2.05, 2.08)
 RESISTOR_HALF_WIDTH = 0.345
 RESISTOR_PAD_HALF_WIDTH = 0.295
+
+# FFOTA FLOORPLAN
+RESISTOR_GROUP_GAP = 2.0   # between segments of two resistor models: xhrpm and rpm implants apart
+TRACK_SHARE = 1.0          # two nets on one track height where their spans are this far apart
+MIM_ROWS = 11              # units a column, so that Cx stays near the transistors' height
+MIM_STUB = 0.52            # met4 from a column's top plate down to the bar, as the generator's own stubs
+MIM_RISER_INSET = 0.5      # riser in from the stack's edge
+MIM_RISER_REACH = 1.0      # bottom plate riser into the met3 sheet
+LABEL = 0.4                # label box at a riser's lower end
+LATCHUP_REACH = 13.0       # diffusion to the nearest tap: LU.2 and LU.3 15, with margin
+RIB_SPACE = 2.2            # rows split by a tap rib: the rib's band and RING_CLEARANCE either side
