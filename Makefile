@@ -23,8 +23,10 @@ install: $(BIN)/python
 cells: install
 	$(TOOL) size ffbias
 
-layout: install cells
-	$(TOOL) layout ffbias
+# The Tcl goes to build/layout and signoff's rebuilt check holds layout/ to it.
+layout: install cells size
+	$(TOOL) layout ffbias --tcl build/layout/ffbias.tcl
+	$(TOOL) layout ffota --tcl build/layout/ffota.tcl
 
 tables: $(TABLES)
 
@@ -52,6 +54,7 @@ benchmark: install tables hand cells
 # Both configurations run even when the first fails; each verdict is its exit code.
 signoff: layout size
 	@status=0; \
+	$(TOOL) guardring ffota || status=1; \
 	signoff run signoff/ffbias.toml || status=1; \
 	signoff run signoff/ffota.toml || status=1; \
 	exit $$status

@@ -16,10 +16,10 @@ def layout_command(arguments):
     pdk.magic_rc(arguments.kit)
     spec.load(f"spec/{arguments.cell}.toml")
     gds = layout.build(spec_path=f"spec/{arguments.cell}.toml",
-                       tcl_path=f"layout/{arguments.cell}.tcl",
+                       tcl_path=arguments.tcl or f"layout/{arguments.cell}.tcl",
                        gds_path=f"build/gds/{arguments.cell}.gds",
                        kit=arguments.kit)
-    print(f"wrote layout/{arguments.cell}.tcl and {gds}")
+    print(f"wrote {arguments.tcl or f'layout/{arguments.cell}.tcl'} and {gds}")
     return 0
 
 
@@ -174,6 +174,7 @@ def parser():
 
     layout = commands.add_parser("layout", help="write the Magic Tcl and the GDS of a cell")
     layout.add_argument("cell")
+    layout.add_argument("--tcl", help="where the Magic Tcl goes (default layout/CELL.tcl)")
     layout.add_argument("--kit", default="sky130A")
     layout.set_defaults(run=layout_command)
 

@@ -32,7 +32,6 @@ class Piece:
     gate: str
     nets: list
     dummy: bool = False
-    gap: float = 0.0
     x: float = 0.0
     y: float = 0.0
     drawn: object = None
@@ -157,7 +156,6 @@ class Row:
                     gap = rules.MODEL_GAP
                 else:
                     gap = rules.DEVICE_GAP
-                gap = max(gap, piece.gap)
             widths.append((gap, body.x2 - body.x1))
         total = sum(gap + width for gap, width in widths)
         left = snap(centre - total / 2)
