@@ -87,12 +87,19 @@ def test_resistor_chain_folds_at_alternate_heads():
 
 
 def test_missing_or_extra_device_fails(circuit):
-    short = replace(circuit, devices=tuple(device for device in circuit.devices if device.name != "MSS"))
-    with pytest.raises(FescueError, match="lacks MSS"):
+    short = replace(circuit, devices=tuple(device for device in circuit.devices if device.name != "MB"))
+    with pytest.raises(FescueError, match="lacks MB"):
         ffota.plan(short)
     extra = replace(circuit, devices=circuit.devices + (replace(circuit.devices[0], name="MX"),))
     with pytest.raises(FescueError, match="no place for MX"):
         ffota.plan(extra)
+
+
+def test_start_up_devices_may_be_absent(circuit):
+    without = replace(circuit, devices=tuple(device for device in circuit.devices if device.name not in ffota.STARTUP))
+    names = {piece.name for piece in pieces(ffota.plan(without))}
+    assert not names & set(ffota.STARTUP)
+    assert "MB" in names
 
 
 def test_odd_pair_cannot_make_a_cross_quad(circuit):
@@ -156,6 +163,28 @@ def test_nets_just_too_close_take_two_track_heights():
         assert len(row.slots["below"]) == 2
 
 
+def test_p_and_n_tracks_take_mirrored_slots_either_order():
+    for order in (1, -1):
+        taps = [("above", "gffp", 0.0), ("above", "gffn", 1.0), ("above", "OUTP", 0.5), ("above", "OUTN", 2.0),
+                ("above", "VSS", 3.0)]
+        row = row_with(taps[::order])
+        row.plan_tracks({})
+        slots = [[track.net for track in slot] for slot in row.slots["above"]]
+        assert len(slots) == 5
+        assert slots[2] == ["VSS"]
+        assert {slots[0][0], slots[4][0]} in ({"gffp", "gffn"}, {"OUTP", "OUTN"})
+        assert {slots[1][0], slots[3][0]} in ({"gffp", "gffn"}, {"OUTP", "OUTN"})
+        # Each p net sits as deep from its end as its n net from the other
+        depth = {slot[0]: min(index, 4 - index) for index, slot in enumerate(slots)}
+        assert depth["gffp"] == depth["gffn"] and depth["OUTP"] == depth["OUTN"]
+
+
+def test_p_and_n_tracks_apart_share_a_slot():
+    row = row_with([("below", "x1p", -30.0), ("below", "x1n", 30.0)])
+    row.plan_tracks({})
+    assert [[track.net for track in slot] for slot in row.slots["below"]] == [["x1p", "x1n"]]
+
+
 def test_track_reaches_its_risers():
     row = row_with([("above", "a", 1.0)])
     row.plan_tracks({"a": [-20.0, 30.0]})
@@ -187,6 +216,18 @@ def test_diffusion_just_inside_and_just_past_the_reach():
     past = rules.LATCHUP_REACH + 0.1
     assert group_with([Rect(20.0, 0.3 + inside - 1.0, 22.0, 0.3 + inside)]).farthest_from_tap() <= rules.LATCHUP_REACH
     assert group_with([Rect(20.0, 0.3 + past - 1.0, 22.0, 0.3 + past)]).farthest_from_tap() > rules.LATCHUP_REACH
+    group_with([Rect(20.0, 0.3 + inside - 1.0, 22.0, 0.3 + inside)]).check_reach()
+    with pytest.raises(FescueError, match="past the latch-up reach"):
+        group_with([Rect(20.0, 0.3 + past - 1.0, 22.0, 0.3 + past)]).check_reach()
+
+
+def test_resistor_has_no_diffusion_to_reach():
+    group = group_with([Rect(2.0, 2.0, 4.0, 4.0)])
+    resistor = ffota.Piece("R0", "sky130_fd_pr__res_xhigh_po_1p41", {}, "", [])
+    resistor.drawn = Drawn(Rect(40.0, 14.0, 60.0, 26.0), {})
+    group.rows[0].pieces.append(resistor)
+    assert resistor.resistor
+    assert group.farthest_from_tap() == pytest.approx(3.7, abs=0.01)
 
 
 # DRAWN BY MAGIC

@@ -20,6 +20,8 @@ PLACED = ("M0", "M1N", "M1P", "M3N", "M3P", "M5N", "M5P", "M5R", "M7N", "M7P", "
           "MDB", "MNR", "MPR", "MPS", "MQA", "MQB", "MR", "MS", "MSA1", "MSA2", "MSB1", "MSB2", "MSK", "MSS",
           "MSUN", "MSUP", "MT2")
 RESISTORS = ("RCP", "RCN", "RSP", "RSN")
+# The start-up devices, drawn where the size record holds them
+STARTUP = ("MSK", "MSS", "MSUN", "MSUP")
 
 
 # PIECES
@@ -191,19 +193,12 @@ class Row:
         spans = {}
         for side, net, x in self.taps():
             spans.setdefault((side, net), []).append(x)
-        self.slots = {"above": [], "below": []}
         for (side, net), xs in spans.items():
             xs = xs + reach.get(net, [])
             span = (snap(min(xs) - rules.TRACK_END), snap(max(xs) + rules.TRACK_END))
-            track = Track(net, span, track_height(net))
-            self.tracks[(side, net)] = track
-            for slot in self.slots[side]:
-                if all(span[1] + rules.TRACK_SHARE < other.span[0] or other.span[1] + rules.TRACK_SHARE < span[0]
-                       for other in slot):
-                    slot.append(track)
-                    break
-            else:
-                self.slots[side].append([track])
+            self.tracks[(side, net)] = Track(net, span, track_height(net))
+        self.slots = {side: arrange([track for (where, _), track in self.tracks.items() if where == side])
+                      for side in ("above", "below")}
 
     def place_y(self, upper):
         """Tracks above from the upper edge down, the pieces under them, then the tracks below;
@@ -230,6 +225,43 @@ class Row:
                 track.y = snap(y - height / 2)
             y -= height + rules.TRACK_SPACE
         return snap(y + rules.TRACK_SPACE)
+
+
+def apart(track, slot):
+    return all(track.span[1] + rules.TRACK_SHARE < other.span[0] or other.span[1] + rules.TRACK_SHARE < track.span[0]
+               for other in slot)
+
+
+def arrange(tracks):
+    """Slots for the tracks of one side, so that each p net and its n net have mirrored neighbours.
+
+    A pair whose spans overlap takes two slots at equal depth from the two ends, the outermost pair
+    first; a pair apart shares one slot; the other nets pack the middle."""
+    mirror = {}
+    for p, n in PAIRS:
+        mirror[p], mirror[n] = n, p
+    by_net = {track.net: track for track in tracks}
+    outer, middle, done = [], [], set()
+    for track in tracks:
+        if track.net in done:
+            continue
+        other = by_net.get(mirror.get(track.net))
+        if other is None:
+            done.add(track.net)
+            for slot in middle:
+                if apart(track, slot):
+                    slot.append(track)
+                    break
+            else:
+                middle.append([track])
+            continue
+        p, n = (track, other) if any(track.net == pair[0] for pair in PAIRS) else (other, track)
+        done |= {p.net, n.net}
+        if apart(p, [n]):
+            middle.insert(0, [p, n])
+        else:
+            outer.append((p, n))
+    return [[p] for p, _ in outer] + middle + [[n] for _, n in reversed(outer)]
 
 
 def track_height(net):
@@ -274,13 +306,16 @@ class Group:
         return lowest
 
     def farthest_from_tap(self):
-        """The farthest that any point of a diffusion lies from the ring or a rib, on a 0.5 um grid."""
+        """The farthest that any point of a diffusion lies from the ring or a rib, on a 0.5 um grid;
+        a resistor is poly over field and has none."""
         middle = rules.RING_BAND / 2
         lines_y = [self.ring.y1 + middle, self.ring.y2 - middle] + [(r.y1 + r.y2) / 2 for r in self.ribs]
         lines_x = self.sides
         worst = 0.0
         for row in self.rows:
             for piece in row.pieces:
+                if piece.resistor:
+                    continue
                 body = piece.at(piece.body())
                 steps_x = max(1, int((body.x2 - body.x1) / 0.5))
                 steps_y = max(1, int((body.y2 - body.y1) / 0.5))
@@ -291,6 +326,12 @@ class Group:
                         near = min([abs(x - side) for side in lines_x] + [abs(y - line) for line in lines_y])
                         worst = max(worst, near)
         return worst
+
+    def check_reach(self):
+        farthest = self.farthest_from_tap()
+        if farthest > rules.LATCHUP_REACH:
+            raise FescueError(f"group {self.name} has diffusion {farthest:.1f} um from its nearest tap, "
+                              f"past the latch-up reach of {rules.LATCHUP_REACH} um")
 
 
 # THE FLOORPLAN
@@ -332,7 +373,7 @@ def halves(devices, name):
 def plan(circuit):
     devices = {device.name: device for device in circuit.devices}
     resistors = {resistor.name: resistor for resistor in circuit.resistors}
-    missing = sorted((set(PLACED) - set(devices)) | (set(RESISTORS) - set(resistors)))
+    missing = sorted((set(PLACED) - set(STARTUP) - set(devices)) | (set(RESISTORS) - set(resistors)))
     if missing:
         raise FescueError(f"the size record lacks {', '.join(missing)}, which the floorplan places")
     extra = sorted((set(devices) - set(PLACED)) | (set(resistors) - set(RESISTORS)))
@@ -342,15 +383,18 @@ def plan(circuit):
     output = mirrored(devices, ["M5P", "M5R"], ["M5N"])
     tail_left, tail_right = halves(devices, "MT2")
     load = tail_left + mirrored(devices, ["M3P", "MD"], ["M3N"]) + tail_right
-    control = mirrored(devices, ["MPR", "MQA"], ["MQB", "MPS"]) + pieces_of(devices["MSS"])
+    def optional(name, flip=False):
+        return pieces_of(devices[name], flip) if name in devices else []
+
+    control = mirrored(devices, ["MPR", "MQA"], ["MQB", "MPS"]) + optional("MSS")
     pair_a, pair_b = cross_quad(devices, "M1P", "M1N")
     feedforward = interleaved(pieces_of(devices["M7P"]), pieces_of(devices["M7N"], flip=True))
     m0_left, m0_right = halves(devices, "M0")
     sink = (pieces_of(devices["MCA"]) + m0_left + pieces_of(devices["MNR"]) + pieces_of(devices["MS"])
-            + pieces_of(devices["MSK"]) + m0_right + pieces_of(devices["MCB"], flip=True))
+            + optional("MSK") + m0_right + pieces_of(devices["MCB"], flip=True))
     sense = mirrored(devices, ["MSA1", "MSA2"], ["MSB2", "MSB1"])
     mirror = (pieces_of(devices["MB"]) + pieces_of(devices["MR"]) + pieces_of(devices["MDA"])
-              + pieces_of(devices["MSUP"]) + pieces_of(devices["MSUN"], flip=True)
+              + optional("MSUP") + optional("MSUN", flip=True)
               + pieces_of(devices["MDB"], flip=True))
     rc = interleaved(segments_of(resistors["RCP"]), segments_of(resistors["RCN"]))
     sense_p = segments_of(resistors["RSP"])
@@ -640,6 +684,7 @@ def build_script(table, source, record="build/size/ffota.json", folder="build/la
         y = group.place_y(top)
         if group.farthest_from_tap() > rules.LATCHUP_REACH:
             y = group.place_y(top, ribs=True)
+            group.check_reach()
         y -= rules.GROUP_SPACE
     band = max(group.ring.y2 for group in groups) + rules.BAND_SPACE
     bar_y = snap(band)
