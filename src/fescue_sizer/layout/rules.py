@@ -50,7 +50,7 @@ MIM_BAR = 0.6              # met4 bar that joins the columns' top plates, met4.1
 MIM_BAR_SPACE = 0.4        # met4.2 0.3 from the generator's bottom-plate strips
 CAPM_TO_METAL3 = 1.5       # capm.11 1.34 from a capm to met3 of another net
 MIM_SPACE = 2.0            # array to array: capm.2b 1.2 between arrays, met3 and met4 plates apart
-BAND_SPACE = 3.0           # MIM band above the last transistor group
+BAND_SPACE = 3.0           # MIM band above the output group
 
 # RESISTORS
 RESISTOR_GAP = 1.0         # cell to cell beside each other; the kit's arrays sit closer, this keeps rpm.2 and poly.2
