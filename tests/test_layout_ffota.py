@@ -283,3 +283,47 @@ def test_record_garbled_fails(tmp_path):
     path.write_bytes(b"\x00\xff{not json")
     with pytest.raises(FescueError, match="not UTF-8|not JSON"):
         ffota.build_script({}, "test", record=path, folder=tmp_path / "probe")
+
+
+# SHIELDING
+def net_regions(layout, names):
+    """Metal 1, 2 and 3 of each named net, traced from its metal 3 label.
+
+    Traced no higher than metal 3: a via3 on a MIM top plate stands over the bottom plate's metal 3
+    sheet, and without capm it would join the two."""
+    import klayout.db as db
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, layout.top_cell(), []))
+    stack = [("li1", 67, 20), ("mcon", 67, 44), ("met1", 68, 20), ("via1", 68, 44), ("met2", 69, 20),
+             ("via2", 69, 44), ("met3", 70, 20)]
+    layers = {name: l2n.make_layer(layout.layer(number, purpose), name) for name, number, purpose in stack}
+    label = l2n.make_text_layer(layout.layer(70, 5), "met3_label")
+    for name in layers:
+        l2n.connect(layers[name])
+    for (lower, _, _), (upper, _, _) in zip(stack, stack[1:]):
+        l2n.connect(layers[lower], layers[upper])
+    l2n.connect(layers["met3"], label)
+    l2n.extract_netlist()
+    top = l2n.netlist().top_circuit()
+    found = {}
+    for name in names:
+        net = top.net_by_name(name)
+        if net is None:
+            raise AssertionError(f"no net {name} in the layout")
+        found[name] = {metal: l2n.shapes_of_net(net, layers[metal], True) for metal in ("met1", "met2", "met3")}
+    return found
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss misses:ffota_shielding: no grounded metal 1 or metal 3 is drawn "
+                                       "along the input and gff tracks, which other nets' metal 3 risers cross")
+def test_input_and_gff_routes_are_shielded(circuit, tmp_path):
+    if shutil.which("magic") is None:
+        pytest.fail("magic is not on PATH")
+    shielded = ("INP", "INN", "gffp", "gffn")
+    regions = net_regions(drawn_layout(circuit, tmp_path), shielded + ("VSS",))
+    ground = regions["VSS"]
+    for name in shielded:
+        route = regions[name]
+        assert not route["met2"].is_empty(), name
+        bare_above = route["met2"] - route["met3"] - ground["met3"]
+        bare_below = route["met2"] - route["met1"] - ground["met1"]
+        assert bare_above.is_empty() and bare_below.is_empty(), name
