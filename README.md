@@ -8,8 +8,8 @@ OTA's hand figures from the article's pole-zero conditions with the input device
 tables. `size` turns the hand figures into the OTA's transistor netlist through the article's
 closure loop on the operating point, and draws Rc at the kit width whose two sides match
 within the spec's sigma. The OTA's op, start-up, loop, noise, pz, CMFB loop, margins, CMRR, PSRR,
-offset, step and swing benches run on the schematic, and its layout and the views come in later
-steps.
+offset, step and swing benches run on the schematic, `layout` draws the OTA from its size record,
+and the views come in a later step.
 
 ## What it needs
 
@@ -29,12 +29,12 @@ The last line of `signoff run` is the verdict.
 ## Set-up on a fresh machine
 
 ```
-make          # installs into .venv, then the ffbias flow (netlist, layout, signoff), the device tables and the hand figures
+make          # installs into .venv, then the ffbias flow (netlist, layout, signoff), the device tables, the hand figures and the OTA's netlist and layout
 make test     # what CI runs
 ```
 
 `make test` builds the device tables that hand and size read (nfet_01v8_lvt and nfet_01v8 at
-five corners, pfet_01v8_lvt at tt), runs pytest, builds the netlists, the layout and the hand
+five corners, pfet_01v8_lvt at tt), runs pytest, builds the netlists, the layouts and the hand
 figures from source, and runs
 `signoff run signoff/ffbias.toml` and `signoff run signoff/ffota.toml`. It ends with a table of
 the simulation runs and their times, the wall time and signoff/pending. CI calls it through
@@ -52,6 +52,7 @@ fescue-sizer size ffota             # cells/ffota.spice and build/size/ffota.jso
 fescue-sizer size ffbias            # cells/ffbias.spice
 fescue-sizer sim ffota --corners tt,ss,ff,sf,fs --mc 30 --seed 7   # every bench, build/sim/ffota/summary.md
 fescue-sizer layout ffbias          # writes layout/ffbias.tcl and build/gds/ffbias.gds
+fescue-sizer layout ffota           # writes layout/ffota.tcl and build/gds/ffota.gds
 fescue-sizer guardring ffota        # the tap rings of build/gds/ffota.gds round the input pair and M7 (--gds PATH)
 fescue-sizer signoff NAME           # builds the GDS, then runs signoff run signoff/NAME.toml
 ```

@@ -13,8 +13,8 @@ sections 3 and 4.3).
 `fescue-sizer size ffota` turns the hand figures into the transistor netlist
 `cells/ffota.spice`. At this step every row of the OTA holds on the schematic at the five corners
 and three temperatures with the margins set aside below for extraction, and the block has run at
-the crossings. The layout comes next, and every OTA row stands on `signoff/pending` until its
-extracted run.
+the crossings. `fescue-sizer layout ffota` draws the layout from the same sizing (see "Layout"),
+and every OTA row stands on `signoff/pending` until its extracted run.
 
 ## The schematic
 
@@ -225,7 +225,8 @@ schematic with the ffbias schematic (`signoff sim signoff/ffota.toml cmrr psrr -
   poly-to-substrate capacitance, 0.106 fF/um2, adds about 43 fF along each side of Rc, which the
   schematic's model carries. Against the 1p41 netlist the worst unity-gain frequency fell from
   398 to 394 MHz and the gain at 10 MHz moved by under 0.02 dB.
-- The layout places Rc, Cc and CZ of the two sides as common-centroid pairs.
+- The layout interleaves the Rc segments of the two sides ABBA, a common-centroid pair. Cc and CZ
+  are mirrored stacks so far (see "Layout").
 
 ## Start-up
 
@@ -560,6 +561,172 @@ Rc's noise, which ngspice leaves out, costs little at the worst points of the sa
 |---|---|---|---|
 | Noise at 1 MHz | ss 125 C | 8.07 nV/rtHz | 8.46 nV/rtHz |
 | Noise at 10 kHz | sf 125 C | 20.63 nV/rtHz | 20.78 nV/rtHz |
+
+## Layout
+
+`fescue-sizer layout ffota` writes `layout/ffota.tcl` from `src/fescue_sizer/layout/ffota.py`
+and runs Magic on it, which writes `build/gds/ffota.gds`. `make layout` writes the Tcl to
+build/layout instead, and signoff's rebuilt check holds `layout/ffota.tcl` to it. The kit's
+generators draw every transistor, resistor segment and MIM array. Transistors and resistors are
+called with `guard 0`, so that no device brings a ring of its own that would hide a missing group
+ring. Placement, wiring, rings and labels are ours.
+
+### The floorplan
+
+The p half lies left of a vertical axis and the n half right of it, and every row is centred on
+the axis. The table runs from the top of the cell to the bottom. Each transistor group and the
+passives sit in a closed tap ring of their own, and the MIM band sits `BAND_SPACE` above the
+output group's ring.
+
+| Group | Row | Devices, left to right | Ring | Matching |
+|---|---|---|---|---|
+| MIM band | | CXP, CCP, CZP, then across the axis CZN, CCN, CXN | none | each n stack mirrors its p stack about the axis |
+| Output | output | M5P, M5R, M5N | N+ to VDD | mirrored, M5R on the p side |
+| Load | load | half of MT2, M3P, MD, M3N, the other half of MT2 | N+ to VDD | mirrored, MT2 split between the two ends |
+| Load | control | MPR, MQA, MQB, MPS, MSS | N+ to VDD | mirrored, MSS at the right end |
+| Input pair | pair_a | half of M1P's units, half of M1N's | P+ to VSS | cross-quad, A B over B A |
+| Input pair | pair_b | the other half of M1N, the other half of M1P | P+ to VSS | cross-quad |
+| Feedforward | feedforward | M7P and M7N interleaved | P+ to VSS | ABBA about the axis |
+| Bias | sink | MCA, half of M0, MNR, MS, MSK, the other half of M0, MCB | P+ to VSS | M0 in halves either side of MNR and MS |
+| Bias | sense | MSA1, MSA2, MSB2, MSB1 | P+ to VSS | mirrored |
+| Bias | mirror | MB, MR, MDA, MSUP, MSUN, MDB | P+ to VSS | MSUN against MSUP, MDB against MDA |
+| Passives | passives | RSP segments, Rc segments, RSN segments | P+ to VSS | Rc ABBA, RSN in reverse order against RSP |
+
+- Every transistor row ends in a dummy at each side, one finger like its neighbour with gate,
+  source and drain on the ring's rail, so that LVS drops it as shorted. Its gate pad and both
+  terminals join in one metal 1 sheet down to the rail track, because separate via pads on two
+  stripes that close would break the metal 1 spacing.
+- Each set of resistor segments has a dummy segment at both ends, both heads on VSS.
+- The n devices of a mirrored row take their source and drain stripes in reverse order, so that
+  each mirrors its p device across the axis.
+- A unit whose L is under `SPLIT_BELOW_L` is drawn one generator call a finger. At that length
+  the generator alternates the gate contacts above and below the row, and we want every gate pad
+  above it on the gate tracks. M7 as sized is drawn this way, so its ABBA order runs finger by
+  finger.
+- The segments of a resistor fold, their heads alternating between the row's upper and lower
+  tracks, so that the chain runs along the row.
+- An N+ ring carries an nwell of our own grown past it by `NWELL_OVER_RING`.
+
+### Routing
+
+- Each row has metal 2 tracks above it for the gates and the upper resistor heads, and below it
+  for sources, drains and the lower heads. Each gate pad bar rises on metal 1 to its track and
+  each terminal stripe drops to its own, both through via1.
+- A track runs from its first tap to its last and on to every metal 3 riser of its net. The
+  rail's track also runs out to both sides of the ring, where an upright via1 keeps its metal 1
+  pad inside the ring's band. The supply tracks are wider than the signal tracks.
+- Two nets whose tracks lie more than `TRACK_SHARE` apart share one height. Where a p net and
+  its n net overlap, they take slots at equal depth counted from the two ends of the row's
+  tracks, so each sees a mirrored neighbourhood. The other nets pack the middle.
+- The risers run on metal 3 and meet the tracks through via2. VSS rises on the axis. A net that
+  reaches more than one row, a port or an inner net rises in a channel either side of it, each p
+  net and its n net at equal offsets left and right.
+- The nets of the capacitors rise beside their stacks instead. Under each stack the bottom
+  plate's net rises near the stack's inner edge and the top plate's net beside it, further out.
+  VDD, the bottom plate of Cx, reaches the rows through the risers under the two Cx stacks.
+- In a stack the bottom plates of every column share one metal 3 sheet under all its arrays, and
+  the bottom net's riser runs up into that sheet. The top plates join column by column on metal
+  4 and come down to a metal 4 bar under the stack, where a via3 takes them to the top net's
+  riser.
+- The lowest capm of each stack sits at least `CAPM_TO_METAL3` above that via's metal 3 pad
+  (capm.11), and no riser of another net runs under an array.
+- Every port is labelled on metal 3 at the lower end of its leftmost riser, with its port number
+  in the order of the subcircuit line. cmfb1, vbff, ocm, gffp and gffn are labelled the same way
+  without a port, so that their names survive extraction. cmloop cuts the first two, and every
+  bench sets a nodeset on the last four (design review, findings R4 and R23). The script stops
+  when a port or one of these nets has no riser to carry its label.
+
+### Tap ribs
+
+Each group is placed first with its rows `ROW_SPACE` apart. We then find how far any point of
+its diffusion lies from the centre line of a ring band or of a rib, on a 0.5 um grid. A resistor
+is poly over field oxide and has no diffusion to count. Where that passes `LATCHUP_REACH` of
+rules.py, 13 um against the 15 um of LU.2 and LU.3, the group is placed again with a tap rib
+between each two rows. A rib is a band of the ring's own tap, contacts and metal 1, joined to
+both sides of the ring. The layout stops when a group is still past the reach after its ribs, as
+a group of one row would be, since it has no place for a rib.
+
+### Drawn from the size record
+
+No coordinate is typed for one size. The layout reads the size record, build/size/ffota.json,
+through `src/fescue_sizer/cells/ffota.py`, so every unit, finger, length, resistor segment and
+MIM unit follows the sizing.
+
+- Before placing, each distinct generator call is drawn once in Magic and its shapes are read
+  back, so the rows are placed on what the kit draws rather than on offsets copied from one kit
+  version.
+- The layout stops when the record holds a device that the floorplan has no place for, lacks one
+  that it places, or holds capacitors other than Cx, Cc and CZ of each side.
+- The start-up devices are drawn where the record holds them. MSS sits at the right end of the
+  control row, MSK in the sink row, MSUP and MSUN in the mirror row. A record without them, as in
+  the start-up fault, draws those rows without them.
+- A fault that patches the sizing rebuilds the layout through `size` and `layout`, so that the
+  record, the netlist and the layout agree (design review, finding R20).
+
+### What it measures
+
+`signoff run signoff/ffota.toml` at f964168 (7 minutes on eight cores) passed Magic's full rules
+and the kit's KLayout deck, LVS and the guard-ring check, and caught all seven faults. The cell
+is 145.7 by 358.9 um, 52286 um2, against the 0.03 mm2 stretch row. The MIM band of 88 units is
+most of it, standing above a transistor column about 70 um wide, and the row stays on
+signoff/pending.
+
+Magic's extraction in the same run puts this capacitance on each net of a pair, to every other
+net:
+
+| Nets | p side | n side | Difference |
+|---|---|---|---|
+| INP, INN | 154.85 fF | 154.37 fF | 0.48 fF |
+| gffp, gffn | 177.36 fF | 179.61 fF | 2.25 fF |
+| x1p, x1n | 508.63 fF | 510.74 fF | 2.11 fF |
+| OUTP, OUTN | 174.43 fF | 181.73 fF | 7.30 fF |
+
+- The gff nets differ by 2.25 fF against the 28 fF that would take the CMRR under 60 dB
+  (design review, R21).
+- gffp couples 11.03 fF to OUTN and gffn 13.36 fF to OUTP, the cross terms of the feedforward
+  path. gffp has 29.81 fF to VSS and gffn 33.90 fF.
+- The input nets carry Cc's bottom plates, which is most of their capacitance. Each couples under
+  0.4 fF to either output.
+
+### What the layout does not yet do
+
+- The input and gff nets are not shielded. The architecture's layout section puts INP, INN,
+  gffp and gffn on metal 2 between grounded metal 1 below and grounded metal 3 above, with
+  grounded metal 2 side wires. None of these is drawn, because the metal 3 risers cross the
+  tracks where a shield above would run.
+- Cc and CZ are mirrored stacks, each side's on its own side of the axis, not common-centroid
+  pairs across it as the design review asks (finding R25). Rc is ABBA.
+- signoff/ffota.toml extracts the OTA with C only. Its comment gives the reason. With R as well
+  the extracted netlist grew so large that one loop run took minutes on eight cores, more than
+  CI's 60 minutes on two cores can hold for every bench. The extracted rows therefore see the
+  wiring's capacitance and not its resistance. ffbias is extracted with R and C.
+- signoff runs no antenna rules, and it checks density only on a finished tile, which the OTA is
+  not. Neither is judged here.
+
+## Every row after extraction
+
+The same run, with the OTA and ffbias both extracted, against the schematic run above:
+
+| Row | Limit | Schematic | Extracted | Where | Margin left |
+|---|---|---|---|---|---|
+| DC gain | at least 50 dB | 50.98 dB | 50.93 dB | fs 125 C | 0.93 dB |
+| Gain at 10 MHz | at least 28 dB | 30.81 dB | 30.45 dB | ss 125 C | 2.45 dB |
+| Unity-gain frequency | at least 300 MHz | 394 MHz | 339 MHz | ss 125 C | 13 % |
+| Phase margin | at least 55 degrees | 89.3 degrees | 89.1 degrees | sf 125 C | 34.1 degrees |
+| Noise at 1 MHz, with Rc's noise | at most 15 nV/rtHz | 8.46 nV/rtHz | 8.45 nV/rtHz | ss 125 C | 44 % |
+| Supply current | at most 3 mA | 1.48 mA | 1.48 mA | ff 125 C | 51 % |
+| CMFB phase margin | at least 45 degrees | 57.2 degrees | 57.6 degrees | ff 27 C | 12.6 degrees |
+| Offset sigma | at most 2 mV | 1.66 mV | 1.61 mV | tt, 30 samples | 0.39 mV |
+| CMRR at 1 MHz, open loop | at least 60 dB | 67.2 dB | 67.5 dB | tt, sample 28 | 7.5 dB |
+| PSRR at 1 MHz, the worse supply | at least 50 dB | 77.0 dB | 76.5 dB | tt, sample 18 | 26.5 dB |
+| Noise at 10 kHz, with Rc's noise | at most 60 nV/rtHz | 20.8 nV/rtHz | 20.8 nV/rtHz | sf 125 C | 65 % |
+| Start from the dead state | at most 20 us | 3.24 us | 4.78 us | ss -40 C | 76 % |
+| Area | at most 0.03 mm2 | | 0.0523 mm2 | bounding box | unmet |
+
+- The unity-gain frequency loses the most, from 394 to 339 MHz at ss 125 C, and keeps 13 % over
+  the row. We have not yet split that loss between the nets.
+- The extracted wiring carries C only (see "What the layout does not yet do"), so these figures
+  see no wire resistance.
 
 ## The crossings
 
