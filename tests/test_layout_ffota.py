@@ -327,3 +327,31 @@ def test_input_and_gff_routes_are_shielded(circuit, tmp_path):
         bare_above = route["met2"] - route["met3"] - ground["met3"]
         bare_below = route["met2"] - route["met1"] - ground["met1"]
         assert bare_above.is_empty() and bare_below.is_empty(), name
+
+
+# COMMON CENTROID
+def centroid(layout, prefix):
+    boxes = [instance.dbbox() for instance in layout.top_cell().each_inst()
+             if (instance.property(61) or "").startswith(prefix)]
+    if not boxes:
+        raise AssertionError(f"no instance named {prefix}*")
+    area = sum(box.area() for box in boxes)
+    return (sum(box.center().x * box.area() for box in boxes) / area,
+            sum(box.center().y * box.area() for box in boxes) / area)
+
+
+def test_rc_sides_share_a_centroid(circuit, tmp_path):
+    if shutil.which("magic") is None:
+        pytest.fail("magic is not on PATH")
+    layout = drawn_layout(circuit, tmp_path)
+    assert centroid(layout, "RCP") == pytest.approx(centroid(layout, "RCN"), abs=0.01)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss misses:ffota_cc_cz_centroid: Cc and CZ of the two sides are "
+                                       "mirrored stacks either side of the axis, not common-centroid pairs")
+def test_cc_and_cz_sides_share_a_centroid(circuit, tmp_path):
+    if shutil.which("magic") is None:
+        pytest.fail("magic is not on PATH")
+    layout = drawn_layout(circuit, tmp_path)
+    for p, n in (("CCP", "CCN"), ("CZP", "CZN")):
+        assert centroid(layout, p) == pytest.approx(centroid(layout, n), abs=0.01), p
