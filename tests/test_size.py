@@ -194,6 +194,37 @@ def test_gain_at_10meg_is_the_cancelled_gain_over_the_gate_drain_feedback(lookup
     assert bare["gain_10meg_db"] < now["gain_10meg_db"]
 
 
+def test_wiring_adds_each_part_where_it_lies(lookup, passives):
+    circuit_ = ffota.circuit(table(), hand_data(), lookup, passives, cn=30e-15)
+    points = stand_in(lambda scale: 5.0e-3 * scale)(circuit_)
+    bare = ffota.figures(circuit_, points, table())
+    parts = {"x1": 500e-15, "x1_miller": 20e-15, "gff": 180e-15, "gff_cc": 100e-15, "gff_cz": 12e-15,
+             "gff_cgd": 5e-15, "out": 170e-15}
+    wired = ffota.figures(circuit_, points, table(), parts)
+    miller = points["M5P"].gm * bare["rl_ohm"]
+    assert wired["co1_f"] - bare["co1_f"] == pytest.approx(500e-15 + 20e-15 * miller, rel=1e-9)
+    assert wired["cc_f"] - bare["cc_f"] == pytest.approx(100e-15, rel=1e-9)
+    assert wired["cn_f"] - bare["cn_f"] == pytest.approx(12e-15, rel=1e-9)
+    assert wired["m7_cgd_f"] - bare["m7_cgd_f"] == pytest.approx(5e-15, rel=1e-9)
+    # The gate carries the wiring less its parts beside Cc, and the wiring beside CZ through cn
+    assert wired["gate_f"] - bare["gate_f"] == pytest.approx(180e-15 - 100e-15, rel=1e-9)
+    divider = wired["cc_f"] / (wired["cc_f"] + wired["gate_f"])
+    assert wired["divider"] == pytest.approx(divider, rel=1e-9)
+    growth = 170e-15 + ffota.series(wired["cc_f"], points["M7P"].cgg) - ffota.series(bare["cc_f"], points["M7P"].cgg) \
+        + wired["cn_f"] * (1 + wired["divider"]) - bare["cn_f"] * (1 + bare["divider"])
+    assert wired["cl_eff_f"] - bare["cl_eff_f"] == pytest.approx(growth, rel=1e-9)
+
+
+def test_closure_takes_x1_wiring_out_of_cx(lookup, passives):
+    runs = {}
+    for name, parts in (("bare", None), ("wired", {"x1": 500e-15})):
+        history = ffota.close(table(), hand_data(), lookup, passives, stand_in(lambda scale: 5.0e-3 * scale), 5,
+                              report=lambda text: None, wiring=parts)[2]
+        runs[name] = history[-1].figures
+    assert runs["wired"]["co1_f"] == pytest.approx(runs["bare"]["co1_f"], rel=1e-4)
+    assert runs["bare"]["cx_f"] - runs["wired"]["cx_f"] == pytest.approx(500e-15, rel=1e-3)
+
+
 def test_closure_that_never_settles_stops_after_the_count(lookup, passives):
     # Gmc that jumps with each pass: the branch never settles
     count = {"runs": 0}

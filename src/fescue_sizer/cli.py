@@ -82,7 +82,8 @@ def size_command(arguments):
     passes = ffota.PASSES if arguments.passes is None else arguments.passes
     if passes < 1:
         raise FescueError(f"--passes must be at least 1, not {passes}")
-    ffota.build(tables=arguments.tables, out=arguments.out, kit=arguments.kit, passes=passes)
+    ffota.build(tables=arguments.tables, out=arguments.out, kit=arguments.kit, passes=passes,
+                wiring_path=arguments.wiring)
     print(f"wrote {arguments.out} and build/size/ffota.json")
     return 0
 
@@ -104,6 +105,17 @@ def guardring_command(arguments):
         raise FescueError(f"unknown cell '{arguments.cell}': guardring checks {', '.join(guardring.GUARDED)}")
     gds = arguments.gds or f"build/gds/{arguments.cell}.gds"
     return guardring.run(gds, guardring.GUARDED[arguments.cell])
+
+
+def wiring_command(arguments):
+    from . import wiring
+    if arguments.cell != "ffota":
+        raise FescueError(f"unknown cell '{arguments.cell}': wiring reads ffota")
+    out, found = wiring.write(arguments.netlist, arguments.out)
+    for part, sides in found.items():
+        print(f"{part}: {sides['worst_f'] * 1e15:.2f} fF on the worse side")
+    print(f"wrote {out}")
+    return 0
 
 
 def signoff_command(arguments):
@@ -161,6 +173,7 @@ def parser():
     size.add_argument("--out", default="cells/ffota.spice", help="the ffota netlist")
     size.add_argument("--passes", type=int, help="closure passes, each one operating point (5 unless given)")
     size.add_argument("--kit", default="sky130A")
+    size.add_argument("--wiring", help="extracted wiring figures that 'wiring ffota' wrote, for x1, gff and the outputs")
     size.set_defaults(run=size_command)
 
     sim = commands.add_parser("sim", help="every bench of a cell through 'signoff sim', with a summary")
@@ -183,6 +196,11 @@ def parser():
     guardring.add_argument("--gds", help="the GDS to read, default build/gds/CELL.gds")
     guardring.set_defaults(run=guardring_command)
 
+    wiring = commands.add_parser("wiring", help="the extracted capacitance on x1, gff and the outputs, for size --wiring")
+    wiring.add_argument("cell")
+    wiring.add_argument("--netlist", default="build/signoff/ffota/netlists/ffota.spice")
+    wiring.add_argument("--out", default="cells/ffota-wiring.toml")
+    wiring.set_defaults(run=wiring_command)
     signoff = commands.add_parser("signoff", help="build the GDS, then run 'signoff run signoff/CELL.toml'")
     signoff.add_argument("cell")
     signoff.add_argument("--kit", default="sky130A")

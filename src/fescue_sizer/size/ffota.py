@@ -363,42 +363,55 @@ def predicted(device, lookup):
                                                 for name in ("gm", "gds", "cgg", "cgd", "cdd")))
 
 
+# The extracted wiring parts that figures takes in, each the worse of the two sides
+WIRED = ("x1", "x1_miller", "gff", "gff_cc", "gff_cz", "gff_cgd", "out")
+
+
 def series(first, second):
     return first * second / (first + second)
 
 
-def figures(circuit_, points, table):
-    """Ro1, Co1, RL, CL_eff, the feedforward divider and the pole and zero table from each device's figures."""
+def figures(circuit_, points, table, wiring=None):
+    """Ro1, Co1, RL, CL_eff, the feedforward divider and the pole and zero table from each device's figures,
+    with the extracted wiring on x1, gff and the outputs where it is given."""
+    wired = {part: 0.0 for part in WIRED}
+    wired.update(wiring or {})
     load = spec.positive(table, "load.load_pf") * 1e-12
     route = spec.positive(table, "load.route_pf") * 1e-12
     sense = next(part for part in circuit_.resistors if part.name == "RSP").ohm
-    cc = sum(part.farad for part in circuit_.capacitors if part.name.startswith("CCP"))
+    # Wiring between gff and the opposite input lies beside Cc, wiring from gff to the opposite output
+    # beside CZ, and wiring from gff to its own output beside M7's gate-drain capacitance
+    cc = sum(part.farad for part in circuit_.capacitors if part.name.startswith("CCP")) + wired["gff_cc"]
     cx = sum(part.farad for part in circuit_.capacitors if part.name.startswith("CXP"))
-    cn = sum(part.farad for part in circuit_.capacitors if part.name == "CZP")
+    cn = sum(part.farad for part in circuit_.capacitors if part.name == "CZP") + wired["gff_cz"]
     rc = next(part for part in circuit_.resistors if part.name == "RCP").ohm
     m1, m3, m5, m7, sense1 = (points[name] for name in ("M1P", "M3P", "M5P", "M7P", "MSA1"))
+    cgd7 = m7.cgd + wired["gff_cgd"]
     ro1 = 1 / (m1.gds + m3.gds)
     rl = 1 / (m5.gds + m7.gds + 1 / sense)
-    # The Miller part of M5's gate-drain capacitance beyond what its Cgg already holds
-    parasitic = m5.cgg + m1.cdd + m3.cdd + sense1.cgg + m5.cgd * m5.gm * rl
+    # The Miller part of M5's gate-drain capacitance beyond what its Cgg already holds, and of the
+    # wiring from x1 to its own output beyond what the wiring total holds
+    parasitic = (m5.cgg + m1.cdd + m3.cdd + sense1.cgg + (m5.cgd + wired["x1_miller"]) * m5.gm * rl
+                 + wired["x1"])
     co1 = parasitic + cx
     # Cc drives M7's gate against its Cgg and the neutraliser, so Gmc reaches the input through this
     # divider, and Rc sees Cc and that capacitance together
-    gate = m7.cgg + cn
+    gate = m7.cgg + cn + wired["gff"] - wired["gff_cc"] - wired["gff_cz"]
     divider = cc / (cc + gate)
     # CZ's far end, the opposite gff, moves against the output by the divider
-    cl = load + route + m5.cdd + m7.cdd + m1.cgg + series(cc, m7.cgg) + cn * (1 + divider)
+    cl = load + route + m5.cdd + m7.cdd + m1.cgg + series(cc, m7.cgg) + cn * (1 + divider) + wired["out"]
     from ..hand import Design, table as pole_table
     design = Design(m1.gm, m5.gm, m7.gm * divider, ro1, co1, rl, cl, rc, cc + gate)
     a0 = m1.gm * ro1 * m5.gm * rl
     # With both cancellations the gain is A0 / (1 + s/wpo). Above fc, the part of M7's gate-drain
     # capacitance that CZ leaves feeds the output back into gff and loads it by that much more.
-    feedback = m7.gm * rl * (m7.cgd - cn) / (cc + gate)
+    feedback = m7.gm * rl * (cgd7 - cn) / (cc + gate)
     gain_10meg = a0 / abs(1 + 1j * 10e6 * 2 * math.pi * ro1 * co1) / (1 + feedback)
     return {
         "gm1_s": m1.gm, "gm2_s": m5.gm, "gmc_s": m7.gm, "ro1_ohm": ro1, "rl_ohm": rl,
         "co1_f": co1, "co1_parasitic_f": parasitic, "cx_f": cx, "cl_eff_f": cl, "cc_f": cc, "rc_ohm": rc,
-        "cn_f": cn, "m7_cgd_f": m7.cgd, "gate_f": gate, "divider": divider,
+        "cn_f": cn, "m7_cgd_f": cgd7, "gate_f": gate, "divider": divider,
+        "wiring_f": {f"{part}_f": value for part, value in wired.items()},
         "a0_v_per_v": a0, "gate_drain_feedback": feedback, "gain_10meg_db": 20 * math.log10(gain_10meg),
         "poles_hz": {f"{name}_hz": value for name, value in pole_table(design).items()},
     }
@@ -521,7 +534,7 @@ def targets(table):
     return fu, derate
 
 
-def close(table, hand_data, lookup, passives, simulate, passes, kit="sky130A", report=print):
+def close(table, hand_data, lookup, passives, simulate, passes, kit="sky130A", report=print, wiring=None):
     """Sizes, simulates and resizes a fixed number of times; the last pass must have settled."""
     fu, derate = targets(table)
     fraction = neutralisation(table)
@@ -530,7 +543,7 @@ def close(table, hand_data, lookup, passives, simulate, passes, kit="sky130A", r
     for number in range(1, passes + 1):
         circuit_ = circuit(table, hand_data, lookup, passives, kit, branch_scale, cx, rc, cn)
         points = simulate(circuit_)
-        now = figures(circuit_, points, table)
+        now = figures(circuit_, points, table, wiring)
         wpl = 1 / (now["rl_ohm"] * now["cl_eff_f"])
         divider = now["divider"]
         gmc_from_fu = 2 * math.pi * fu * now["cl_eff_f"] / (derate * divider)
@@ -543,7 +556,7 @@ def close(table, hand_data, lookup, passives, simulate, passes, kit="sky130A", r
         branch_scale = next_scale(history)
         cx = now["gm1_s"] * now["gm2_s"] / (gmc_from_fu * divider * wpl) - now["co1_parasitic_f"]
         rc = now["ro1_ohm"] * (cx + now["co1_parasitic_f"]) / (now["cc_f"] + now["gate_f"])
-        cn = fraction * now["m7_cgd_f"]
+        cn = fraction * now["m7_cgd_f"] - now["wiring_f"]["gff_cz_f"]
     settled(history)
     return circuit_, points, history
 
@@ -603,6 +616,20 @@ def describe(step, before):
         change = f" ({frequency / before.figures['poles_hz'][key] - 1:+.1%})" if before else ""
         row.append(f"{key[:-3]} {engineering(frequency, 'Hz')}{change}")
     lines.append("  " + ", ".join(row))
+    return "\n".join(lines)
+
+
+def describe_wiring(bare, wired, path):
+    """The last pass's pole and zero table without the extracted wiring and with it."""
+    from ..hand import engineering
+    added = ", ".join(f"{node} {engineering(value, 'F')}" for node, value in wired["wiring_f"].items())
+    lines = [f"extracted wiring from {path}: {added.replace('_f ', ' ')}",
+             f"  {'':<8} {'schematic':>12} {'extracted':>12}"]
+    for key in ("co1_f", "cl_eff_f", "gate_f"):
+        lines.append(f"  {key[:-2]:<8} {engineering(bare[key], 'F'):>12} {engineering(wired[key], 'F'):>12}")
+    lines.append(f"  {'divider':<8} {bare['divider']:>12.3f} {wired['divider']:>12.3f}")
+    for key, frequency in wired["poles_hz"].items():
+        lines.append(f"  {key[:-3]:<8} {engineering(bare['poles_hz'][key], 'Hz'):>12} {engineering(frequency, 'Hz'):>12}")
     return "\n".join(lines)
 
 
@@ -681,7 +708,7 @@ def matching(table, circuit_, passives):
     }
 
 
-def record(table, circuit_, points, history, lookup, folder, passives):
+def record(table, circuit_, points, history, lookup, folder, passives, wiring=None):
     parts = to_record(circuit_)
     for device in circuit_.devices:
         if device.role == "startup":
@@ -702,7 +729,7 @@ def record(table, circuit_, points, history, lookup, folder, passives):
         "resistor_lines": [{"device": line.device, "w_um": line.width_um, "intercept_ohm": line.intercept,
                             "ohm_per_um": line.slope} for line in used_lines(circuit_, passives)],
         "matching": matching(table, circuit_, passives),
-        "predicted": figures(circuit_, predictions, table),
+        "predicted": figures(circuit_, predictions, table, wiring),
         "simulated": last.figures,
         "gmc_from_fu_ms": last.gmc_from_fu * 1e3,
         "gmc_from_zero_ms": last.gmc_from_zero * 1e3,
@@ -713,8 +740,10 @@ def record(table, circuit_, points, history, lookup, folder, passives):
 
 def build(spec_path="spec/ffota.toml", hand_path="build/hand/ffota.json", tables="build/lut",
           out="cells/ffota.spice", record_path="build/size/ffota.json", kit="sky130A",
-          simulate=None, passes=PASSES, report=print):
+          simulate=None, passes=PASSES, report=print, wiring_path=None):
     table = spec.load(spec_path)
+    from .. import wiring as extracted
+    wiring = extracted.read(wiring_path) if wiring_path else None
     hand_data = hand_figures(hand_path)
     roles = spec.need(table, "size.roles", dict)
     devices = []
@@ -726,8 +755,10 @@ def build(spec_path="spec/ffota.toml", hand_path="build/hand/ffota.json", tables
     lookup = tables_for(devices, tables)
     passives = kit_passives(table, kit)
     simulate = simulate or (lambda circuit_: ngspice(circuit_, kit))
-    circuit_, points, history = close(table, hand_data, lookup, passives, simulate, passes, kit, report)
-    data = record(table, circuit_, points, history, lookup, tables, passives)
+    circuit_, points, history = close(table, hand_data, lookup, passives, simulate, passes, kit, report, wiring)
+    data = record(table, circuit_, points, history, lookup, tables, passives, wiring)
+    if wiring:
+        report(describe_wiring(figures(circuit_, points, table), history[-1].figures, wiring_path))
     report(describe_matching(data["matching"]))
     files.write_json(record_path, data)
     files.write_text(out, netlist(circuit_, SOURCE))
