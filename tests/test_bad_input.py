@@ -409,6 +409,10 @@ def started(argv, folder):
             break
         time.sleep(0.05)
     assert spice, "no ngspice child was seen before the run ended"
+    # Held, so that on a loaded machine the tiny grid cannot finish and its table land before the
+    # signal does; the command's kill ends a held process all the same
+    for pid in spice:
+        os.kill(pid, signal.SIGSTOP)
     return run, spice
 
 
