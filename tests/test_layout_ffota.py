@@ -110,16 +110,20 @@ def test_odd_pair_cannot_make_a_cross_quad(circuit):
 # CAPACITOR STACKS
 @pytest.mark.parametrize("units, arrays", [
     (33, [(3, 11)]),
-    (34, [(3, 11), (1, 1)]),
+    (34, [(3, 9), (1, 7)]),
+    (27, [(3, 9)]),
+    (29, [(2, 10), (1, 9)]),
     (11, [(1, 11)]),
-    (12, [(1, 11), (1, 1)]),
+    (12, [(2, 6)]),
     (9, [(1, 9)]),
     (1, [(1, 1)]),
 ])
-def test_stack_splits_units_into_full_columns_and_a_rest(units, arrays):
+def test_stack_splits_units_into_even_columns_and_a_rest_beside(units, arrays):
     stack = ffota.stack_of([Mim("CXP", "x1p", "VDD", 10.0, 10.0, units)])
     assert [(array.columns, array.rows) for array in stack.arrays] == arrays
     assert sum(array.columns * array.rows for array in stack.arrays) == units
+    assert all(array.rows <= rules.MIM_ROWS for array in stack.arrays)
+    assert [array.beside for array in stack.arrays] == [False] + [True] * (len(arrays) - 1)
 
 
 def test_stack_keeps_its_trim_above():

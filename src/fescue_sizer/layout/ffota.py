@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass, field
 
 from ..cells import ffota as schematic
@@ -426,6 +427,7 @@ class Array:
     l: float
     columns: int
     rows: int
+    beside: bool = False
     x: float = 0.0
     y: float = 0.0
     drawn: object = None
@@ -433,6 +435,10 @@ class Array:
     @property
     def parameters(self):
         return {"w": self.w, "l": self.l, "nx": self.columns, "ny": self.rows}
+
+    @property
+    def width(self):
+        return self.drawn.box.x2 - self.drawn.box.x1
 
     def key(self):
         return probe.key(MIM_MODEL, self.parameters)
@@ -449,15 +455,21 @@ class Array:
 
 @dataclass
 class Stack:
-    """The arrays of one capacitor and its trim, one above the other, with their bar and risers."""
+    """The arrays of one capacitor and its trim, one above the other, and the short column of the
+    rest beside them on the outer side, with their bar and risers."""
     top: str
     bottom: str
     arrays: list
     x: float = 0.0
+    side: int = 1
+
+    @property
+    def main_width(self):
+        return max(array.width for array in self.arrays if not array.beside)
 
     @property
     def width(self):
-        return max(a.drawn.box.x2 - a.drawn.box.x1 for a in self.arrays)
+        return self.main_width + sum(rules.MIM_SPACE + array.width for array in self.arrays if array.beside)
 
 
 def stack_of(parts):
@@ -466,11 +478,13 @@ def stack_of(parts):
     for part in parts:
         if (part.top, part.bottom) != (top, bottom):
             raise FescueError(f"{part.name} does not share the nets of {parts[0].name}")
-        rows = min(part.units, rules.MIM_ROWS)
-        columns, rest = divmod(part.units, rows)
-        arrays.append(Array(part.name, part.w_um, part.l_um, columns, rows))
+        # The fewest columns of at most MIM_ROWS, as even as the units allow
+        columns = math.ceil(part.units / rules.MIM_ROWS)
+        rows = math.ceil(part.units / columns)
+        full, rest = divmod(part.units, rows)
+        arrays.append(Array(part.name, part.w_um, part.l_um, full, rows))
         if rest:
-            arrays.append(Array(f"{part.name}R", part.w_um, part.l_um, 1, rest))
+            arrays.append(Array(f"{part.name}R", part.w_um, part.l_um, 1, rest, beside=True))
     widths = {array.w for array in arrays}
     if len(widths) != 1:
         raise FescueError(f"the arrays of {parts[0].name} have units of {len(widths)} widths; the stack joins one")
@@ -662,6 +676,7 @@ def build_script(table, source, record="build/size/ffota.json", folder="build/la
         width = max(left.width, right.width)
         for stack, sign in ((left, -1), (right, 1)):
             stack.x = snap(sign * (x + width / 2))
+            stack.side = sign
             bottom_width = rules.SUPPLY_RISER if stack.bottom in SUPPLIES else rules.RISER
             bottom = snap(stack.x - sign * (width / 2 - rules.MIM_RISER_INSET - bottom_width / 2))
             top = snap(bottom + sign * (bottom_width / 2 + rules.RISER_SPACE + rules.RISER / 2 + rules.RISER_SPACE))
@@ -698,9 +713,16 @@ def build_script(table, source, record="build/size/ffota.json", folder="build/la
             margin = lowest.extent("capm").y1 - box.y1
             y = snap(max(capm_floor - margin, bar_y + rules.MIM_BAR + rules.MIM_BAR_SPACE))
             stack.base = y
+            main = snap(stack.x - stack.side * (stack.width - stack.main_width) / 2)
+            beside = main + stack.side * (stack.main_width / 2 + rules.MIM_SPACE)
             for array in stack.arrays:
                 box = array.drawn.box
-                array.x = snap(stack.x - (box.x1 + box.x2) / 2)
+                if array.beside:
+                    array.x = snap(beside + stack.side * array.width / 2 - (box.x1 + box.x2) / 2)
+                    array.y = snap(stack.base - box.y1)
+                    beside += stack.side * (array.width + rules.MIM_SPACE)
+                    continue
+                array.x = snap(main - (box.x1 + box.x2) / 2)
                 array.y = snap(y - box.y1)
                 y = snap(y + box.y2 - box.y1 + rules.MIM_SPACE)
 
