@@ -41,14 +41,15 @@ hand: install tables
 	$(TOOL) hand spec/ffota.toml
 
 # The netlist goes to build/size and signoff's rebuilt check holds cells/ffota.spice equal to it.
+# The closure takes in the wiring that the last extraction put on x1, gff and the outputs.
 size: install tables hand cells
-	$(TOOL) size ffota --out build/size/ffota.spice
+	$(TOOL) size ffota --wiring cells/ffota-wiring.toml --out build/size/ffota.spice
 
 # Model loads, points and seconds of one table, then the time of size ffota, each on one core; not timed tests.
 benchmark: install tables hand cells
 	$(TOOL) lut --device nfet_01v8 --corner tt --jobs 1 --out build/benchmark
 	@start=$$(date +%s); \
-	$(TOOL) size ffota --out build/benchmark/ffota.spice; \
+	$(TOOL) size ffota --wiring cells/ffota-wiring.toml --out build/benchmark/ffota.spice; \
 	echo "size ffota: $$(( $$(date +%s) - start )) s on one core"
 
 # Both configurations run even when the first fails; each verdict is its exit code.

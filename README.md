@@ -54,6 +54,7 @@ fescue-sizer sim ffota --corners tt,ss,ff,sf,fs --mc 30 --seed 7   # every bench
 fescue-sizer layout ffbias          # writes layout/ffbias.tcl and build/gds/ffbias.gds
 fescue-sizer layout ffota           # writes layout/ffota.tcl and build/gds/ffota.gds
 fescue-sizer guardring ffota        # the tap rings of build/gds/ffota.gds round the input pair and M7 (--gds PATH)
+fescue-sizer wiring ffota           # cells/ffota-wiring.toml from the last extracted netlist, for size ffota --wiring
 fescue-sizer signoff NAME           # builds the GDS, then runs signoff run signoff/NAME.toml
 ```
 
