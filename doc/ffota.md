@@ -665,28 +665,30 @@ MIM unit follows the sizing.
 
 ### What it measures
 
-`signoff run signoff/ffota.toml` at f964168 (7 minutes on eight cores) passed Magic's full rules
+`signoff run signoff/ffota.toml` at 4c2f0f2 (7 minutes on eight cores) passed Magic's full rules
 and the kit's KLayout deck, LVS and the guard-ring check, and caught all seven faults. The cell
-is 145.7 by 358.9 um, 52286 um2, against the 0.03 mm2 stretch row. The MIM band of 88 units is
-most of it, standing above a transistor column about 70 um wide, and the row stays on
-signoff/pending.
+is 174.1 by 347.3 um, 60460 um2, against the 0.03 mm2 stretch row, which stays on
+signoff/pending. The output row of M5, eleven units a side of five fingers each, sets the width,
+and the MIM band of 78 units stands above a transistor column about 40 um wide. The first layout,
+before the re-size on its own wiring (see "The closure loop after extraction"), was 145.7 by
+358.9 um, 52286 um2, in the run at f964168.
 
-Magic's extraction in the same run puts this capacitance on each net of a pair, to every other
-net:
+Magic's extraction in the run at 4c2f0f2 puts this capacitance on each net of a pair, to every
+other net:
 
 | Nets | p side | n side | Difference |
 |---|---|---|---|
-| INP, INN | 154.85 fF | 154.37 fF | 0.48 fF |
-| gffp, gffn | 177.36 fF | 179.61 fF | 2.25 fF |
-| x1p, x1n | 508.63 fF | 510.74 fF | 2.11 fF |
-| OUTP, OUTN | 174.43 fF | 181.73 fF | 7.30 fF |
+| INP, INN | 154.81 fF | 154.35 fF | 0.45 fF |
+| gffp, gffn | 179.52 fF | 181.73 fF | 2.21 fF |
+| x1p, x1n | 465.88 fF | 467.87 fF | 1.99 fF |
+| OUTP, OUTN | 214.25 fF | 223.80 fF | 9.55 fF |
 
-- The gff nets differ by 2.25 fF against the 28 fF that would take the CMRR under 60 dB
+- The gff nets differ by 2.21 fF against the 28 fF that would take the CMRR under 60 dB
   (design review, R21).
-- gffp couples 11.03 fF to OUTN and gffn 13.36 fF to OUTP, the cross terms of the feedforward
-  path. gffp has 29.81 fF to VSS and gffn 33.90 fF.
-- The input nets carry Cc's bottom plates, which is most of their capacitance. Each couples under
-  0.4 fF to either output.
+- gffp couples 11.14 fF to OUTN and gffn 13.50 fF to OUTP, the cross terms of the feedforward
+  path. gffp has 31.01 fF to VSS and gffn 34.93 fF.
+- The input nets carry Cc's bottom plates, and each couples about 106 fF to the opposite gff
+  beside Cc itself.
 
 ### What the layout does not yet do
 
@@ -705,28 +707,90 @@ net:
 
 ## Every row after extraction
 
-The same run, with the OTA and ffbias both extracted, against the schematic run above:
+Three runs of `signoff run signoff/ffota.toml`: the schematic run above, the first layout at
+f964168, and the layout re-sized on its extracted wiring at 4c2f0f2. The worst point and the
+margin are those of the last.
 
-| Row | Limit | Schematic | Extracted | Where | Margin left |
-|---|---|---|---|---|---|
-| DC gain | at least 50 dB | 50.98 dB | 50.93 dB | fs 125 C | 0.93 dB |
-| Gain at 10 MHz | at least 28 dB | 30.81 dB | 30.45 dB | ss 125 C | 2.45 dB |
-| Unity-gain frequency | at least 300 MHz | 394 MHz | 339 MHz | ss 125 C | 13 % |
-| Phase margin | at least 55 degrees | 89.3 degrees | 89.1 degrees | sf 125 C | 34.1 degrees |
-| Noise at 1 MHz, with Rc's noise | at most 15 nV/rtHz | 8.46 nV/rtHz | 8.45 nV/rtHz | ss 125 C | 44 % |
-| Supply current | at most 3 mA | 1.48 mA | 1.48 mA | ff 125 C | 51 % |
-| CMFB phase margin | at least 45 degrees | 57.2 degrees | 57.6 degrees | ff 27 C | 12.6 degrees |
-| Offset sigma | at most 2 mV | 1.66 mV | 1.61 mV | tt, 30 samples | 0.39 mV |
-| CMRR at 1 MHz, open loop | at least 60 dB | 67.2 dB | 67.5 dB | tt, sample 28 | 7.5 dB |
-| PSRR at 1 MHz, the worse supply | at least 50 dB | 77.0 dB | 76.5 dB | tt, sample 18 | 26.5 dB |
-| Noise at 10 kHz, with Rc's noise | at most 60 nV/rtHz | 20.8 nV/rtHz | 20.8 nV/rtHz | sf 125 C | 65 % |
-| Start from the dead state | at most 20 us | 3.24 us | 4.78 us | ss -40 C | 76 % |
-| Area | at most 0.03 mm2 | | 0.0523 mm2 | bounding box | unmet |
+| Row | Limit | Schematic | First layout | Re-sized | Where | Margin left |
+|---|---|---|---|---|---|---|
+| DC gain | at least 50 dB | 50.98 dB | 50.93 dB | 51.06 dB | fs 125 C | 1.06 dB |
+| Gain at 10 MHz | at least 28 dB | 30.81 dB | 30.45 dB | 30.64 dB | ss 125 C | 2.64 dB |
+| Unity-gain frequency | at least 300 MHz | 394 MHz | 339 MHz | 383 MHz | ss 125 C | 28 % |
+| Phase margin | at least 55 degrees | 89.3 degrees | 89.1 degrees | 89.4 degrees | sf 125 C | 34.4 degrees |
+| Noise at 1 MHz, with Rc's noise | at most 15 nV/rtHz | 8.46 nV/rtHz | 8.45 nV/rtHz | 8.39 nV/rtHz | ss 125 C | 44 % |
+| Supply current | at most 3 mA | 1.48 mA | 1.48 mA | 1.71 mA | ff 125 C | 43 % |
+| CMFB phase margin | at least 45 degrees | 57.2 degrees | 57.6 degrees | 55.9 degrees | ff 27 C | 10.9 degrees |
+| Offset sigma | at most 2 mV | 1.66 mV | 1.61 mV | 1.78 mV | tt, 30 samples | 0.22 mV |
+| CMRR at 1 MHz, open loop | at least 60 dB | 67.2 dB | 67.5 dB | 69.3 dB | tt, sample 8 | 9.3 dB |
+| PSRR at 1 MHz, the worse supply | at least 50 dB | 77.0 dB | 76.5 dB | 77.4 dB | tt, sample 5 | 27.4 dB |
+| Noise at 10 kHz, with Rc's noise | at most 60 nV/rtHz | 20.8 nV/rtHz | 20.8 nV/rtHz | 20.7 nV/rtHz | sf 125 C | 65 % |
+| Start from the dead state | at most 20 us | 3.24 us | 4.78 us | 4.73 us | ss -40 C | 76 % |
+| Area | at most 0.03 mm2 | | 0.0523 mm2 | 0.0605 mm2 | bounding box | unmet |
 
-- The unity-gain frequency loses the most, from 394 to 339 MHz at ss 125 C, and keeps 13 % over
-  the row. We have not yet split that loss between the nets.
+- The first layout lost most on the unity-gain frequency, from 394 to 339 MHz at ss 125 C. The
+  re-size on the extracted wiring took it back to 383 MHz, for 0.23 mA more supply current and
+  8174 um2 more area.
+- The offset sigma is signoff's 30 samples at tt, drawn again on each netlist, so it moves from
+  run to run by more than the layout changes it.
 - The extracted wiring carries C only (see "What the layout does not yet do"), so these figures
   see no wire resistance.
+
+## The closure loop after extraction
+
+`fescue-sizer wiring ffota` reads the netlist that signoff's extraction leaves in
+build/signoff/ffota/netlists/ffota.spice and writes cells/ffota-wiring.toml, each net's
+capacitance to every other net and the parts of it between two nets. `size ffota --wiring`
+takes the worse side of each into the closure loop, so that Rc Cc = Ro1 Co1 and wz2 = wpL hold
+with the wiring in place. The Makefile and the two sizing faults size with it.
+
+| Part | Where the closure takes it |
+|---|---|
+| x1, the whole net | Co1 |
+| x1 to its own output | Co1 again, times Gm2 RL, as M5's gate-drain capacitance |
+| gff to the opposite input | Cc, beside which it lies |
+| gff to the opposite output | CZ, so the drawn CZ is smaller by as much |
+| gff to its own output | M7's gate-drain capacitance, in the gain at 10 MHz |
+| gff, the rest | the gate capacitance beside Cc, in the divider and in Rc |
+| the outputs, the whole net | CL_eff |
+
+cells/ffota-wiring.toml holds the extraction of the first layout, from the run at f964168:
+
+| Part | fF |
+|---|---|
+| x1 | 510.74 |
+| x1 to its own output | 24.57 |
+| gff | 179.61 |
+| gff to the opposite input | 106.46 |
+| gff to the opposite output | 13.36 |
+| gff to its own output | 5.31 |
+| the outputs | 181.73 |
+
+`size ffota --wiring cells/ffota-wiring.toml` printed this table of its last pass,
+without the wiring and with it:
+
+| Figure | Without wiring | With wiring |
+|---|---|---|
+| Co1 | 7.97 pF | 8.83 pF |
+| CL_eff | 1.96 pF | 2.17 pF |
+| Gate capacitance beside Cc | 370 fF | 443 fF |
+| Cc divider | 0.844 | 0.826 |
+| fpo | 765 kHz | 691 kHz |
+| fpL | 23.8 MHz | 21.5 MHz |
+| fc | 743 kHz | 691 kHz |
+| fz1 | 742 kHz | 691 kHz |
+| fz2 | 23.3 MHz | 21.5 MHz |
+| fu | 550 MHz | 487 MHz |
+
+- The loop settled at Gm2 4.16 mS and Gmc 8.01 mS, against 3.36 and 6.46 mS without the wiring.
+  Cx fell from 33 units a side to 27 and a trim, M5's unit grew from four fingers to five, and
+  M7's finger from 18.67 to 23.14 um.
+- We took one pass. The re-sized layout's own extraction at 4c2f0f2 moved the parts again: x1
+  467.87 fF, x1 to its own output 30.26 fF, gff 181.73 fF and the outputs 223.80 fF. A second
+  pass would raise Gmc again for the outputs' 42 fF more.
+- The pole and zero pairs on the extracted netlist itself, from the pz and step benches through
+  `fescue-sizer sim ffota --extracted`, are not in this note yet. On the first layout that
+  command ran for about 90 minutes on six cores, most of it in the step and pz benches, and we
+  stopped it before it finished.
 
 ## The crossings
 
