@@ -665,28 +665,28 @@ MIM unit follows the sizing.
 
 ### What it measures
 
-`signoff run signoff/ffota.toml` at 4c2f0f2 (7 minutes on eight cores) passed Magic's full rules
+`signoff run signoff/ffota.toml` at 452cc3f (6 minutes on six cores) passed Magic's full rules
 and the kit's KLayout deck, LVS and the guard-ring check, and caught all seven faults. The cell
-is 174.1 by 347.3 um, 60460 um2, against the 0.03 mm2 stretch row, which stays on
+is 174.1 by 347.7 um, 60535 um2, against the 0.03 mm2 stretch row, which stays on
 signoff/pending. The output row of M5, eleven units a side of five fingers each, sets the width,
-and the MIM band of 78 units stands above a transistor column about 40 um wide. The first layout,
-before the re-size on its own wiring (see "The closure loop after extraction"), was 145.7 by
-358.9 um, 52286 um2, in the run at f964168.
+and the MIM band of 76 units stands above a transistor column about 40 um wide. The first layout,
+before the closure loop took in its wiring (see "The closure loop after extraction"), was 145.7
+by 358.9 um, 52286 um2, in the run at f964168.
 
-Magic's extraction in the run at 4c2f0f2 puts this capacitance on each net of a pair, to every
+Magic's extraction in the run at 452cc3f puts this capacitance on each net of a pair, to every
 other net:
 
 | Nets | p side | n side | Difference |
 |---|---|---|---|
-| INP, INN | 154.81 fF | 154.35 fF | 0.45 fF |
-| gffp, gffn | 179.52 fF | 181.73 fF | 2.21 fF |
-| x1p, x1n | 465.88 fF | 467.87 fF | 1.99 fF |
-| OUTP, OUTN | 214.25 fF | 223.80 fF | 9.55 fF |
+| INP, INN | 154.86 fF | 154.38 fF | 0.49 fF |
+| gffp, gffn | 180.19 fF | 182.36 fF | 2.17 fF |
+| x1p, x1n | 461.02 fF | 463.03 fF | 2.01 fF |
+| OUTP, OUTN | 219.15 fF | 228.76 fF | 9.61 fF |
 
-- The gff nets differ by 2.21 fF against the 28 fF that would take the CMRR under 60 dB
+- The gff nets differ by 2.17 fF against the 28 fF that would take the CMRR under 60 dB
   (design review, R21).
-- gffp couples 11.14 fF to OUTN and gffn 13.50 fF to OUTP, the cross terms of the feedforward
-  path. gffp has 31.01 fF to VSS and gffn 34.93 fF.
+- gffp couples 11.33 fF to OUTN and gffn 13.64 fF to OUTP, the cross terms of the feedforward
+  path. gffp has 31.37 fF to VSS and gffn 35.27 fF.
 - The input nets carry Cc's bottom plates, and each couples about 106 fF to the opposite gff
   beside Cc itself.
 
@@ -708,30 +708,31 @@ other net:
 ## Every row after extraction
 
 Three runs of `signoff run signoff/ffota.toml`: the schematic run above, the first layout at
-f964168, and the layout re-sized on its extracted wiring at 4c2f0f2. The worst point and the
-margin are those of the last.
+f964168, and the layout after two passes of the closure loop on its extracted wiring at
+452cc3f. The worst point and the margin are those of the last.
 
-| Row | Limit | Schematic | First layout | Re-sized | Where | Margin left |
+| Row | Limit | Schematic | First layout | Second pass | Where | Margin left |
 |---|---|---|---|---|---|---|
-| DC gain | at least 50 dB | 50.98 dB | 50.93 dB | 51.06 dB | fs 125 C | 1.06 dB |
-| Gain at 10 MHz | at least 28 dB | 30.81 dB | 30.45 dB | 30.64 dB | ss 125 C | 2.64 dB |
-| Unity-gain frequency | at least 300 MHz | 394 MHz | 339 MHz | 383 MHz | ss 125 C | 28 % |
-| Phase margin | at least 55 degrees | 89.3 degrees | 89.1 degrees | 89.4 degrees | sf 125 C | 34.4 degrees |
-| Noise at 1 MHz, with Rc's noise | at most 15 nV/rtHz | 8.46 nV/rtHz | 8.45 nV/rtHz | 8.39 nV/rtHz | ss 125 C | 44 % |
-| Supply current | at most 3 mA | 1.48 mA | 1.48 mA | 1.71 mA | ff 125 C | 43 % |
-| CMFB phase margin | at least 45 degrees | 57.2 degrees | 57.6 degrees | 55.9 degrees | ff 27 C | 10.9 degrees |
-| Offset sigma | at most 2 mV | 1.66 mV | 1.61 mV | 1.78 mV | tt, 30 samples | 0.22 mV |
-| CMRR at 1 MHz, open loop | at least 60 dB | 67.2 dB | 67.5 dB | 69.3 dB | tt, sample 8 | 9.3 dB |
-| PSRR at 1 MHz, the worse supply | at least 50 dB | 77.0 dB | 76.5 dB | 77.4 dB | tt, sample 5 | 27.4 dB |
+| DC gain | at least 50 dB | 50.98 dB | 50.93 dB | 51.08 dB | fs 125 C | 1.08 dB |
+| Gain at 10 MHz | at least 28 dB | 30.81 dB | 30.45 dB | 30.77 dB | ss 125 C | 2.77 dB |
+| Unity-gain frequency | at least 300 MHz | 394 MHz | 339 MHz | 389 MHz | ss 125 C | 30 % |
+| Phase margin | at least 55 degrees | 89.3 degrees | 89.1 degrees | 89.3 degrees | sf 125 C | 34.3 degrees |
+| Noise at 1 MHz, with Rc's noise | at most 15 nV/rtHz | 8.46 nV/rtHz | 8.45 nV/rtHz | 8.38 nV/rtHz | ss 125 C | 44 % |
+| Supply current | at most 3 mA | 1.48 mA | 1.48 mA | 1.75 mA | ff 125 C | 42 % |
+| CMFB phase margin | at least 45 degrees | 57.2 degrees | 57.6 degrees | 55.8 degrees | ff 27 C | 10.8 degrees |
+| Offset sigma | at most 2 mV | 1.66 mV | 1.61 mV | 1.10 mV | tt, 30 samples | 0.90 mV |
+| CMRR at 1 MHz, open loop | at least 60 dB | 67.2 dB | 67.5 dB | 70.4 dB | tt, sample 25 | 10.4 dB |
+| PSRR at 1 MHz, the worse supply | at least 50 dB | 77.0 dB | 76.5 dB | 78.9 dB | tt, sample 20 | 28.9 dB |
 | Noise at 10 kHz, with Rc's noise | at most 60 nV/rtHz | 20.8 nV/rtHz | 20.8 nV/rtHz | 20.7 nV/rtHz | sf 125 C | 65 % |
-| Start from the dead state | at most 20 us | 3.24 us | 4.78 us | 4.73 us | ss -40 C | 76 % |
+| Start from the dead state | at most 20 us | 3.24 us | 4.78 us | 4.75 us | ss -40 C | 76 % |
 | Area | at most 0.03 mm2 | | 0.0523 mm2 | 0.0605 mm2 | bounding box | unmet |
 
 - The first layout lost most on the unity-gain frequency, from 394 to 339 MHz at ss 125 C. The
-  re-size on the extracted wiring took it back to 383 MHz, for 0.23 mA more supply current and
-  8174 um2 more area.
-- The offset sigma is signoff's 30 samples at tt, drawn again on each netlist, so it moves from
-  run to run by more than the layout changes it.
+  closure loop on the extracted wiring took it back to 389 MHz, for 0.27 mA more supply current
+  and 8249 um2 more area.
+- The offset sigma is signoff's 30 samples at tt, drawn again on each netlist. Between the first
+  pass at 4c2f0f2 (1.78 mV) and the second it moved by 0.68 mV, more than the layout changed, so
+  we read its margin with that spread in mind.
 - The extracted wiring carries C only (see "What the layout does not yet do"), so these figures
   see no wire resistance.
 
@@ -753,40 +754,42 @@ with the wiring in place. The Makefile and the two sizing faults size with it.
 | gff, the rest | the gate capacitance beside Cc, in the divider and in Rc |
 | the outputs, the whole net | CL_eff |
 
-cells/ffota-wiring.toml holds the extraction of the first layout, from the run at f964168:
+We ran the loop twice. The first pass took the wiring of the first layout (f964168) and the
+second the wiring of the layout that the first pass drew (4c2f0f2). cells/ffota-wiring.toml
+holds the second:
 
-| Part | fF |
-|---|---|
-| x1 | 510.74 |
-| x1 to its own output | 24.57 |
-| gff | 179.61 |
-| gff to the opposite input | 106.46 |
-| gff to the opposite output | 13.36 |
-| gff to its own output | 5.31 |
-| the outputs | 181.73 |
+| Part | First pass | Second pass | The second pass's layout |
+|---|---|---|---|
+| x1 | 510.74 fF | 467.87 fF | 463.03 fF |
+| x1 to its own output | 24.57 fF | 30.26 fF | 31.40 fF |
+| gff | 179.61 fF | 181.73 fF | 182.36 fF |
+| gff to the opposite input | 106.46 fF | 106.47 fF | 106.45 fF |
+| gff to the opposite output | 13.36 fF | 13.50 fF | 13.64 fF |
+| gff to its own output | 5.31 fF | 6.17 fF | 6.32 fF |
+| the outputs | 181.73 fF | 223.80 fF | 228.76 fF |
 
-`size ffota --wiring cells/ffota-wiring.toml` printed this table of its last pass,
-without the wiring and with it:
+The last column is the extraction of the layout at 452cc3f. It moved no part by more than
+4.96 fF from what the second pass took in, so we stopped there.
+
+`size ffota --wiring cells/ffota-wiring.toml` printed this table of its last pass, without the
+wiring and with it:
 
 | Figure | Without wiring | With wiring |
 |---|---|---|
-| Co1 | 7.97 pF | 8.83 pF |
-| CL_eff | 1.96 pF | 2.17 pF |
-| Gate capacitance beside Cc | 370 fF | 443 fF |
-| Cc divider | 0.844 | 0.826 |
-| fpo | 765 kHz | 691 kHz |
-| fpL | 23.8 MHz | 21.5 MHz |
-| fc | 743 kHz | 691 kHz |
-| fz1 | 742 kHz | 691 kHz |
-| fz2 | 23.3 MHz | 21.5 MHz |
-| fu | 550 MHz | 487 MHz |
+| Co1 | 7.93 pF | 8.83 pF |
+| CL_eff | 1.99 pF | 2.24 pF |
+| Gate capacitance beside Cc | 385 fF | 460 fF |
+| Cc divider | 0.839 | 0.821 |
+| fpo | 769 kHz | 691 kHz |
+| fpL | 24.3 MHz | 21.6 MHz |
+| fc | 742 kHz | 689 kHz |
+| fz1 | 741 kHz | 689 kHz |
+| fz2 | 23.6 MHz | 21.6 MHz |
+| fu | 559 MHz | 486 MHz |
 
-- The loop settled at Gm2 4.16 mS and Gmc 8.01 mS, against 3.36 and 6.46 mS without the wiring.
-  Cx fell from 33 units a side to 27 and a trim, M5's unit grew from four fingers to five, and
-  M7's finger from 18.67 to 23.14 um.
-- We took one pass. The re-sized layout's own extraction at 4c2f0f2 moved the parts again: x1
-  467.87 fF, x1 to its own output 30.26 fF, gff 181.73 fF and the outputs 223.80 fF. A second
-  pass would raise Gmc again for the outputs' 42 fF more.
+- The loop settled at Gm2 4.32 mS and Gmc 8.31 mS, against 3.36 and 6.46 mS without the wiring.
+  Cx fell from 33 units a side to 27, M5's unit grew from four fingers of 9.42 um to five of
+  9.68 um, and M7's finger from 9.34 to 12.00 um.
 - The pole and zero pairs on the extracted netlist itself, from the pz and step benches through
   `fescue-sizer sim ffota --extracted`, are not in this note yet. On the first layout that
   command ran for about 90 minutes on six cores, most of it in the step and pz benches, and we
