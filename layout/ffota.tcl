@@ -2678,18 +2678,18 @@ box 4651 -45165 4703 -44472; paint metal1
 box 4641 -45165 4713 -45113; paint metal1
 box 4651 -45175 4703 -45103; paint metal2
 box 4651 -45165 4703 -45113; paint via1
-box 5105 -37640 5157 -36303; paint metal1
-box 5095 -36355 5167 -36303; paint metal1
-box 5105 -36365 5157 -36293; paint metal2
-box 5105 -36355 5157 -36303; paint via1
+box 5105 -37640 5157 -36663; paint metal1
+box 5095 -36715 5167 -36663; paint metal1
+box 5105 -36725 5157 -36653; paint metal2
+box 5105 -36715 5157 -36663; paint via1
 box 5105 -45345 5157 -44472; paint metal1
 box 5095 -45345 5167 -45293; paint metal1
 box 5105 -45355 5157 -45283; paint metal2
 box 5105 -45345 5157 -45293; paint via1
-box 5559 -37640 5611 -36303; paint metal1
-box 5549 -36355 5621 -36303; paint metal1
-box 5559 -36365 5611 -36293; paint metal2
-box 5559 -36355 5611 -36303; paint via1
+box 5559 -37640 5611 -36663; paint metal1
+box 5549 -36715 5621 -36663; paint metal1
+box 5559 -36725 5611 -36653; paint metal2
+box 5559 -36715 5611 -36663; paint via1
 box 5559 -45345 5611 -44472; paint metal1
 box 5549 -45345 5621 -45293; paint metal1
 box 5559 -45355 5611 -45283; paint metal2
@@ -2713,26 +2713,26 @@ box 6467 -45165 6519 -45113; paint via1
 
 # TRACKS
 box -17318 -3159 17318 -2999; paint metal2
-box -6902 -3117 -6846 -3041; paint metal2
-box -6912 -3112 -6836 -3046; paint metal3
-box -6902 -3107 -6846 -3051; paint via2
-box 6846 -3117 6902 -3041; paint metal2
-box 6836 -3112 6912 -3046; paint metal3
-box 6846 -3107 6902 -3051; paint via2
+box -9364 -3117 -9308 -3041; paint metal2
+box -9374 -3112 -9298 -3046; paint metal3
+box -9364 -3107 -9308 -3051; paint via2
+box 9308 -3117 9364 -3041; paint metal2
+box 9298 -3112 9374 -3046; paint metal3
+box 9308 -3107 9364 -3051; paint via2
 box -17294 -3115 -17242 -3043; paint metal1
 box -17294 -3115 -17242 -3043; paint metal2
 box -17294 -3105 -17242 -3053; paint via1
 box 17242 -3115 17294 -3043; paint metal1
 box 17242 -3115 17294 -3043; paint metal2
 box 17242 -3105 17294 -3053; paint via1
-box -16371 -2939 2350 -2859; paint metal2
-box 2272 -2937 2328 -2861; paint metal2
-box 2262 -2932 2338 -2866; paint metal3
-box 2272 -2927 2328 -2871; paint via2
+box -16371 -2939 7408 -2859; paint metal2
+box 7330 -2937 7386 -2861; paint metal2
+box 7320 -2932 7396 -2866; paint metal3
+box 7330 -2927 7386 -2871; paint via2
 box -15984 -360 -1164 -280; paint metal2
-box -7382 -358 -7326 -282; paint metal2
-box -7392 -353 -7316 -287; paint metal3
-box -7382 -348 -7326 -292; paint via2
+box -9006 -358 -8950 -282; paint metal2
+box -9016 -353 -8940 -287; paint metal3
+box -9006 -348 -8950 -292; paint via2
 box -179 -3299 1610 -3219; paint metal2
 box 1532 -3297 1588 -3221; paint metal2
 box 1522 -3292 1598 -3226; paint metal3
@@ -2741,21 +2741,21 @@ box -50 -500 1610 -420; paint metal2
 box 1532 -498 1588 -422; paint metal2
 box 1522 -493 1598 -427; paint metal3
 box 1532 -488 1588 -432; paint via2
-box -2350 -3439 16371 -3359; paint metal2
-box -2328 -3437 -2272 -3361; paint metal2
-box -2338 -3432 -2262 -3366; paint metal3
-box -2328 -3427 -2272 -3371; paint via2
+box -7408 -3439 16371 -3359; paint metal2
+box -7386 -3437 -7330 -3361; paint metal2
+box -7396 -3432 -7320 -3366; paint metal3
+box -7386 -3427 -7330 -3371; paint via2
 box 1164 -360 15984 -280; paint metal2
-box 7326 -358 7382 -282; paint metal2
-box 7316 -353 7392 -287; paint metal3
-box 7326 -348 7382 -292; paint via2
-box -6924 -7659 6924 -7499; paint metal2
-box -6902 -7617 -6846 -7541; paint metal2
-box -6912 -7612 -6836 -7546; paint metal3
-box -6902 -7607 -6846 -7551; paint via2
-box 6846 -7617 6902 -7541; paint metal2
-box 6836 -7612 6912 -7546; paint metal3
-box 6846 -7607 6902 -7551; paint via2
+box 8950 -358 9006 -282; paint metal2
+box 8940 -353 9016 -287; paint metal3
+box 8950 -348 9006 -292; paint via2
+box -9386 -7659 9386 -7499; paint metal2
+box -9364 -7617 -9308 -7541; paint metal2
+box -9374 -7612 -9298 -7546; paint metal3
+box -9364 -7607 -9308 -7551; paint via2
+box 9308 -7617 9364 -7541; paint metal2
+box 9298 -7612 9374 -7546; paint metal3
+box 9308 -7607 9364 -7551; paint via2
 box -5161 -7615 -5109 -7543; paint metal1
 box -5161 -7615 -5109 -7543; paint metal2
 box -5161 -7605 -5109 -7553; paint via1
@@ -2770,10 +2770,10 @@ box -4238 -4579 4238 -4499; paint metal2
 box -1388 -4577 -1332 -4501; paint metal2
 box -1398 -4572 -1322 -4506; paint metal3
 box -1388 -4567 -1332 -4511; paint via2
-box -7404 -7439 -648 -7359; paint metal2
-box -7382 -7437 -7326 -7361; paint metal2
-box -7392 -7432 -7316 -7366; paint metal3
-box -7382 -7427 -7326 -7371; paint via2
+box -9028 -7439 -648 -7359; paint metal2
+box -9006 -7437 -8950 -7361; paint metal2
+box -9016 -7432 -8940 -7366; paint metal3
+box -9006 -7427 -8950 -7371; paint via2
 box -3540 -4719 3540 -4639; paint metal2
 box -988 -4717 -932 -4641; paint metal2
 box -998 -4712 -922 -4646; paint metal3
@@ -2782,17 +2782,17 @@ box -1010 -7939 50 -7859; paint metal2
 box -988 -7937 -932 -7861; paint metal2
 box -998 -7932 -922 -7866; paint metal3
 box -988 -7927 -932 -7871; paint via2
-box 648 -7439 7404 -7359; paint metal2
-box 7326 -7437 7382 -7361; paint metal2
-box 7316 -7432 7392 -7366; paint metal3
-box 7326 -7427 7382 -7371; paint via2
-box -6924 -11679 6924 -11519; paint metal2
-box -6902 -11637 -6846 -11561; paint metal2
-box -6912 -11632 -6836 -11566; paint metal3
-box -6902 -11627 -6846 -11571; paint via2
-box 6846 -11637 6902 -11561; paint metal2
-box 6836 -11632 6912 -11566; paint metal3
-box 6846 -11627 6902 -11571; paint via2
+box 648 -7439 9028 -7359; paint metal2
+box 8950 -7437 9006 -7361; paint metal2
+box 8940 -7432 9016 -7366; paint metal3
+box 8950 -7427 9006 -7371; paint via2
+box -9386 -11679 9386 -11519; paint metal2
+box -9364 -11637 -9308 -11561; paint metal2
+box -9374 -11632 -9298 -11566; paint metal3
+box -9364 -11627 -9308 -11571; paint via2
+box 9308 -11637 9364 -11561; paint metal2
+box 9298 -11632 9374 -11566; paint metal3
+box 9308 -11627 9364 -11571; paint via2
 box -5161 -11635 -5109 -11563; paint metal1
 box -5161 -11635 -5109 -11563; paint metal2
 box -5161 -11625 -5109 -11573; paint via1
@@ -2849,22 +2849,22 @@ box -615 -15993 1410 -15913; paint metal2
 box 1332 -15991 1388 -15915; paint metal2
 box 1322 -15986 1398 -15920; paint metal3
 box 1332 -15981 1388 -15925; paint via2
-box -7404 -15633 -41 -15553; paint metal2
-box -7382 -15631 -7326 -15555; paint metal2
-box -7392 -15626 -7316 -15560; paint metal3
-box -7382 -15621 -7326 -15565; paint via2
-box -378 -13239 3992 -13159; paint metal2
-box 3914 -13237 3970 -13161; paint metal2
-box 3904 -13232 3980 -13166; paint metal3
-box 3914 -13227 3970 -13171; paint via2
-box 41 -16133 7404 -16053; paint metal2
-box 7326 -16131 7382 -16055; paint metal2
-box 7316 -16126 7392 -16060; paint metal3
-box 7326 -16121 7382 -16065; paint via2
-box -3992 -13379 378 -13299; paint metal2
-box -3970 -13377 -3914 -13301; paint metal2
-box -3980 -13372 -3904 -13306; paint metal3
-box -3970 -13367 -3914 -13311; paint via2
+box -9028 -15633 -41 -15553; paint metal2
+box -9006 -15631 -8950 -15555; paint metal2
+box -9016 -15626 -8940 -15560; paint metal3
+box -9006 -15621 -8950 -15565; paint via2
+box -378 -13239 15366 -13159; paint metal2
+box 15288 -13237 15344 -13161; paint metal2
+box 15278 -13232 15354 -13166; paint metal3
+box 15288 -13227 15344 -13171; paint via2
+box 41 -16133 9028 -16053; paint metal2
+box 8950 -16131 9006 -16055; paint metal2
+box 8940 -16126 9016 -16060; paint metal3
+box 8950 -16121 9006 -16065; paint via2
+box -15366 -13379 378 -13299; paint metal2
+box -15344 -13377 -15288 -13301; paint metal2
+box -15354 -13372 -15278 -13306; paint metal3
+box -15344 -13367 -15288 -13311; paint via2
 box -1204 -18827 1204 -18667; paint metal2
 box -28 -18785 28 -18709; paint metal2
 box -38 -18780 38 -18714; paint metal3
@@ -2879,22 +2879,22 @@ box -615 -18967 1410 -18887; paint metal2
 box 1332 -18965 1388 -18889; paint metal2
 box 1322 -18960 1398 -18894; paint metal3
 box 1332 -18955 1388 -18899; paint via2
-box -457 -19107 7404 -19027; paint metal2
-box 7326 -19105 7382 -19029; paint metal2
-box 7316 -19100 7392 -19034; paint metal3
-box 7326 -19095 7382 -19039; paint via2
-box -3992 -16353 -278 -16273; paint metal2
-box -3970 -16351 -3914 -16275; paint metal2
-box -3980 -16346 -3904 -16280; paint metal3
-box -3970 -16341 -3914 -16285; paint via2
-box -7404 -18607 457 -18527; paint metal2
-box -7382 -18605 -7326 -18529; paint metal2
-box -7392 -18600 -7316 -18534; paint metal3
-box -7382 -18595 -7326 -18539; paint via2
-box 278 -16353 3992 -16273; paint metal2
-box 3914 -16351 3970 -16275; paint metal2
-box 3904 -16346 3980 -16280; paint metal3
-box 3914 -16341 3970 -16285; paint via2
+box -457 -19107 9028 -19027; paint metal2
+box 8950 -19105 9006 -19029; paint metal2
+box 8940 -19100 9016 -19034; paint metal3
+box 8950 -19095 9006 -19039; paint via2
+box -15366 -16353 -278 -16273; paint metal2
+box -15344 -16351 -15288 -16275; paint metal2
+box -15354 -16346 -15278 -16280; paint metal3
+box -15344 -16341 -15288 -16285; paint via2
+box -9028 -18607 457 -18527; paint metal2
+box -9006 -18605 -8950 -18529; paint metal2
+box -9016 -18600 -8940 -18534; paint metal3
+box -9006 -18595 -8950 -18539; paint via2
+box 278 -16353 15366 -16273; paint metal2
+box 15288 -16351 15344 -16275; paint metal2
+box 15278 -16346 15354 -16280; paint metal3
+box 15288 -16341 15344 -16285; paint via2
 box -6556 -23371 6556 -23211; paint metal2
 box -28 -23329 28 -23253; paint metal2
 box -38 -23324 38 -23258; paint metal3
@@ -2905,28 +2905,28 @@ box -6532 -23317 -6480 -23265; paint via1
 box 6480 -23327 6532 -23255; paint metal1
 box 6480 -23327 6532 -23255; paint metal2
 box 6480 -23317 6532 -23265; paint via1
-box -5937 -23151 6031 -23071; paint metal2
-box 2272 -23149 2328 -23073; paint metal2
-box 2262 -23144 2338 -23078; paint metal3
-box 2272 -23139 2328 -23083; paint via2
-box -5984 -20247 5984 -20167; paint metal2
-box -2648 -20245 -2592 -20169; paint metal2
-box -2658 -20240 -2582 -20174; paint metal3
-box -2648 -20235 -2592 -20179; paint via2
-box -4290 -20245 -4234 -20169; paint metal2
-box -4300 -20240 -4224 -20174; paint metal3
-box -4290 -20235 -4234 -20179; paint via2
-box -5755 -23511 5661 -23431; paint metal2
-box -2328 -23509 -2272 -23433; paint metal2
-box -2338 -23504 -2262 -23438; paint metal3
-box -2328 -23499 -2272 -23443; paint via2
-box -5708 -20387 5708 -20307; paint metal2
-box 2592 -20385 2648 -20309; paint metal2
-box 2582 -20380 2658 -20314; paint metal3
-box 2592 -20375 2648 -20319; paint via2
-box 4234 -20385 4290 -20309; paint metal2
-box 4224 -20380 4300 -20314; paint metal3
-box 4234 -20375 4290 -20319; paint via2
+box -5937 -23151 7408 -23071; paint metal2
+box 7330 -23149 7386 -23073; paint metal2
+box 7320 -23144 7396 -23078; paint metal3
+box 7330 -23139 7386 -23083; paint via2
+box -15068 -20247 5984 -20167; paint metal2
+box -7088 -20245 -7032 -20169; paint metal2
+box -7098 -20240 -7022 -20174; paint metal3
+box -7088 -20235 -7032 -20179; paint via2
+box -15046 -20245 -14990 -20169; paint metal2
+box -15056 -20240 -14980 -20174; paint metal3
+box -15046 -20235 -14990 -20179; paint via2
+box -7408 -23511 5661 -23431; paint metal2
+box -7386 -23509 -7330 -23433; paint metal2
+box -7396 -23504 -7320 -23438; paint metal3
+box -7386 -23499 -7330 -23443; paint via2
+box -5708 -20387 15068 -20307; paint metal2
+box 7032 -20385 7088 -20309; paint metal2
+box 7022 -20380 7098 -20314; paint metal3
+box 7032 -20375 7088 -20319; paint via2
+box 14990 -20385 15046 -20309; paint metal2
+box 14980 -20380 15056 -20314; paint metal3
+box 14990 -20375 15046 -20319; paint via2
 box -5883 -27721 5883 -27561; paint metal2
 box -28 -27679 28 -27603; paint metal2
 box -38 -27674 38 -27608; paint metal3
@@ -2979,17 +2979,17 @@ box -839 -31143 -299 -31063; paint metal2
 box -388 -31141 -332 -31065; paint metal2
 box -398 -31136 -322 -31070; paint metal3
 box -388 -31131 -332 -31075; paint via2
-box -6924 -31583 6924 -31423; paint metal2
-box -6902 -31541 -6846 -31465; paint metal2
-box -6912 -31536 -6836 -31470; paint metal3
-box -6902 -31531 -6846 -31475; paint via2
-box 6846 -31541 6902 -31465; paint metal2
-box 6836 -31536 6912 -31470; paint metal3
-box 6846 -31531 6902 -31475; paint via2
-box -7404 -28661 -610 -28581; paint metal2
-box -7382 -28659 -7326 -28583; paint metal2
-box -7392 -28654 -7316 -28588; paint metal3
-box -7382 -28649 -7326 -28593; paint via2
+box -9386 -31583 9386 -31423; paint metal2
+box -9364 -31541 -9308 -31465; paint metal2
+box -9374 -31536 -9298 -31470; paint metal3
+box -9364 -31531 -9308 -31475; paint via2
+box 9308 -31541 9364 -31465; paint metal2
+box 9298 -31536 9374 -31470; paint metal3
+box 9308 -31531 9364 -31475; paint via2
+box -9028 -28661 -610 -28581; paint metal2
+box -9006 -28659 -8950 -28583; paint metal2
+box -9016 -28654 -8940 -28588; paint metal3
+box -9006 -28649 -8950 -28593; paint via2
 box -1010 -31723 141 -31643; paint metal2
 box -988 -31721 -932 -31645; paint metal2
 box -998 -31716 -922 -31650; paint metal3
@@ -3002,10 +3002,10 @@ box 299 -31143 839 -31063; paint metal2
 box 332 -31141 388 -31065; paint metal2
 box 322 -31136 398 -31070; paint metal3
 box 332 -31131 388 -31075; paint via2
-box 610 -28661 7404 -28581; paint metal2
-box 7326 -28659 7382 -28583; paint metal2
-box 7316 -28654 7392 -28588; paint metal3
-box 7326 -28649 7382 -28593; paint via2
+box 610 -28661 9028 -28581; paint metal2
+box 8950 -28659 9006 -28583; paint metal2
+box 8940 -28654 9016 -28588; paint metal3
+box 8950 -28649 9006 -28593; paint via2
 box -5883 -34669 5883 -34509; paint metal2
 box -28 -34627 28 -34551; paint metal2
 box -38 -34622 38 -34556; paint metal3
@@ -3036,18 +3036,18 @@ box -610 -32243 -6 -32163; paint metal2
 box -588 -32241 -532 -32165; paint metal2
 box -598 -32236 -522 -32170; paint metal3
 box -588 -32231 -532 -32175; paint via2
-box -7404 -34309 481 -34229; paint metal2
-box -7382 -34307 -7326 -34231; paint metal2
-box -7392 -34302 -7316 -34236; paint metal3
-box -7382 -34297 -7326 -34241; paint via2
+box -9028 -34309 481 -34229; paint metal2
+box -9006 -34307 -8950 -34231; paint metal2
+box -9016 -34302 -8940 -34236; paint metal3
+box -9006 -34297 -8950 -34241; paint via2
 box 252 -32383 1010 -32303; paint metal2
 box 932 -32381 988 -32305; paint metal2
 box 922 -32376 998 -32310; paint metal3
 box 932 -32371 988 -32315; paint via2
-box 563 -35089 7404 -35009; paint metal2
-box 7326 -35087 7382 -35011; paint metal2
-box 7316 -35082 7392 -35016; paint metal3
-box 7326 -35077 7382 -35021; paint via2
+box 563 -35089 9028 -35009; paint metal2
+box 8950 -35087 9006 -35011; paint metal2
+box 8940 -35082 9016 -35016; paint metal3
+box 8950 -35077 9006 -35021; paint via2
 box 510 -34449 1379 -34369; paint metal2
 box 532 -34447 588 -34371; paint metal2
 box 522 -34442 598 -34376; paint metal3
@@ -3076,31 +3076,31 @@ box -6866 -45165 -6814 -45113; paint via1
 box 6814 -45175 6866 -45103; paint metal1
 box 6814 -45175 6866 -45103; paint metal2
 box 6814 -45165 6866 -45113; paint via1
-box -6089 -36229 2350 -36149; paint metal2
-box 2272 -36227 2328 -36151; paint metal2
-box 2262 -36222 2338 -36156; paint metal3
-box 2272 -36217 2328 -36161; paint via2
+box -6089 -36229 7408 -36149; paint metal2
+box 7330 -36227 7386 -36151; paint metal2
+box 7320 -36222 7396 -36156; paint metal3
+box 7330 -36217 7386 -36161; paint via2
 box -6089 -45359 -5535 -45279; paint metal2
 box -5635 -36729 -5081 -36649; paint metal2
 box -5181 -45359 5181 -45279; paint metal2
 box 1132 -45357 1188 -45281; paint metal2
 box 1122 -45352 1198 -45286; paint metal3
 box 1132 -45347 1188 -45291; paint via2
-box -4312 -36369 -2570 -36289; paint metal2
-box -2648 -36367 -2592 -36291; paint metal2
-box -2658 -36362 -2582 -36296; paint metal3
-box -2648 -36357 -2592 -36301; paint via2
-box -4290 -36367 -4234 -36291; paint metal2
-box -4300 -36362 -4224 -36296; paint metal3
-box -4290 -36357 -4234 -36301; paint via2
+box -15068 -36369 -2925 -36289; paint metal2
+box -7088 -36367 -7032 -36291; paint metal2
+box -7098 -36362 -7022 -36296; paint metal3
+box -7088 -36357 -7032 -36301; paint via2
+box -15046 -36367 -14990 -36291; paint metal2
+box -15056 -36362 -14980 -36296; paint metal3
+box -15046 -36357 -14990 -36301; paint via2
 box -3025 -45499 -375 -45419; paint metal2
-box -2175 -36369 4312 -36289; paint metal2
-box 2592 -36367 2648 -36291; paint metal2
-box 2582 -36362 2658 -36296; paint metal3
-box 2592 -36357 2648 -36301; paint via2
-box 4234 -36367 4290 -36291; paint metal2
-box 4224 -36362 4300 -36296; paint metal3
-box 4234 -36357 4290 -36301; paint via2
+box -2175 -36369 15068 -36289; paint metal2
+box 7032 -36367 7088 -36291; paint metal2
+box 7022 -36362 7098 -36296; paint metal3
+box 7032 -36357 7088 -36301; paint via2
+box 14990 -36367 15046 -36291; paint metal2
+box 14980 -36362 15056 -36296; paint metal3
+box 14990 -36357 15046 -36301; paint via2
 box -2175 -45639 -1225 -45559; paint metal2
 box -1325 -36729 1325 -36649; paint metal2
 box -475 -36869 475 -36789; paint metal2
@@ -3110,91 +3110,89 @@ box 510 -37009 3025 -36929; paint metal2
 box 532 -37007 588 -36931; paint metal2
 box 522 -37002 598 -36936; paint metal3
 box 532 -36997 588 -36941; paint via2
-box 5081 -36369 5635 -36289; paint metal2
+box 5081 -36729 5635 -36649; paint metal2
 box 5535 -45359 6089 -45279; paint metal2
-box -2350 -37149 6089 -37069; paint metal2
-box -2328 -37147 -2272 -37071; paint metal2
-box -2338 -37142 -2262 -37076; paint metal3
-box -2328 -37137 -2272 -37081; paint via2
+box -7408 -37149 6089 -37069; paint metal2
+box -7386 -37147 -7330 -37071; paint metal2
+box -7396 -37142 -7320 -37076; paint metal3
+box -7386 -37137 -7330 -37081; paint via2
 
 # CAPACITORS
-place CZP sky130_fd_pr__cap_mim_m3_1 -2781 1435 0 {w 4.35 l 4.35 nx 1 ny 1}
-box -3402 960 -2160 1910; paint metal3
-box -2979 600 -2875 1039; paint metal4
-box -2979 600 -2568 720; paint metal4
-box -2660 620 -2580 700; paint metal3
-box -2660 620 -2580 700; paint metal4
-box -2652 628 -2588 692; paint via3
-place CZN sky130_fd_pr__cap_mim_m3_1 2781 1435 0 {w 4.35 l 4.35 nx 1 ny 1}
-box 2160 960 3402 1910; paint metal3
-box 2583 600 2687 1039; paint metal4
-box 2568 600 2687 720; paint metal4
-box 2580 620 2660 700; paint metal3
-box 2580 620 2660 700; paint metal4
-box 2588 628 2652 692; paint via3
-place CCP sky130_fd_pr__cap_mim_m3_1 -4988 11280 0 {w 10 l 10 nx 1 ny 9}
-place CCPT sky130_fd_pr__cap_mim_m3_1 -4988 22862 0 {w 10 l 7.02 nx 1 ny 1}
-box -6174 840 -3802 23604; paint metal3
-box -5186 840 -5082 23525; paint metal4
-box -5186 600 -5082 840; paint metal4
-box -5186 600 -4210 720; paint metal4
-box -4302 620 -4222 700; paint metal3
-box -4302 620 -4222 700; paint metal4
-box -4294 628 -4230 692; paint via3
-place CCN sky130_fd_pr__cap_mim_m3_1 4988 11280 0 {w 10 l 10 nx 1 ny 9}
-place CCNT sky130_fd_pr__cap_mim_m3_1 4988 22862 0 {w 10 l 7.02 nx 1 ny 1}
-box 3802 840 6174 23604; paint metal3
-box 4790 840 4894 23525; paint metal4
-box 4790 600 4894 840; paint metal4
-box 4210 600 4894 720; paint metal4
-box 4222 620 4302 700; paint metal3
-box 4222 620 4302 700; paint metal4
-box 4230 628 4294 692; paint via3
-place CXP sky130_fd_pr__cap_mim_m3_1 -10372 11280 0 {w 10 l 10 nx 3 ny 9}
-box -14170 840 -6574 21720; paint metal3
-box -13182 840 -13078 21720; paint metal4
-box -13182 600 -13078 840; paint metal4
-box -10570 840 -10466 21720; paint metal4
-box -10570 600 -10466 840; paint metal4
-box -7958 840 -7854 21720; paint metal4
-box -7958 600 -7854 840; paint metal4
-box -13182 600 -7302 720; paint metal4
-box -7394 620 -7314 700; paint metal3
-box -7394 620 -7314 700; paint metal4
-box -7386 628 -7322 692; paint via3
-place CXN sky130_fd_pr__cap_mim_m3_1 10372 11280 0 {w 10 l 10 nx 3 ny 9}
-box 6574 840 14170 21720; paint metal3
-box 7562 840 7666 21720; paint metal4
-box 7562 600 7666 840; paint metal4
-box 10174 840 10278 21720; paint metal4
-box 10174 600 10278 840; paint metal4
-box 12786 840 12890 21720; paint metal4
-box 12786 600 12890 840; paint metal4
-box 7302 600 12890 720; paint metal4
-box 7314 620 7394 700; paint metal3
-box 7314 620 7394 700; paint metal4
-box 7322 628 7386 692; paint via3
+place CZP sky130_fd_pr__cap_mim_m3_1 -8019 -4994 0 {w 4.35 l 4.35 nx 1 ny 1}
+box -8640 -5469 -7398 -4519; paint metal3
+box -8217 -4598 -8113 -4439; paint metal4
+box -8217 -4439 -7008 -4319; paint metal4
+box -7100 -4419 -7020 -4339; paint metal3
+box -7100 -4419 -7020 -4339; paint metal4
+box -7092 -4411 -7028 -4347; paint via3
+place CZN sky130_fd_pr__cap_mim_m3_1 8019 -4994 0 {w 4.35 l 4.35 nx 1 ny 1}
+box 7398 -5469 8640 -4519; paint metal3
+box 7821 -4598 7925 -4439; paint metal4
+box 7008 -4439 7925 -4319; paint metal4
+box 7020 -4419 7100 -4339; paint metal3
+box 7020 -4419 7100 -4339; paint metal4
+box 7028 -4411 7092 -4347; paint via3
+place CXP sky130_fd_pr__cap_mim_m3_1 -10722 -20759 0 {w 10 l 10 nx 1 ny 14}
+place CXPR sky130_fd_pr__cap_mim_m3_1 -13494 -19599 0 {w 10 l 10 nx 1 ny 13}
+box -14680 -36999 -9536 -4519; paint metal3
+box -10920 -36999 -10816 -4519; paint metal4
+box -10920 -4519 -10816 -4439; paint metal4
+box -13692 -34679 -13588 -4519; paint metal4
+box -13692 -4519 -13588 -4439; paint metal4
+box -13692 -4439 -8926 -4319; paint metal4
+box -9018 -4419 -8938 -4339; paint metal3
+box -9018 -4419 -8938 -4339; paint metal4
+box -9010 -4411 -8946 -4347; paint via3
+place CXN sky130_fd_pr__cap_mim_m3_1 10722 -20759 0 {w 10 l 10 nx 1 ny 14}
+place CXNR sky130_fd_pr__cap_mim_m3_1 13494 -19599 0 {w 10 l 10 nx 1 ny 13}
+box 9536 -36999 14680 -4519; paint metal3
+box 10524 -36999 10628 -4519; paint metal4
+box 10524 -4519 10628 -4439; paint metal4
+box 13296 -34679 13400 -4519; paint metal4
+box 13296 -4519 13400 -4439; paint metal4
+box 8926 -4439 13400 -4319; paint metal4
+box 8938 -4419 9018 -4339; paint metal3
+box 8938 -4419 9018 -4339; paint metal4
+box 8946 -4411 9010 -4347; paint via3
+place CCP sky130_fd_pr__cap_mim_m3_1 -16542 -14959 0 {w 10 l 10 nx 1 ny 9}
+place CCPT sky130_fd_pr__cap_mim_m3_1 -16542 -26541 0 {w 10 l 7.02 nx 1 ny 1}
+box -17728 -27283 -15356 -4519; paint metal3
+box -16740 -27204 -16636 -4519; paint metal4
+box -16740 -4519 -16636 -4439; paint metal4
+box -16740 -4439 -14966 -4319; paint metal4
+box -15058 -4419 -14978 -4339; paint metal3
+box -15058 -4419 -14978 -4339; paint metal4
+box -15050 -4411 -14986 -4347; paint via3
+place CCN sky130_fd_pr__cap_mim_m3_1 16542 -14959 0 {w 10 l 10 nx 1 ny 9}
+place CCNT sky130_fd_pr__cap_mim_m3_1 16542 -26541 0 {w 10 l 7.02 nx 1 ny 1}
+box 15356 -27283 17728 -4519; paint metal3
+box 16344 -27204 16448 -4519; paint metal4
+box 16344 -4519 16448 -4439; paint metal4
+box 14966 -4439 16448 -4319; paint metal4
+box 14978 -4419 15058 -4339; paint metal3
+box 14978 -4419 15058 -4339; paint metal4
+box 14986 -4411 15050 -4347; paint via3
 
 # RISERS
 box -800 -34829 -720 -32283; paint metal3
 box -800 -34829 -720 -34749; label IBIAS c metal3
 port make 8
-box -3982 -16373 -3902 1040; paint metal3
-box -3982 -16373 -3902 -16293; label INN c metal3
+box -15356 -16373 -15276 -4719; paint metal3
+box -15356 -16373 -15276 -16293; label INN c metal3
 port make 4
-box 3902 -16373 3982 1040; paint metal3
-box 3902 -16373 3982 -16293; label INP c metal3
+box 15276 -16373 15356 -4719; paint metal3
+box 15276 -16373 15356 -16293; label INP c metal3
 port make 3
-box -2340 -37169 -2260 1160; paint metal3
-box -2340 -37169 -2260 -37089; label OUTN c metal3
+box -7398 -37169 -7318 -3339; paint metal3
+box -7398 -37169 -7318 -37089; label OUTN c metal3
 port make 6
-box 2260 -36249 2340 1160; paint metal3
-box 2260 -36249 2340 -36169; label OUTP c metal3
+box 7318 -36249 7398 -2839; paint metal3
+box 7318 -36249 7398 -36169; label OUTP c metal3
 port make 5
-box -7074 -31563 -6674 1040; paint metal3
-box -7074 -31563 -6674 -31483; label VDD c metal3
+box -9536 -31563 -9136 -3019; paint metal3
+box -9536 -31563 -9136 -31483; label VDD c metal3
 port make 1
-box 6674 -31563 7074 1040; paint metal3
+box 9136 -31563 9536 -3019; paint metal3
 box 720 -8759 800 -8639; paint metal3
 box 720 -8759 800 -8679; label VOCM c metal3
 port make 7
@@ -3205,12 +3203,12 @@ box -1000 -31743 -920 -4619; paint metal3
 box -1000 -31743 -920 -31663; label cmfb1 c metal3
 box 920 -32403 1000 -11719; paint metal3
 box -600 -34469 -520 -11359; paint metal3
-box 2580 -36389 2660 700; paint metal3
-box 2580 -36389 2660 -36309; label gffn c metal3
-box 4222 -36389 4302 700; paint metal3
-box -4302 -36389 -4222 700; paint metal3
-box -4302 -36389 -4222 -36309; label gffp c metal3
-box -2660 -36389 -2580 700; paint metal3
+box 7020 -36389 7100 -4339; paint metal3
+box 7020 -36389 7100 -36309; label gffn c metal3
+box 14978 -36389 15058 -4339; paint metal3
+box -15058 -36389 -14978 -4339; paint metal3
+box -15058 -36389 -14978 -36309; label gffp c metal3
+box -7100 -36389 -7020 -4339; paint metal3
 box -1200 -28161 -1120 -11999; paint metal3
 box 1120 -45379 1200 -8499; paint metal3
 box 1120 -45379 1200 -45299; label ocm c metal3
@@ -3222,8 +3220,8 @@ box -1600 -11979 -1520 -7699; paint metal3
 box 520 -37029 600 -11359; paint metal3
 box 520 -37029 600 -36949; label vbff c metal3
 box 1520 -28821 1600 -400; paint metal3
-box 7314 -35109 7394 700; paint metal3
-box -7394 -34329 -7314 700; paint metal3
+box 8938 -35109 9018 -260; paint metal3
+box -9018 -34329 -8938 -260; paint metal3
 
 # WRITE
 select top cell

@@ -118,7 +118,8 @@ def test_odd_pair_cannot_make_a_cross_quad(circuit):
     (9, [(1, 9)]),
     (1, [(1, 1)]),
 ])
-def test_stack_splits_units_into_even_columns_and_a_rest_beside(units, arrays):
+def test_stack_splits_units_into_even_columns_and_a_rest_beside(units, arrays, monkeypatch):
+    monkeypatch.setattr(rules, "MIM_ROWS", 11)
     stack = ffota.stack_of([Mim("CXP", "x1p", "VDD", 10.0, 10.0, units)])
     assert [(array.columns, array.rows) for array in stack.arrays] == arrays
     assert sum(array.columns * array.rows for array in stack.arrays) == units

@@ -16,7 +16,7 @@ INNER = ("cmfb1", "vbff", "ocm", "gffp", "gffn")
 PAIRS = (("x1p", "x1n"), ("gffp", "gffn"), ("INP", "INN"), ("OUTP", "OUTN"), ("sense_a", "sense_b"),
          ("drive", "vbff"))
 # The capacitors from the axis outwards on each side
-STACKS = (("CZP", "CZN"), ("CCP", "CCN"), ("CXP", "CXN"))
+STACKS = (("CZP", "CZN"), ("CXP", "CXN"), ("CCP", "CCN"))
 PLACED = ("M0", "M1N", "M1P", "M3N", "M3P", "M5N", "M5P", "M5R", "M7N", "M7P", "MB", "MCA", "MCB", "MD", "MDA",
           "MDB", "MNR", "MPR", "MPS", "MQA", "MQB", "MR", "MS", "MSA1", "MSA2", "MSB1", "MSB2", "MSK", "MSS",
           "MSUN", "MSUP", "MT2")
@@ -604,7 +604,7 @@ def tap_rib(script, rib, rail):
 
 def draw_stack(script, stack, bar_y):
     """The arrays, one met3 sheet under all of them for the bottom plate, and the top plates joined
-    column by column down to a met4 bar below the stack."""
+    column by column up to a met4 bar above the stack."""
     half = rules.MIM_STUB / 2
     columns = {}
     for array in stack.arrays:
@@ -619,7 +619,7 @@ def draw_stack(script, stack, bar_y):
         if len(plates) > 1:
             script.paint("metal4", Rect(centre - half, min(p.y1 for p in plates), centre + half,
                                         max(p.y2 for p in plates)))
-        script.paint("metal4", Rect(centre - half, bar_y, centre + half, min(p.y1 for p in plates)))
+        script.paint("metal4", Rect(centre - half, max(p.y2 for p in plates), centre + half, bar_y))
     return sorted(columns)
 
 
@@ -669,21 +669,25 @@ def build_script(table, source, record="build/size/ffota.json", folder="build/la
             riser_x.setdefault(pair[1], []).append(offset)
     channel_edge = first + len(channel) * pitch
 
-    # Stacks outwards from the channel, each with its bottom net's riser under it and its top net's
-    # riser beside that
-    x = snap(channel_edge + rules.MIM_SPACE)
+    # Stacks hang under the output group beside the rows below it, outwards from the channel and
+    # clear of every lower ring. Each has its top net's riser in a gutter on its inner side, clear of
+    # every capm, and its bottom net's riser against the sheet's inner edge, since a via2 under a
+    # capm breaks capm.8.
+    lower = max(group.right for group in groups[1:])
+    x = snap(max(channel_edge, lower + rules.RISER_SPACE + rules.RISER / 2))
     for left, right in pairs:
         width = max(left.width, right.width)
+        bottom_width = rules.SUPPLY_RISER if left.bottom in SUPPLIES else rules.RISER
+        inner = snap(x + rules.VIA2_MET3[0] / 2 + max(rules.CAPM_TO_METAL3, rules.RISER_SPACE + bottom_width))
         for stack, sign in ((left, -1), (right, 1)):
-            stack.x = snap(sign * (x + width / 2))
+            stack.x = snap(sign * (inner + width / 2))
             stack.side = sign
-            bottom_width = rules.SUPPLY_RISER if stack.bottom in SUPPLIES else rules.RISER
-            bottom = snap(stack.x - sign * (width / 2 - rules.MIM_RISER_INSET - bottom_width / 2))
-            top = snap(bottom + sign * (bottom_width / 2 + rules.RISER_SPACE + rules.RISER / 2 + rules.RISER_SPACE))
+            bottom = snap(stack.x - sign * (stack.width / 2 + bottom_width / 2))
+            top = snap(sign * x)
             riser_x.setdefault(stack.bottom, []).append(bottom)
             riser_x.setdefault(stack.top, []).append(top)
             stack.bottom_riser, stack.top_riser = bottom, top
-        x = snap(x + width + rules.MIM_SPACE)
+        x = snap(inner + width + rules.CAPM_TO_METAL3 + rules.VIA2_MET3[0] / 2)
 
     # TRACKS
     for group in groups:
@@ -701,30 +705,25 @@ def build_script(table, source, record="build/size/ffota.json", folder="build/la
             y = group.place_y(top, ribs=True)
             group.check_reach()
         y -= rules.GROUP_SPACE
-    band = max(group.ring.y2 for group in groups) + rules.BAND_SPACE
-    bar_y = snap(band)
-    # The lowest capm sits clear of the top net's via3 pad on the bar, and the generator's own
-    # met4 clear of the bar
-    capm_floor = bar_y + rules.MIM_BAR / 2 + rules.VIA3_METAL / 2 + rules.CAPM_TO_METAL3
+    # The bar above the stacks, under the output group's ring, and each stack's arrays from its top
+    # down, the generator's own met4 clear of the bar; the short column beside shares the top
+    bar_y = snap(groups[0].ring.y1 - rules.BAND_SPACE - rules.MIM_BAR)
     for pair in pairs:
         for stack in pair:
-            lowest = stack.arrays[0].drawn
-            box = lowest.box
-            margin = lowest.extent("capm").y1 - box.y1
-            y = snap(max(capm_floor - margin, bar_y + rules.MIM_BAR + rules.MIM_BAR_SPACE))
-            stack.base = y
+            y = snap(bar_y - rules.MIM_BAR_SPACE)
+            stack.top_y = y
             main = snap(stack.x - stack.side * (stack.width - stack.main_width) / 2)
             beside = main + stack.side * (stack.main_width / 2 + rules.MIM_SPACE)
             for array in stack.arrays:
                 box = array.drawn.box
                 if array.beside:
                     array.x = snap(beside + stack.side * array.width / 2 - (box.x1 + box.x2) / 2)
-                    array.y = snap(stack.base - box.y1)
+                    array.y = snap(stack.top_y - box.y2)
                     beside += stack.side * (array.width + rules.MIM_SPACE)
                     continue
                 array.x = snap(main - (box.x1 + box.x2) / 2)
-                array.y = snap(y - box.y1)
-                y = snap(y + box.y2 - box.y1 + rules.MIM_SPACE)
+                array.y = snap(y - box.y2)
+                y = snap(y - (box.y2 - box.y1) - rules.MIM_SPACE)
 
     # DEVICES
     script.section("devices")
@@ -768,17 +767,20 @@ def build_script(table, source, record="build/size/ffota.json", folder="build/la
             first, last = min(columns + [stack.top_riser]), max(columns + [stack.top_riser])
             half = rules.MIM_STUB / 2
             script.paint("metal4", Rect(first - half, bar_y, last + half, bar_y + rules.MIM_BAR))
-            via3(script, stack.top_riser, snap(bar_y + rules.MIM_BAR / 2))
-            ends[(stack.top, stack.top_riser)] = snap(bar_y + rules.MIM_BAR / 2 + rules.VIA3_METAL / 2)
-            ends[(stack.bottom, stack.bottom_riser)] = snap(stack.base + rules.MIM_RISER_REACH)
+            middle = snap(bar_y + rules.MIM_BAR / 2)
+            via3(script, stack.top_riser, middle)
+            ends[(stack.top, stack.top_riser)] = (snap(middle - rules.VIA3_METAL / 2), snap(middle + rules.VIA3_METAL / 2))
+            reach = snap(stack.top_y - rules.MIM_RISER_REACH)
+            ends[(stack.bottom, stack.bottom_riser)] = (reach, reach)
 
     # RISERS
     script.section("risers")
     labelled = set()
     for (net, x), ys in sorted(spans.items()):
         width = rules.SUPPLY_RISER if net in SUPPLIES else rules.RISER
-        low = snap(min(ys) - rules.RISER_END)
-        high = max(snap(max(ys) + rules.RISER_END), ends.get((net, x), low + width))
+        low, high = snap(min(ys) - rules.RISER_END), snap(max(ys) + rules.RISER_END)
+        if (net, x) in ends:
+            low, high = min(low, ends[(net, x)][0]), max(high, ends[(net, x)][1])
         rect = Rect(x - width / 2, low, x + width / 2, high)
         script.paint("metal3", rect)
         if net in labelled or not (net in schematic.PORTS or net in INNER):

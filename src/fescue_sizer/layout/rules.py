@@ -50,7 +50,7 @@ MIM_BAR = 0.6              # met4 bar that joins the columns' top plates, met4.1
 MIM_BAR_SPACE = 0.4        # met4.2 0.3 from the generator's bottom-plate strips
 CAPM_TO_METAL3 = 1.5       # capm.11 1.34 from a capm to met3 of another net
 MIM_SPACE = 2.0            # array to array: capm.2b 1.2 between arrays, met3 and met4 plates apart
-BAND_SPACE = 3.0           # MIM band above the output group
+BAND_SPACE = 3.0           # output group's ring to the met4 bar over the stacks that hang under it
 
 # RESISTORS
 RESISTOR_GAP = 1.0         # cell to cell beside each other; the kit's arrays sit closer, this keeps rpm.2 and poly.2
@@ -81,10 +81,9 @@ RESISTOR_PAD_HALF_WIDTH = 0.295
 # FFOTA FLOORPLAN
 RESISTOR_GROUP_GAP = 2.0   # between segments of two resistor models: xhrpm and rpm implants apart
 TRACK_SHARE = 1.0          # two nets on one track height where their spans are this far apart
-MIM_ROWS = 11              # units a column, so that Cx stays near the transistors' height
+MIM_ROWS = 14              # units a column, so that Cx hangs beside the rows under the output group
 MIM_STUB = 0.52            # met4 from a column's top plate down to the bar, as the generator's own stubs
-MIM_RISER_INSET = 0.5      # riser in from the stack's edge
-MIM_RISER_REACH = 1.0      # bottom plate riser into the met3 sheet
+MIM_RISER_REACH = 1.0      # bottom plate riser along the met3 sheet's edge
 LABEL = 0.4                # label box at a riser's lower end
 LATCHUP_REACH = 13.0       # diffusion to the nearest tap: LU.2 and LU.3 15, with margin
 RIB_SPACE = 2.2            # rows split by a tap rib: the rib's band and RING_CLEARANCE either side
