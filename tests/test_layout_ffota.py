@@ -360,3 +360,19 @@ def test_cc_and_cz_sides_share_a_centroid(circuit, tmp_path):
     layout = drawn_layout(circuit, tmp_path)
     for p, n in (("CCP", "CCN"), ("CZP", "CZN")):
         assert centroid(layout, p) == pytest.approx(centroid(layout, n), abs=0.01), p
+
+
+# STACKS AS DRAWN
+def test_trim_lines_up_with_the_inner_column_above_it(circuit, tmp_path):
+    if shutil.which("magic") is None:
+        pytest.fail("magic is not on PATH")
+    # Two full columns over a one-unit trim: a trim centred under them would run its stub up
+    # between the columns, across the bottom plate's met4
+    circuit_ = resized(circuit, capacitors={"CXP": 26, "CXN": 26})
+    assert {"CXPT", "CXNT"} <= {part.name for part in circuit_.capacitors}
+    layout = drawn_layout(circuit_, tmp_path)
+    boxes = {instance.property(61): instance.dbbox() for instance in layout.top_cell().each_inst()}
+    assert boxes["CXP"].width() > boxes["CXPT"].width()
+    assert boxes["CXPT"].right == pytest.approx(boxes["CXP"].right, abs=0.01)
+    assert boxes["CXNT"].left == pytest.approx(boxes["CXN"].left, abs=0.01)
+    assert boxes["CXPT"].top < boxes["CXP"].bottom and boxes["CXNT"].top < boxes["CXN"].bottom

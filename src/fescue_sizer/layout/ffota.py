@@ -721,7 +721,10 @@ def build_script(table, source, record="build/size/ffota.json", folder="build/la
                     array.y = snap(stack.top_y - box.y2)
                     beside += stack.side * (array.width + rules.MIM_SPACE)
                     continue
-                array.x = snap(main - (box.x1 + box.x2) / 2)
+                # Against the stack's inner edge, so that a narrower trim's column lines up with a
+                # column above and its stub up to the bar runs along that column's own met4
+                edge = main - stack.side * stack.main_width / 2
+                array.x = snap(edge - (box.x1 if stack.side > 0 else box.x2))
                 array.y = snap(y - box.y2)
                 y = snap(y - (box.y2 - box.y1) - rules.MIM_SPACE)
 
