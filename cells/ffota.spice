@@ -38,50 +38,50 @@ XMSA1 VDD x1p sense_a VSS sky130_fd_pr__nfet_01v8_lvt w=9.885 l=1 nf=1 ad=2.867 
 XMSA2 cmfb1 vref sense_a VSS sky130_fd_pr__nfet_01v8_lvt w=9.885 l=1 nf=1 ad=2.867 as=2.867 pd=20.35 ps=20.35
 XMSB1 VDD x1n sense_b VSS sky130_fd_pr__nfet_01v8_lvt w=9.885 l=1 nf=1 ad=2.867 as=2.867 pd=20.35 ps=20.35
 XMSB2 cmfb1 vref sense_b VSS sky130_fd_pr__nfet_01v8_lvt w=9.885 l=1 nf=1 ad=2.867 as=2.867 pd=20.35 ps=20.35
-XM5P_1 OUTP x1p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48.4 l=1 nf=5 ad=14.04 as=14.04 pd=99.7 ps=99.7
-XM5P_2 OUTP x1p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48.4 l=1 nf=5 ad=14.04 as=14.04 pd=99.7 ps=99.7
-XM5P_3 OUTP x1p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48.4 l=1 nf=5 ad=14.04 as=14.04 pd=99.7 ps=99.7
-XM5P_4 OUTP x1p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48.4 l=1 nf=5 ad=14.04 as=14.04 pd=99.7 ps=99.7
-XM5P_5 OUTP x1p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48.4 l=1 nf=5 ad=14.04 as=14.04 pd=99.7 ps=99.7
-XM5P_6 OUTP x1p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48.4 l=1 nf=5 ad=14.04 as=14.04 pd=99.7 ps=99.7
-XM5P_7 OUTP x1p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48.4 l=1 nf=5 ad=14.04 as=14.04 pd=99.7 ps=99.7
-XM5P_8 OUTP x1p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48.4 l=1 nf=5 ad=14.04 as=14.04 pd=99.7 ps=99.7
-XM5P_9 OUTP x1p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48.4 l=1 nf=5 ad=14.04 as=14.04 pd=99.7 ps=99.7
-XM5P_10 OUTP x1p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48.4 l=1 nf=5 ad=14.04 as=14.04 pd=99.7 ps=99.7
-XM5P_11 OUTP x1p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48.4 l=1 nf=5 ad=14.04 as=14.04 pd=99.7 ps=99.7
-XM5N_1 OUTN x1n VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48.4 l=1 nf=5 ad=14.04 as=14.04 pd=99.7 ps=99.7
-XM5N_2 OUTN x1n VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48.4 l=1 nf=5 ad=14.04 as=14.04 pd=99.7 ps=99.7
-XM5N_3 OUTN x1n VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48.4 l=1 nf=5 ad=14.04 as=14.04 pd=99.7 ps=99.7
-XM5N_4 OUTN x1n VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48.4 l=1 nf=5 ad=14.04 as=14.04 pd=99.7 ps=99.7
-XM5N_5 OUTN x1n VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48.4 l=1 nf=5 ad=14.04 as=14.04 pd=99.7 ps=99.7
-XM5N_6 OUTN x1n VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48.4 l=1 nf=5 ad=14.04 as=14.04 pd=99.7 ps=99.7
-XM5N_7 OUTN x1n VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48.4 l=1 nf=5 ad=14.04 as=14.04 pd=99.7 ps=99.7
-XM5N_8 OUTN x1n VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48.4 l=1 nf=5 ad=14.04 as=14.04 pd=99.7 ps=99.7
-XM5N_9 OUTN x1n VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48.4 l=1 nf=5 ad=14.04 as=14.04 pd=99.7 ps=99.7
-XM5N_10 OUTN x1n VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48.4 l=1 nf=5 ad=14.04 as=14.04 pd=99.7 ps=99.7
-XM5N_11 OUTN x1n VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48.4 l=1 nf=5 ad=14.04 as=14.04 pd=99.7 ps=99.7
-XM7P_1 OUTP gffp VSS VSS sky130_fd_pr__nfet_01v8 w=23.99 l=0.18 nf=2 ad=6.957 as=6.957 pd=49.14 ps=49.14
-XM7P_2 OUTP gffp VSS VSS sky130_fd_pr__nfet_01v8 w=23.99 l=0.18 nf=2 ad=6.957 as=6.957 pd=49.14 ps=49.14
-XM7P_3 OUTP gffp VSS VSS sky130_fd_pr__nfet_01v8 w=23.99 l=0.18 nf=2 ad=6.957 as=6.957 pd=49.14 ps=49.14
-XM7P_4 OUTP gffp VSS VSS sky130_fd_pr__nfet_01v8 w=23.99 l=0.18 nf=2 ad=6.957 as=6.957 pd=49.14 ps=49.14
-XM7P_5 OUTP gffp VSS VSS sky130_fd_pr__nfet_01v8 w=23.99 l=0.18 nf=2 ad=6.957 as=6.957 pd=49.14 ps=49.14
-XM7P_6 OUTP gffp VSS VSS sky130_fd_pr__nfet_01v8 w=23.99 l=0.18 nf=2 ad=6.957 as=6.957 pd=49.14 ps=49.14
-XM7P_7 OUTP gffp VSS VSS sky130_fd_pr__nfet_01v8 w=23.99 l=0.18 nf=2 ad=6.957 as=6.957 pd=49.14 ps=49.14
-XM7P_8 OUTP gffp VSS VSS sky130_fd_pr__nfet_01v8 w=23.99 l=0.18 nf=2 ad=6.957 as=6.957 pd=49.14 ps=49.14
-XM7P_9 OUTP gffp VSS VSS sky130_fd_pr__nfet_01v8 w=23.99 l=0.18 nf=2 ad=6.957 as=6.957 pd=49.14 ps=49.14
-XM7P_10 OUTP gffp VSS VSS sky130_fd_pr__nfet_01v8 w=23.99 l=0.18 nf=2 ad=6.957 as=6.957 pd=49.14 ps=49.14
-XM7P_11 OUTP gffp VSS VSS sky130_fd_pr__nfet_01v8 w=23.99 l=0.18 nf=2 ad=6.957 as=6.957 pd=49.14 ps=49.14
-XM7N_1 OUTN gffn VSS VSS sky130_fd_pr__nfet_01v8 w=23.99 l=0.18 nf=2 ad=6.957 as=6.957 pd=49.14 ps=49.14
-XM7N_2 OUTN gffn VSS VSS sky130_fd_pr__nfet_01v8 w=23.99 l=0.18 nf=2 ad=6.957 as=6.957 pd=49.14 ps=49.14
-XM7N_3 OUTN gffn VSS VSS sky130_fd_pr__nfet_01v8 w=23.99 l=0.18 nf=2 ad=6.957 as=6.957 pd=49.14 ps=49.14
-XM7N_4 OUTN gffn VSS VSS sky130_fd_pr__nfet_01v8 w=23.99 l=0.18 nf=2 ad=6.957 as=6.957 pd=49.14 ps=49.14
-XM7N_5 OUTN gffn VSS VSS sky130_fd_pr__nfet_01v8 w=23.99 l=0.18 nf=2 ad=6.957 as=6.957 pd=49.14 ps=49.14
-XM7N_6 OUTN gffn VSS VSS sky130_fd_pr__nfet_01v8 w=23.99 l=0.18 nf=2 ad=6.957 as=6.957 pd=49.14 ps=49.14
-XM7N_7 OUTN gffn VSS VSS sky130_fd_pr__nfet_01v8 w=23.99 l=0.18 nf=2 ad=6.957 as=6.957 pd=49.14 ps=49.14
-XM7N_8 OUTN gffn VSS VSS sky130_fd_pr__nfet_01v8 w=23.99 l=0.18 nf=2 ad=6.957 as=6.957 pd=49.14 ps=49.14
-XM7N_9 OUTN gffn VSS VSS sky130_fd_pr__nfet_01v8 w=23.99 l=0.18 nf=2 ad=6.957 as=6.957 pd=49.14 ps=49.14
-XM7N_10 OUTN gffn VSS VSS sky130_fd_pr__nfet_01v8 w=23.99 l=0.18 nf=2 ad=6.957 as=6.957 pd=49.14 ps=49.14
-XM7N_11 OUTN gffn VSS VSS sky130_fd_pr__nfet_01v8 w=23.99 l=0.18 nf=2 ad=6.957 as=6.957 pd=49.14 ps=49.14
+XM5P_1 OUTP x1p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48.78 l=1 nf=5 ad=14.14 as=14.14 pd=100.5 ps=100.5
+XM5P_2 OUTP x1p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48.78 l=1 nf=5 ad=14.14 as=14.14 pd=100.5 ps=100.5
+XM5P_3 OUTP x1p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48.78 l=1 nf=5 ad=14.14 as=14.14 pd=100.5 ps=100.5
+XM5P_4 OUTP x1p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48.78 l=1 nf=5 ad=14.14 as=14.14 pd=100.5 ps=100.5
+XM5P_5 OUTP x1p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48.78 l=1 nf=5 ad=14.14 as=14.14 pd=100.5 ps=100.5
+XM5P_6 OUTP x1p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48.78 l=1 nf=5 ad=14.14 as=14.14 pd=100.5 ps=100.5
+XM5P_7 OUTP x1p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48.78 l=1 nf=5 ad=14.14 as=14.14 pd=100.5 ps=100.5
+XM5P_8 OUTP x1p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48.78 l=1 nf=5 ad=14.14 as=14.14 pd=100.5 ps=100.5
+XM5P_9 OUTP x1p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48.78 l=1 nf=5 ad=14.14 as=14.14 pd=100.5 ps=100.5
+XM5P_10 OUTP x1p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48.78 l=1 nf=5 ad=14.14 as=14.14 pd=100.5 ps=100.5
+XM5P_11 OUTP x1p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48.78 l=1 nf=5 ad=14.14 as=14.14 pd=100.5 ps=100.5
+XM5N_1 OUTN x1n VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48.78 l=1 nf=5 ad=14.14 as=14.14 pd=100.5 ps=100.5
+XM5N_2 OUTN x1n VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48.78 l=1 nf=5 ad=14.14 as=14.14 pd=100.5 ps=100.5
+XM5N_3 OUTN x1n VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48.78 l=1 nf=5 ad=14.14 as=14.14 pd=100.5 ps=100.5
+XM5N_4 OUTN x1n VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48.78 l=1 nf=5 ad=14.14 as=14.14 pd=100.5 ps=100.5
+XM5N_5 OUTN x1n VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48.78 l=1 nf=5 ad=14.14 as=14.14 pd=100.5 ps=100.5
+XM5N_6 OUTN x1n VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48.78 l=1 nf=5 ad=14.14 as=14.14 pd=100.5 ps=100.5
+XM5N_7 OUTN x1n VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48.78 l=1 nf=5 ad=14.14 as=14.14 pd=100.5 ps=100.5
+XM5N_8 OUTN x1n VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48.78 l=1 nf=5 ad=14.14 as=14.14 pd=100.5 ps=100.5
+XM5N_9 OUTN x1n VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48.78 l=1 nf=5 ad=14.14 as=14.14 pd=100.5 ps=100.5
+XM5N_10 OUTN x1n VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48.78 l=1 nf=5 ad=14.14 as=14.14 pd=100.5 ps=100.5
+XM5N_11 OUTN x1n VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48.78 l=1 nf=5 ad=14.14 as=14.14 pd=100.5 ps=100.5
+XM7P_1 OUTP gffp VSS VSS sky130_fd_pr__nfet_01v8 w=24.18 l=0.18 nf=2 ad=7.012 as=7.012 pd=49.52 ps=49.52
+XM7P_2 OUTP gffp VSS VSS sky130_fd_pr__nfet_01v8 w=24.18 l=0.18 nf=2 ad=7.012 as=7.012 pd=49.52 ps=49.52
+XM7P_3 OUTP gffp VSS VSS sky130_fd_pr__nfet_01v8 w=24.18 l=0.18 nf=2 ad=7.012 as=7.012 pd=49.52 ps=49.52
+XM7P_4 OUTP gffp VSS VSS sky130_fd_pr__nfet_01v8 w=24.18 l=0.18 nf=2 ad=7.012 as=7.012 pd=49.52 ps=49.52
+XM7P_5 OUTP gffp VSS VSS sky130_fd_pr__nfet_01v8 w=24.18 l=0.18 nf=2 ad=7.012 as=7.012 pd=49.52 ps=49.52
+XM7P_6 OUTP gffp VSS VSS sky130_fd_pr__nfet_01v8 w=24.18 l=0.18 nf=2 ad=7.012 as=7.012 pd=49.52 ps=49.52
+XM7P_7 OUTP gffp VSS VSS sky130_fd_pr__nfet_01v8 w=24.18 l=0.18 nf=2 ad=7.012 as=7.012 pd=49.52 ps=49.52
+XM7P_8 OUTP gffp VSS VSS sky130_fd_pr__nfet_01v8 w=24.18 l=0.18 nf=2 ad=7.012 as=7.012 pd=49.52 ps=49.52
+XM7P_9 OUTP gffp VSS VSS sky130_fd_pr__nfet_01v8 w=24.18 l=0.18 nf=2 ad=7.012 as=7.012 pd=49.52 ps=49.52
+XM7P_10 OUTP gffp VSS VSS sky130_fd_pr__nfet_01v8 w=24.18 l=0.18 nf=2 ad=7.012 as=7.012 pd=49.52 ps=49.52
+XM7P_11 OUTP gffp VSS VSS sky130_fd_pr__nfet_01v8 w=24.18 l=0.18 nf=2 ad=7.012 as=7.012 pd=49.52 ps=49.52
+XM7N_1 OUTN gffn VSS VSS sky130_fd_pr__nfet_01v8 w=24.18 l=0.18 nf=2 ad=7.012 as=7.012 pd=49.52 ps=49.52
+XM7N_2 OUTN gffn VSS VSS sky130_fd_pr__nfet_01v8 w=24.18 l=0.18 nf=2 ad=7.012 as=7.012 pd=49.52 ps=49.52
+XM7N_3 OUTN gffn VSS VSS sky130_fd_pr__nfet_01v8 w=24.18 l=0.18 nf=2 ad=7.012 as=7.012 pd=49.52 ps=49.52
+XM7N_4 OUTN gffn VSS VSS sky130_fd_pr__nfet_01v8 w=24.18 l=0.18 nf=2 ad=7.012 as=7.012 pd=49.52 ps=49.52
+XM7N_5 OUTN gffn VSS VSS sky130_fd_pr__nfet_01v8 w=24.18 l=0.18 nf=2 ad=7.012 as=7.012 pd=49.52 ps=49.52
+XM7N_6 OUTN gffn VSS VSS sky130_fd_pr__nfet_01v8 w=24.18 l=0.18 nf=2 ad=7.012 as=7.012 pd=49.52 ps=49.52
+XM7N_7 OUTN gffn VSS VSS sky130_fd_pr__nfet_01v8 w=24.18 l=0.18 nf=2 ad=7.012 as=7.012 pd=49.52 ps=49.52
+XM7N_8 OUTN gffn VSS VSS sky130_fd_pr__nfet_01v8 w=24.18 l=0.18 nf=2 ad=7.012 as=7.012 pd=49.52 ps=49.52
+XM7N_9 OUTN gffn VSS VSS sky130_fd_pr__nfet_01v8 w=24.18 l=0.18 nf=2 ad=7.012 as=7.012 pd=49.52 ps=49.52
+XM7N_10 OUTN gffn VSS VSS sky130_fd_pr__nfet_01v8 w=24.18 l=0.18 nf=2 ad=7.012 as=7.012 pd=49.52 ps=49.52
+XM7N_11 OUTN gffn VSS VSS sky130_fd_pr__nfet_01v8 w=24.18 l=0.18 nf=2 ad=7.012 as=7.012 pd=49.52 ps=49.52
 XMT2_1 tail2 prail VDD VDD sky130_fd_pr__pfet_01v8_lvt w=23.47 l=1 nf=2 ad=6.806 as=6.806 pd=48.1 ps=48.1
 XMT2_2 tail2 prail VDD VDD sky130_fd_pr__pfet_01v8_lvt w=23.47 l=1 nf=2 ad=6.806 as=6.806 pd=48.1 ps=48.1
 XMQA drive ocm tail2 VDD sky130_fd_pr__pfet_01v8_lvt w=75.6 l=0.5 nf=8 ad=21.92 as=21.92 pd=155.8 ps=155.8
@@ -118,7 +118,7 @@ XCXP_23 x1p VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCXP_24 x1p VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCXP_25 x1p VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCXP_26 x1p VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCXP_27 x1p VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCXPT x1p VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=9.285
 XCXN_1 x1n VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCXN_2 x1n VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCXN_3 x1n VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -145,7 +145,7 @@ XCXN_23 x1n VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCXN_24 x1n VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCXN_25 x1n VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCXN_26 x1n VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCXN_27 x1n VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCXNT x1n VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=9.285
 XCCP_1 gffp INN sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCCP_2 gffp INN sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCCP_3 gffp INN sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -166,16 +166,16 @@ XCCN_7 gffn INP sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCCN_8 gffn INP sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCCN_9 gffn INP sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCCNT gffn INP sky130_fd_pr__cap_mim_m3_1 w=10 l=7.02
-XCZP gffp OUTN sky130_fd_pr__cap_mim_m3_1 w=4.35 l=4.35
-XCZN gffn OUTP sky130_fd_pr__cap_mim_m3_1 w=4.35 l=4.35
-XRCP_1 gffp rcp_1 VSS sky130_fd_pr__res_xhigh_po_2p85 l=31.355
-XRCP_2 rcp_1 rcp_2 VSS sky130_fd_pr__res_xhigh_po_2p85 l=31.355
-XRCP_3 rcp_2 rcp_3 VSS sky130_fd_pr__res_xhigh_po_2p85 l=31.355
-XRCP_4 rcp_3 vbff VSS sky130_fd_pr__res_xhigh_po_2p85 l=31.355
-XRCN_1 gffn rcn_1 VSS sky130_fd_pr__res_xhigh_po_2p85 l=31.355
-XRCN_2 rcn_1 rcn_2 VSS sky130_fd_pr__res_xhigh_po_2p85 l=31.355
-XRCN_3 rcn_2 rcn_3 VSS sky130_fd_pr__res_xhigh_po_2p85 l=31.355
-XRCN_4 rcn_3 vbff VSS sky130_fd_pr__res_xhigh_po_2p85 l=31.355
+XCZP gffp OUTN sky130_fd_pr__cap_mim_m3_1 w=4.28 l=4.28
+XCZN gffn OUTP sky130_fd_pr__cap_mim_m3_1 w=4.28 l=4.28
+XRCP_1 gffp rcp_1 VSS sky130_fd_pr__res_xhigh_po_2p85 l=31.23
+XRCP_2 rcp_1 rcp_2 VSS sky130_fd_pr__res_xhigh_po_2p85 l=31.23
+XRCP_3 rcp_2 rcp_3 VSS sky130_fd_pr__res_xhigh_po_2p85 l=31.23
+XRCP_4 rcp_3 vbff VSS sky130_fd_pr__res_xhigh_po_2p85 l=31.23
+XRCN_1 gffn rcn_1 VSS sky130_fd_pr__res_xhigh_po_2p85 l=31.23
+XRCN_2 rcn_1 rcn_2 VSS sky130_fd_pr__res_xhigh_po_2p85 l=31.23
+XRCN_3 rcn_2 rcn_3 VSS sky130_fd_pr__res_xhigh_po_2p85 l=31.23
+XRCN_4 rcn_3 vbff VSS sky130_fd_pr__res_xhigh_po_2p85 l=31.23
 XRSP_1 OUTP rsp_1 VSS sky130_fd_pr__res_high_po_0p69 l=34.27
 XRSP_2 rsp_1 rsp_2 VSS sky130_fd_pr__res_high_po_0p69 l=34.27
 XRSP_3 rsp_2 ocm VSS sky130_fd_pr__res_high_po_0p69 l=34.27
