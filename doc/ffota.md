@@ -575,12 +575,12 @@ ring. Placement, wiring, rings and labels are ours.
 
 The p half lies left of a vertical axis and the n half right of it, and every row is centred on
 the axis. The table runs from the top of the cell to the bottom. Each transistor group and the
-passives sit in a closed tap ring of their own, and the MIM band sits `BAND_SPACE` above the
-output group's ring.
+passives sit in a closed tap ring of their own. The MIM stacks hang under the output group's ring
+on both sides of the narrower groups below it, from the axis outwards CZ, Cx and Cc, each n stack
+the mirror of its p stack.
 
 | Group | Row | Devices, left to right | Ring | Matching |
 |---|---|---|---|---|
-| MIM band | | CXP, CCP, CZP, then across the axis CZN, CCN, CXN | none | each n stack mirrors its p stack about the axis |
 | Output | output | M5P, M5R, M5N | N+ to VDD | mirrored, M5R on the p side |
 | Load | load | half of MT2, M3P, MD, M3N, the other half of MT2 | N+ to VDD | mirrored, MT2 split between the two ends |
 | Load | control | MPR, MQA, MQB, MPS, MSS | N+ to VDD | mirrored, MSS at the right end |
@@ -621,15 +621,15 @@ output group's ring.
 - The risers run on metal 3 and meet the tracks through via2. VSS rises on the axis. A net that
   reaches more than one row, a port or an inner net rises in a channel either side of it, each p
   net and its n net at equal offsets left and right.
-- The nets of the capacitors rise beside their stacks instead. Under each stack the bottom
-  plate's net rises near the stack's inner edge and the top plate's net beside it, further out.
-  VDD, the bottom plate of Cx, reaches the rows through the risers under the two Cx stacks.
-- In a stack the bottom plates of every column share one metal 3 sheet under all its arrays, and
-  the bottom net's riser runs up into that sheet. The top plates join column by column on metal
-  4 and come down to a metal 4 bar under the stack, where a via3 takes them to the top net's
-  riser.
-- The lowest capm of each stack sits at least `CAPM_TO_METAL3` above that via's metal 3 pad
-  (capm.11), and no riser of another net runs under an array.
+- The nets of the capacitors rise beside their stacks instead, outside every ring below the
+  output group. The bottom plate's net rises against the inner edge of its stack's sheet and
+  joins it there, since a via2 under a capm breaks capm.8. The top plate's net rises in a gutter
+  further in, `CAPM_TO_METAL3` from every capm (capm.11). VDD, the bottom plate of Cx, reaches
+  the rows through its risers beside the two Cx stacks.
+- In a stack the bottom plates of every column share one metal 3 sheet under all its arrays. The
+  top plates join column by column on metal 4 and go up to a metal 4 bar above the stack, which
+  runs in to a via3 on the top net's riser. No riser of another net runs under an array, while
+  the metal 2 tracks that reach a riser further out pass under the stacks on their way.
 - Every port is labelled on metal 3 at the lower end of its leftmost riser, with its port number
   in the order of the subcircuit line. cmfb1, vbff, ocm, gffp and gffn are labelled the same way
   without a port, so that their names survive extraction. cmloop cuts the first two, and every
@@ -665,30 +665,45 @@ MIM unit follows the sizing.
 
 ### What it measures
 
-`signoff run signoff/ffota.toml` at 452cc3f (6 minutes on six cores) passed Magic's full rules
+`signoff run signoff/ffota.toml` at 2800d66 (6 minutes on six cores) passed Magic's full rules
 and the kit's KLayout deck, LVS and the guard-ring check, and caught all seven faults. The cell
-is 174.1 by 347.7 um, 60535 um2, against the 0.03 mm2 stretch row, which stays on
-signoff/pending. The output row of M5, eleven units a side of five fingers each, sets the width,
-and the MIM band of 76 units stands above a transistor column about 40 um wide. The first layout,
-before the closure loop took in its wiring (see "The closure loop after extraction"), was 145.7
-by 358.9 um, 52286 um2, in the run at f964168.
+is 175.5 by 230.2 um, 40411 um2, against the 0.03 mm2 stretch row, which stays on
+signoff/pending (see "Area").
 
-Magic's extraction in the run at 452cc3f puts this capacitance on each net of a pair, to every
-other net:
+Magic's extraction in the same run puts this capacitance on each net of a pair, to every other
+net:
 
 | Nets | p side | n side | Difference |
 |---|---|---|---|
-| INP, INN | 154.86 fF | 154.38 fF | 0.49 fF |
-| gffp, gffn | 180.19 fF | 182.36 fF | 2.17 fF |
-| x1p, x1n | 461.02 fF | 463.03 fF | 2.01 fF |
-| OUTP, OUTN | 219.15 fF | 228.76 fF | 9.61 fF |
+| INP, INN | 163.28 fF | 161.21 fF | 2.07 fF |
+| gffp, gffn | 188.17 fF | 191.59 fF | 3.42 fF |
+| x1p, x1n | 459.51 fF | 464.42 fF | 4.91 fF |
+| OUTP, OUTN | 221.60 fF | 228.48 fF | 6.88 fF |
 
-- The gff nets differ by 2.17 fF against the 28 fF that would take the CMRR under 60 dB
+- The gff nets differ by 3.42 fF against the 28 fF that would take the CMRR under 60 dB
   (design review, R21).
-- gffp couples 11.33 fF to OUTN and gffn 13.64 fF to OUTP, the cross terms of the feedforward
-  path. gffp has 31.37 fF to VSS and gffn 35.27 fF.
-- The input nets carry Cc's bottom plates, and each couples about 106 fF to the opposite gff
-  beside Cc itself.
+- gffp couples 10.75 fF to OUTN and gffn 14.76 fF to OUTP, the cross terms of the feedforward
+  path. gffp has 41.06 fF to VSS and gffn 39.52 fF.
+- The input nets carry Cc's bottom plates, and each couples about 107 fF to the opposite gff
+  beside Cc itself. INP has 39.75 fF to VSS and about 7 fF to VDD, most of it where its track
+  passes under the Cx stack on its way out to Cc.
+
+### Area
+
+| Attempt | Run | Floorplan | Area |
+|---|---|---|---|
+| 1 | f964168 | a MIM band above the output group, stacks from the channel outwards, first sizing | 52286 um2 |
+| 2 | 452cc3f | the same floorplan after two passes of the closure loop on the extracted wiring, which widened M5 to five fingers a unit and the output row to 174 um | 60535 um2 |
+| 3 | 2800d66 | the stacks hang under the output group beside the narrower groups below it | 40411 um2 |
+
+- With attempt 2's sizing we also drew the band with at most 5 to 11 units a column. Fewer rows
+  made the band wider than the output row, and no count gave less than 60535 um2.
+- In attempt 3 the output row, 175.5 um wide, sets the width, and the column of six groups,
+  each in its own ring with one metal 2 track for each net of each row, sets the height of
+  230.2 um. The 76 MIM units take about 11500 um2 of the 40411 um2.
+- At this width 30000 um2 needs a height of 171 um. We have not drawn a floorplan that gets
+  there, and we have not shown that none can, so the row stays on signoff/pending as unmet
+  with its best figure.
 
 ### What the layout does not yet do
 
@@ -708,31 +723,32 @@ other net:
 ## Every row after extraction
 
 Three runs of `signoff run signoff/ffota.toml`: the schematic run above, the first layout at
-f964168, and the layout after two passes of the closure loop on its extracted wiring at
-452cc3f. The worst point and the margin are those of the last.
+f964168, and the layout at 2800d66, with the stacks beside the column and three passes of the
+closure loop on its extracted wiring. The worst point and the margin are those of the last.
 
-| Row | Limit | Schematic | First layout | Second pass | Where | Margin left |
+| Row | Limit | Schematic | First layout | Last layout | Where | Margin left |
 |---|---|---|---|---|---|---|
-| DC gain | at least 50 dB | 50.98 dB | 50.93 dB | 51.08 dB | fs 125 C | 1.08 dB |
-| Gain at 10 MHz | at least 28 dB | 30.81 dB | 30.45 dB | 30.77 dB | ss 125 C | 2.77 dB |
-| Unity-gain frequency | at least 300 MHz | 394 MHz | 339 MHz | 389 MHz | ss 125 C | 30 % |
-| Phase margin | at least 55 degrees | 89.3 degrees | 89.1 degrees | 89.3 degrees | sf 125 C | 34.3 degrees |
+| DC gain | at least 50 dB | 50.98 dB | 50.93 dB | 51.09 dB | fs 125 C | 1.09 dB |
+| Gain at 10 MHz | at least 28 dB | 30.81 dB | 30.45 dB | 30.72 dB | ss 125 C | 2.72 dB |
+| Unity-gain frequency | at least 300 MHz | 394 MHz | 339 MHz | 388 MHz | ss 125 C | 29 % |
+| Phase margin | at least 55 degrees | 89.3 degrees | 89.1 degrees | 89.4 degrees | sf 125 C | 34.4 degrees |
 | Noise at 1 MHz, with Rc's noise | at most 15 nV/rtHz | 8.46 nV/rtHz | 8.45 nV/rtHz | 8.38 nV/rtHz | ss 125 C | 44 % |
-| Supply current | at most 3 mA | 1.48 mA | 1.48 mA | 1.75 mA | ff 125 C | 42 % |
-| CMFB phase margin | at least 45 degrees | 57.2 degrees | 57.6 degrees | 55.8 degrees | ff 27 C | 10.8 degrees |
-| Offset sigma | at most 2 mV | 1.66 mV | 1.61 mV | 1.10 mV | tt, 30 samples | 0.90 mV |
-| CMRR at 1 MHz, open loop | at least 60 dB | 67.2 dB | 67.5 dB | 70.4 dB | tt, sample 25 | 10.4 dB |
-| PSRR at 1 MHz, the worse supply | at least 50 dB | 77.0 dB | 76.5 dB | 78.9 dB | tt, sample 20 | 28.9 dB |
+| Supply current | at most 3 mA | 1.48 mA | 1.48 mA | 1.76 mA | ff 125 C | 41 % |
+| CMFB phase margin | at least 45 degrees | 57.2 degrees | 57.6 degrees | 55.9 degrees | ff 27 C | 10.9 degrees |
+| Offset sigma | at most 2 mV | 1.66 mV | 1.61 mV | 1.87 mV | tt, 30 samples | 0.13 mV |
+| CMRR at 1 MHz, open loop | at least 60 dB | 67.2 dB | 67.5 dB | 69.3 dB | tt, sample 25 | 9.3 dB |
+| PSRR at 1 MHz, the worse supply | at least 50 dB | 77.0 dB | 76.5 dB | 78.5 dB | tt, sample 21 | 28.5 dB |
 | Noise at 10 kHz, with Rc's noise | at most 60 nV/rtHz | 20.8 nV/rtHz | 20.8 nV/rtHz | 20.7 nV/rtHz | sf 125 C | 65 % |
-| Start from the dead state | at most 20 us | 3.24 us | 4.78 us | 4.75 us | ss -40 C | 76 % |
-| Area | at most 0.03 mm2 | | 0.0523 mm2 | 0.0605 mm2 | bounding box | unmet |
+| Start from the dead state | at most 20 us | 3.24 us | 4.78 us | 4.69 us | ss -40 C | 77 % |
+| Area | at most 0.03 mm2 | | 0.0523 mm2 | 0.0404 mm2 | bounding box | unmet |
 
 - The first layout lost most on the unity-gain frequency, from 394 to 339 MHz at ss 125 C. The
-  closure loop on the extracted wiring took it back to 389 MHz, for 0.27 mA more supply current
-  and 8249 um2 more area.
-- The offset sigma is signoff's 30 samples at tt, drawn again on each netlist. Between the first
-  pass at 4c2f0f2 (1.78 mV) and the second it moved by 0.68 mV, more than the layout changed, so
-  we read its margin with that spread in mind.
+  closure loop on the extracted wiring took it back to 388 MHz, for 0.28 mA more supply current.
+- The offset sigma is signoff's 30 samples at tt, drawn again on each netlist. Over the five
+  extracted runs of this note (f964168, 4c2f0f2, 452cc3f, cebe28e and 2800d66) it read 1.61,
+  1.78, 1.10, 1.29 and 1.87 mV. A sigma from 30 samples has a standard error of about 13 % of itself,
+  and all but one of the five lie within two standard errors of their mean of 1.53 mV. The last
+  run's 0.13 mV of margin is the narrowest of any row.
 - The extracted wiring carries C only (see "What the layout does not yet do"), so these figures
   see no wire resistance.
 
@@ -754,42 +770,43 @@ with the wiring in place. The Makefile and the two sizing faults size with it.
 | gff, the rest | the gate capacitance beside Cc, in the divider and in Rc |
 | the outputs, the whole net | CL_eff |
 
-We ran the loop twice. The first pass took the wiring of the first layout (f964168) and the
-second the wiring of the layout that the first pass drew (4c2f0f2). cells/ffota-wiring.toml
-holds the second:
+We ran the loop three times. The first pass took the wiring of the first layout (f964168), the
+second the wiring of the layout that the first pass drew (4c2f0f2), and the third the wiring of
+the second pass's sizing drawn with the stacks beside the column (cebe28e).
+cells/ffota-wiring.toml holds the third:
 
-| Part | First pass | Second pass | The second pass's layout |
-|---|---|---|---|
-| x1 | 510.74 fF | 467.87 fF | 463.03 fF |
-| x1 to its own output | 24.57 fF | 30.26 fF | 31.40 fF |
-| gff | 179.61 fF | 181.73 fF | 182.36 fF |
-| gff to the opposite input | 106.46 fF | 106.47 fF | 106.45 fF |
-| gff to the opposite output | 13.36 fF | 13.50 fF | 13.64 fF |
-| gff to its own output | 5.31 fF | 6.17 fF | 6.32 fF |
-| the outputs | 181.73 fF | 223.80 fF | 228.76 fF |
+| Part | First pass | Second pass | Third pass | The third pass's layout |
+|---|---|---|---|---|
+| x1 | 510.74 fF | 467.87 fF | 463.86 fF | 464.42 fF |
+| x1 to its own output | 24.57 fF | 30.26 fF | 31.47 fF | 31.74 fF |
+| gff | 179.61 fF | 181.73 fF | 191.91 fF | 191.59 fF |
+| gff to the opposite input | 106.46 fF | 106.47 fF | 107.44 fF | 107.44 fF |
+| gff to the opposite output | 13.36 fF | 13.50 fF | 14.82 fF | 14.76 fF |
+| gff to its own output | 5.31 fF | 6.17 fF | 5.77 fF | 5.80 fF |
+| the outputs | 181.73 fF | 223.80 fF | 227.56 fF | 228.48 fF |
 
-The last column is the extraction of the layout at 452cc3f. It moved no part by more than
-4.96 fF from what the second pass took in, so we stopped there.
+The last column is the extraction of the layout at 2800d66. It moved no part by more than
+0.92 fF from what the third pass took in, so we stopped there.
 
-`size ffota --wiring cells/ffota-wiring.toml` printed this table of its last pass, without the
-wiring and with it:
+`size ffota --wiring cells/ffota-wiring.toml` printed this table of the third pass's last
+closure step, without the wiring and with it:
 
 | Figure | Without wiring | With wiring |
 |---|---|---|
-| Co1 | 7.93 pF | 8.83 pF |
+| Co1 | 7.93 pF | 8.84 pF |
 | CL_eff | 1.99 pF | 2.24 pF |
-| Gate capacitance beside Cc | 385 fF | 460 fF |
-| Cc divider | 0.839 | 0.821 |
-| fpo | 769 kHz | 691 kHz |
-| fpL | 24.3 MHz | 21.6 MHz |
-| fc | 742 kHz | 689 kHz |
-| fz1 | 741 kHz | 689 kHz |
-| fz2 | 23.6 MHz | 21.6 MHz |
-| fu | 559 MHz | 486 MHz |
+| Gate capacitance beside Cc | 386 fF | 471 fF |
+| Cc divider | 0.838 | 0.817 |
+| fpo | 769 kHz | 690 kHz |
+| fpL | 24.4 MHz | 21.6 MHz |
+| fc | 744 kHz | 689 kHz |
+| fz1 | 744 kHz | 689 kHz |
+| fz2 | 23.6 MHz | 21.7 MHz |
+| fu | 562 MHz | 486 MHz |
 
-- The loop settled at Gm2 4.32 mS and Gmc 8.31 mS, against 3.36 and 6.46 mS without the wiring.
-  Cx fell from 33 units a side to 27, M5's unit grew from four fingers of 9.42 um to five of
-  9.68 um, and M7's finger from 9.34 to 12.00 um.
+- The loop settled at Gm2 4.35 mS and Gmc 8.38 mS, against 3.36 and 6.46 mS without the wiring.
+  Cx fell from 33 units a side to 26 and a trim, M5's unit grew from four fingers of 9.42 um to
+  five of 9.76 um, and M7's finger from 9.34 to 12.09 um.
 - The pole and zero pairs on the extracted netlist itself, from the pz and step benches through
   `fescue-sizer sim ffota --extracted`, are not in this note yet. On the first layout that
   command ran for about 90 minutes on six cores, most of it in the step and pz benches, and we
