@@ -505,19 +505,6 @@ def stacks(circuit):
 
 
 # PAINT
-def via1(script, x, y, upright=False):
-    width, height = rules.VIA1_MET1
-    script.paint("metal1", Rect.around(x, y, height, width) if upright else Rect.around(x, y, width, height))
-    script.paint("metal2", Rect.around(x, y, *rules.VIA1_MET2))
-    script.paint("via1", Rect.around(x, y, rules.VIA1, rules.VIA1))
-
-
-def via2(script, x, y):
-    script.paint("metal2", Rect.around(x, y, *rules.VIA2_MET2))
-    script.paint("metal3", Rect.around(x, y, *rules.VIA2_MET3))
-    script.paint("via2", Rect.around(x, y, rules.VIA2, rules.VIA2))
-
-
 def via3(script, x, y):
     script.paint("metal3", Rect.around(x, y, rules.VIA3_METAL, rules.VIA3_METAL))
     script.paint("metal4", Rect.around(x, y, rules.VIA3_METAL, rules.VIA3_METAL))
@@ -538,12 +525,12 @@ def wire_row(script, row):
                     script.paint("metal1", Rect(x - half, stripe.y1, x + half, track.y + pad))
                 else:
                     script.paint("metal1", Rect(x - half, track.y - pad, x + half, stripe.y2))
-                via1(script, x, track.y)
+                script.via1(x, track.y)
             continue
         for stripe, net in zip(stripes, piece.nets):
             track = row.tracks[("below", net)]
             script.paint("metal1", Rect(stripe.x1, track.y - pad, stripe.x2, stripe.y1 + rules.STRIPE_OVERLAP))
-            via1(script, snap((stripe.x1 + stripe.x2) / 2), track.y)
+            script.via1(snap((stripe.x1 + stripe.x2) / 2), track.y)
         bar = piece.bar()
         if piece.dummy:
             # Gate pad and both terminals joined in one sheet down to the rail, since the via pads
@@ -558,7 +545,7 @@ def wire_row(script, row):
         track = row.tracks[("above", piece.gate)]
         x = snap((bar.x1 + bar.x2) / 2)
         script.paint("metal1", Rect(x - half, bar.y1, x + half, track.y + pad))
-        via1(script, x, track.y)
+        script.via1(x, track.y)
 
 
 def ring(script, outer, rail):
@@ -754,12 +741,12 @@ def build_script(table, source, record="build/size/ffota.json", folder="build/la
                 script.paint("metal2", Rect(track.span[0], track.y - track.height / 2, track.span[1],
                                             track.y + track.height / 2))
                 for x in riser_x.get(net, []):
-                    via2(script, x, track.y)
+                    script.via2(x, track.y)
                     spans.setdefault((net, x), []).append(track.y)
                 if net == group.rail:
                     # Upright, so that the met1 pad stays inside the ring's met1 band
                     for x in group.sides:
-                        via1(script, x, track.y, upright=True)
+                        script.via1(x, track.y, upright=True)
 
     # CAPACITORS
     script.section("capacitors")

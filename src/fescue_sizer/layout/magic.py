@@ -78,8 +78,9 @@ class Script:
     def paint(self, layer, rect):
         self.lines.append(f"{rect.box()}; paint {layer}")
 
-    def via1(self, x, y):
-        self.paint("metal1", Rect.around(x, y, *rules.VIA1_MET1))
+    def via1(self, x, y, upright=False):
+        width, height = rules.VIA1_MET1
+        self.paint("metal1", Rect.around(x, y, height, width) if upright else Rect.around(x, y, width, height))
         self.paint("metal2", Rect.around(x, y, *rules.VIA1_MET2))
         self.paint("via1", Rect.around(x, y, rules.VIA1, rules.VIA1))
 
