@@ -109,7 +109,28 @@ def test_mismatch_table_gives_mean_sigma_and_the_worst_sample(monkeypatch, order
     assert cells[5] == "64" and cells[6] == f"tt_sample_{1 if order == 1 else 2}"
 
 
+def test_the_command_runs_only_the_benches_asked_for():
+    words = sim.command("ffota", ["tt"], 30, None, True, None, "out", chosen=["pz", "step", "cmrr"])
+    assert words[3:words.index("--corner")] == ["step", "pz"]
+    drawn = sim.command("ffota", ["tt"], 30, None, True, None, "out", mismatch=True, chosen=["pz", "step", "cmrr"])
+    assert drawn[3:drawn.index("--corner")] == ["cmrr"]
+
+
+def test_summary_lists_only_the_benches_that_ran(tmp_path, two_benches):
+    folder = spec_folder(tmp_path, {"loop": {"tt_temp_27": "ugf_mhz = 420\npm_deg = 90\n"}})
+    runs = sim.collect(folder, "test", ["loop"])
+    text = sim.summary(runs, ROWS, "test", ["signoff", "sim"], benches=["loop"])
+    assert "| loop | ugf_mhz | 420 |" in text
+    assert "| op |" not in text
+    with pytest.raises(FescueError, match="bench op has no value of idd_ma"):
+        sim.summary(runs, ROWS, "test", ["signoff", "sim"])
+
+
 @pytest.mark.parametrize("argv, words", [
+    (["sim", "ffota", "--benches", "pz,nobench"], "unknown bench nobench"),
+    (["sim", "ffota", "--benches", ""], "--benches has an empty name"),
+    (["sim", "ffota", "--benches", "pz,,step"], "--benches has an empty name"),
+    (["sim", "ffota", "--benches", "offset"], "offset run only with mismatch samples, and --mc is 0"),
     (["sim", "nocell"], "unknown cell 'nocell'"),
     (["sim", "ffota", "--corners", "tt,typical"], "unknown corner typical"),
     (["sim", "ffota", "--mc", "-1"], "--mc must be 0 or more"),

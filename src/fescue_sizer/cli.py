@@ -93,8 +93,9 @@ def sim_command(arguments):
     corners = arguments.corners.split(",") if arguments.corners else None
     if arguments.jobs is not None and arguments.jobs < 1:
         raise FescueError(f"-j must be at least 1, not {arguments.jobs}")
+    benches = arguments.benches.split(",") if arguments.benches is not None else None
     folder, runs = sim.run(arguments.cell, corners, arguments.mc, arguments.seed, arguments.extracted,
-                           arguments.jobs)
+                           arguments.jobs, benches=benches)
     print(f"{len(runs)} runs; wrote {folder / 'results.csv'} and {folder / 'summary.md'}")
     return 0
 
@@ -182,6 +183,7 @@ def parser():
     sim.add_argument("--mc", type=int, default=0, help="mismatch samples of the mismatch rows")
     sim.add_argument("--seed", type=int, help="another draw than signoff run's own")
     sim.add_argument("--extracted", action="store_true", help="the extracted netlists where there are layouts")
+    sim.add_argument("--benches", help="benches with commas between them, default every bench of the cell")
     sim.add_argument("-j", dest="jobs", type=int, help="cores for signoff sim")
     sim.set_defaults(run=sim_command)
 

@@ -37,12 +37,13 @@ MISMATCH = {"ffota": ("cmrr", "psrr", "offset"), "ffbias": ()}
 
 
 # RUNNING SIGNOFF SIM
-def command(name, corners, samples, seed, extracted, jobs, folder, mismatch=False):
+def command(name, corners, samples, seed, extracted, jobs, folder, mismatch=False, chosen=None):
     """signoff sim of the benches without mismatch at the corners, or of the mismatch benches at tt."""
+    chosen = list(BENCHES[name]) if chosen is None else chosen
     if mismatch:
-        benches, corners, drawn = list(MISMATCH[name]), ["tt"], samples
+        benches, corners, drawn = [bench for bench in MISMATCH[name] if bench in chosen], ["tt"], samples
     else:
-        benches, drawn = [bench for bench in BENCHES[name] if bench not in MISMATCH[name]], 0
+        benches, drawn = [bench for bench in BENCHES[name] if bench not in MISMATCH[name] and bench in chosen], 0
     words = ["signoff", "sim", f"signoff/{name}.toml", *benches, "--corner", ",".join(corners),
              "--samples", str(drawn), "--out", str(folder)]
     # ffbias's rows carry their own temperatures and load voltages
@@ -150,11 +151,13 @@ def mismatch_table(runs, rows, name):
     return lines
 
 
-def summary(runs, rows, name, command_words, samples=0, seed=None, mismatch_runs=(), mismatch_words=()):
+def summary(runs, rows, name, command_words, samples=0, seed=None, mismatch_runs=(), mismatch_words=(), benches=None):
     if not MISMATCH[name]:
         draw = ["No bench of this cell draws mismatch samples."]
     elif not samples:
         draw = ["No mismatch samples were asked for (--mc 0), so the mismatch benches did not run."]
+    elif not mismatch_words:
+        draw = ["No mismatch bench was among the benches asked for."]
     else:
         source = (f"seed {seed}, another draw than the fixed one that signoff run judges (design review, R16)"
                   if seed is not None else "signoff's own fixed draw")
@@ -163,7 +166,7 @@ def summary(runs, rows, name, command_words, samples=0, seed=None, mismatch_runs
     lines = [f"# sim {name}", "", f"Runs of `{' '.join(command_words)}`. The verdict is signoff's; this page judges nothing.",
              "", *draw, "", "| Bench | Figure | Worst | Where | Limit | Least | Greatest | Values |", "|---|---|---|---|---|---|---|---|"]
     for bench in BENCHES[name]:
-        if bench in MISMATCH[name]:
+        if bench in MISMATCH[name] or (benches is not None and bench not in benches):
             continue
         for figure in BENCHES[name][bench]:
             values = [(value, run["run"]) for run in runs if run["bench"] == bench
@@ -180,9 +183,15 @@ def summary(runs, rows, name, command_words, samples=0, seed=None, mismatch_runs
     return "\n".join(lines) + "\n"
 
 
-def run(name, corners=None, samples=0, seed=None, extracted=False, jobs=None, out="build/sim"):
+def run(name, corners=None, samples=0, seed=None, extracted=False, jobs=None, out="build/sim", benches=None):
     if name not in BENCHES:
         raise FescueError(f"unknown cell '{name}': sim runs {', '.join(BENCHES)}")
+    chosen = list(BENCHES[name]) if benches is None else benches
+    if not chosen or not all(chosen):
+        raise FescueError(f"--benches has an empty name: {name} has {', '.join(BENCHES[name])}")
+    unknown = [bench for bench in chosen if bench not in BENCHES[name]]
+    if unknown:
+        raise FescueError(f"unknown bench {', '.join(unknown)}: {name} has {', '.join(BENCHES[name])}")
     known, rows = corners_of(name)
     corners = corners or known
     unknown = [corner for corner in corners if corner not in known]
@@ -194,16 +203,24 @@ def run(name, corners=None, samples=0, seed=None, extracted=False, jobs=None, ou
         raise FescueError("the 'signoff' command is not on PATH")
     folder = Path(out) / name
     folder.mkdir(parents=True, exist_ok=True)
-    words = command(name, corners, samples, seed, extracted, jobs, folder / "runs")
-    launch(words, folder / "signoff.out")
-    runs = collect(folder / "runs" / "spec", name, [bench for bench in BENCHES[name] if bench not in MISMATCH[name]])
+    plain = [bench for bench in chosen if bench not in MISMATCH[name]]
+    drawn = [bench for bench in chosen if bench in MISMATCH[name]]
+    if not plain and not samples:
+        raise FescueError(f"{', '.join(drawn)} run only with mismatch samples, and --mc is 0")
+    runs, words = [], []
+    if plain:
+        words = command(name, corners, samples, seed, extracted, jobs, folder / "runs", chosen=chosen)
+        launch(words, folder / "signoff.out")
+        runs = collect(folder / "runs" / "spec", name, plain)
     mismatch_runs, mismatch_words = [], []
-    if samples and MISMATCH[name]:
-        mismatch_words = command(name, corners, samples, seed, extracted, jobs, folder / "mismatch", mismatch=True)
+    if samples and drawn:
+        mismatch_words = command(name, corners, samples, seed, extracted, jobs, folder / "mismatch", mismatch=True,
+                                 chosen=chosen)
         launch(mismatch_words, folder / "mismatch.out")
-        mismatch_runs = collect(folder / "mismatch" / "spec", name, MISMATCH[name])
+        mismatch_runs = collect(folder / "mismatch" / "spec", name, drawn)
     files.write_text(folder / "results.csv", results(runs + mismatch_runs))
-    files.write_text(folder / "summary.md", summary(runs, rows, name, words, samples, seed, mismatch_runs, mismatch_words))
+    files.write_text(folder / "summary.md", summary(runs, rows, name, words or mismatch_words, samples, seed,
+                                                    mismatch_runs, mismatch_words, plain))
     return folder, runs + mismatch_runs
 
 

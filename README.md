@@ -51,6 +51,7 @@ fescue-sizer hand --example         # the article's worked case, section 5
 fescue-sizer size ffota             # cells/ffota.spice and build/size/ffota.json, five closure passes
 fescue-sizer size ffbias            # cells/ffbias.spice
 fescue-sizer sim ffota --corners tt,ss,ff,sf,fs --mc 30 --seed 7   # every bench, build/sim/ffota/summary.md
+fescue-sizer sim ffota --extracted --benches pz,step --corners tt,ss   # some benches on the extracted netlist
 fescue-sizer layout ffbias          # writes layout/ffbias.tcl and build/gds/ffbias.gds
 fescue-sizer layout ffota           # writes layout/ffota.tcl and build/gds/ffota.gds
 fescue-sizer guardring ffota        # the tap rings of build/gds/ffota.gds round the input pair and M7 (--gds PATH)

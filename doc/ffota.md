@@ -807,10 +807,27 @@ closure step, without the wiring and with it:
 - The loop settled at Gm2 4.35 mS and Gmc 8.38 mS, against 3.36 and 6.46 mS without the wiring.
   Cx fell from 33 units a side to 26 and a trim, M5's unit grew from four fingers of 9.42 um to
   five of 9.76 um, and M7's finger from 9.34 to 12.09 um.
-- The pole and zero pairs on the extracted netlist itself, from the pz and step benches through
-  `fescue-sizer sim ffota --extracted`, are not in this note yet. On the first layout that
-  command ran for about 90 minutes on six cores, most of it in the step and pz benches, and we
-  stopped it before it finished.
+
+On the extracted netlist of 2800d66 we ran the step and pz benches at tt and ss, 27 and 125 C
+(`signoff sim signoff/ffota.toml pz step --corner tt,ss --at temp=27,125`, 8 runs, about 9
+minutes on six cores). `fescue-sizer sim ffota --extracted --benches pz,step --corners tt,ss`
+runs the same two benches at the three temperatures.
+
+| Point | Settled to 1 % | Settled to 0.1 % | Overshoot | Slew |
+|---|---|---|---|---|
+| tt 27 C | 5.31 ns | 20.57 ns | 0 % | 405 V/us |
+| tt 125 C | 4.78 ns | 20.37 ns | 0 % | 392 V/us |
+| ss 27 C | 6.75 ns | 24.96 ns | 0 % | 389 V/us |
+| ss 125 C | 6.07 ns | 24.52 ns | 0 % | 378 V/us |
+
+- The 100 mV step settles to 0.1 % within 25 ns at every point, so neither doublet leaves a slow
+  tail that reaches 0.1 %. A doublet whose pole and zero sat 10 % apart near 690 kHz would hold
+  an error of that order for microseconds.
+- ngspice's .pz reached its iteration limit at all four points. Its pole list holds repeated
+  roots at exactly 1e8 rad/s of imaginary part, which are the search's own seeds, and at tt 27 C a
+  pair in the right half plane. We therefore quote no pole or zero from it. The poles that look
+  real at tt 27 C, 551 kHz, 731 kHz, 3.36 MHz and 14.0 MHz, lie where the closure's table puts
+  fpo, fz1 and the non-dominant poles, but nothing here checks them.
 
 ## The crossings
 
