@@ -809,7 +809,7 @@ closure step, without the wiring and with it:
   five of 9.76 um, and M7's finger from 9.34 to 12.09 um.
 
 On the extracted netlist of 2800d66 we ran the step and pz benches at tt and ss, 27 and 125 C
-(`signoff sim signoff/ffota.toml pz step --corner tt,ss --at temp=27,125`, 8 runs, about 9
+(`signoff sim signoff/ffota.toml pz step --corner tt,ss --at temp=27,125`, 8 runs, about 5
 minutes on six cores). `fescue-sizer sim ffota --extracted --benches pz,step --corners tt,ss`
 runs the same two benches at the three temperatures.
 
