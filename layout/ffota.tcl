@@ -3202,6 +3202,7 @@ port make 2
 box -1000 -31761 -920 -4619; paint metal3
 box -1000 -31761 -920 -31681; label cmfb1 c metal3
 box 920 -32421 1000 -11719; paint metal3
+box 920 -32421 1000 -32341; label dead c metal3
 box -600 -34487 -520 -11359; paint metal3
 box 7020 -36407 7100 -4339; paint metal3
 box 7020 -36407 7100 -36327; label gffn c metal3

@@ -336,7 +336,10 @@ XCX x1p VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 def test_margins_lists_the_transistors_of_the_cell_only():
     assert margins.devices(NETLIST) == [("XM1P", "nfet_01v8_lvt"), ("XM5P_1", "pfet_01v8_lvt")]
-    assert margins.devices(NETLIST, skipped=("M5P",)) == [("XM1P", "nfet_01v8_lvt")]
+    assert margins.devices(NETLIST, skipped=("OUTP",)) == [("XM1P", "nfet_01v8_lvt")]
+    assert margins.devices(NETLIST, skipped=("INP",)) == [("XM5P_1", "pfet_01v8_lvt")]
+    # A body on the net is no reason to pass a device over
+    assert len(margins.devices(NETLIST, skipped=("VSS",))) == 2
     with pytest.raises(FescueError, match="no transistor of cell ffota"):
         margins.devices(NETLIST.replace("ffota", "other"))
 
@@ -461,3 +464,9 @@ def test_rc_pair_sigma_key_missing_or_garbled_fails(value, message):
         data["size"]["rc_pair_sigma_pct"] = value
     with pytest.raises(FescueError, match=message):
         ffota.rc_pair_sigma(data)
+
+
+@pytest.mark.parametrize("argv", [["--skip-net"], ["--skip-net", ""], ["--skip-net", "dead,"], ["--skip", "MSK"]])
+def test_margins_refuses_a_bad_skip(argv, capsys):
+    assert margins.main(argv) == 2
+    assert "usage" in capsys.readouterr().err

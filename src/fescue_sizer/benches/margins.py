@@ -6,11 +6,12 @@ from pathlib import Path
 from ..errors import FescueError, message
 from . import signoff_files
 
-FET = re.compile(r"^(X\S+)\s+(?:\S+\s+){4}sky130_fd_pr__([np]fet\w*)\b", re.I)
+FET = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+sky130_fd_pr__([np]fet\w*)\b", re.I)
 
 
 def devices(netlist_text, cell="ffota", skipped=()):
-    """Every kit transistor inside the cell's subcircuit, as (instance, model), less the skipped devices."""
+    """Every kit transistor inside the cell's subcircuit, as (instance, model), less those with a
+    drain, gate or source on a skipped net."""
     inside, found = False, []
     for line in netlist_text.splitlines():
         words = line.split()
@@ -22,16 +23,11 @@ def devices(netlist_text, cell="ffota", skipped=()):
             inside = False
         elif inside:
             match = FET.match(line)
-            if match and base(match.group(1)) not in skipped:
-                found.append((match.group(1), match.group(2)))
+            if match and not set(match.group(2, 3, 4)) & set(skipped):
+                found.append((match.group(1), match.group(5)))
     if not found:
         raise FescueError(f"no transistor of cell {cell} in the netlist")
     return found
-
-
-def base(instance):
-    """The device's name from its instance: XM5P_3 is a unit of M5P."""
-    return re.sub(r"_\d+$", "", instance[1:])
 
 
 def deck(header, netlist, found, bench):
@@ -83,18 +79,19 @@ Xdut vdda vss inp inn outp outn vocm ibias ffota"""
 
 def main(argv):
     skipped = ()
-    if argv[:1] == ["--skip"] and len(argv) == 2:
+    if argv[:1] == ["--skip-net"] and len(argv) == 2 and all(argv[1].split(",")):
         skipped = tuple(argv[1].split(","))
     elif argv:
-        print("usage: python -m fescue_sizer.benches.margins [--skip DEVICE,DEVICE]", file=sys.stderr)
+        print("usage: python -m fescue_sizer.benches.margins [--skip-net NET,NET]", file=sys.stderr)
         return 2
     try:
         folder, header, netlist = signoff_files()
-        found = devices(Path(netlist).read_text(), skipped=skipped)
-        missing = [name for name in skipped if not any(base(instance) == name for instance, _ in
-                                                         devices(Path(netlist).read_text()))]
+        text = Path(netlist).read_text()
+        found = devices(text, skipped=skipped)
+        every = devices(text)
+        missing = [net for net in skipped if len(devices(text, skipped=(net,))) == len(every)]
         if missing:
-            raise FescueError(f"--skip names no device of the cell: {', '.join(missing)}")
+            raise FescueError(f"--skip-net names no net of the cell's transistors: {', '.join(missing)}")
         (folder / "margins.sp").write_text(deck(header, netlist, found, BENCH))
         result = subprocess.run(["ngspice", "-b", "margins.sp"], cwd=folder, capture_output=True, text=True,
                                 stdin=subprocess.DEVNULL)
@@ -107,7 +104,8 @@ def main(argv):
         print(message(error), file=sys.stderr)
         return 1
     if skipped:
-        print(f"skipped, not judged: {' '.join(skipped)}")
+        passed = sorted({instance for instance, _ in every} - {instance for instance, _ in found})
+        print(f"on {', '.join(skipped)}, not judged: {' '.join(passed)}")
     if off:
         print(f"off, not judged: {' '.join(off)}")
     print(f"least margin at {name}")

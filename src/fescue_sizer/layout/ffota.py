@@ -10,8 +10,9 @@ KIT = "sky130_fd_pr__"
 MIM_MODEL = KIT + "cap_mim_m3_1"
 SUPPLIES = ("VDD", "VSS")
 # Labelled so that their names survive extraction: cmloop cuts the first two, every bench sets a
-# nodeset on the rest (design review, R4 and R23)
-INNER = ("cmfb1", "vbff", "ocm", "gffp", "gffn")
+# nodeset on the next four (design review, R4 and R23), and the margins bench passes over the
+# start-up devices on dead, which is drawn only where the size record holds them
+INNER = ("cmfb1", "vbff", "ocm", "gffp", "gffn", "dead")
 # Nets of the two halves, p side left of the axis
 PAIRS = (("x1p", "x1n"), ("gffp", "gffn"), ("INP", "INN"), ("OUTP", "OUTN"), ("sense_a", "sense_b"),
          ("drive", "vbff"))
@@ -781,7 +782,8 @@ def build_script(table, source, record="build/size/ffota.json", folder="build/la
             script.label(net, "metal3", label, port=schematic.PORTS.index(net) + 1)
         else:
             script.label(net, "metal3", label)
-    unlabelled = [net for net in schematic.PORTS + INNER if net not in labelled]
+    unlabelled = [net for net in schematic.PORTS + INNER
+                  if net not in labelled and (net in schematic.PORTS or net in rows_of)]
     if unlabelled:
         raise FescueError(f"the floorplan gives {', '.join(unlabelled)} no riser to label")
     return script
