@@ -116,12 +116,14 @@ def test_the_command_runs_only_the_benches_asked_for():
     assert drawn[3:drawn.index("--corner")] == ["cmrr"]
 
 
-def test_summary_lists_only_the_benches_that_ran(tmp_path, two_benches):
+def test_summary_lists_only_the_benches_that_ran(tmp_path, two_benches, monkeypatch):
     folder = spec_folder(tmp_path, {"loop": {"tt_temp_27": "ugf_mhz = 420\npm_deg = 90\n"}})
     runs = sim.collect(folder, "test", ["loop"])
     text = sim.summary(runs, ROWS, "test", ["signoff", "sim"], benches=["loop"])
     assert "| loop | ugf_mhz | 420 |" in text
     assert "| op |" not in text
+    monkeypatch.setitem(sim.MISMATCH, "test", ("cmrr",))
+    assert "No mismatch bench was among" in sim.summary(runs, ROWS, "test", ["signoff", "sim"], 30, benches=["loop"])
     with pytest.raises(FescueError, match="bench op has no value of idd_ma"):
         sim.summary(runs, ROWS, "test", ["signoff", "sim"])
 

@@ -152,12 +152,13 @@ def mismatch_table(runs, rows, name):
 
 
 def summary(runs, rows, name, command_words, samples=0, seed=None, mismatch_runs=(), mismatch_words=(), benches=None):
+    asked = MISMATCH[name] if benches is None else [bench for bench in MISMATCH[name] if bench in benches]
     if not MISMATCH[name]:
         draw = ["No bench of this cell draws mismatch samples."]
+    elif not asked:
+        draw = ["No mismatch bench was among the benches asked for."]
     elif not samples:
         draw = ["No mismatch samples were asked for (--mc 0), so the mismatch benches did not run."]
-    elif not mismatch_words:
-        draw = ["No mismatch bench was among the benches asked for."]
     else:
         source = (f"seed {seed}, another draw than the fixed one that signoff run judges (design review, R16)"
                   if seed is not None else "signoff's own fixed draw")
@@ -220,7 +221,7 @@ def run(name, corners=None, samples=0, seed=None, extracted=False, jobs=None, ou
         mismatch_runs = collect(folder / "mismatch" / "spec", name, drawn)
     files.write_text(folder / "results.csv", results(runs + mismatch_runs))
     files.write_text(folder / "summary.md", summary(runs, rows, name, words or mismatch_words, samples, seed,
-                                                    mismatch_runs, mismatch_words, plain))
+                                                    mismatch_runs, mismatch_words, chosen))
     return folder, runs + mismatch_runs
 
 
