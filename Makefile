@@ -78,6 +78,11 @@ crossings: layout size
 	$(CROSSINGS) check build/crossings/cold build/crossings/room build/crossings/hot || status=1; \
 	exit $$status
 
+# The OTA's benches that no row reads, on the extracted netlist at tt; pz stays out, since ngspice's
+# .pz gives up on the extracted OTA and its roots are not to be read.
+extracted: layout size
+	$(TOOL) sim ffota --extracted --benches step,swing,margins --corners tt
+
 pytest: install tables
 	$(BIN)/python -m pytest -q
 
@@ -85,7 +90,9 @@ test:
 	@start=$$(date +%s); \
 	$(MAKE) --no-print-directory pytest && \
 	$(MAKE) --no-print-directory signoff; status=$$?; \
+	$(MAKE) --no-print-directory extracted || status=1; \
 	$(BIN)/python -m fescue_sizer.runs build/signoff/ffbias build/signoff/ffota || status=1; \
+	echo "== build/sim/ffota/summary.md"; cat build/sim/ffota/summary.md || status=1; \
 	echo "wall time: $$(( $$(date +%s) - start )) s"; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status

@@ -36,9 +36,10 @@ make test     # what CI runs
 `make test` builds the device tables that hand and size read (nfet_01v8_lvt and nfet_01v8 at
 five corners, pfet_01v8_lvt at tt), runs pytest, builds the netlists, the layouts and the hand
 figures from source, and runs
-`signoff run signoff/ffbias.toml` and `signoff run signoff/ffota.toml`. It ends with a table of
-the simulation runs and their times, the wall time and signoff/pending. CI calls it through
-`.ci/run`.
+`signoff run signoff/ffbias.toml` and `signoff run signoff/ffota.toml`. It then runs the step,
+swing and margins benches, which no row reads, on the extracted OTA at tt (`make extracted`).
+It ends with a table of the signoff runs and their times, the summary of those benches, the wall
+time and signoff/pending. CI calls it through `.ci/run`.
 
 ## Commands
 

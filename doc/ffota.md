@@ -823,6 +823,10 @@ runs the same two benches at the three temperatures.
 - The 100 mV step settles to 0.1 % within 25 ns at every point, so neither doublet leaves a slow
   tail that reaches 0.1 %. A doublet whose pole and zero sat 10 % apart near 690 kHz would hold
   an error of that order for microseconds.
+- The swing and margins benches on the same netlist, through `fescue-sizer sim ffota --extracted
+  --benches swing,margins --corners tt,ss` at the three temperatures, gave a differential swing
+  of 1.745 to 1.783 V and a least vds less vdsat of 108.5 mV, at ss -40 C. The margins bench
+  passes over the start-up devices by their net dead, which the layout labels for it.
 - ngspice's .pz reached its iteration limit at all four points. Its pole list holds repeated
   roots at exactly 1e8 rad/s of imaginary part, which are the search's own seeds, and at tt 27 C a
   pair in the right half plane. We therefore quote no pole or zero from it. The poles that look
