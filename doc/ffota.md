@@ -707,12 +707,21 @@ net:
 
 ### What the layout does not yet do
 
-- The input and gff nets are not shielded. The architecture's layout section puts INP, INN,
-  gffp and gffn on metal 2 between grounded metal 1 below and grounded metal 3 above, with
-  grounded metal 2 side wires. None of these is drawn, because the metal 3 risers cross the
-  tracks where a shield above would run.
+- The input and gff nets are not shielded, though the specification asks for a shielded input
+  route. The architecture's layout section puts INP, INN, gffp and gffn on metal 2 between
+  grounded metal 1 below and grounded metal 3 above, with grounded metal 2 side wires. None of
+  these is drawn. Every row's tracks run on metal 2 and every riser on metal 3, so the risers of
+  other nets cross the input and gff tracks where a shield above would run, and the gate stubs
+  of the pair and of M7 run on metal 1 under them. A shield needs those risers bridged on metal 4
+  over each shielded track, and slots for the side wires. The case in tests/test_layout_ffota.py
+  that traces the four nets in the drawn GDS fails, and stays as a listed miss.
 - Cc and CZ are mirrored stacks, each side's on its own side of the axis, not common-centroid
-  pairs across it as the design review asks (finding R25). Rc is ABBA.
+  pairs across it as the design review asks (finding R25). Rc is ABBA. A common-centroid Cc in
+  this floorplan takes a second column and gutter on each side, about 7000 um2 more, and a
+  common-centroid CZ needs two units a side where the sizing draws one. The design review's own
+  figures put the MIM's pair sigma at about 0.015 % against 1.4 % for Rc, so Rc carries the
+  CMRR's mismatch, and we have left the two capacitors mirrored. The centroid case in the same
+  test file fails, and stays as a listed miss.
 - signoff/ffota.toml extracts the OTA with C only. Its comment gives the reason. With R as well
   the extracted netlist grew so large that one loop run took minutes on eight cores, more than
   CI's 60 minutes on two cores can hold for every bench. The extracted rows therefore see the
