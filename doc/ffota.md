@@ -718,8 +718,8 @@ net:
 - Cc and CZ are mirrored stacks, each side's on its own side of the axis, not common-centroid
   pairs across it as the design review asks (finding R25). Rc is ABBA. A common-centroid Cc in
   this floorplan takes a second column and gutter on each side, about 7000 um2 more, and a
-  common-centroid CZ needs two units a side where the sizing draws one. The design review's own
-  figures put the MIM's pair sigma at about 0.015 % against 1.4 % for Rc, so Rc carries the
+  common-centroid CZ needs two units a side where the sizing draws one. The size record puts the pair
+  sigma of Cc at 0.021 % and of CZ at 0.150 %, against 0.35 % for Rc, so Rc carries most of the
   CMRR's mismatch, and we have left the two capacitors mirrored. The centroid case in the same
   test file fails, and stays as a listed miss.
 - signoff/ffota.toml extracts the OTA with C only. Its comment gives the reason. With R as well
