@@ -719,8 +719,9 @@ net:
   pairs across it as the design review asks (finding R25). Rc is ABBA. A common-centroid Cc in
   this floorplan takes a second column and gutter on each side, about 7000 um2 more, and a
   common-centroid CZ needs two units a side where the sizing draws one. The size record puts the pair
-  sigma of Cc at 0.021 % and of CZ at 0.150 %, against 0.35 % for Rc, so Rc carries most of the
-  CMRR's mismatch, and we have left the two capacitors mirrored. The centroid case in the same
+  sigma of Cc at 0.021 % against 0.35 % for Rc, so Cc's mismatch is small beside Rc's. CZ's,
+  0.150 %, is nearer, and we have not measured its share of the CMRR. We have left the two
+  capacitors mirrored. The centroid case in the same
   test file fails, and stays as a listed miss.
 - signoff/ffota.toml extracts the OTA with C only. Its comment gives the reason. With R as well
   the extracted netlist grew so large that one loop run took minutes on eight cores, more than
