@@ -1,5 +1,7 @@
+import functools
 import json
 import math
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -267,6 +269,69 @@ def test_hand_file_without_a_figure_fails(project, capsys):
 def test_missing_device_table_fails_and_writes_no_netlist(project, capsys):
     assert cli.main(["size", "ffota", "--tables", str(project / "nothing")]) == 2
     assert "no device table; write it with 'fescue-sizer lut'" in capsys.readouterr().err
+    assert not (project / "cells").exists()
+
+
+def leaves(data, where=""):
+    for key, value in data.items():
+        dotted = f"{where}.{key}" if where else key
+        if isinstance(value, dict):
+            yield from leaves(value, dotted)
+        else:
+            yield dotted
+
+
+def without(data, dotted):
+    copy = json.loads(json.dumps(data))
+    *path, last = dotted.split(".")
+    holder = copy
+    for key in path:
+        holder = holder[key]
+    del holder[last]
+    return copy
+
+
+def test_every_key_that_sizing_reads_is_checked_first(lookup, passives):
+    # A key whose loss check() lets through must be one that the closure does without
+    for dotted in leaves(table()):
+        short = without(table(), dotted)
+        try:
+            ffota.check(short, hand_data())
+        except FescueError:
+            continue
+        ffota.close(short, hand_data(), lookup, passives, stand_in(lambda scale: 5.0e-3 * scale), 5,
+                    report=lambda text: None)
+
+
+@pytest.mark.parametrize("dotted, value, message", [
+    ("size.rc_pair_sigma_pct", "small", "must be a number"),
+    ("size.neutralisation", 1.01, "must be at most 1"),
+    ("load.route_pf", -0.05, "size|load.route_pf"),
+    ("targets.fu_worst_mhz", "fast", "must be a number"),
+    ("size.sense_resistor", "nokit_res", "must be one of"),
+    ("size.startup.pull.w_um", 0, "size.startup.pull.w_um"),
+])
+def test_a_bad_key_stops_size_before_ngspice(project, capsys, monkeypatch, dotted, value, message):
+    from fescue_sizer.lut import resistors
+
+    def ran(*arguments, **keywords):
+        raise AssertionError("ngspice ran before the spec was checked")
+
+    monkeypatch.setattr(resistors, "segments", ran)
+    text = (project / "spec" / "ffota.toml").read_text()
+    data = spec.load(project / "spec" / "ffota.toml")
+    *path, last = dotted.split(".")
+    assert last in functools.reduce(lambda holder, key: holder[key], path, data), dotted
+    lines = text.splitlines()
+    section = "[" + ".".join(path) + "]"
+    start = lines.index(section)
+    for index in range(start + 1, len(lines)):
+        if lines[index].split("=")[0].strip() == last:
+            lines[index] = f"{last} = {json.dumps(value)}"
+            break
+    (project / "spec" / "ffota.toml").write_text("\n".join(lines) + "\n")
+    assert cli.main(["size", "ffota", "--tables", str(ROOT / "build" / "lut")]) == 2
+    assert re.search(message, capsys.readouterr().err)
     assert not (project / "cells").exists()
 
 

@@ -210,15 +210,18 @@ def sized(name, kind, drain, gate, source, body, unit_a, units, gm_over_id, look
                kind["name"], unit_a, gm_over_id, kind["vds_v"], kind["vsb_v"])
 
 
-def drawn(table, name, key, drain, gate, source, body):
-    """A start-up device, drawn to the spec's W and L rather than sized from the tables."""
+def startup(table, key):
+    """A start-up device's model, W and L, which the spec gives rather than the tables."""
     where = f"size.startup.{key}"
     device = spec.need(table, f"{where}.device", str)
     from ..lut import sweep
     sweep.check(device, "tt")
-    width = snap(spec.positive(table, f"{where}.w_um"))
-    return Mos(name, device, drain, gate, source, body, spec.positive(table, f"{where}.l_um"), width, 1, 1,
-               "startup", 0.0, 0.0, 0.0, 0.0)
+    return device, snap(spec.positive(table, f"{where}.w_um")), spec.positive(table, f"{where}.l_um")
+
+
+def drawn(size, name, drain, gate, source, body):
+    device, width, length = size
+    return Mos(name, device, drain, gate, source, body, length, width, 1, 1, "startup", 0.0, 0.0, 0.0, 0.0)
 
 
 def currents(table, hand_data):
@@ -239,7 +242,8 @@ def currents(table, hand_data):
     }
 
 
-def circuit(table, hand_data, lookup, passives, kit="sky130A", branch_scale=1.0, cx=None, rc=None, cn=None):
+def settings(table, hand_data):
+    """The spec keys that the circuit is built from, each checked."""
     roles = {name: role(table, name) for name in spec.need(table, "size.roles", dict)}
     for needed in ("pair", "load", "gm2", "gmc", "ibias", "rail", "sink", "sense1", "sense2"):
         if needed not in roles:
@@ -249,12 +253,9 @@ def circuit(table, hand_data, lookup, passives, kit="sky130A", branch_scale=1.0,
     ibias = spec.positive(table, "size.ibias_ua") * 1e-6
     if abs(ibias - unit) > 1e-12:
         raise FescueError("spec keys 'size.ibias_ua' and 'size.unit_ua' must be equal: every mirror copies IBIAS")
-    finger = spec.positive(table, "size.finger_um")
     tail_units = spec.whole(table, "size.tail_units")
     load_units = spec.whole(table, "size.load_units")
-    cmfb1_units = spec.whole(table, "size.cmfb1_units")
     cmfb2_units = spec.whole(table, "size.cmfb2_units")
-    branch_units = flow["branch_units"]
     if abs(2 * flow["input"] - tail_units * unit) > 0.02 * tail_units * unit:
         raise FescueError(f"the tail of {tail_units} units gives {tail_units * unit * 1e6:g} uA, but the pair needs "
                           f"{2 * flow['input'] * 1e6:.0f} uA for Gm1 at its gm/ID")
@@ -262,6 +263,40 @@ def circuit(table, hand_data, lookup, passives, kit="sky130A", branch_scale=1.0,
         raise FescueError("spec key 'size.load_units' must carry half the tail")
     if cmfb2_units * unit / 2 != unit:
         raise FescueError("spec key 'size.cmfb2_units' must be 2: each CMFB2 load is one unit of M7")
+    return {
+        "roles": roles, "flow": flow, "unit": unit,
+        "finger": spec.positive(table, "size.finger_um"),
+        "tail_units": tail_units, "load_units": load_units, "cmfb2_units": cmfb2_units,
+        "cmfb1_units": spec.whole(table, "size.cmfb1_units"),
+        "own": {kind: spec.positive(table, f"size.roles.{kind}.gm_over_id")
+                for kind in ("load", "ibias", "rail", "sink", "sense1", "sense2")},
+        "pair_units": spec.whole(table, "size.roles.pair.units"),
+        "startup": {key: startup(table, key) for key in ("sense", "pull")},
+        "side": spec.positive(table, "size.mim_um"),
+        "longest": spec.positive(table, "size.resistor_segment_um"),
+        "sense": spec.positive(table, "size.sense_kohm") * 1e3,
+        "diffusion": spec.positive(table, "size.diffusion_um"),
+    }
+
+
+def check(table, hand_data):
+    """Every spec key that sizing reads, before its first ngspice run."""
+    settings(table, hand_data)
+    neutralisation(table)
+    targets(table)
+    rc_pair_sigma(table)
+    sense_resistor(table)
+    spec.positive(table, "size.sense_w_um")
+    for key in ("load.load_pf", "load.route_pf"):
+        spec.positive(table, key)
+
+
+def circuit(table, hand_data, lookup, passives, kit="sky130A", branch_scale=1.0, cx=None, rc=None, cn=None):
+    found = settings(table, hand_data)
+    roles, flow, unit, finger = found["roles"], found["flow"], found["unit"], found["finger"]
+    tail_units, load_units = found["tail_units"], found["load_units"]
+    cmfb1_units, cmfb2_units = found["cmfb1_units"], found["cmfb2_units"]
+    branch_units = flow["branch_units"]
     # M5 and M7 units carry branch_scale units of current at their own gm/ID, so that each stays at
     # the current density of its reference (M5R, and the CMFB2 loads) while the branch moves
     branch_unit = unit * branch_scale
@@ -270,10 +305,9 @@ def circuit(table, hand_data, lookup, passives, kit="sky130A", branch_scale=1.0,
     def part(name, kind, drain, gate, source, body, unit_a, units, gm_over_id):
         return sized(name, roles[kind], drain, gate, source, body, unit_a, units, gm_over_id, lookup, finger, kit)
 
-    own = {kind: spec.positive(table, f"size.roles.{kind}.gm_over_id")
-           for kind in ("load", "ibias", "rail", "sink", "sense1", "sense2")}
+    own = found["own"]
     sense1 = cmfb1_units * unit / 2
-    pair_units = spec.whole(table, "size.roles.pair.units")
+    pair_units = found["pair_units"]
     devices = [
         # BIAS
         part("MB", "ibias", "IBIAS", "IBIAS", "VSS", "VSS", unit, 1, own["ibias"]),
@@ -310,11 +344,11 @@ def circuit(table, hand_data, lookup, passives, kit="sky130A", branch_scale=1.0,
         part("MDB", "gmc", "vbff", "vbff", "VSS", "VSS", unit, 1, gmc_over_id),
         # START-UP: OUT OF THE DEAD STATE (OUTPUTS AT VSS, X1 AT VDD)
         part("MSK", "sink", "dead", "nsink", "VSS", "VSS", unit, 1, own["sink"]),
-        drawn(table, "MSS", "sense", "dead", "ocm", "VDD", "VDD"),
-        drawn(table, "MSUP", "pull", "x1p", "dead", "VSS", "VSS"),
-        drawn(table, "MSUN", "pull", "x1n", "dead", "VSS", "VSS"),
+        drawn(found["startup"]["sense"], "MSS", "dead", "ocm", "VDD", "VDD"),
+        drawn(found["startup"]["pull"], "MSUP", "x1p", "dead", "VSS", "VSS"),
+        drawn(found["startup"]["pull"], "MSUN", "x1n", "dead", "VSS", "VSS"),
     ]
-    side = spec.positive(table, "size.mim_um")
+    side = found["side"]
     cc = hand_data["design"]["cc"]
     cx = hand_data["extra"]["cx"] if cx is None else cx
     rc = hand_data["design"]["rc"] if rc is None else rc
@@ -324,14 +358,13 @@ def circuit(table, hand_data, lookup, passives, kit="sky130A", branch_scale=1.0,
     capacitors = [*mim("CXP", "x1p", "VDD", cx, side), *mim("CXN", "x1n", "VDD", cx, side),
                   *mim("CCP", "gffp", "INN", cc, side), *mim("CCN", "gffn", "INP", cc, side),
                   mim_square("CZP", "gffp", "OUTN", cn), mim_square("CZN", "gffn", "OUTP", cn)]
-    longest = spec.positive(table, "size.resistor_segment_um")
-    sense = spec.positive(table, "size.sense_kohm") * 1e3
+    longest, sense = found["longest"], found["sense"]
     rcp = matched("RCP", "gffp", "vbff", rc, passives.rc, longest, passives.rc_spread, rc_pair_sigma(table))
     line = passives.sense
     resistors_ = [rcp, replace(rcp, name="RCN", plus="gffn"),
                   resistor("RSP", "OUTP", "ocm", sense, line.width_um, longest, line),
                   resistor("RSN", "OUTN", "ocm", sense, line.width_um, longest, line)]
-    return Circuit(tuple(devices), tuple(capacitors), tuple(resistors_), spec.positive(table, "size.diffusion_um"))
+    return Circuit(tuple(devices), tuple(capacitors), tuple(resistors_), found["diffusion"])
 
 
 def neutralisation(table):
@@ -745,6 +778,7 @@ def build(spec_path="spec/ffota.toml", hand_path="build/hand/ffota.json", tables
     from .. import wiring as extracted
     wiring = extracted.read(wiring_path) if wiring_path else None
     hand_data = hand_figures(hand_path)
+    check(table, hand_data)
     roles = spec.need(table, "size.roles", dict)
     devices = []
     for name in roles:
