@@ -219,7 +219,8 @@ A second reading of the plan gave three more cases. Each is entered here as it s
        down (``doc/ffota.md``). ``benches/ffota/startup.sp`` starts one copy from the ramp and
        one from the dead state. On the schematic both start at all 15 points, slowest 3.38 us.
        The fault ``startup_device_removed`` removes the device and fails
-       ``spec:starts_from_dead_state``. The extracted row waits for the ffota layout.
+       ``spec:starts_from_dead_state``. On the extracted netlist at 2800d66 the slowest start
+       is 4.69 us, at ss -40 C.
    * - 2
      - A bias cell that never starts settles at once on its own leakage, so a start-up time
        read against the end of the run would be small and pass.
@@ -341,8 +342,11 @@ cases. Each is entered here as it stands now.
        width that holds) and ``tests/test_resistors.py`` (the kit's terms against a hand
        reading). Least CMRR over signoff's draw, seed 7 and seed 11 on the schematic: 54.27,
        57.66 and 56.48 dB before, 63.26, 64.09 and 61.00 dB with two 1p41 segments, 70.59,
-       70.05 and 69.49 dB now. 67.2 dB in ``signoff run`` with the extracted ffbias. The
-       common-centroid pairs wait for the OTA layout.
+       70.05 and 69.49 dB now. 67.2 dB in ``signoff run`` with the extracted ffbias, and
+       69.3 dB on the extracted OTA at 2800d66. The layout draws Rc ABBA, its two sides on one
+       centroid (``tests/test_layout_ffota.py``). Cc and CZ are mirrored stacks, not
+       common-centroid pairs: the strict xfail in the same file keeps the case, the listed miss
+       ``misses:ffota_cc_cz_centroid``, and ``doc/ffota.md`` gives the reason.
    * - R26
      - ngspice gives res_xhigh_po no thermal noise: a lone 0p69 segment of 31.225 um reads
        1.75 nV/rtHz against 40.4 from 4kTR.
@@ -363,6 +367,63 @@ cases. Each is entered here as it stands now.
      - ``tests/test_bench_ffota.py``: a loop with a pole in the right half plane, unwrapped
        margin 270 degrees, reads its hand-worked -90 degrees and fails the row, at two gains.
 
+Cases from the review of the layout step
+----------------------------------------
+
+The review of the plan's layout and extraction steps found five more cases. Each is entered here
+as it stands at 2800d66.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R19
+     - cmloop checks the pieces of a cut control net against the schematic's terminal count,
+       which an extracted netlist, one device a finger, cannot match.
+     - serious
+     - cmloop counts each schematic terminal once a finger on a netlist split finger by finger,
+       and device by device on one that carries nf.
+     - ``tests/test_cmloop.py``: a netlist split finger by finger and one with nf. The CMFB
+       phase margin after extraction is 55.9 degrees at worst, ff 27 C, at 2800d66.
+   * - R20
+     - The Gmc fault was planted after the size record, with a finger off the 5 nm grid, so the
+       layout drawn from the record stopped instead of carrying the fault.
+     - serious
+     - The patch quarters M7's finger on the grid before the record is written, and the fault
+       builds through ``size`` and ``layout``.
+     - ``gmc_width_quartered`` in ``signoff/ffota.toml``, caught on the extracted netlist by
+       spec:ugf.
+   * - R21
+     - Unequal gff routes use up the CMRR margin: 28 fF between them takes the worst sample
+       under 60 dB.
+     - moderate
+     - M7 in one row on the axis, interleaved ABBA; each p and n net's tracks at mirrored depth
+       and its risers at equal offsets.
+     - The extracted gff nets differ by 3.42 fF, the inputs by 2.07 fF (``doc/ffota.md``).
+       cmrr_1meg after extraction 69.3 dB at worst.
+   * - R22
+     - The kit's MIM arrays are 13.06 by 11.6 um a unit and join only their columns.
+     - moderate
+     - The area budget takes 151.5 um2 a unit, and our own wiring joins the columns: a met3 sheet
+       under the bottom plates and a met4 bar over the top plates' columns.
+     - lvs passes with 76 MIM units. ``tests/test_layout_ffota.py`` holds the stacks' column
+       counts and a trim lined up with the column above it. Area 40411 um2, pending as
+       ``ffota:spec:area``.
+   * - R23
+     - Every OTA bench sets a nodeset on ocm, vbff, gffp and gffn, and ngspice stops where the
+       netlist lacks them.
+     - serious
+     - The layout labels cmfb1, vbff, ocm, gffp, gffn and dead on metal 3, so that the
+       extracted netlist keeps their names.
+     - Every bench of ``signoff run signoff/ffota.toml`` on the extracted netlist;
+       ``tests/test_layout_ffota.py`` checks each label in the drawn GDS. The model's run waits
+       for the views step.
+
 Mended with these: PSRR was rung from VDD alone. ``benches/ffota/psrr.sp`` rings VDD and
 then the OTA's VSS pin through its own source, and the row takes the worse. Stand-ins with a
 known gain from each supply, unequal in both orders, give their hand-worked figures. In
@@ -380,9 +441,9 @@ Faults
      - Status
    * - Poly spacing cut
      - drc, ffbias first
-     - ``poly_spacing`` in ``signoff/ffbias.toml`` moves R1 to 0.15 um from the dummy gates.
-       Caught by poly.2 in Magic and KLayout. The ffota entry is pending as
-       ``faults:poly_spacing_ffota``.
+     - ``poly_spacing`` in ``signoff/ffbias.toml`` moves R1 to 0.15 um from the dummy gates,
+       and ``poly_spacing_ffota`` in ``signoff/ffota.toml`` overlaps the Rc segments so that
+       their poly stands 0.15 um apart. Both caught by poly.2 in Magic and KLayout.
    * - Start-up branch removed (ours)
      - spec:starts on ffbias
      - Caught on the extracted netlist by the dead-state start (``startup_removed`` in
@@ -395,13 +456,14 @@ Faults
      - Caught on the schematic (``gmc_width_quartered`` in ``signoff/ffota.toml``).
    * - Rc opened in the layout
      - lvs (R8)
-     - Pending ``faults:rc_opened``.
+     - Caught. ``rc_opened`` in ``signoff/ffota.toml`` leaves the upper head of RCP_1 unwired.
    * - Output pair shorted
      - lvs
-     - Pending ``faults:output_pair_shorted``.
+     - Caught. ``output_pair_shorted`` drops a via2 from every OUTN track onto the OUTP riser.
    * - Tap ring deleted
      - our guard-ring check
-     - Pending ``faults:tap_ring_deleted``.
+     - Caught. ``tap_ring_deleted`` leaves out the input pair's ring, and
+       ``fescue-sizer guardring ffota`` fails.
    * - CL in place of Co1 in wz2
      - the hand test on the article's case (R7)
      - Caught. ``cl_for_co1`` in ``signoff/ffota.toml``.
