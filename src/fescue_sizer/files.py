@@ -63,3 +63,55 @@ def write_json(path, data):
     if bad:
         raise FescueError(f"{path} not written: {', '.join(bad)} is not finite")
     return write_text(path, json.dumps(data, indent=2, sort_keys=True) + "\n")
+
+
+# READING
+def read_text(path, kind, missing="no such file"):
+    """The text of a file that a user or an earlier run supplies. A missing file, a folder, bytes that
+    are not UTF-8 and a NUL each stop with one line that names the file, as 'PATH: not KIND (...)'."""
+    path = Path(path)
+    try:
+        data = path.read_bytes()
+    except FileNotFoundError:
+        raise FescueError(f"{path}: {missing}") from None
+    except IsADirectoryError:
+        raise FescueError(f"{path}: a folder, not a file") from None
+    except OSError as error:
+        raise FescueError(f"{path}: can't be read ({error.strerror or error})") from None
+    try:
+        text = data.decode("utf-8")
+    except UnicodeDecodeError:
+        raise FescueError(f"{path}: not {kind} (not UTF-8 text)") from None
+    if "\0" in text:
+        raise FescueError(f"{path}: not {kind} (holds a NUL byte)")
+    return text
+
+
+# A GDSII stream begins with its HEADER record: 6 bytes long, record type 0, data type 2
+GDS_HEADER = b"\x00\x06\x00\x02"
+
+
+def read_gds(path):
+    """The layout that klayout reads from a GDS file."""
+    # klayout is loaded here, so that the commands that read no GDS start without it
+    import klayout.db as db
+    path = Path(path)
+    try:
+        with open(path, "rb") as stream:
+            head = stream.read(len(GDS_HEADER))
+    except FileNotFoundError:
+        raise FescueError(f"{path}: no such GDS file") from None
+    except IsADirectoryError:
+        raise FescueError(f"{path}: a folder, not a GDS file") from None
+    except OSError as error:
+        raise FescueError(f"{path}: can't be read ({error.strerror or error})") from None
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        reason = str(error).splitlines()[0] if str(error) else "unknown error"
+        raise FescueError(f"{path}: klayout can't read it ({reason})") from None
+    # klayout reads OASIS, CIF, DXF and others as well, each by its own first bytes
+    if head != GDS_HEADER:
+        raise FescueError(f"{path}: not a GDS file (klayout read it, but it has no GDSII header record)")
+    return layout

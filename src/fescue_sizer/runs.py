@@ -6,6 +6,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import files
 from .errors import FescueError, message
 
 EXTRACTED = "extracted"
@@ -36,11 +37,10 @@ def report(folder):
     path = folder / "report.json"
     if not folder.is_dir():
         raise FescueError(f"{folder}: no such folder")
-    if not path.is_file():
-        raise FescueError(f"{path}: no such file ('signoff run' writes it)")
+    text = files.read_text(path, "JSON", missing="no such file ('signoff run' writes it)")
     try:
-        data = json.loads(path.read_text())
-    except (ValueError, UnicodeDecodeError) as error:
+        data = json.loads(text)
+    except ValueError as error:
         raise FescueError(f"{path}: not JSON ({error})") from None
     if not isinstance(data, dict) or not isinstance(data.get("name"), str):
         raise FescueError(f"{path}: no design name, so not a signoff report")
@@ -73,11 +73,22 @@ def born(path):
     return int(text.replace(".", ""))
 
 
+def whole(path, text):
+    """Fails unless the netlist holds a subcircuit and each .subckt has its .ends."""
+    heads = [line.split()[0].lower() for line in text.splitlines() if line.split()]
+    opened, closed = heads.count(".subckt"), heads.count(".ends")
+    if not opened:
+        raise FescueError(f"{path}: no .subckt line, so not a SPICE netlist")
+    if opened != closed:
+        raise FescueError(f"{path}: {opened} .subckt and {closed} .ends lines, so the netlist is cut short")
+
+
 def netlists(folder):
     found = {SCHEMATIC: [], EXTRACTED: []}
     for path in sorted((folder / "netlists").glob("*.spice")):
-        text = path.read_text(errors="replace").strip()
+        text = files.read_text(path, "a SPICE netlist").strip()
         if text:
+            whole(path, text)
             found[SCHEMATIC if path.name.endswith(".schematic.spice") else EXTRACTED].append(text)
     return found
 
@@ -87,12 +98,17 @@ def timed(folder, texts):
     deck = not (folder / "command.log.cmd").is_file() or (folder / "run.log.cmd").is_file()
     stem = "run.log" if deck else "command.log"
     command, log, cells = folder / f"{stem}.cmd", folder / stem, folder / "cells.spice"
-    for path in (command, cells, log):
-        if not path.is_file():
-            raise FescueError(f"{path}: no such file, so the run did not start or its files were removed")
-    if deck and "ngspice" not in command.read_text(errors="replace"):
+    missing = "no such file, so the run did not start or its files were removed"
+    command_text = files.read_text(command, "a command", missing)
+    cell_text = files.read_text(cells, "a SPICE netlist", missing)
+    log_text = files.read_text(log, "a run log", missing)
+    if deck and "ngspice" not in command_text:
         raise FescueError(f"{command}: not an ngspice run")
-    cell_text = cells.read_text(errors="replace")
+    # The table reads only the log's times, but those of a log cut short are not the run's
+    for path, text in ((command, command_text), (log, log_text)):
+        if not text.endswith("\n"):
+            ending = "is empty" if not text else "ends inside a line"
+            raise FescueError(f"{path}: {ending}, so the run was cut short and its time is not the run's")
     if any(text in cell_text for text in texts[SCHEMATIC]):
         netlist = SCHEMATIC
     elif any(text in cell_text for text in texts[EXTRACTED]):

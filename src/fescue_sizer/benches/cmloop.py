@@ -1,13 +1,12 @@
 import argparse
 import math
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
+from .. import files
 from ..errors import FescueError, message
-from . import signoff_files
+from . import about, ngspice, signoff_files
 
 LOOPS = ("cmfb1", "vbff")
 FET = re.compile(r"sky130_fd_pr__[np]fet\w*$", re.I)
@@ -41,7 +40,7 @@ def cell_lines(text, cell):
     start = starts[0]
     end = next((index for index in range(start + 1, len(lines)) if lines[index].split()[0].lower() == ".ends"), None)
     if end is None:
-        raise FescueError(f"subcircuit {cell} has no .ends")
+        raise FescueError(f"subcircuit {cell} has no .ends, so the netlist is cut short")
     return lines, start, end
 
 
@@ -172,6 +171,10 @@ SETUPS = {
 }
 
 
+# The deck's last line, so a log without it stopped early
+END = "cmloop done"
+
+
 def deck(header, netlist, setup):
     return "\n".join([
         f"cmloop, {setup}",
@@ -214,6 +217,7 @@ def deck(header, netlist, setup):
         "let pm = 180 + phase_at_ugf",
         "echo \"margin_deg = $&pm\"",
         "echo \"unity_hz = $&ugf\"",
+        f"echo {END}",
         ".endc",
         ".end",
         "",
@@ -233,18 +237,33 @@ def read(text):
         raise FescueError("ngspice printed no loop gain")
     if not math.isfinite(found["loop_db_1k"]):
         raise FescueError("the loop gain is not finite")
+    # Without its crossing the loop prints no margin, so only the end line tells a whole run from a cut one
+    if END not in (line.strip() for line in text.splitlines()):
+        raise FescueError(f"ngspice stopped before the end line '{END}', so the log is cut short")
     return found
 
 
 def run(folder, name, text):
     (folder / f"{name}.sp").write_text(text)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
-                            stdin=subprocess.DEVNULL)
-    output = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(output)
-    if result.returncode != 0:
-        raise FescueError(f"ngspice stopped with exit code {result.returncode}; see {folder / (name + '.log')}")
-    return read(output)
+    log = folder / f"{name}.log"
+    code = ngspice(folder, f"{name}.sp", log)
+    if code != 0:
+        raise FescueError(f"ngspice stopped with exit code {code}; see {log}")
+    return read_log(log)
+
+
+def read_log(log):
+    text = files.read_text(log, "an ngspice log")
+    with about(log):
+        return read(text)
+
+
+def netlist_text(path, cell):
+    """The text of a netlist that holds the cell whole."""
+    text = files.read_text(path, "a SPICE netlist")
+    with about(path):
+        cell_lines(text, cell)
+    return text
 
 
 # A LOOP WITHOUT A CROSSING
@@ -259,8 +278,8 @@ def main(argv):
     arguments = parser.parse_args(argv)
     try:
         folder, header, netlist = signoff_files()
-        schematic = Path(arguments.schematic).read_text()
-        text = Path(netlist).read_text()
+        schematic = netlist_text(arguments.schematic, arguments.cell)
+        text = netlist_text(netlist, arguments.cell)
         for net in LOOPS:
             expected, by_finger = wanted(text, schematic, arguments.cell, net)
             path = folder / f"probed_{net}.spice"

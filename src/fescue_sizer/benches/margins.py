@@ -1,10 +1,9 @@
 import re
-import subprocess
 import sys
-from pathlib import Path
 
+from .. import files
 from ..errors import FescueError, message
-from . import signoff_files
+from . import about, ngspice, signoff_files
 
 FET = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+sky130_fd_pr__([np]fet\w*)\b", re.I)
 
@@ -12,7 +11,7 @@ FET = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+sky130_fd_pr__([np]fe
 def devices(netlist_text, cell="ffota", skipped=()):
     """Every kit transistor inside the cell's subcircuit, as (instance, model), less those with a
     drain, gate or source on a skipped net."""
-    inside, found = False, []
+    inside, ended, found = False, False, []
     for line in netlist_text.splitlines():
         words = line.split()
         if not words:
@@ -20,6 +19,7 @@ def devices(netlist_text, cell="ffota", skipped=()):
         if words[0].lower() == ".subckt":
             inside = len(words) > 1 and words[1] == cell
         elif words[0].lower() == ".ends":
+            ended = ended or inside
             inside = False
         elif inside:
             match = FET.match(line)
@@ -27,7 +27,13 @@ def devices(netlist_text, cell="ffota", skipped=()):
                 found.append((match.group(1), match.group(5)))
     if not found:
         raise FescueError(f"no transistor of cell {cell} in the netlist")
+    if not ended:
+        raise FescueError(f"subcircuit {cell} has no .ends, so the netlist is cut short")
     return found
+
+
+# The deck's last line, so a log without it stopped early
+END = "margins done"
 
 
 def deck(header, netlist, found, bench):
@@ -36,7 +42,7 @@ def deck(header, netlist, found, bench):
     for instance, model in found:
         path = f"@m.xdut.{instance.lower()}.msky130_fd_pr__{model.lower()}"
         lines.append(f"echo margin {instance} $&{path}[vds] $&{path}[vdsat] $&{path}[id]")
-    lines += ["echo margins done", ".endc", ".end", ""]
+    lines += [f"echo {END}", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -58,13 +64,33 @@ def least(text, found):
                 off.append(words[1])
             else:
                 margins[words[1]] = abs(vds) - abs(vdsat)
+    if END not in (line.strip() for line in text.splitlines()):
+        raise FescueError(f"ngspice stopped before the end line '{END}', so the log is cut short")
     missing = [instance for instance, _ in found if instance not in margins and instance not in off]
-    if missing or "margins done" not in text:
-        raise FescueError(f"no margin printed for {', '.join(missing[:4]) or 'the end line'}")
+    if missing:
+        raise FescueError(f"no margin printed for {', '.join(missing[:4])}")
     if not margins:
         raise FescueError("no device conducts")
     name = min(margins, key=lambda instance: margins[instance])
     return name, margins[name], off
+
+
+def transistors(netlist, skipped):
+    """Every transistor of the cell in the netlist, and those that the bench judges."""
+    text = files.read_text(netlist, "a SPICE netlist")
+    with about(netlist):
+        every = devices(text)
+        found = devices(text, skipped=skipped)
+    missing = [net for net in skipped if len(devices(text, skipped=(net,))) == len(every)]
+    if missing:
+        raise FescueError(f"--skip-net names no net of the cell's transistors: {', '.join(missing)}")
+    return every, found
+
+
+def read_log(log, found):
+    text = files.read_text(log, "an ngspice log")
+    with about(log):
+        return least(text, found)
 
 
 BENCH = """Vdd vdd 0 {vdd}
@@ -86,20 +112,13 @@ def main(argv):
         return 2
     try:
         folder, header, netlist = signoff_files()
-        text = Path(netlist).read_text()
-        found = devices(text, skipped=skipped)
-        every = devices(text)
-        missing = [net for net in skipped if len(devices(text, skipped=(net,))) == len(every)]
-        if missing:
-            raise FescueError(f"--skip-net names no net of the cell's transistors: {', '.join(missing)}")
+        every, found = transistors(netlist, skipped)
         (folder / "margins.sp").write_text(deck(header, netlist, found, BENCH))
-        result = subprocess.run(["ngspice", "-b", "margins.sp"], cwd=folder, capture_output=True, text=True,
-                                stdin=subprocess.DEVNULL)
-        text = result.stdout + result.stderr
-        (folder / "margins.log").write_text(text)
-        if result.returncode != 0:
-            raise FescueError(f"ngspice stopped with exit code {result.returncode}; see {folder / 'margins.log'}")
-        name, margin, off = least(text, found)
+        log = folder / "margins.log"
+        code = ngspice(folder, "margins.sp", log)
+        if code != 0:
+            raise FescueError(f"ngspice stopped with exit code {code}; see {log}")
+        name, margin, off = read_log(log, found)
     except (FescueError, OSError) as error:
         print(message(error), file=sys.stderr)
         return 1

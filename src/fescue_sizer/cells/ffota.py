@@ -3,6 +3,7 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
+from .. import files
 from ..errors import FescueError
 
 PORTS = ("VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "VOCM", "IBIAS")
@@ -193,12 +194,9 @@ class Record:
 
 
 def load(path):
-    if not path.is_file():
-        raise FescueError(f"{path}: no size record; write it with 'fescue-sizer size ffota'")
+    text = files.read_text(path, "JSON", missing="no size record; write it with 'fescue-sizer size ffota'")
     try:
-        data = json.loads(path.read_bytes().decode("utf-8"))
-    except UnicodeDecodeError:
-        raise FescueError(f"{path}: not UTF-8 text") from None
+        data = json.loads(text)
     except ValueError as error:
         raise FescueError(f"{path}: not JSON ({error})") from None
     if not isinstance(data, dict):

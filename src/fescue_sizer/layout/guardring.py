@@ -7,6 +7,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from .. import files
 from ..errors import FescueError, message
 
 # sky130A GDS layers
@@ -115,14 +116,7 @@ def natural(name):
 # READING
 def read(gds_path):
     path = Path(gds_path)
-    if not path.is_file():
-        raise FescueError(f"{path}: no such GDS file")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        reason = str(error).splitlines()[0] if str(error) else "unknown error"
-        raise FescueError(f"{path}: klayout can't read it ({reason})") from None
+    layout = files.read_gds(path)
     tops = layout.top_cells()
     if len(tops) != 1:
         names = ", ".join(cell.name for cell in tops) or "none"

@@ -2,6 +2,7 @@ import shutil
 from dataclasses import dataclass
 from pathlib import Path
 
+from .. import files
 from ..errors import FescueError
 from . import magic
 from .magic import Rect
@@ -37,7 +38,6 @@ def measure(calls, folder, kit="sky130A"):
 
     The plans place devices by what the kit draws rather than by offsets copied from one kit version.
     """
-    import klayout.db as db
     folder = Path(folder)
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
@@ -52,11 +52,10 @@ def measure(calls, folder, kit="sky130A"):
         script.place(name, generator, 0, 0, 0, parameters)
     (folder / "probe.tcl").write_text(script.finish("probe.gds"))
     magic.run((folder / "probe.tcl").resolve(), folder, kit)
-    layout = db.Layout()
-    layout.read(str(folder / "probe.gds"))
+    layout = files.read_gds(folder / "probe.gds")
     tops = layout.top_cells()
     if len(tops) != 1:
-        raise FescueError(f"the generator probe wrote {len(tops)} top cells")
+        raise FescueError(f"{folder / 'probe.gds'}: the generator probe wrote {len(tops)} top cells")
     drawn = {}
     scale = layout.dbu
     for instance in tops[0].each_inst():
