@@ -175,7 +175,7 @@ def test_check_of_no_runs_fails(project, capsys):
 
 @pytest.mark.parametrize("record, error", [
     (None, "no sizing record"),
-    ("{", "no resistor line"),
+    ("{", "not JSON"),
     (json.dumps({"resistor_lines": [{"device": crossings.DEVICE, "intercept_ohm": 0, "ohm_per_um": -1}]}), "does not grow"),
     (json.dumps({"resistor_lines": [{"device": "sky130_fd_pr__res_high_po", "intercept_ohm": 0, "ohm_per_um": 1}]}),
      "no resistor line"),

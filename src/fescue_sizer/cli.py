@@ -1,11 +1,51 @@
 import argparse
 import math
+import os
 import signal
 import sys
 import threading
 
 from . import __version__, pdk, spec
 from .errors import FescueError, Stopped, message
+
+# RANGES
+# signoff sim takes 0 samples, or 2 and more. It draws sample n of seed s as (|s| mod 100000) 10000
+# + n, so seeds 1 to 99999 keep up to 10000 samples apart from each other and from seed 0, the
+# draw that signoff run judges.
+SAMPLES = (2, 10_000)
+SEEDS = (1, 99_999)
+LEAST_PASSES = 1
+
+
+def cores():
+    """The cores this process may use, which taskset narrows and os.cpu_count() ignores."""
+    return len(os.sched_getaffinity(0)) or 1
+
+
+def within(argument, value, low, high, what):
+    if not low <= value <= high:
+        raise FescueError(f"{argument} is {value:g}, outside {low:g} to {high:g}, {what}")
+    return value
+
+
+def names(argument, text):
+    """A comma list, refused when it or any name in it is empty."""
+    if text is None:
+        return None
+    listed = text.split(",")
+    if not all(name.strip() for name in listed):
+        raise FescueError(f"{argument} has an empty name in '{text}': give names with commas between them")
+    return listed
+
+
+def grid_within_kit(grid, name):
+    from .lut import table
+    axes = (("temps_c", "temp", grid.temps), ("vgs_v", "vgs", grid.vgs), ("vds_v", "vds", grid.vds),
+            ("vsb_v", "vsb", grid.vsb), ("noise_vgs_v", "vgs", grid.noise_vgs),
+            ("noise_vds_v", "vds", grid.noise_vds))
+    for key, axis, values in axes:
+        for index, value in enumerate(values):
+            table.within_kit(f"spec key '{name}.{key}' step {index}", axis, value)
 
 
 def layout_command(arguments):
@@ -39,8 +79,9 @@ def lut_command(arguments):
         for corner in corners:
             sweep.check(device, corner)
     grid = sweep.grid(arguments.grid, arguments.grids)
-    if arguments.jobs is not None and arguments.jobs < 1:
-        raise FescueError(f"--jobs must be at least 1, not {arguments.jobs}")
+    grid_within_kit(grid, arguments.grid)
+    if arguments.jobs is not None:
+        within("--jobs", arguments.jobs, 1, cores(), "the cores this process may use")
     for result in sweep.build_all(devices, corners, grid, arguments.out, arguments.kit, arguments.jobs):
         print(sweep.summary(result))
     return 0
@@ -49,10 +90,20 @@ def lut_command(arguments):
 def lookup_command(arguments):
     from .lut import sweep, table
     sweep.check(arguments.device, arguments.corner)
-    data = table.load(arguments.device, arguments.corner, arguments.tables)
-    where = dict(l=arguments.l, vds=arguments.vds, vsb=arguments.vsb, temp=arguments.temp)
     if (arguments.vgs is None) == (arguments.gm_id is None):
         raise FescueError("give either --vgs or --gm-id")
+    given = {"temp": arguments.temp, "l": arguments.l, "vgs": arguments.vgs, "vds": arguments.vds,
+             "vsb": arguments.vsb}
+    for axis, number in given.items():
+        if axis in table.KIT and number is not None:
+            table.within_kit(f"--{axis}", axis, number)
+    if arguments.gm_id is not None:
+        table.gm_id_within("--gm-id", arguments.gm_id, arguments.temp)
+    data = table.load(arguments.device, arguments.corner, arguments.tables)
+    for axis, number in given.items():
+        if number is not None:
+            data.covers(f"--{axis}", axis, number)
+    where = dict(l=arguments.l, vds=arguments.vds, vsb=arguments.vsb, temp=arguments.temp)
     vgs = arguments.vgs if arguments.vgs is not None else data.vgs_for("gm_id", arguments.gm_id, **where)
     rows = [
         ("VGS", f"{vgs:.3f} V"),
@@ -74,14 +125,14 @@ def lookup_command(arguments):
 def size_command(arguments):
     if arguments.cell == "ffbias":
         from .cells import ffbias
-        print(f"wrote {ffbias.write('spec/ffbias.toml', 'cells/ffbias.spice')}")
+        print(f"wrote {ffbias.write('spec/ffbias.toml', 'cells/ffbias.spice', arguments.kit)}")
         return 0
     if arguments.cell != "ffota":
         raise FescueError(f"unknown cell '{arguments.cell}': size builds ffota and ffbias")
     from .size import ffota
     passes = ffota.PASSES if arguments.passes is None else arguments.passes
-    if passes < 1:
-        raise FescueError(f"--passes must be at least 1, not {passes}")
+    if passes < LEAST_PASSES:
+        raise FescueError(f"--passes is {passes}, under {LEAST_PASSES}: each pass is one operating point")
     ffota.build(tables=arguments.tables, out=arguments.out, kit=arguments.kit, passes=passes,
                 wiring_path=arguments.wiring)
     print(f"wrote {arguments.out} and build/size/ffota.json")
@@ -90,10 +141,15 @@ def size_command(arguments):
 
 def sim_command(arguments):
     from . import sim
-    corners = arguments.corners.split(",") if arguments.corners else None
-    if arguments.jobs is not None and arguments.jobs < 1:
-        raise FescueError(f"-j must be at least 1, not {arguments.jobs}")
-    benches = arguments.benches.split(",") if arguments.benches is not None else None
+    corners = names("--corners", arguments.corners)
+    benches = names("--benches", arguments.benches)
+    # sim.run refuses a negative count
+    if arguments.mc > 0:
+        within("--mc", arguments.mc, *SAMPLES, "the samples that signoff sim draws apart, or 0 for none")
+    if arguments.seed is not None:
+        within("--seed", arguments.seed, *SEEDS, "the seeds whose draws differ from signoff run's own")
+    if arguments.jobs is not None:
+        within("-j", arguments.jobs, 1, cores(), "the cores this process may use")
     folder, runs = sim.run(arguments.cell, corners, arguments.mc, arguments.seed, arguments.extracted,
                            arguments.jobs, benches=benches)
     print(f"{len(runs)} runs; wrote {folder / 'results.csv'} and {folder / 'summary.md'}")

@@ -123,21 +123,31 @@ def worst(readings):
 def input_cgg(table_data, tables):
     """Cgg of the opposite input device at its drain current, the largest over corners and temperatures."""
     from .lut import sweep
-    from .lut.table import load
+    from .lut.table import KIT, gm_id_within, load, within_kit
 
     device = spec.need(table_data, "load.input_cgg.device", str)
     corners = spec.names(table_data, "load.input_cgg.corners")
-    temps = spec.numbers(table_data, "load.input_cgg.temps_c")
-    for corner in corners:
+    for index, corner in enumerate(corners):
+        if not corner.strip():
+            raise FescueError(f"spec key 'load.input_cgg.corners[{index}]' is an empty name")
         sweep.check(device, corner)
+    temps = spec.numbers(table_data, "load.input_cgg.temps_c")
+    points = [(f"spec key 'load.input_cgg.temps_c[{index}]'", "temp", temp) for index, temp in enumerate(temps)]
     length = positive(table_data, "load.input_cgg.l_um")
     vds = positive(table_data, "load.input_cgg.vds_v")
     vsb = value(table_data, "load.input_cgg.vsb_v")
-    current = positive(table_data, "targets.gm1_ms") * 1e-3 / positive(table_data, "current.input_gm_over_id")
+    points += [("spec key 'load.input_cgg.l_um'", "l", length), ("spec key 'load.input_cgg.vds_v'", "vds", vds),
+               ("spec key 'load.input_cgg.vsb_v'", "vsb", vsb)]
+    for key, axis, number in points:
+        if axis in KIT:
+            within_kit(key, axis, number)
+    gm_id = gm_id_within("spec key 'current.input_gm_over_id'", positive(table_data, "current.input_gm_over_id"))
+    current = positive(table_data, "targets.gm1_ms") * 1e-3 / gm_id
 
     # WIDTH FROM GM/ID AT TT 27 C
     typical = load(device, "tt", tables)
-    gm_id = positive(table_data, "current.input_gm_over_id")
+    for key, axis, number in points:
+        typical.covers(key, axis, number)
     id_w = typical.id_w(gm_id, length, vds, vsb, 27.0)
     width = current / id_w
 
@@ -145,6 +155,8 @@ def input_cgg(table_data, tables):
     readings = []
     for corner in corners:
         data = typical if corner == "tt" else load(device, corner, tables)
+        for key, axis, number in points:
+            data.covers(key, axis, number)
         for temp in temps:
             vgs = data.vgs_for("id_w", current / width, length, vds, vsb, temp)
             cgg = data.value("cgg", length, vgs, vds, vsb, temp, w_um=width)
@@ -155,6 +167,8 @@ def input_cgg(table_data, tables):
 
 
 def design(table_data, tables="build/lut"):
+    from .lut.table import gm_id_within
+
     # CL_EFF
     parts = ("load.load_pf", "load.output_pf", "load.cc_branch_pf", "load.route_pf")
     cgg, input_device = input_cgg(table_data, tables)
@@ -197,7 +211,8 @@ def design(table_data, tables="build/lut"):
 
     # SUPPLY CURRENT
     input_side = gm1 / positive(table_data, "current.input_gm_over_id")
-    output_side = gmc / positive(table_data, "current.gmc_gm_over_id")
+    gmc_gm_id = gm_id_within("spec key 'current.gmc_gm_over_id'", positive(table_data, "current.gmc_gm_over_id"))
+    output_side = gmc / gmc_gm_id
     current = 2 * (input_side + output_side) + (positive(table_data, "current.cmfb_ma")
                                                 + positive(table_data, "current.bias_ma")) * 1e-3
     ratio = positive(table_data, "current.ibias_worst_over_typical")

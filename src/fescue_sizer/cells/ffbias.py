@@ -2,7 +2,7 @@ import re
 import sys
 from dataclasses import dataclass
 
-from .. import files, spec
+from .. import files, pdk, spec
 from ..errors import FescueError, message
 
 PORTS = ("VDD", "VSS", "IBIAS")
@@ -57,7 +57,43 @@ def units(table, key, least):
     return count
 
 
-def devices(table):
+# RANGES
+# A transistor's W and L lie in a bin of its model, and a resistor is no shorter than the kit's
+# Magic generator draws it. The bin edges are read in metres and scaled, so edges are compared
+# within ROUNDING_UM.
+ROUNDING_UM = 1e-6
+
+
+def within(key, value, low, high, whose):
+    if not low - ROUNDING_UM <= value <= high + ROUNDING_UM:
+        raise FescueError(f"spec key '{key}' is {value:g} um, outside {low:g} to {high:g} um, {whose}")
+    return value
+
+
+def in_bins(key, model, w, l, kit):
+    from ..lut import sweep
+    bins = sweep.bins(model.removeprefix("sky130_fd_pr__"), kit)
+    whose = f"the model bins of {model}"
+    within(f"{key}.l_um", l, min(edges[0] for edges in bins), max(edges[1] for edges in bins), whose)
+    within(f"{key}.w_um", w, min(edges[2] for edges in bins), max(edges[3] for edges in bins), whose)
+    if not any(short - ROUNDING_UM <= l <= long + ROUNDING_UM and narrow - ROUNDING_UM <= w <= wide + ROUNDING_UM
+               for short, long, narrow, wide in bins):
+        raise FescueError(f"spec keys '{key}.w_um' and '{key}.l_um': W = {w:g} um at L = {l:g} um is in no "
+                          f"model bin of {model}")
+
+
+def shortest_resistor(model, kit):
+    path = pdk.kit_root(kit) / "libs.tech" / "magic" / f"{kit}.tcl"
+    if not path.is_file():
+        raise FescueError(f"{path}: missing, so the shortest {model} that the kit draws is unknown")
+    found = re.search(rf"proc sky130::{re.escape(model)}_defaults \{{\}} \{{\s*return \{{[^}}]*?\blmin\s+([0-9.]+)",
+                      path.read_text())
+    if found is None:
+        raise FescueError(f"{path}: no lmin in the defaults of {model}, so the kit does not draw it")
+    return float(found[1])
+
+
+def devices(table, kit="sky130A"):
     pair_model = model(table, "pair.device", "nfet")
     pair_w = spec.positive(table, "pair.w_um")
     pair_l = spec.positive(table, "pair.l_um")
@@ -88,15 +124,22 @@ def devices(table):
         ("MS2", "pullup", "pfet", "kick", "nbias", "VDD", "VDD"),
         ("MS3", "inject", "nfet", "pbias", "kick", "nbias", "VSS"),
     ]
+    sized = [("pair", pair_model, pair_w, pair_l), ("mirror", mirror_model, mirror_w, mirror_l)]
     for name, key, kind, drain, gate, source, body in startup:
-        parts.append(Device(name, model(table, f"startup.{key}.device", kind),
-                            drain, gate, source, body,
-                            spec.positive(table, f"startup.{key}.w_um"),
-                            spec.positive(table, f"startup.{key}.l_um"), "startup"))
+        part = Device(name, model(table, f"startup.{key}.device", kind), drain, gate, source, body,
+                      spec.positive(table, f"startup.{key}.w_um"), spec.positive(table, f"startup.{key}.l_um"),
+                      "startup")
+        parts.append(part)
+        sized.append((f"startup.{key}", part.model, part.w, part.l))
+
+    # MODEL BINS
+    # Read once every key is, so that a key that is not a number is named first
+    for key, device, w, l in sized:
+        in_bins(key, device, w, l, kit)
     return parts
 
 
-def netlist(table):
+def netlist(table, kit="sky130A"):
     name = spec.need(table, "cell.name", str)
     if name != "ffbias":
         raise FescueError(f"spec key 'cell.name' must be ffbias for this generator, not {name!r}")
@@ -108,13 +151,21 @@ def netlist(table):
         f"* {name}: written by fescue-sizer (src/fescue_sizer/cells/ffbias.py) from spec/ffbias.toml",
         f".subckt {name} {ports}",
     ]
-    lines += [part.line() for part in devices(table)]
+    parts = devices(table, kit)
+    # The layout leaves a short resistor to the kit's generator, which refuses it itself
+    for part in parts:
+        if isinstance(part, Resistor):
+            shortest = shortest_resistor(part.model, kit)
+            if part.l < shortest - ROUNDING_UM:
+                raise FescueError(f"spec key 'resistor.l_um' is {part.l:g} um, under {shortest:g} um, the shortest "
+                                  f"{part.model} that the kit's Magic generator draws")
+    lines += [part.line() for part in parts]
     lines += [f".ends {name}", ""]
     return "\n".join(lines)
 
 
-def write(spec_path, out_path):
-    return files.write_text(out_path, netlist(spec.load(spec_path)))
+def write(spec_path, out_path, kit="sky130A"):
+    return files.write_text(out_path, netlist(spec.load(spec_path), kit))
 
 
 def main(argv):
@@ -122,6 +173,9 @@ def main(argv):
         print("usage: python -m fescue_sizer.cells.ffbias SPEC OUT", file=sys.stderr)
         return 2
     try:
+        for name, word in zip(("SPEC", "OUT"), argv):
+            if not word.strip():
+                raise FescueError(f"{name} is an empty name")
         print(f"wrote {write(argv[0], argv[1])}")
     except (FescueError, OSError) as error:
         print(message(error), file=sys.stderr)

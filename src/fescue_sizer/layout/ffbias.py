@@ -158,6 +158,12 @@ def build_script(table, generator):
     # PLACEMENT IN Y
     resistor_half_length = resistor.l / 2 + rules.RESISTOR_HEAD[2]
     resistor_x = round(inner + rules.RESISTOR_HEAD_MARGIN + resistor_half_length, 2)
+    # R1 runs along the bottom of the P ring and keeps at its right head the clearance of its left
+    room = right - inner - rules.RESISTOR_HEAD_MARGIN
+    if resistor_x + resistor_half_length > room + 1e-9:
+        longest = resistor.l - (resistor_x + resistor_half_length - room)
+        raise FescueError(f"spec key 'resistor.l_um' is {resistor.l:g} um, past {longest:.3f} um, the longest R1 "
+                          "that fits inside the P ring of the NMOS row")
     resistor_y = rules.RING_BAND + rules.RESISTOR_CLEARANCE + rules.RESISTOR_HALF_WIDTH
     pair_unit = nmos.devices[1]
     nmos.top = round(resistor_y + rules.RESISTOR_HALF_WIDTH + rules.RESISTOR_TO_GATE + rules.PAD["n"][1]

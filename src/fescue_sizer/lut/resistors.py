@@ -30,6 +30,20 @@ KNOWN_MISSES = {
 
 FLOAT = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
+# RANGES
+# The temperatures of the kit's corners in signoff/*.limits.toml
+TEMPERATURE_C = (-40.0, 125.0)
+
+
+def temperatures_within(temps):
+    if len(temps) == 0:
+        raise FescueError("no temperature was given to simulate the resistor at")
+    low, high = TEMPERATURE_C
+    outside = [f"{temperature:g}" for temperature in temps if not low <= temperature <= high]
+    if outside:
+        raise FescueError(f"temperature {', '.join(outside)} C is outside {low:g} to {high:g} C, the kit's corners")
+    return temps
+
 
 # KIT STATEMENTS
 
@@ -445,6 +459,7 @@ def run(folder, text, spinit, temps, read=None):
 
 def simulated(device, width_um=WIDTH_UM, length_um=LENGTH_UM, temps=TEMPERATURES, corner="tt",
               run_folder=None, kit="sky130A"):
+    temperatures_within(temps)
     if shutil.which("ngspice") is None:
         raise FescueError("ngspice is not on PATH")
     found = section(kit, corner)
@@ -485,6 +500,11 @@ def segment_resistances(text, count):
 
 def segments(device, pieces, corner="tt", kit="sky130A"):
     """The resistance of a segment of each (width, length) at 27 C, all from one ngspice run."""
+    if not pieces:
+        raise FescueError(f"no segment of {device} was given to simulate")
+    short = [f"{width:g} x {length:g} um" for width, length in pieces if not length > 0]
+    if short:
+        raise FescueError(f"{device} segment {', '.join(short)} has no length")
     if shutil.which("ngspice") is None:
         raise FescueError("ngspice is not on PATH")
     found = section(kit, corner)
@@ -513,6 +533,7 @@ def agrees(declared_ratio, simulated_ratio, tolerance=TOLERANCE):
 
 def compare(device, width_um=WIDTH_UM, length_um=LENGTH_UM, temps=TEMPERATURES, corner="tt",
             tolerance=TOLERANCE, run_folder=None, kit="sky130A"):
+    temperatures_within(temps)
     coefficients = declared(device, kit, corner)
     steps = tuple(temps) if REFERENCE in temps else (*temps, REFERENCE)
     values = simulated(device, width_um, length_um, steps, corner, run_folder, kit)

@@ -15,6 +15,37 @@ NOISE = ("noise_10k", "noise_1meg")
 EXTENSIVE = ("gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "noise_10k", "noise_1meg")
 UNITS = {"id_w": "A/um", "gm": "S", "gds": "S", "gmb": "S", "cgg": "F", "cgs": "F", "cgd": "F", "cdd": "F",
          "vth": "V", "vdsat": "V", "noise_10k": "A^2/Hz", "noise_1meg": "A^2/Hz"}
+AXIS_UNITS = {"temp": "C", "l": "um", "vgs": "V", "vds": "V", "vsb": "V", "noise_vgs": "V", "noise_vds": "V"}
+
+# RANGES
+# The temperatures of the kit's corners in signoff/*.limits.toml, and the magnitudes that the 1.8 V
+# devices take at their terminals. Every table's grid lies inside these; lengths go by the model bins.
+KIT = {"temp": (-40.0, 125.0), "vgs": (0.0, 1.8), "vds": (0.0, 1.8), "vsb": (0.0, 1.8)}
+BOLTZMANN_OVER_CHARGE = 8.617333262e-5
+ZERO_CELSIUS = 273.15
+# gm/ID is taken at 27 C wherever a bias point is set from it
+GM_ID_TEMPERATURE = 27.0
+
+
+def within_kit(argument, axis, value):
+    low, high = KIT[axis]
+    if not low <= value <= high:
+        raise FescueError(f"{argument} is {value:g} {AXIS_UNITS[axis]}, outside {low:g} to {high:g} "
+                          f"{AXIS_UNITS[axis]}, the kit's range")
+    return value
+
+
+def gm_id_ceiling(temp):
+    """q/kT, which gm/ID would reach in weak inversion at a slope factor of one."""
+    return 1 / (BOLTZMANN_OVER_CHARGE * (temp + ZERO_CELSIUS))
+
+
+def gm_id_within(argument, value, temp=GM_ID_TEMPERATURE):
+    ceiling = gm_id_ceiling(temp)
+    if not 0 < value < ceiling:
+        raise FescueError(f"{argument} is {value:g} 1/V, outside 0 to {ceiling:.2f} 1/V: gm/ID lies above zero "
+                          f"and under q/kT at {temp:g} C")
+    return value
 
 
 class Table:
@@ -67,6 +98,13 @@ class Table:
 
     def axis(self, name):
         return self.data[name]
+
+    def covers(self, argument, axis, value):
+        values = self.data[axis]
+        if not values.min() - 1e-9 <= value <= values.max() + 1e-9:
+            raise FescueError(f"{argument} is {value:g} {AXIS_UNITS[axis]}, outside {values.min():g} to "
+                              f"{values.max():g} {AXIS_UNITS[axis]}, the {axis} axis of {self.path}")
+        return value
 
     # INTERPOLATION
     # L enters as log(L) because the device quantities follow 1/L rather than L.
@@ -146,6 +184,8 @@ class Table:
         """A named ratio at the given gm/ID for each L, in the way of pygmid's look_up."""
         if ratio not in self.RATIOS:
             raise FescueError(f"unknown ratio '{ratio}': {', '.join(self.RATIOS)}")
+        if np.size(lengths) == 0:
+            raise FescueError(f"look_up of {ratio} was given no lengths")
         values = []
         for l in np.atleast_1d(lengths):
             l = float(l)
