@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from fescue_sizer import cli, hand, pdk
+from fescue_sizer import cli, files, hand, pdk
 from fescue_sizer.errors import FescueError
 from fescue_sizer.lut import sweep
 from fescue_sizer.lut.table import Table
@@ -304,6 +304,32 @@ def test_ngspice_error_fails_and_leaves_no_table(tiny, tmp_path, monkeypatch):
     with pytest.raises(FescueError, match="ngspice failed on pfet_01v8_lvt tt"):
         sweep.build("pfet_01v8_lvt", "tt", grid, out=tmp_path / "lut", run_root=tmp_path / "run")
     assert not (tmp_path / "lut").exists() or not list((tmp_path / "lut").iterdir())
+
+
+# PARTIAL FILES OF KILLED RUNS
+def test_next_run_removes_a_stale_part_of_its_table_only(tiny, tmp_path):
+    _, grid, _ = tiny
+    out = tmp_path / "lut"
+    out.mkdir()
+    own = files.temporary(out, "pfet_01v8_lvt-tt.npz")
+    other = files.temporary(out, "pfet_01v8-tt.npz")
+    for path in (own, other):
+        path.write_bytes(b"cut short by SIGKILL")
+    result = sweep.build("pfet_01v8_lvt", "tt", grid, out=out, run_root=tmp_path / "run")
+    assert sorted(path.name for path in out.iterdir()) == sorted([other.name, result.path.name])
+    assert other.read_bytes() == b"cut short by SIGKILL"
+
+
+def test_a_part_of_the_run_that_holds_the_table_stays(tmp_path):
+    target = tmp_path / "nfet_01v8_lvt-tt.npz"
+    with sweep.claim(target):
+        live = files.temporary(tmp_path, target.name)
+        with pytest.raises(FescueError, match="another lut run is writing this table"):
+            with sweep.claim(target):
+                pass
+        assert live.exists()
+    with sweep.claim(target):
+        assert not live.exists()
 
 
 # BAD INPUT

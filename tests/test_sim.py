@@ -135,11 +135,19 @@ def test_summary_lists_only_the_benches_that_ran(tmp_path, two_benches, monkeypa
     (["sim", "ffota", "--benches", "offset"], "offset run only with mismatch samples, and --mc is 0"),
     (["sim", "nocell"], "unknown cell 'nocell'"),
     (["sim", "ffota", "--corners", "tt,typical"], "unknown corner typical"),
+    (["sim", "ffota", "--corners", ""], "--corners has an empty name"),
+    (["sim", "ffota", "--corners", "tt,,ss"], "--corners has an empty name"),
     (["sim", "ffota", "--mc", "-1"], "--mc must be 0 or more"),
 ])
 def test_bad_input_stops_before_signoff_runs(capsys, argv, words):
     assert cli.main(argv) == 2
     assert words in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("corners", [[], [""], ["tt", "", "ss"]])
+def test_an_empty_corner_list_or_name_is_refused(corners):
+    with pytest.raises(FescueError, match="--corners has an empty name: signoff/ffota.limits.toml has tt, ss"):
+        sim.run("ffota", corners)
 
 
 @pytest.mark.parametrize("order", [1, -1])

@@ -4,6 +4,7 @@ import json
 import os
 import re
 import shutil
+import signal
 import subprocess
 import tempfile
 import threading
@@ -16,7 +17,7 @@ import jinja2
 import numpy as np
 
 from .. import files, pdk, spec
-from ..errors import FescueError
+from ..errors import FescueError, Stopped
 
 DEVICES = ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt")
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
@@ -239,6 +240,17 @@ class Result:
 
 
 # CHILDREN AND SIGNALS
+def children():
+    """The children of every thread of this process."""
+    found = set()
+    for task in Path(f"/proc/{os.getpid()}/task").glob("*"):
+        try:
+            found.update(int(word) for word in (task / "children").read_text().split())
+        except OSError:
+            continue
+    return found
+
+
 class Session:
     """The ngspice runs of one command, which a signal ends together before any table is written."""
 
@@ -251,10 +263,19 @@ class Session:
         with self.lock:
             if self.stopped:
                 raise FescueError("stopped before ngspice started")
+            known = children()
             try:
                 process = subprocess.Popen(command, **options)
             except FileNotFoundError:
                 raise FescueError("ngspice is not on PATH") from None
+            except (KeyboardInterrupt, Stopped):
+                # A signal after the fork and before Popen returned leaves a child that no Popen names
+                for pid in children() - known:
+                    with contextlib.suppress(ProcessLookupError):
+                        os.kill(pid, signal.SIGKILL)
+                    with contextlib.suppress(ChildProcessError):
+                        os.waitpid(pid, 0)
+                raise
             self.processes.add(process)
         return process
 
@@ -312,10 +333,20 @@ def claim(target):
     else:
         raise FescueError(f"{lock}: the lock file changed three times while it was taken")
     try:
+        stale(target)
         yield
     finally:
         lock.unlink(missing_ok=True)
         os.close(handle)
+
+
+def stale(target):
+    """Removes the partial files of target that a killed run left. The caller holds target's lock, so no live run
+    is writing them."""
+    pattern = re.compile(rf"\.{re.escape(target.name)}\.[^.]+\.part")
+    for path in target.parent.iterdir():
+        if pattern.fullmatch(path.name) and path.is_file():
+            path.unlink(missing_ok=True)
 
 
 def folder_for(out):
