@@ -310,6 +310,9 @@ def test_every_key_that_sizing_reads_is_checked_first(lookup, passives):
     ("targets.fu_worst_mhz", "fast", "must be a number"),
     ("size.sense_resistor", "nokit_res", "must be one of"),
     ("size.startup.pull.w_um", 0, "size.startup.pull.w_um"),
+    ("size.roles.pair.vsb_v", -0.01, "size.roles.pair.vsb_v' is -0.01 V, outside 0 to 1.8"),
+    ("size.roles.load.vds_v", 1.81, "size.roles.load.vds_v' is 1.81 V, outside 0 to 1.8"),
+    ("size.roles.sink.gm_over_id", 38.7, "size.roles.sink.gm_over_id' is 38.7 1/V, outside 0 to 38.66"),
 ])
 def test_a_bad_key_stops_size_before_ngspice(project, capsys, monkeypatch, dotted, value, message):
     from fescue_sizer.lut import resistors
@@ -324,7 +327,7 @@ def test_a_bad_key_stops_size_before_ngspice(project, capsys, monkeypatch, dotte
     assert last in functools.reduce(lambda holder, key: holder[key], path, data), dotted
     lines = text.splitlines()
     section = "[" + ".".join(path) + "]"
-    start = lines.index(section)
+    start = next(index for index, line in enumerate(lines) if line.split("#")[0].strip() == section)
     for index in range(start + 1, len(lines)):
         if lines[index].split("=")[0].strip() == last:
             lines[index] = f"{last} = {json.dumps(value)}"

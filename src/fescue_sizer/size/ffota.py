@@ -167,13 +167,14 @@ def matched(name, plus, minus, ohm, lines, longest_um, spread, target):
 
 # ROLES AND TABLES
 def role(table, name):
+    from ..lut.table import within_kit
     key = f"size.roles.{name}"
     return {
         "name": name,
         "device": spec.need(table, f"{key}.device", str),
         "l_um": spec.positive(table, f"{key}.l_um"),
-        "vds_v": spec.positive(table, f"{key}.vds_v"),
-        "vsb_v": spec.need(table, f"{key}.vsb_v"),
+        "vds_v": within_kit(f"spec key '{key}.vds_v'", "vds", spec.positive(table, f"{key}.vds_v")),
+        "vsb_v": within_kit(f"spec key '{key}.vsb_v'", "vsb", spec.need(table, f"{key}.vsb_v")),
     }
 
 
@@ -244,6 +245,7 @@ def currents(table, hand_data):
 
 def settings(table, hand_data):
     """The spec keys that the circuit is built from, each checked."""
+    from ..lut.table import gm_id_within
     roles = {name: role(table, name) for name in spec.need(table, "size.roles", dict)}
     for needed in ("pair", "load", "gm2", "gmc", "ibias", "rail", "sink", "sense1", "sense2"):
         if needed not in roles:
@@ -268,7 +270,8 @@ def settings(table, hand_data):
         "finger": spec.positive(table, "size.finger_um"),
         "tail_units": tail_units, "load_units": load_units, "cmfb2_units": cmfb2_units,
         "cmfb1_units": spec.whole(table, "size.cmfb1_units"),
-        "own": {kind: spec.positive(table, f"size.roles.{kind}.gm_over_id")
+        "own": {kind: gm_id_within(f"spec key 'size.roles.{kind}.gm_over_id'",
+                                   spec.positive(table, f"size.roles.{kind}.gm_over_id"))
                 for kind in ("load", "ibias", "rail", "sink", "sense1", "sense2")},
         "pair_units": spec.whole(table, "size.roles.pair.units"),
         "startup": {key: startup(table, key) for key in ("sense", "pull")},
