@@ -74,10 +74,10 @@ def test_missing_or_binary_netlist_fails(tmp_path):
         wiring.capacitance(tmp_path / "none.spice")
     path = tmp_path / "binary.spice"
     path.write_bytes(b"\xff\xfe\x00C0")
-    with pytest.raises(FescueError, match="not text"):
+    with pytest.raises(FescueError, match="not UTF-8 text"):
         wiring.capacitance(path)
     path.write_bytes(b".subckt ffota\n\x00\n")
-    with pytest.raises(FescueError, match="NUL"):
+    with pytest.raises(FescueError, match="holds a NUL byte"):
         wiring.capacitance(path)
 
 
@@ -122,5 +122,5 @@ def test_missing_or_binary_figures_fail(tmp_path):
         wiring.read(tmp_path / "none.toml")
     path = tmp_path / "wiring.toml"
     path.write_bytes(b"\xff\xfe")
-    with pytest.raises(FescueError, match="not text"):
+    with pytest.raises(FescueError, match="not UTF-8 text"):
         wiring.read(path)

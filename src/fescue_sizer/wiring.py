@@ -28,14 +28,8 @@ def key(side):
 def capacitance(path, cell="ffota"):
     """Farads on each net of the cell and between each two nets, summed over the extracted capacitors."""
     path = Path(path)
-    if not path.is_file():
-        raise FescueError(f"{path}: no extracted netlist; run 'signoff run signoff/{cell}.toml' first")
-    try:
-        lines = path.read_text().splitlines()
-    except UnicodeDecodeError:
-        raise FescueError(f"{path}: not text (not UTF-8)") from None
-    if any("\x00" in line for line in lines):
-        raise FescueError(f"{path}: not text (holds a NUL)")
+    lines = files.read_text(path, "a netlist",
+                            missing=f"no extracted netlist; run 'signoff run signoff/{cell}.toml' first").splitlines()
     total, inside, ended, capacitors = {}, False, False, 0
     for number, line in enumerate(lines, 1):
         words = line.split()
@@ -99,12 +93,9 @@ def write(netlist=NETLIST, out=WIRING):
 def read(path):
     """The worse side of each part in farads, from a file that write made."""
     path = Path(path)
-    if not path.is_file():
-        raise FescueError(f"{path}: no wiring figures; write them with 'fescue-sizer wiring ffota'")
+    text = files.read_text(path, "TOML", missing="no wiring figures; write them with 'fescue-sizer wiring ffota'")
     try:
-        data = tomllib.loads(path.read_text())
-    except UnicodeDecodeError:
-        raise FescueError(f"{path}: not text (not UTF-8)") from None
+        data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         raise FescueError(f"{path}: not valid TOML ({error})") from None
     found = {}
