@@ -84,11 +84,24 @@ checks that every run simulated the scaled Rc (`python -m fescue_sizer.crossings
   key or tool at fault, and exits 2. A missing spec, a key that is missing, not a number or not
   finite, an unknown device, corner or kit, a device table whose record names another device
   or corner, and a tool missing from PATH all stop this way.
+- A number outside what the kit and the device tables cover stops where it is read: a
+  temperature outside -40 to 125 C, a voltage outside 0 to 1.8 V or the table's axis, a gm/ID
+  at or above q/kT, a core count above the cores the process may use. So does a list with an
+  empty name, such as `--corners ''` or `tt,,ss`.
+- A file that is not text (random bytes, a NUL, bad UTF-8), and a netlist or run log cut short
+  before its end, stop the command with one line that names the file.
+- `size ffota` checks every key of spec/ffota.toml before its first ngspice run.
 - Every result file (the netlist, the layout Tcl and GDS, build/hand/ffota.json and the device
   tables) is written under a temporary name and renamed over the old one. A run that stops
-  leaves the earlier file as it was.
+  leaves the earlier file as it was, and the next run of a device table removes the `.part` file
+  that a killed run left.
 - Ctrl-C, TERM or HUP ends the ngspice children of `lut`, writes no table after the signal and
   exits with 128 plus the signal's number.
+- `sim` writes its runs, results.csv and summary.md beside the earlier ones, under names ending
+  in `.new`, and renames them over the earlier set only when every run is read. Ctrl-C, TERM or
+  HUP ends `signoff sim` and every ngspice under it, removes the `.new` set and leaves the earlier
+  set as it was. A run that fails keeps its `.new` set, since its message names a log there, and
+  the next run removes it.
 - Two `lut` runs of one table into one folder cannot run together. The second stops at once.
 
 ## Project layout
