@@ -393,6 +393,30 @@ def test_psrr_just_either_side_of_its_row(bench, gain, passes):
     assert within(row_of("ffota.limits", "psrr_1meg"), found["psrr_1meg_db"]) is passes
 
 
+# The output common mode follows the OTA's VSS pin by follow, and the input common mode reaches the
+# differential output by conversion, as mismatch lets it; the pin's direct share is direct. With
+# the inputs held only the direct share reaches the output, whatever follow and conversion are.
+def rippled(gain, conversion, follow, direct):
+    common = "((v(INP) + v(INN)) / 2 - v(VOCM))"
+    return "\n".join([BIAS, ".subckt ffota VDD VSS INP INN OUTP OUTN VOCM IBIAS",
+                      f"Bd d 0 v='{gain:g} * (v(INP) - v(INN)) + {conversion:g} * {common} + {direct:g} * v(VSS)"
+                      f" + 1e-9 * (v(VDD) - {VDD})'",
+                      f"Bp sp 0 v='v(VOCM) + {follow:g} * v(VSS) + v(d) / 2'",
+                      f"Bn sn 0 v='v(VOCM) + {follow:g} * v(VSS) - v(d) / 2'",
+                      "Rp sp OUTP 1", "Rn sn OUTN 1", "Rip INP 0 1g", "Rin INN 0 1g",
+                      "R3 VDD VSS 10k", "Rd IBIAS VSS 35k", *STARTED, ".ends ffota"])
+
+
+@pytest.mark.parametrize("follow", [0.0, 0.5, -3.0])
+def test_psrr_with_the_inputs_held_sees_only_the_supplys_own_share(bench, follow):
+    found = figures.read(mismatch_run(bench, PSRR, rippled(1000, 1.0, follow, 1.0)),
+                         ["psrr_vdd_1meg_db", "psrr_vss_1meg_db", "psrr_1meg_db"])
+    # 1000 over 1 from VSS, 1000 over 1e-9 from VDD
+    assert found["psrr_vss_1meg_db"] == pytest.approx(60.0, abs=0.05)
+    assert found["psrr_vdd_1meg_db"] == pytest.approx(240.0, abs=0.5)
+    assert found["psrr_1meg_db"] == pytest.approx(60.0, abs=0.05)
+
+
 @pytest.mark.parametrize("offset", [1e-3, -2e-3])
 def test_offset_of_a_planted_input_offset(bench, offset):
     found = figures.read(mismatch_run(bench, "benches/ffota/offset.sp", planted(offset=offset)), ["vos_mv"])

@@ -76,6 +76,15 @@ def test_a_bench_without_runs_fails(tmp_path, two_benches):
         sim.collect(folder, "test")
 
 
+def test_a_psrr_log_without_the_vss_figure_fails(tmp_path):
+    whole = "psrr_vdd_1meg_db = 83.1\npsrr_vss_1meg_db = 70.1\npsrr_1meg_db = 70.1\n"
+    folder = spec_folder(tmp_path, {"psrr": {"tt_sample_1": whole}})
+    assert sim.collect(folder, "ffota", ["psrr"])[0]["figures"]["psrr_vss_1meg_db"] == [70.1]
+    write_run(folder, "psrr", "tt_sample_1", whole.replace("psrr_vss_1meg_db = 70.1\n", ""))
+    with pytest.raises(FescueError, match="run psrr tt_sample_1 printed no psrr_vss_1meg_db"):
+        sim.collect(folder, "ffota", ["psrr"])
+
+
 def test_the_command_names_the_draw_and_the_netlists():
     words = sim.command("ffota", ["tt", "ss"], 30, 7, False, 2, "build/sim/ffota/runs")
     assert words[:3] == ["signoff", "sim", "signoff/ffota.toml"]

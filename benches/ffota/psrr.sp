@@ -1,7 +1,6 @@
-ffota PSRR from VDD and from VSS at 1 MHz in unity feedback
+ffota PSRR from VDD and from VSS at 1 MHz, open loop with the inputs held
 * One VDD feeds both cells, as on the chip, and carries the first ripple. The OTA's VSS pin has
-* its own source for the second, and the bias cell, the inputs, VOCM and the loads stay on the
-* true ground.
+* its own source for the second, and the bias cell, VOCM and the loads stay on the true ground.
 Vdd vdd 0 dc {vdd} ac 0
 Vssa vssa 0 dc 0 ac 0
 Vocm vocm 0 {vocm}
@@ -10,10 +9,17 @@ Xdut vdd vssa inp inn outp outn vocm ibias ffota
 Cp outp 0 {cl}
 Cn outn 0 {cl}
 
-* INJECTION IN BOTH FEEDBACK PATHS, IN OPPOSITE PHASE
-Vd d 0 dc 0 ac 1
-Edp inp outn d 0 0.5
-Edn inn outp d 0 -0.5
+* OPEN LOOP AT 1 MHZ, UNITY FEEDBACK AT DC
+* The inductors close the loop at DC, so the operating point is that of the other benches, and
+* at 1 MHz they are 6.3 TOhm. Through the capacitors the sources drive the inputs apart for the
+* differential gain, and hold them at the true ground while a supply ripples. In unity feedback
+* the inputs would follow the output common mode that the ripple moves (design review, R39).
+Lp outn inp 1meg
+Ln outp inn 1meg
+Vp sp 0 dc 0 ac 0.5
+Vn sn 0 dc 0 ac 0.5 180
+Cip sp inp 1
+Cin sn inn 1
 
 * START NEAR THE ANSWER
 * From all nodes at 0 V Newton failed at most points, and its fallback passed through steps where
@@ -23,24 +29,27 @@ Edn inn outp d 0 -0.5
 .control
 set num_threads=1
 op
-ac lin 1 1meg 1meg
-let dm = v(outp) - v(outn)
-set differential = "$curplot"
 
-* RIPPLE ON VDD
-alter @Vd[acmag] = 0
+* DIFFERENTIAL DRIVE
+ac lin 1 1meg 1meg
+let differential = (v(outp) - v(outn)) / (v(inp) - v(inn))
+set first = "$curplot"
+
+* RIPPLE ON VDD, THE INPUTS HELD
+alter @Vp[acmag] = 0
+alter @Vn[acmag] = 0
 alter @Vdd[acmag] = 1
 ac lin 1 1meg 1meg
 let ripple = v(outp) - v(outn)
 set positive = "$curplot"
 
-* RIPPLE ON THE OTA'S VSS
+* RIPPLE ON THE OTA'S VSS, THE INPUTS HELD
 alter @Vdd[acmag] = 0
 alter @Vssa[acmag] = 1
 ac lin 1 1meg 1meg
 let ripple = v(outp) - v(outn)
-let psrr_vdd_1meg_db = db({$differential}.dm / {$positive}.ripple)
-let psrr_vss_1meg_db = db({$differential}.dm / ripple)
+let psrr_vdd_1meg_db = db({$first}.differential / {$positive}.ripple)
+let psrr_vss_1meg_db = db({$first}.differential / ripple)
 echo "psrr_vdd_1meg_db = $&psrr_vdd_1meg_db"
 echo "psrr_vss_1meg_db = $&psrr_vss_1meg_db"
 

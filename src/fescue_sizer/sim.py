@@ -24,7 +24,7 @@ BENCHES = {
         "startup": ("t_start_us", "x1p_start_v", "outp_start_v"),
         "step": ("overshoot_pct", "settle1_ns", "settle01_ns", "slew_v_us"),
         "cmrr": ("cmrr_1meg_db",),
-        "psrr": ("psrr_1meg_db",),
+        "psrr": ("psrr_vdd_1meg_db", "psrr_vss_1meg_db", "psrr_1meg_db"),
         "offset": ("vos_mv",),
         "pz": ("pole1_hz", "cin_ff"),
         "swing": ("swing_v",),
