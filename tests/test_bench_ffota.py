@@ -2,9 +2,11 @@ import math
 import tomllib
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from fescue_sizer import figures, pdk
+from fescue_sizer.errors import FescueError
 from fescue_sizer.lut import resistors
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -311,6 +313,86 @@ def test_poles_and_zero_of_a_known_amplifier(bench, tmp_path, monkeypatch):
     assert found["pole2_hz"] == pytest.approx(second, rel=0.01)
     assert found["zero1_hz"] == pytest.approx(first * (1 + 1e-3 * 1e-3 * 1e3 / forward), rel=0.01)
     assert "zero2_hz" not in found
+
+
+def ac_log(frequencies, values, extra=()):
+    lines = [f"ac {frequency:.6g} {value.real:.6g} {value.imag:.6g}" for frequency, value in zip(frequencies, values)]
+    return "\n".join([*extra, *lines, f"ac_points = {len(lines)}", "cin_ff = 812.5", ""])
+
+
+def doublet(frequencies):
+    """A DC gain of 600 over a pole at 500 kHz, a doublet of a pole at 700 kHz and a zero at 650 kHz,
+    and a pole at 40 MHz."""
+    s = 2j * math.pi * np.asarray(frequencies)
+    return 600 * (1 + s / (2 * math.pi * 650e3)) / (
+        (1 + s / (2 * math.pi * 500e3)) * (1 + s / (2 * math.pi * 700e3)) * (1 + s / (2 * math.pi * 40e6)))
+
+
+FREQUENCIES = np.geomspace(100, 1e10, 161)
+
+
+def test_fit_finds_a_doublet_within_two_percent(tmp_path):
+    from fescue_sizer.benches import pz
+    path = tmp_path / "run.log"
+    path.write_text(ac_log(FREQUENCIES, doublet(FREQUENCIES)))
+    _, frequencies, values = pz.read_log(path)
+    poles, zeros, gain, _ = pz.table(frequencies, values)
+    poles, zeros = pz.uncancelled(pz.within_table(poles), pz.within_table(zeros))
+    assert [abs(pole) for pole in poles] == pytest.approx([500e3, 700e3, 40e6], rel=0.02)
+    assert [abs(zero) for zero in zeros] == pytest.approx([650e3], rel=0.02)
+    assert gain == pytest.approx(600, rel=0.02)
+    pz.check(frequencies, values, poles, zeros, gain)
+
+
+@pytest.mark.parametrize("scale, passes", [(10 ** (0.45 / 20), True), (10 ** (0.55 / 20), False),
+                                           (10 ** (-0.45 / 20), True), (10 ** (-0.55 / 20), False)])
+def test_table_just_either_side_of_the_check(scale, passes):
+    from fescue_sizer.benches import pz
+    poles = [complex(-500e3, 0), complex(-700e3, 0), complex(-40e6, 0)]
+    zeros = [complex(-650e3, 0)]
+    values = doublet(FREQUENCIES)
+    if passes:
+        pz.check(FREQUENCIES, values, poles, zeros, 600 * scale)
+    else:
+        with pytest.raises(FescueError, match="dB and .* degrees off the run"):
+            pz.check(FREQUENCIES, values, poles, zeros, 600 * scale)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_only_a_pole_and_zero_that_cancel_leave_the_table(order):
+    from fescue_sizer.benches import pz
+    poles = [complex(-500e3, 0), complex(-700e3, 0), complex(-40e6, 0), complex(-2e6, 0)][::order]
+    zeros = [complex(-650e3, 0), complex(-2e6 * (1 + 0.5 * pz.CANCELLED), 0)][::order]
+    kept_poles, kept_zeros = pz.uncancelled(poles, zeros)
+    assert sorted(abs(pole) for pole in kept_poles) == [500e3, 700e3, 40e6]
+    assert [abs(zero) for zero in kept_zeros] == [650e3]
+    # Just past the limit the pair is kept
+    zeros = [complex(-650e3, 0), complex(-2e6 * (1 + 2 * pz.CANCELLED), 0)][::order]
+    assert len(pz.uncancelled(poles, zeros)[0]) == 4
+
+
+def test_a_table_without_a_pole_the_run_shows_fails():
+    from fescue_sizer.benches import pz
+    with pytest.raises(FescueError, match="off the run"):
+        pz.check(FREQUENCIES, doublet(FREQUENCIES), [complex(-500e3, 0), complex(-40e6, 0)],
+                 [complex(-650e3, 0)], 600)
+
+
+def test_a_response_that_no_fit_meets_fails():
+    from fescue_sizer.benches import pz
+    noise = np.random.default_rng(7)
+    values = doublet(FREQUENCIES) * (1 + 0.05 * noise.standard_normal(len(FREQUENCIES)))
+    with pytest.raises(FescueError, match="no fit of up to 24 poles comes within"):
+        pz.table(FREQUENCIES, values)
+
+
+def test_a_log_that_shows_the_iteration_limit_fails(tmp_path):
+    from fescue_sizer.benches import pz
+    path = tmp_path / "run.log"
+    path.write_text(ac_log(FREQUENCIES, doublet(FREQUENCIES),
+                           ["Warning: Pole-zero iteration limit reached; giving up after 471 trials"]))
+    with pytest.raises(FescueError, match="iteration limit"):
+        pz.read_log(path)
 
 
 # MISMATCH BENCHES: MACROMODELS WITH PLANTED ASYMMETRY

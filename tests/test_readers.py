@@ -1,10 +1,12 @@
 import json
+import math
 import random
 from dataclasses import dataclass
 from pathlib import Path
 from typing import Callable
 
 import klayout.db as db
+import numpy as np
 import pytest
 
 from fescue_sizer import crossings, files, runs, sim, spec
@@ -47,17 +49,30 @@ NGSPICE_HEAD = ["", "Note: Compatibility modes selected: hs a", "", "", "Circuit
                 "Using SPARSE 1.3 as Direct Linear Solver", "", "No. of Data Rows : 1"]
 NGSPICE_TAIL = ["Note: Simulation executed from .control section "]
 
+# A known transfer: 100 V/V, poles at 1 MHz, a pair at 31.6 MHz with q 0.527 and 50 MHz, zeros at 20 MHz
+# and at 400 MHz in the right half plane, as the pz deck prints its AC response
+PZ_POLES = [-6.283185307e6, complex(-1.884955592e8, 6.283185307e7), complex(-1.884955592e8, -6.283185307e7),
+            -3.141592654e8]
+PZ_ZEROS = [-1.256637061e8, 2.513274123e9]
+
+
+def pz_transfer(frequency):
+    s = 2j * math.pi * frequency
+    value = 100.0
+    for zero in PZ_ZEROS:
+        value *= 1 - s / zero
+    for pole in PZ_POLES:
+        value /= 1 - s / pole
+    return value
+
+
 PZ_LOG = "\n".join(NGSPICE_HEAD + [
-    "pole(1) = -6.283185307e+06,0.0000000000e+00",
-    "pole(2) = -1.884955592e+08,6.2831853072e+07",
-    "pole(3) = -1.884955592e+08,-6.283185307e+07",
-    "pole(4) = -3.141592654e+08,0.0000000000e+00",
-    "zero(1) = -1.256637061e+08,0.0000000000e+00",
-    "zero(2) = 2.5132741229e+09,0.0000000000e+00",
-    "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000", "", "No. of Data Rows : 1",
+    f"ac {frequency:.6g} {pz_transfer(frequency).real:.6g} {pz_transfer(frequency).imag:.6g}"
+    for frequency in np.geomspace(100, 1e10, 161)] + [
+    "ac_points = 161", "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000", "", "No. of Data Rows : 1",
     "cin_ff = 812.5"] + NGSPICE_TAIL) + "\n"
-PZ_TABLE = ["pole1_hz = 1e+06", "pole2_hz = 3.16228e+07", "pole2_q = 0.527", "pole3_hz = 5e+07",
-            "zero1_hz = 2e+07", "zero2_hz = 4e+08", "zero2 is in the right half plane"]
+PZ_TABLE = {"gain_db": 40.0, "pole1_hz": 1e6, "pole2_hz": 3.16228e7, "pole2_q": 0.527, "pole3_hz": 5e7,
+            "zero1_hz": 2e7, "zero2_hz": 4e8}
 
 CMLOOP_LOG = "\n".join(NGSPICE_HEAD + [
     "loop_db_1k = 44.2932", "ugf                 =  1.593602e+07", "phase_at_ugf        =  -1.199249e+02",
@@ -359,10 +374,15 @@ def test_pz_prints_the_table_of_a_whole_log(tmp_path, monkeypatch, capsys):
     written(tmp_path / "run.log", PZ_LOG)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert pz.main() == 0
-    assert capsys.readouterr().out.splitlines() == PZ_TABLE
+    printed = capsys.readouterr().out.splitlines()
+    found = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in printed if " = " in line}
+    assert found.keys() == PZ_TABLE.keys()
+    for name, value in PZ_TABLE.items():
+        assert found[name] == pytest.approx(value, rel=0.02), name
+    assert "zero2 is in the right half plane" in printed
 
 
-@pytest.mark.parametrize("kept", ["pole(2)", "pole(4)", "zero(1)", "zero(2)"])
+@pytest.mark.parametrize("kept", ["ac 100 ", "ac 1e+06 ", "ac 1e+10 ", "ac_points"])
 def test_pz_prints_no_table_from_a_cut_log(tmp_path, monkeypatch, capsys, kept):
     text = PZ_LOG[:PZ_LOG.index("\n", PZ_LOG.index(kept)) + 1]
     log = written(tmp_path / "run.log", text)

@@ -1,4 +1,4 @@
-ffota poles and zeros of the open-loop differential transfer
+ffota poles and zeros of the open-loop differential transfer, fitted to its AC response
 Vdd vdd 0 {vdd}
 Vdda vdda 0 {vdd}
 Vss vss 0 0
@@ -21,9 +21,26 @@ Cn outn vss {cl}
 .control
 set num_threads=1
 op
-pz d 0 outp outn vol pz
-* fescue_sizer.benches.pz reads these lines from the run's log and prints them in Hz
-print all
+
+* OPEN-LOOP RESPONSE
+* ngspice's .pz stopped at its iteration limit on this OTA and left its search seeds among the
+* roots (design review, R40). The response goes to the log instead, point by point, and
+* fescue_sizer.benches.pz fits poles and zeros to it and checks them against it.
+ac dec 20 100 10g
+let response = v(outp) - v(outn)
+let frequencies = real(frequency)
+let real_parts = real(response)
+let imaginary_parts = imag(response)
+let index = 0
+while index < length(response)
+  let at = frequencies[index]
+  let re = real_parts[index]
+  let im = imaginary_parts[index]
+  echo "ac $&at $&re $&im"
+  let index = index + 1
+end
+let points = length(response)
+echo "ac_points = $&points"
 
 * INPUT CAPACITANCE
 * The current that each input draws under the differential drive, open loop at 1 MHz: the gates,
