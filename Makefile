@@ -78,10 +78,9 @@ crossings: layout size
 	$(CROSSINGS) check build/crossings/cold build/crossings/room build/crossings/hot || status=1; \
 	exit $$status
 
-# The OTA's benches that no row reads, on the extracted netlist at tt; pz stays out, since ngspice's
-# .pz gives up on the extracted OTA and its roots are not to be read.
+# The OTA's benches that no row reads, on the extracted netlist at tt.
 extracted: layout size
-	$(TOOL) sim ffota --extracted --benches step,swing,margins --corners tt
+	$(TOOL) sim ffota --extracted --benches step,pz,swing,margins --corners tt
 
 pytest: install tables
 	$(BIN)/python -m pytest -q

@@ -424,6 +424,47 @@ as it stands at 2800d66.
        ``tests/test_layout_ffota.py`` checks each label in the drawn GDS. The model's run waits
        for the views step.
 
+Cases from the review of the extracted OTA
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R39
+     - The PSRR bench rang VSS with the OTA in unity feedback, so its inputs followed the output
+       common mode that the ripple moved, and it read above the open-loop PSRR with the inputs
+       held.
+     - moderate
+     - ``benches/ffota/psrr.sp`` runs open loop at 1 MHz as the CMRR bench does (R24): unity
+       feedback at DC through 1 MH, the inputs driven apart through 1 F for the differential
+       gain and held at the true ground while VDD or the OTA's VSS ripples. The row takes the
+       worse supply.
+     - ``tests/test_bench_ffota.py``: stand-ins whose supply gains differ by 20 dB in both
+       orders, a known supply gain just either side of the row, and a stand-in whose output
+       common mode follows VSS by 0, 0.5 and -3, which reads its own 60 dB each time where the
+       unity-feedback deck read 60.0, 56.5 and 54.0 dB. ``tests/test_sim.py``: a psrr log without
+       the VSS figure fails. ``signoff run --only spec`` at 7beffc1 on the 2800d66 netlist: 68.86
+       dB at worst, from VSS in tt sample 21, and 79.9 dB at worst from VDD, where the
+       unity-feedback bench read 78.47 dB.
+   * - R40
+     - ngspice's .pz stopped at its iteration limit on the extracted OTA and left its search seeds
+       among the roots, which the pz bench printed as poles.
+     - moderate
+     - The pz deck prints the open-loop response from 100 Hz to 10 GHz, and the bench fits poles
+       and zeros to it, the fewest poles within 0.2 %, and checks the table alone against the
+       run at each decade to 100 MHz. A point with no such table fails with the reason.
+     - ``tests/test_bench_ffota.py``: a VCCS macromodel with two poles and a zero and a doublet
+       model, each within 2 %, the check just either side of 0.5 dB in both senses, a table
+       without a pole the run shows, a response no order fits, and a log with the iteration
+       limit, each failing. ``tests/test_readers.py``: cut logs. ``fescue-sizer sim ffota
+       --extracted --benches pz`` at 9bb5b3e: a table at all 15 points (``doc/ffota.md``).
+
 Mended with these: PSRR was rung from VDD alone. ``benches/ffota/psrr.sp`` rings VDD and
 then the OTA's VSS pin through its own source, and the row takes the worse. Stand-ins with a
 known gain from each supply, unequal in both orders, give their hand-worked figures. In

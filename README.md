@@ -37,7 +37,7 @@ make test     # what CI runs
 five corners, pfet_01v8_lvt at tt), runs pytest, builds the netlists, the layouts and the hand
 figures from source, and runs
 `signoff run signoff/ffbias.toml` and `signoff run signoff/ffota.toml`. It then runs the step,
-swing and margins benches, which no row reads, on the extracted OTA at tt (`make extracted`).
+pz, swing and margins benches, which no row reads, on the extracted OTA at tt (`make extracted`).
 It ends with a table of the signoff runs and their times, the summary of those benches, the wall
 time and signoff/pending. CI calls it through `.ci/run`.
 

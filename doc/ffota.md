@@ -837,11 +837,40 @@ runs the same two benches at the three temperatures.
   --benches swing,margins --corners tt,ss` at the three temperatures, gave a differential swing
   of 1.745 to 1.783 V and a least vds less vdsat of 108.5 mV, at ss -40 C. The margins bench
   passes over the start-up devices by their net dead, which the layout labels for it.
-- ngspice's .pz reached its iteration limit at all four points. Its pole list holds repeated
-  roots at exactly 1e8 rad/s of imaginary part, which are the search's own seeds, and at tt 27 C a
-  pair in the right half plane. We therefore quote no pole or zero from it. The poles that look
-  real at tt 27 C, 551 kHz, 731 kHz, 3.36 MHz and 14.0 MHz, lie where the closure's table puts
-  fpo, fz1 and the non-dominant poles, but nothing here checks them.
+- ngspice's .pz reached its iteration limit at all four points and left its search seeds among
+  the roots, so we quote nothing from that run. The pz bench now fits its table to the AC
+  response instead (see "The pole and zero table").
+
+## The pole and zero table
+
+The pz bench prints the open-loop differential response from 100 Hz to 10 GHz, 20 points a
+decade, into its log. `fescue_sizer.benches.pz` fits poles and zeros to it by vector fitting,
+with the fewest poles that come within 0.2 % of the response at every point, drops a pole and a
+zero that cancel to the data's last digit, and keeps the roots under 10 GHz. It then rebuilds the
+response from that table alone at each decade from 1 kHz to 100 MHz and fails the point if the
+table is off the run by more than 0.5 dB or 3 degrees (design review, R40).
+
+`fescue-sizer sim ffota --extracted --benches pz` on the extracted netlist of 2800d66 gave a
+table at all 15 points, four poles and three zeros under 10 GHz at each, in about 10 seconds on
+six cores. At four points:
+
+| Point | DC gain | p1 | z1 | p2 | z2 | p3 | z3 | p4 |
+|---|---|---|---|---|---|---|---|---|
+| tt 27 C | 56.97 dB | 552 kHz | 684 kHz | 733 kHz | 24.3 MHz | 37.9 MHz | 480 MHz | 483 MHz |
+| ss 125 C | 55.95 dB | 498 kHz | 543 kHz | 600 kHz | 20.1 MHz | 30.7 MHz | 405 MHz | 408 MHz |
+| fs 125 C | 51.09 dB | 570 kHz | 663 kHz | 1.29 MHz | 23.1 MHz | 36.1 MHz | 498 MHz | 501 MHz |
+| ff 125 C | 52.70 dB | 685 kHz | 882 kHz | 1.21 MHz | 29.4 MHz | 49.9 MHz | 627 MHz | 631 MHz |
+
+- The DC gain of the fit agrees with the loop bench's row: 51.09 dB at fs 125 C in both.
+- p1 is the dominant pole, fpo. z1 and p2 are the first doublet, the closure's fz1 and fc, 1.07
+  to 1.95 times apart over the 15 points, where the closure at tt 27 C predicts 689 kHz for both.
+- z2 and p3 are the second doublet, the closure's fz2 and fpL. The closure puts both at 21.7 MHz
+  at tt 27 C; the fit puts the zero at 24.3 MHz and the pole at 37.9 MHz, and over the 15 points
+  the output pole sits 1.4 to 1.8 times above the zero. A zero below its pole adds phase, and the
+  loop bench's phase margin is 89 degrees at worst. The step bench settles to 0.1 % within 25 ns,
+  so neither doublet leaves a slow tail.
+- z3 and p4 near 480 MHz stand under 1 % apart. The fit needs the pair to follow the response
+  near fu, and the pair moves the response below 100 MHz by less than the check's limits.
 
 ## The crossings
 
