@@ -733,8 +733,9 @@ net:
 ## Every row after extraction
 
 Three runs of `signoff run signoff/ffota.toml`: the schematic run above, the first layout at
-f964168, and the layout at 2800d66, with the stacks beside the column and three passes of the
-closure loop on its extracted wiring. The worst point and the margin are those of the last.
+f964168, and the layout at ea2ba75, with the stacks beside the column, three passes of the
+closure loop on its extracted wiring and the open-loop PSRR bench. The worst point and the
+margin are those of the last.
 
 | Row | Limit | Schematic | First layout | Last layout | Where | Margin left |
 |---|---|---|---|---|---|---|
@@ -747,13 +748,17 @@ closure loop on its extracted wiring. The worst point and the margin are those o
 | CMFB phase margin | at least 45 degrees | 57.2 degrees | 57.6 degrees | 55.9 degrees | ff 27 C | 10.9 degrees |
 | Offset sigma | at most 2 mV | 1.66 mV | 1.61 mV | 1.87 mV | tt, 30 samples | 0.13 mV |
 | CMRR at 1 MHz, open loop | at least 60 dB | 67.2 dB | 67.5 dB | 69.3 dB | tt, sample 25 | 9.3 dB |
-| PSRR at 1 MHz, the worse supply | at least 50 dB | 77.0 dB | 76.5 dB | 78.5 dB | tt, sample 21 | 28.5 dB |
+| PSRR at 1 MHz, the worse supply | at least 50 dB | 77.0 dB | 76.5 dB | 68.9 dB | tt, sample 21, from VSS | 18.9 dB |
 | Noise at 10 kHz, with Rc's noise | at most 60 nV/rtHz | 20.8 nV/rtHz | 20.8 nV/rtHz | 20.7 nV/rtHz | sf 125 C | 65 % |
 | Start from the dead state | at most 20 us | 3.24 us | 4.78 us | 4.69 us | ss -40 C | 77 % |
 | Area | at most 0.03 mm2 | | 0.0523 mm2 | 0.0404 mm2 | bounding box | unmet |
 
 - The first layout lost most on the unity-gain frequency, from 394 to 339 MHz at ss 125 C. The
   closure loop on the extracted wiring took it back to 388 MHz, for 0.28 mA more supply current.
+- The schematic's and the first layout's PSRR come from the bench in unity feedback, the last
+  from the open-loop bench with the inputs held (design review, R39). On the same netlist the
+  unity-feedback bench read 78.5 dB at 2800d66, so the 9.6 dB between the two is the bench's,
+  not the layout's.
 - The offset sigma is signoff's 30 samples at tt, drawn again on each netlist. Over the five
   extracted runs of this note (f964168, 4c2f0f2, 452cc3f, cebe28e and 2800d66) it read 1.61,
   1.78, 1.10, 1.29 and 1.87 mV. A sigma from 30 samples has a standard error of about 13 % of itself,
