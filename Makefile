@@ -9,7 +9,7 @@ NMOS_TABLES := $(foreach corner,$(CORNERS),build/lut/nfet_01v8_lvt-$(corner).npz
 TABLES := $(NMOS_TABLES) build/lut/pfet_01v8_lvt-tt.npz
 TABLE_SOURCES := spec/lut.toml src/fescue_sizer/lut/sweep.py src/fescue_sizer/lut/templates/sweep.sp.j2
 
-.PHONY: all install cells layout tables hand size signoff crossings test pytest benchmark summary clean
+.PHONY: all install cells layout tables hand size views extracted signoff crossings test pytest benchmark summary clean
 
 all: install cells layout tables hand size
 	$(TOOL) signoff ffbias
@@ -52,8 +52,13 @@ benchmark: install tables hand cells
 	$(TOOL) size ffota --wiring cells/ffota-wiring.toml --out build/benchmark/ffota.spice; \
 	echo "size ffota: $$(( $$(date +%s) - start )) s on one core"
 
+# The LEF goes to build/lef and signoff's rebuilt check holds lef/ to it.
+views: layout
+	$(TOOL) views ffbias --lef build/lef/ffbias.lef
+	$(TOOL) views ffota --lef build/lef/ffota.lef
+
 # Both configurations run even when the first fails; each verdict is its exit code.
-signoff: layout size
+signoff: layout size views
 	@status=0; \
 	$(TOOL) guardring ffota || status=1; \
 	signoff run signoff/ffbias.toml || status=1; \

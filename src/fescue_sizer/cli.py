@@ -164,6 +164,15 @@ def guardring_command(arguments):
     return guardring.run(gds, guardring.GUARDED[arguments.cell])
 
 
+def views_command(arguments):
+    from . import views
+    views.ports_of(arguments.cell)
+    pdk.magic_rc(arguments.kit)
+    out = views.lef(arguments.cell, arguments.gds, arguments.lef, arguments.kit)
+    print(f"wrote {out}")
+    return 0
+
+
 def wiring_command(arguments):
     from . import wiring
     if arguments.cell != "ffota":
@@ -254,6 +263,12 @@ def parser():
     guardring.add_argument("--gds", help="the GDS to read, default build/gds/CELL.gds")
     guardring.set_defaults(run=guardring_command)
 
+    views = commands.add_parser("views", help="the abstract of a cell's layout for a user of the block")
+    views.add_argument("cell")
+    views.add_argument("--gds", help="the GDS to read, default build/gds/CELL.gds")
+    views.add_argument("--lef", help="where the LEF goes, default lef/CELL.lef")
+    views.add_argument("--kit", default="sky130A")
+    views.set_defaults(run=views_command)
     wiring = commands.add_parser("wiring", help="the extracted capacitance on x1, gff and the outputs, for size --wiring")
     wiring.add_argument("cell")
     wiring.add_argument("--netlist", default="build/signoff/ffota/netlists/ffota.spice")

@@ -57,6 +57,7 @@ fescue-sizer layout ffbias          # writes layout/ffbias.tcl and build/gds/ffb
 fescue-sizer layout ffota           # writes layout/ffota.tcl and build/gds/ffota.gds
 fescue-sizer guardring ffota        # the tap rings of build/gds/ffota.gds round the input pair and M7 (--gds PATH)
 fescue-sizer wiring ffota           # cells/ffota-wiring.toml from the last extracted netlist, for size ffota --wiring
+fescue-sizer views ffota            # lef/ffota.lef from build/gds/ffota.gds through Magic (views ffbias likewise)
 fescue-sizer signoff NAME           # builds the GDS, then runs signoff run signoff/NAME.toml
 ```
 
@@ -112,6 +113,7 @@ checks that every run simulated the scaled Rc (`python -m fescue_sizer.crossings
 | spec/ | each block's sizes and device choices, and the device-table grids |
 | cells/ | netlists written from spec/ by the generators |
 | layout/ | Magic Tcl written by `fescue-sizer layout` |
+| lef/ | the blocks' LEF abstracts, written by `fescue-sizer views` |
 | benches/ | the ngspice decks that signoff runs, one folder a block |
 | signoff/ | signoff configurations, the locked limits files and the pending list |
 | doc/ | design notes and the design review |
