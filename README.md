@@ -7,9 +7,10 @@ netlist and layout to `signoff`, writes the gm/ID device tables from ngspice swe
 OTA's hand figures from the article's pole-zero conditions with the input device read from those
 tables. `size` turns the hand figures into the OTA's transistor netlist through the article's
 closure loop on the operating point, and draws Rc at the kit width whose two sides match
-within the spec's sigma. The OTA's op, start-up, loop, noise, pz, CMFB loop, margins, CMRR, PSRR,
-offset, step and swing benches run on the schematic, `layout` draws the OTA from its size record,
-and the views come in a later step.
+within the spec's sigma. `layout` draws the OTA from its size record, and the OTA's op, start-up,
+loop, noise, pz, CMFB loop, margins, CMRR, PSRR, offset, step and swing benches run on the
+schematic and on the extracted netlist. `views` writes each block's LEF; the Verilog-A model and
+the datasheets come in a later step.
 
 ## What it needs
 
