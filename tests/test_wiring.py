@@ -69,16 +69,20 @@ def test_missing_net_fails(tmp_path):
         wiring.wiring(total)
 
 
-def test_missing_or_binary_netlist_fails(tmp_path):
-    with pytest.raises(FescueError, match="no extracted netlist"):
-        wiring.capacitance(tmp_path / "none.spice")
-    path = tmp_path / "binary.spice"
+@pytest.mark.parametrize("read, name, missing", [
+    (wiring.capacitance, "ffota.spice", "no extracted netlist"),
+    (wiring.read, "wiring.toml", "no wiring figures"),
+])
+def test_missing_or_binary_input_fails(tmp_path, read, name, missing):
+    with pytest.raises(FescueError, match=missing):
+        read(tmp_path / name)
+    path = tmp_path / name
     path.write_bytes(b"\xff\xfe\x00C0")
     with pytest.raises(FescueError, match="not UTF-8 text"):
-        wiring.capacitance(path)
+        read(path)
     path.write_bytes(b".subckt ffota\n\x00\n")
     with pytest.raises(FescueError, match="holds a NUL byte"):
-        wiring.capacitance(path)
+        read(path)
 
 
 # THE COMMITTED FIGURES
@@ -116,11 +120,3 @@ def test_garbled_figures_fail(tmp_path, figures, old, new, message):
     with pytest.raises(FescueError, match=message):
         wiring.read(write(tmp_path, figures.replace(old, new), "wiring.toml"))
 
-
-def test_missing_or_binary_figures_fail(tmp_path):
-    with pytest.raises(FescueError, match="no wiring figures"):
-        wiring.read(tmp_path / "none.toml")
-    path = tmp_path / "wiring.toml"
-    path.write_bytes(b"\xff\xfe")
-    with pytest.raises(FescueError, match="not UTF-8 text"):
-        wiring.read(path)

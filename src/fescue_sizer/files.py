@@ -66,18 +66,23 @@ def write_json(path, data):
 
 
 # READING
+def read_bytes(path, missing="no such file", what="a file"):
+    path = Path(path)
+    try:
+        return path.read_bytes()
+    except FileNotFoundError:
+        raise FescueError(f"{path}: {missing}") from None
+    except IsADirectoryError:
+        raise FescueError(f"{path}: a folder, not {what}") from None
+    except OSError as error:
+        raise FescueError(f"{path}: can't be read ({error.strerror or error})") from None
+
+
 def read_text(path, kind, missing="no such file"):
     """The text of a file that a user or an earlier run supplies. A missing file, a folder, bytes that
     are not UTF-8 and a NUL each stop with one line that names the file, as 'PATH: not KIND (...)'."""
     path = Path(path)
-    try:
-        data = path.read_bytes()
-    except FileNotFoundError:
-        raise FescueError(f"{path}: {missing}") from None
-    except IsADirectoryError:
-        raise FescueError(f"{path}: a folder, not a file") from None
-    except OSError as error:
-        raise FescueError(f"{path}: can't be read ({error.strerror or error})") from None
+    data = read_bytes(path, missing)
     try:
         text = data.decode("utf-8")
     except UnicodeDecodeError:
@@ -96,15 +101,7 @@ def read_gds(path):
     # klayout is loaded here, so that the commands that read no GDS start without it
     import klayout.db as db
     path = Path(path)
-    try:
-        with open(path, "rb") as stream:
-            head = stream.read(len(GDS_HEADER))
-    except FileNotFoundError:
-        raise FescueError(f"{path}: no such GDS file") from None
-    except IsADirectoryError:
-        raise FescueError(f"{path}: a folder, not a GDS file") from None
-    except OSError as error:
-        raise FescueError(f"{path}: can't be read ({error.strerror or error})") from None
+    head = read_bytes(path, "no such GDS file", "a GDS file")[:len(GDS_HEADER)]
     layout = db.Layout()
     try:
         layout.read(str(path))
