@@ -291,18 +291,30 @@ def test_garbled_ngspice_output_fails(text, words):
 from fescue_sizer.benches import pz  # noqa: E402
 
 
-def test_pz_reads_roots_in_hz_and_sorts_them():
-    text = "pole(1) = -6.283185e+07,0\npole(2) = -6.283185e+06,0\nzero(1) = -1.2566371e+07,0\n"
-    rows = pz.table(pz.roots(text))
-    assert [round(size) for size, _, _ in rows["pole"]] == [1000000, 10000000]
-    assert [round(size) for size, _, _ in rows["zero"]] == [2000000]
+def response_log(lines, count=None):
+    count = len(lines) if count is None else count
+    return "\n".join([*lines, f"ac_points = {count}", "cin_ff = 812.5", ""])
+
+
+# One pole at 1 MHz, 100 Hz to 10 GHz at 20 points a decade, as the pz deck prints it
+LINES = [f"ac {frequency:g} {(1 / (1 + 1j * frequency / 1e6)).real:.6g} {(1 / (1 + 1j * frequency / 1e6)).imag:.6g}"
+         for frequency in [100 * 10 ** (index / 20) for index in range(161)]]
+
+
+def test_pz_reads_the_response_in_order():
+    frequencies, values = pz.response(response_log(LINES))
+    assert len(frequencies) == 161 and frequencies[0] == 100 and frequencies[-1] == pytest.approx(1e10)
+    assert values[0] == pytest.approx(1, abs=1e-4) and abs(values[80]) == pytest.approx(1 / 2 ** 0.5, rel=1e-4)
 
 
 @pytest.mark.parametrize("text, words", [
-    ("zero(1) = -1e6,0\n", "no pole"),
-    ("pole(1) = -1e6,x\n", "not a complex number"),
-    ("pole(1) = -inf,0\n", "not finite"),
+    (response_log(LINES[:-1] + ["ac 1e10 0.1 x"]), "not a frequency and a complex number"),
+    (response_log(LINES[:-1] + ["ac 1e10 inf 0"]), "not a frequency and a complex number"),
+    (response_log(LINES, count=162), "161 ac lines where the deck counted 162"),
+    (response_log(LINES[:30]), "too few to fit"),
+    (response_log(LINES[1:2] + LINES[:1] + LINES[2:]), "frequencies do not rise"),
+    ("\n".join(LINES), "stopped before the pz deck's end"),
 ])
-def test_pz_fails_on_missing_or_garbled_roots(text, words):
+def test_pz_fails_on_a_missing_or_garbled_response(text, words):
     with pytest.raises(FescueError, match=words):
-        pz.roots(text)
+        pz.response(text)
