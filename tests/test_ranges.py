@@ -454,3 +454,13 @@ def test_layout_resistor_fits_inside_the_ring():
     data["resistor"]["l_um"] = round(longest + 0.01, 3)
     with pytest.raises(FescueError, match="'resistor.l_um' is .* um, past"):
         ffbias_layout.build_script(data, "test")
+
+
+# EMPTY NAMES OF THE OTHER ENTRIES
+def test_an_empty_build_folder_or_pattern_is_refused(capsys):
+    from fescue_sizer import runs
+    from fescue_sizer.layout import guardring
+    assert runs.main(["build/signoff/ffbias", ""]) == 2
+    assert "a BUILD_FOLDER given is an empty name" in capsys.readouterr().err
+    assert guardring.main(["build/gds/ffota.gds", "--pattern", ""]) == 2
+    assert "--pattern is an empty name" in capsys.readouterr().err

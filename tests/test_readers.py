@@ -423,3 +423,12 @@ def test_guardring_stops_on_a_gds_that_is_cut_short(tmp_path, capsys):
     path.write_bytes(path.read_bytes()[:100])
     stopped(capsys, guardring.main([str(path)]), 2, path)
 
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss misses:run_log_line_cut: the run table asks a log only to end "
+                                       "in a newline, so a log cut at a line boundary passes")
+def test_a_run_log_cut_at_a_line_boundary_is_refused(tmp_path):
+    folder, run = run_folder(tmp_path)
+    written(run / "run.log", "\n".join(NGSPICE_HEAD[:5]) + "\n")
+    with pytest.raises(FescueError):
+        runs.summary(folder)

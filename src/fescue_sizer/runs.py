@@ -164,6 +164,9 @@ def main(argv):
         print("usage: python -m fescue_sizer.runs BUILD_FOLDER...", file=sys.stderr)
         return 2
     try:
+        # Path('') is the working folder, which is no build folder
+        if not all(folder.strip() for folder in argv):
+            raise FescueError("a BUILD_FOLDER given is an empty name")
         summaries = [summary(folder) for folder in argv]
     except (FescueError, OSError) as error:
         print(message(error), file=sys.stderr)

@@ -351,6 +351,8 @@ def main(argv=None):
                         help=f"instance names to guard, repeatable (default {' '.join(GUARDED['ffota'])})")
     arguments = parser.parse_args(argv)
     try:
+        if arguments.pattern is not None and not all(pattern.strip() for pattern in arguments.pattern):
+            raise FescueError("--pattern is an empty name")
         return run(arguments.gds, arguments.pattern or GUARDED["ffota"])
     except (FescueError, OSError) as error:
         print(message(error), file=sys.stderr)
