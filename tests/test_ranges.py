@@ -443,17 +443,20 @@ def test_netlist_refuses_an_empty_argument(tmp_path, monkeypatch, capsys, argv):
     assert list(tmp_path.iterdir()) == []
 
 
-def test_layout_resistor_fits_inside_the_ring():
+@pytest.mark.parametrize("devices, resistor, right", [
+    (20.0, 10.0, 20.0 + 0.8 + 0.6), (10.0, 20.0, 20.0 + 0.3 + 0.8 + 0.6)])
+def test_the_ring_takes_in_the_wider_of_the_row_and_r1(devices, resistor, right, monkeypatch):
+    from fescue_sizer.layout import rules
+    monkeypatch.setattr(rules, "RING_CLEARANCE", 0.8)
+    monkeypatch.setattr(rules, "RING_BAND", 0.6)
+    monkeypatch.setattr(rules, "RESISTOR_HEAD_MARGIN", 0.3)
+    assert ffbias_layout.ring_right(devices, resistor) == pytest.approx(right)
+
+
+def test_a_long_r1_widens_the_layout_rather_than_stopping_it():
     data = spec.load(ROOT / "spec" / "ffbias.toml")
-    data["resistor"]["l_um"] = 1000.0
-    with pytest.raises(FescueError, match=r"past ([0-9.]+) um, the longest R1") as error:
-        ffbias_layout.build_script(data, "test")
-    longest = float(re.search(r"past ([0-9.]+) um", str(error.value))[1])
-    data["resistor"]["l_um"] = round(longest - 0.01, 3)
+    data["resistor"]["l_um"] = 100.0
     ffbias_layout.build_script(data, "test")
-    data["resistor"]["l_um"] = round(longest + 0.01, 3)
-    with pytest.raises(FescueError, match="'resistor.l_um' is .* um, past"):
-        ffbias_layout.build_script(data, "test")
 
 
 # EMPTY NAMES OF THE OTHER ENTRIES

@@ -145,8 +145,10 @@ def build_script(table, generator):
     place_row(nmos.devices[:pair_count], inner, rules.DEVICE_GAP)
     place_row(nmos.devices[pair_count:], nmos.devices[pair_count - 1].x
               + nmos.devices[pair_count - 1].half_width + rules.UNLIKE_GAP, rules.UNLIKE_GAP)
-    right = (max(device.x + device.half_width for device in nmos.devices)
-             + rules.RING_CLEARANCE + rules.RING_BAND)
+    resistor_half_length = resistor.l / 2 + rules.RESISTOR_HEAD[2]
+    resistor_x = round(inner + rules.RESISTOR_HEAD_MARGIN + resistor_half_length, 2)
+    right = ring_right(max(device.x + device.half_width for device in nmos.devices),
+                       resistor_x + resistor_half_length)
     place_row(startup.devices, inner, rules.UNLIKE_GAP)
     pitch = max(device.half_width for device in pmos.devices) * 2 + rules.DEVICE_GAP
     span = pitch * len(pmos.devices) - rules.DEVICE_GAP
@@ -156,14 +158,6 @@ def build_script(table, generator):
     right = round(right, 2)
 
     # PLACEMENT IN Y
-    resistor_half_length = resistor.l / 2 + rules.RESISTOR_HEAD[2]
-    resistor_x = round(inner + rules.RESISTOR_HEAD_MARGIN + resistor_half_length, 2)
-    # R1 runs along the bottom of the P ring and keeps at its right head the clearance of its left
-    room = right - inner - rules.RESISTOR_HEAD_MARGIN
-    if resistor_x + resistor_half_length > room + 1e-9:
-        longest = resistor.l - (resistor_x + resistor_half_length - room)
-        raise FescueError(f"spec key 'resistor.l_um' is {resistor.l:g} um, past {longest:.3f} um, the longest R1 "
-                          "that fits inside the P ring of the NMOS row")
     resistor_y = rules.RING_BAND + rules.RESISTOR_CLEARANCE + rules.RESISTOR_HALF_WIDTH
     pair_unit = nmos.devices[1]
     nmos.top = round(resistor_y + rules.RESISTOR_HALF_WIDTH + rules.RESISTOR_TO_GATE + rules.PAD["n"][1]
@@ -313,6 +307,13 @@ def build_script(table, generator):
     script.label("VSS", "metal1", Rect(ptap.x1 + start, middle - height / 2,
                                        ptap.x1 + start + length, middle + height / 2), port=2)
     return script
+
+
+def ring_right(devices, resistor):
+    """The rings' right edge: past the NMOS row's last device by the ring's clearance, and past R1's
+    right head by the margin that its left head keeps."""
+    return max(devices + rules.RING_CLEARANCE + rules.RING_BAND,
+               resistor + rules.RESISTOR_HEAD_MARGIN + rules.RING_CLEARANCE + rules.RING_BAND)
 
 
 def ring(script, outer, diffusion, contact):
