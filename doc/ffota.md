@@ -246,8 +246,7 @@ stayed there for 20 us at 10 of the 15 points before the start-up device was add
   CMFB loops take over.
 - Once ocm passes about VDD - |VT|, MSS turns off and MSK pulls dead to VSS. At VOCM = 0.9 V MSS
   still leaks 1.4 uA at ff 125 C, which MSK sinks in triode with dead at 3.4 mV, so MSUP and MSUN
-  stay off. When the device was added, the supply current at ff 125 C rose from 1.2154 to
-  1.2168 mA.
+  stay off. That leakage is part of the supply current.
 - The start-up devices load x1 with two 1/1 um drains and ocm with one gate, a few femtofarads
   against Co1's 8.7 pF, so they move no small-signal row by a measurable amount. They are drawn
   to the spec's W and L rather than from the tables, and the margins bench skips them.
@@ -272,13 +271,12 @@ At tt 27 C and ff 27 C the outputs are within 1 % before the ramp ends, and the 
 
 ## Operating point and margins
 
-The op bench runs with ffbias at the five corners and three temperatures. In the sim run above,
-with the ffbias schematic, the supply current into the OTA's VDD (the bias cell's own supply is
-apart) runs from 0.75 mA at ss -40 C to 1.49 mA at ff 125 C, against the 3 mA row, and IBIAS from
-14.9 to 28.5 uA. `signoff run signoff/ffota.toml`, with the extracted ffbias that gives the worst
-IBIAS (design review, R2 and R12), gives the same 1.49 mA at ff 125 C, where IBIAS is 28.6 uA.
-The branch grew from 254 to 332 uA a side at tt 27 C when the closure loop began to count the
-Cc divider, which moved the worst current from 1.26 mA.
+The op bench runs with ffbias at the five corners and three temperatures. After extraction the
+worst supply current into the OTA's VDD (the bias cell's own supply is apart) is 1.76 mA at ff
+125 C, against the 3 mA row (see "Every row after extraction"). On the schematic of the same size
+record, `signoff sim signoff/ffota.toml op --schematic --corner tt,ss,ff,sf,fs --at
+temp=-40,27,125` at 959d4a5 reads from 0.89 mA at ss -40 C to 1.76 mA at ff 125 C, and IBIAS
+from 14.9 to 28.5 uA.
 
 The op bench prints idd_ma only while IBIAS lies between 5 and 60 uA and the output common mode
 is within 0.2 V of VOCM (design review, R17). Otherwise it prints 999 and says why, so a dead
@@ -335,7 +333,8 @@ The figures of spec/ffota.toml, from `fescue-sizer hand spec/ffota.toml` at this
 - The supply current is 0.85 mA at the typical IBIAS and 1.21 mA at the worst, scaled by the
   IBIAS ratio of 1.43 measured on ffbias (finding R2). The row allows 3 mA. hand works the
   article's ideal Gmc, which has no gate; the closure loop counts the Cc divider and CZ and ends
-  at 6.5 mS, so the simulated current is 1.21 mA at tt 27 C and 1.49 mA at ff 125 C.
+  at 6.5 mS, so the schematic draws 1.21 mA at tt 27 C and 1.76 mA at ff 125 C (see "Operating
+  point and margins").
 - Rc is a res_xhigh_po, whose temperature coefficient ngspice does not apply (finding R3). hand
   reads the declared coefficient from the kit's model card (tc1 -2.47e-3 /K, tc2 2.7e-6 /K2,
   tnom 25 C) through `fescue_sizer.lut.resistors`. With it, Rc Cc is 1.17 Ro1 Co1 at -40 C and
